@@ -1,0 +1,34 @@
+# gaintk
+
+# run the package from this tree: signoff plants faults in a copy of the project
+export PYTHONPATH := $(CURDIR)
+PYTHON ?= $(shell if [ -x .venv/bin/python ]; then echo .venv/bin/python; else echo python3; fi)
+GAINTK = $(PYTHON) -m gaintk
+PRIMS = build/prims
+
+.PHONY: venv prims check-prims test bench signoff clean
+
+venv:
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --upgrade pip
+	.venv/bin/pip install --quiet -e '.[test]'
+
+prims:
+	$(GAINTK) prim pair --dev nfet_01v8 --w 4 --l 0.5 --fingers 8 --pattern ABBA --dummies 2 -o $(PRIMS)
+	$(GAINTK) prim pair --dev pfet_01v8 --w 2 --l 1 --fingers 4 --pattern ABAB --dummies 1 --name pair_pfet -o $(PRIMS)
+	$(GAINTK) prim guardring --guard psub --width 10 --height 6 -o $(PRIMS)
+
+check-prims:
+	$(GAINTK) check layout $(PRIMS)/pair.gds $(PRIMS)/pair_pfet.gds $(PRIMS)/guardring.gds
+
+test:
+	$(PYTHON) -m pytest -q
+
+bench:
+	$(PYTHON) tests/bench_draw.py
+
+signoff:
+	signoff run signoff/prims.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,141 @@
+Design review findings
+======================
+
+gaintk draws the switched-capacitor front end of a 2-1-1 cascade, and its first
+integrator (integ1) must hold every row of its specification at every corner on the
+extracted netlist. The design review of the first plan found ten ways in which that plan
+could fail. This table follows the findings of "Design review of the first plan"
+(sections R1 to R10) and tells you, for each one, the failing case, how serious it is,
+the fix that the plan now carries and the test or run that covers it.
+
+Only the primitives DiffPair and GuardRing, their layout check and the prims sign-off
+are built so far. A finding whose part is not built yet names the step of the "Order of
+work" section of "gainstage-layout-kit architecture" that will cover it, and no test is
+claimed for it until that step exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 7 30 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - coverage
+   * - R1
+     - A halved input pair cannot fail settling.
+     - At ss the 0.855 V input common mode pushes a 160 um nfet_01v8 pair into weak
+       inversion, and halving its W moves the settling of a two-pole model only from
+       13.2 ns to 13.5 ns.
+     - serious
+     - The pair is nfet_01v8_lvt, or the OTA gets an input common mode of its own, so
+       that it runs near gm/ID = 12 (an lvt pair at 20/0.5 loses 25 % of gm when
+       halved). The folding pole is kept high enough that gm sets settling.
+       ``gaintk size`` prints the predicted settling at W and at W/2 at every corner. If
+       no sizing with normal margin catches the fault, it stays listed in
+       signoff/pending with its analysis and the design is not weakened.
+     - step 3: gm/ID tables and sizing, the integrator's schematic and the halved-pair
+       fault planted on the schematic (not built yet)
+   * - R2
+     - Wake-up cannot fit in 300 ns from the planned power-down state.
+     - With IBIAS off, 10 uA needs 520 ns to slew 5.6 pF of PMOS gate by 0.93 V, and a
+       single-refresh CMFB starting from a rail needs 19 periods (950 ns) to come within
+       10 mV.
+     - serious
+     - In power-down the currents are cut at small devices and the current-source gates
+       are isolated by switches, held near their bias by a keep-alive replica of 1 to
+       2 uA inside the 5 uA row. The CMFB is precharged from the held bias, refreshed in
+       both phases and sized to reach 10 mV in three periods. ``gaintk size`` reports
+       the wake budget, and the wake bench starts from the pd bench's operating point.
+     - step 3: gm/ID tables and sizing, the clock generator and sequencer, and the wake
+       and pd benches on the schematic at every corner (not built yet)
+   * - R3
+     - Probed summing nodes are lost under layout faults.
+     - The gain and weight benches probe inner nets, so under short_cascode_l and
+       drop_unit_cap the probe fails, the run is void and two of the three block faults
+       can never be caught.
+     - serious
+     - The summing nodes are pins of integ1 (SUMP, SUMN) in the schematic and the
+       layout, and every net that a bench probes is a labelled pin.
+     - step 3: the six benches, with a test that each probed net in the bench decks is a
+       pin (not built yet). step 5: the integrator's layout and
+       ``signoff run --only faults`` on the first layout (not built yet)
+   * - R4
+     - The top-plate switch is lifted above VDD by the bottom-plate step.
+     - A 1.6 V bottom-plate step in 0.2 ns lifts the channel of a 10/0.15 nfet_01v8
+       top-plate switch to 2.43 V, and its 0.8 pC then takes 13 ns at ss 85 C and 49 ns
+       at ss -40 C to reach 0.1 %.
+     - serious
+     - Top-plate switches are sized from a transient of this step at ss and at the slow,
+       cold crossing (nfet_01v8_lvt at 10/0.15 takes 3.8 ns and 5.5 ns). The settle
+       bench prints the peak top-plate voltage and the largest voltage across any
+       switch. The project holds its own row that no device of integ1 sees more than
+       1.95 V across any two terminals, because signoff does not check it.
+     - step 3: the settle bench on the schematic at every corner and at the slow, cold
+       crossing (not built yet)
+   * - R5
+     - Switches near VCM fail at the slow, cold crossing.
+     - At ss -40 C an nfet_01v8 switch at VCM has 134 kohm um, so a 24 um top-plate
+       switch sized at 85 C has tau = 2.3 ns and spends 16 ns of the 20 ns. A
+       transmission gate peaks at 39.5 kohm near VCM + 0.1 V.
+     - serious
+     - Top-plate switches and the NMOS halves of the transmission gates are
+       nfet_01v8_lvt (15.9 kohm um at ss -40 C) or bootstrapped, sized at the slow, cold
+       crossing and at the gate's weak point. The weight bench transfers its step from
+       inputs at VCM +/- 0.1 V per side, so incomplete sampling shows in g1_error.
+     - step 3: the weight bench and the crossing run on the schematic (not built yet)
+   * - R6
+     - The g1_error row leaves about 1 fF for summing-node coupling.
+     - The 0.2 % limit is 1.0 fF of Cs, which a 14 um parallel met3 run (74 aF/um at
+       0.4 um spacing) or 12 um2 of summing-node met4 over a Cs bottom plate
+       (84 aF/um2) uses up.
+     - minor
+     - The summing nodes run on reserved tracks with a VCM shield on each side, and
+       input and reference nets stay out from under the top-plate straps. The datasheet
+       reports the summing-node coupling from the extracted netlist.
+     - step 5: the integrator's layout and extraction, with the coupling in the
+       datasheet of step 4 (not built yet)
+   * - R7
+     - The CI budget has nothing left to cut.
+     - At least 85 ngspice runs and four extractions, each run loading the kit in
+       4.9 s, leave about 35 s per run in 40 minutes on two cores, and the full gm/ID
+       tables come to about 14 MB.
+     - minor
+     - Each bench is given 30 s of simulation on the RC netlist at one thread. CI builds
+       from the committed design point and never rebuilds the full gm/ID tables, and
+       the tests use a small committed table with its generator.
+     - CI builds only the primitives so far, and the CI time is recorded in the closing
+       of each issue. step 3: the six benches, each timed when it is written (not built
+       yet)
+   * - R8
+     - The wake figure is undefined when the common mode never leaves the band.
+     - With the common mode within 3 mV, ``meas ... when dev=0.01 cross=last`` fails
+       with "out of interval" while ngspice exits 0, so signoff voids the run and the
+       best design fails the row.
+     - minor
+     - A post script gives wake_ns as the start of the final in-band interval. It is 0
+       when the common mode never leaves the band, and the run fails when the common
+       mode is still outside at the end. The supply current must also be within 5 % of
+       its settled value at that time.
+     - step 3: the wake bench and its post script, with a test for each case (not built
+       yet)
+   * - R9
+     - A bench's own reset draws a new mismatch sample.
+     - With tt_mm, ``setseed 11`` and ``reset`` gave 3.88 uA, and an ``alterparam`` and
+       ``reset`` inside the bench then gave 1.79 uA from a new sample.
+     - minor
+     - Every figure of a bench comes from one analysis with no ``reset`` or
+       ``alterparam``.
+     - step 3: the six benches, with a test that checks the decks for ``reset`` and
+       ``alterparam`` (not built yet)
+   * - R10
+     - Only the lock can mark a row out of reach.
+     - A project row with the locked row's name is refused ("needs a name of its own"),
+       and a row of another name leaves the locked row failing.
+     - minor
+     - The three attempts and the analysis are kept in doc/attempts/ROW.md, and the
+       lock is updated with ``out_of_reach`` once those records stand. Until then the
+       row stays in signoff/pending with its best figure.
+     - The lock's ``out_of_reach`` mechanism and the records in doc/attempts/ROW.md.
+       No row is out of reach and no record exists yet.

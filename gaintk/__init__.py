@@ -1,0 +1,3 @@
+# gaintk
+
+__version__ = "0.1.0"

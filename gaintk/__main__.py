@@ -1,0 +1,5 @@
+# python3 -m gaintk
+
+from gaintk.cli import main
+
+main()

@@ -1,0 +1,209 @@
+# SKY130 layers, rules and devices
+
+import functools
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class KitError(RuntimeError):
+    pass
+
+
+GRID_NM = 5
+
+# layers used by the drawing, by their names in the kit's KLayout layer file
+LAYER_NAMES = {
+    "nwell": "nwell.drawing",
+    "diff": "diff.drawing",
+    "tap": "tap.drawing",
+    "psdm": "psdm.drawing",
+    "nsdm": "nsdm.drawing",
+    "lvtn": "lvtn.drawing",
+    "hvtp": "hvtp.drawing",
+    "poly": "poly.drawing",
+    "npc": "npc.drawing",
+    "licon": "licon1.drawing",
+    "li": "li1.drawing",
+    "li.label": "li1.label",
+    "li.pin": "li1.pin",
+    "mcon": "mcon.drawing",
+    "met1": "met1.drawing",
+    "met1.label": "met1.label",
+    "met1.pin": "met1.pin",
+    "via": "via.drawing",
+    "met2": "met2.drawing",
+    "met2.label": "met2.label",
+    "met2.pin": "met2.pin",
+    "via2": "via2.drawing",
+    "met3": "met3.drawing",
+    "met3.label": "met3.label",
+    "met3.pin": "met3.pin",
+    "capm": "capm.drawing",
+    "boundary": "prBoundary.boundary",
+}
+
+# rules in um, named as in the kit's DRC decks
+RULES = {
+    "nwell.1": 0.84,        # nwell width
+    "nwell.2a": 1.27,       # nwell spacing
+    "difftap.1": 0.15,      # diff and tap width
+    "difftap.2": 0.42,      # transistor width
+    "difftap.3": 0.27,      # diff and tap spacing
+    "difftap.8": 0.18,      # nwell enclosure of pdiff
+    "difftap.9": 0.34,      # ndiff to nwell spacing
+    "difftap.10": 0.18,     # nwell enclosure of ntap
+    "difftap.11": 0.13,     # ptap to nwell spacing
+    "poly.1a": 0.15,        # poly width
+    "poly.1b": 0.35,        # lvt pmos gate length
+    "poly.2": 0.21,         # poly spacing
+    "poly.4": 0.075,        # field poly to diff spacing
+    "poly.5": 0.055,        # field poly to tap spacing
+    "poly.7": 0.25,         # diff extension beyond gate
+    "poly.8": 0.13,         # poly endcap beyond diff
+    "licon.1": 0.17,        # licon size
+    "licon.2": 0.17,        # licon spacing
+    "licon.4": 0.09,        # diff licon to npc spacing
+    "licon.5a": 0.04,       # diff enclosure of licon
+    "licon.5c": 0.06,       # diff enclosure of licon, one direction
+    "licon.7": 0.12,        # tap enclosure of licon, one direction
+    "licon.8": 0.05,        # poly enclosure of licon
+    "licon.8a": 0.08,       # poly enclosure of licon, one direction
+    "licon.11": 0.055,      # diff licon to gate
+    "licon.14": 0.19,       # poly licon to diff
+    "licon.15": 0.1,        # npc enclosure of poly licon
+    "npc.1": 0.27,          # npc width
+    "npc.2": 0.27,          # npc spacing
+    "nsd.1": 0.38,          # implant spacing
+    "nsd.2": 0.38,          # implant width
+    "nsd.5a": 0.125,        # implant enclosure of diff and tap
+    "lvtn.1a": 0.38,        # lvtn width
+    "lvtn.2": 0.38,         # lvtn spacing
+    "lvtn.4b": 0.18,        # lvtn enclosure of gate
+    "li.1": 0.17,           # li width
+    "li.3": 0.17,           # li spacing
+    "li.5": 0.08,           # li enclosure of licon, one direction
+    "li.6": 0.0561,         # li area, um2
+    "ct.1": 0.17,           # mcon size
+    "ct.2": 0.19,           # mcon spacing
+    "m1.1": 0.14,           # met1 width
+    "m1.2": 0.14,           # met1 spacing
+    "m1.4": 0.03,           # met1 enclosure of mcon
+    "m1.5": 0.06,           # met1 enclosure of mcon, one direction
+    "m1.6": 0.083,          # met1 area, um2
+    "via.1a": 0.15,         # via size
+    "via.2": 0.17,          # via spacing
+    "via.4a": 0.055,        # met1 enclosure of via
+    "via.5a": 0.085,        # met1 enclosure of via, one direction
+    "m2.1": 0.14,           # met2 width
+    "m2.2": 0.14,           # met2 spacing
+    "m2.4": 0.055,          # met2 enclosure of via
+    "m2.5": 0.085,          # met2 enclosure of via, one direction
+    "m2.6": 0.0676,         # met2 area, um2
+    "LU.2": 15.0,           # diff to tap of its well
+}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    polarity: str   # "n" or "p"
+    lvt: bool
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{self.name}"
+
+    @property
+    def bulk(self):
+        return "psub" if self.polarity == "n" else "nwell"
+
+
+DEVICES = {
+    "nfet_01v8": Device("nfet_01v8", "n", False),
+    "nfet_01v8_lvt": Device("nfet_01v8_lvt", "n", True),
+    "pfet_01v8": Device("pfet_01v8", "p", False),
+    "pfet_01v8_lvt": Device("pfet_01v8_lvt", "p", True),
+}
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set: the SKY130A kit is needed")
+    kit = Path(root) / os.environ.get("PDK", "sky130A")
+    if not kit.is_dir():
+        raise KitError(f"PDK_ROOT holds no {kit.name} kit")
+    return kit
+
+
+@functools.lru_cache(maxsize=None)
+def layers():
+    """Map the drawing's layer names to (layer, datatype) from the kit's KLayout layer file."""
+    path = pdk_root() / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+    if not path.is_file():
+        raise KitError(f"the kit's KLayout layer file is missing ({path.name})")
+    found = dict(
+        (name, (int(layer), int(datatype)))
+        for name, layer, datatype in re.findall(
+            r"<name>\s*([\w.]+)\s+-\s+(\d+)/(\d+)\s*</name>", path.read_text()
+        )
+    )
+    table = {}
+    for short, full in LAYER_NAMES.items():
+        if full not in found:
+            raise KitError(f"layer {full} is not in the kit's KLayout layer file")
+        table[short] = found[full]
+    return table
+
+
+@functools.lru_cache(maxsize=None)
+def model_bins(dev):
+    """Return the kit's (lmin, lmax, wmin, wmax) bins of a device in um."""
+    path = pdk_root() / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
+    if not path.is_file():
+        raise KitError(f"the kit's FET models are missing ({path.name})")
+    text = path.read_text()
+    body = re.search(
+        r"^\.subckt\s+sky130_fd_pr__%s\s.*?^\.ends" % re.escape(dev), text, re.S | re.M
+    )
+    if not body:
+        raise KitError(f"the kit has no model for {dev}")
+    bins = re.findall(
+        r"^\.model\s+\S+\s+[np]mos\s*\n\+\s*level\s*=\s*\d+\s+lmin\s*=\s*(\S+)\s+lmax\s*=\s*(\S+)"
+        r"\s+wmin\s*=\s*(\S+)\s*\n\+\s*wmax\s*=\s*(\S+)",
+        body.group(0), re.M,
+    )
+    if not bins:
+        raise KitError(f"no bins found for {dev} in the kit's models")
+    return tuple(tuple(round(float(v) * 1e6, 6) for v in b) for b in bins)
+
+
+def in_bins(dev, w, l):
+    """Whether one of the kit's bins holds w and l; a w of None asks for l alone."""
+    eps = 1e-6
+    return any(
+        lmin - eps <= l <= lmax + eps and (w is None or wmin - eps <= w <= wmax + eps)
+        for lmin, lmax, wmin, wmax in model_bins(dev)
+    )
+
+
+def bin_range(dev):
+    bins = model_bins(dev)
+    return (
+        min(b[0] for b in bins), max(b[1] for b in bins),
+        min(b[2] for b in bins), max(b[3] for b in bins),
+    )
+
+
+def nm(um):
+    """Convert um to integer nm on the 5 nm grid, refusing values off the grid."""
+    value = round(um * 1000)
+    if abs(value - um * 1000) > 1e-6 or value % GRID_NM:
+        raise ValueError(f"{um} um is off the {GRID_NM} nm grid")
+    return value
+
+
+def rule(name):
+    return nm(RULES[name])

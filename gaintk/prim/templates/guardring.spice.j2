@@ -1,0 +1,3 @@
+* {{ name }}: {{ guard }} guard ring
+.subckt {{ name }} {{ ports }}
+.ends {{ name }}

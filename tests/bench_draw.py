@@ -1,0 +1,52 @@
+# Draw-time benchmark of the example primitives
+
+import contextlib
+import io
+import shlex
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+from gaintk.cli import main
+
+ROOT = Path(__file__).resolve().parent.parent
+GOAL_S = 1.0
+
+
+def example_calls():
+    """The example calls exactly as make prims runs them."""
+    listing = subprocess.run(["make", "-s", "-n", "prims"], cwd=ROOT, capture_output=True, text=True, check=True)
+    calls = []
+    for line in listing.stdout.splitlines():
+        words = shlex.split(line)
+        if "gaintk" in words:
+            calls.append(words[words.index("gaintk") + 1:])
+    if not calls:
+        sys.exit("make -n prims lists no gaintk call")
+    return calls
+
+
+def main_loop():
+    # warm up the imports and the kit tables once, so that each figure is the drawing alone
+    with tempfile.TemporaryDirectory() as folder, contextlib.redirect_stdout(io.StringIO()):
+        main(["prim", "guardring", "-o", folder], standalone_mode=False)
+
+    slow = 0
+    for args in example_calls():
+        name = args[args.index("--name") + 1] if "--name" in args else args[1]
+        with tempfile.TemporaryDirectory() as folder:
+            output = args.index("-o") + 1
+            args = args[:output] + [folder] + args[output + 1:]
+            start = time.perf_counter()
+            with contextlib.redirect_stdout(io.StringIO()):
+                main(args, standalone_mode=False)
+            elapsed = time.perf_counter() - start
+        slow += elapsed >= GOAL_S
+        print(f"{name:12s} {elapsed:6.3f} s  (goal under {GOAL_S:g} s)", flush=True)
+    return slow
+
+
+if __name__ == "__main__":
+    sys.exit(1 if main_loop() else 0)

@@ -1,0 +1,67 @@
+# Drawn geometry
+
+import klayout.db as kdb
+import pytest
+
+from gaintk.pdk import sky130
+from gaintk.prim import DiffPair, GuardRing
+
+CELLS = [
+    (DiffPair, dict(dev="nfet_01v8", w=4, l=0.5, fingers=8, pattern="ABBA", dummies=2, name="pair")),
+    (DiffPair, dict(dev="pfet_01v8_lvt", w=2, l=0.35, fingers=4, pattern="ABAB", dummies=1, name="pair")),
+    (GuardRing, dict(guard="nwell", width=3.5, height=2.25, name="ring")),
+]
+
+
+def shapes(gds):
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    return {(info.layer, info.datatype): kdb.Region(top.begin_shapes_rec(index))
+            for index, info in zip(layout.layer_indexes(), layout.layer_infos())}
+
+
+@pytest.mark.parametrize("primitive, parameters", CELLS, ids=["pair", "pair_lvt", "ring"])
+def test_same_parameters_give_same_geometry(tmp_path, primitive, parameters):
+    first, second = tmp_path / "first", tmp_path / "second"
+    primitive(**parameters).write(first)
+    primitive(**parameters).write(second)
+    name = parameters["name"]
+    assert (first / f"{name}.gds").read_bytes() == (second / f"{name}.gds").read_bytes()
+    one, two = shapes(first / f"{name}.gds"), shapes(second / f"{name}.gds")
+    assert one.keys() == two.keys()
+    assert all((one[key] ^ two[key]).is_empty() for key in one)
+
+
+@pytest.mark.parametrize("primitive, parameters", CELLS, ids=["pair", "pair_lvt", "ring"])
+def test_every_vertex_on_the_grid(tmp_path, primitive, parameters):
+    primitive(**parameters).write(tmp_path)
+    for region in shapes(tmp_path / f"{parameters['name']}.gds").values():
+        for polygon in region.each():
+            assert all(p.x % sky130.GRID_NM == 0 and p.y % sky130.GRID_NM == 0 for p in polygon.each_point_hull())
+
+
+def test_other_parameters_give_other_geometry(tmp_path):
+    DiffPair(dummies=2).write(tmp_path / "two")
+    DiffPair(dummies=1).write(tmp_path / "one")
+    assert (tmp_path / "two/pair.gds").read_bytes() != (tmp_path / "one/pair.gds").read_bytes()
+
+
+@pytest.mark.parametrize("dev, implant, well", [("nfet_01v8", (93, 44), None), ("pfet_01v8", (94, 20), (64, 20))])
+def test_pins_implant_and_well(tmp_path, dev, implant, well):
+    DiffPair(dev=dev).write(tmp_path)
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "pair.gds"))
+    top = layout.top_cell()
+    labels = set()
+    for metal in ("met1", "met2"):
+        index = layout.layer(*sky130.layers()[f"{metal}.label"])
+        labels |= {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
+    assert labels == {"DA", "DB", "GA", "GB", "S", "B"}
+    drawn = shapes(tmp_path / "pair.gds")
+    diff = drawn[(65, 20)]
+    assert (diff - drawn[implant]).is_empty()
+    if well:
+        assert (diff - drawn[well]).is_empty()
+    else:
+        assert (64, 20) not in drawn

@@ -1,0 +1,65 @@
+# Bad parameters
+
+import pytest
+
+from conftest import gaintk
+from gaintk.prim import DiffPair, GuardRing, ParameterError
+
+BAD = [
+    (["pair", "--dev", "nfet_05v0_nvt"], "--dev"),
+    (["pair", "--dev", "nokit_nfet_01v8"], "--dev"),
+    (["pair", "--w", "0.415"], "--w"),
+    (["pair", "--w", "1010.005"], "--w"),
+    (["pair", "--w", "4.001"], "--w"),
+    (["pair", "--l", "0.145"], "--l"),
+    (["pair", "--l", "20.205"], "--l"),
+    (["pair", "--dev", "pfet_01v8_lvt", "--l", "0.345"], "--l"),
+    (["pair", "--fingers", "0"], "--fingers"),
+    (["pair", "--fingers", "-4"], "--fingers"),
+    (["pair", "--fingers", "6", "--pattern", "ABBA"], "--pattern"),
+    (["pair", "--fingers", "3", "--pattern", "ABAB"], "--pattern"),
+    (["pair", "--fingers", "1", "--pattern", "ABAB"], "--pattern"),
+    (["pair", "--pattern", "AABB"], "--pattern"),
+    (["pair", "--dummies", "-1"], "--dummies"),
+    (["guardring", "--guard", "deepnwell"], "--guard"),
+    (["guardring", "--guard", "nokit"], "--guard"),
+    (["guardring", "--width", "0.995"], "--width"),
+    (["guardring", "--height", "2.001"], "--height"),
+    (["pair", "--name", "pair/1"], "--name"),
+    (["guardring", "--name", "9ring"], "--name"),
+]
+
+
+@pytest.mark.parametrize("args, parameter", BAD, ids=[" ".join(a) for a, _ in BAD])
+def test_bad_parameter_exits_2_names_it_and_writes_nothing(tmp_path, args, parameter):
+    output = tmp_path / "out"
+    result = gaintk("prim", *args, "-o", str(output))
+    assert result.returncode == 2, result.stderr
+    assert parameter in result.stderr
+    assert not output.exists()
+
+
+def test_limits_themselves_are_accepted(tmp_path):
+    DiffPair(w=0.42, l=0.15, fingers=2, pattern="ABAB", dummies=0)
+    DiffPair(dev="pfet_01v8_lvt", l=0.35, fingers=4)
+    DiffPair(w=1010, l=20.2)
+    GuardRing(width=1.0, height=1.0)
+
+
+@pytest.mark.parametrize("parameters, name", [
+    ({"fingers": 2.5}, "fingers"),
+    ({"dummies": True}, "dummies"),
+    ({"w": "4"}, "w"),
+    ({"dev": "nokit_pfet_01v8"}, "dev"),
+])
+def test_python_form_names_the_parameter(parameters, name):
+    with pytest.raises(ParameterError) as error:
+        DiffPair(**parameters)
+    assert error.value.parameter == name
+
+
+def test_good_call_writes_three_files(tmp_path):
+    result = gaintk("prim", "pair", "--dev", "nfet_01v8", "--w", "4", "--l", "0.5", "--fingers", "8",
+                    "--pattern", "ABBA", "--dummies", "2", "-o", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["pair.gds", "pair.spice", "pair.toml"]

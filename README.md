@@ -1,0 +1,124 @@
+# gaintk
+
+gaintk is the Python package with which modulator teams draw the switched-capacitor
+front end of a 2-1-1 cascade on SKY130 1.8 V devices. You describe matched primitives
+(DiffPair, Mirror, CapArray, GuardRing and Switch) with a few parameters, and gaintk
+draws them with klayout.db and writes their netlists. The same package builds the first
+integrator and the behavioural model of the cascade. Today DiffPair and GuardRing are
+built, and the rest is listed in signoff/pending.
+
+## Requirements
+
+You need the following on the machine:
+
+- the SKY130A PDK installed under `$PDK_ROOT`
+- KLayout's Python module (`klayout` from PyPI)
+- Magic, Netgen and ngspice on your PATH
+- the `signoff` command, which is the project's sign-off tool
+
+gaintk builds what `signoff` judges and never judges it itself. A design is signed off
+only when the last line of a run reads `SIGNOFF PASS`. A last line of `SIGNOFF OPEN`
+means that every failure is listed in signoff/pending.
+
+## Building and signing off
+
+To set up the environment and sign off the example primitives, you run:
+
+```
+make venv
+make prims signoff
+```
+
+`make venv` creates `.venv` with `python3 -m venv .venv` and installs the package with
+`-e '.[test]'`. `make prims` draws the example primitives into build/prims, and
+`make signoff` runs `signoff run signoff/prims.toml`. `make check-prims` runs the layout
+check on every example primitive, and `make bench` prints the time to draw each one.
+
+signoff's LVS refuses a cell that holds no device, so the lone guard ring stays open in
+signoff/pending, and `gaintk check layout` stands in for it.
+
+To run the tests, you run:
+
+```
+make venv
+make test
+```
+
+Note that the Makefile runs gaintk from its own tree (with PYTHONPATH set to that tree)
+and not from the copy installed in `.venv`. signoff plants its faults in a copy of the
+project, and an installed package would run the unpatched code.
+
+## Drawing primitives
+
+A differential pair and a guard ring are drawn from the command line as follows:
+
+```
+gaintk prim pair --dev nfet_01v8 --w 4 --l 0.5 --fingers 8 --pattern ABBA --dummies 2 -o build/prims
+gaintk prim guardring --guard psub --width 10 --height 6 -o build/prims
+```
+
+The width and height of a guard ring are the inside of the ring in um, and `--guard` is
+`psub` (a p-tap ring in the substrate) or `nwell` (an n-tap ring in its n-well).
+
+The layout check reads a drawn cell and looks for its guard ring and dummies:
+
+```
+gaintk check layout build/prims/pair.gds
+```
+
+On a fault it prints `guard ring missing` or `dummy missing` and exits with a non-zero
+status. Every command can also be run as `python3 -m gaintk ...`.
+
+In a script the same pair is written like this:
+
+```python
+from gaintk.prim import DiffPair, GuardRing
+
+DiffPair(dev="nfet_01v8", w=4, l=0.5, fingers=8, pattern="ABBA", dummies=2).write("build/prims")
+```
+
+`write` places CELL.gds, CELL.spice and CELL.toml in the folder. CELL.toml holds the
+declared parameters, from which the layout check takes the ring type and the number of
+dummies. The netlist is rendered from the parameters alone, never from the drawn shapes,
+so LVS compares two independent descriptions.
+
+### DiffPair parameters
+
+| parameter | values | meaning |
+|---|---|---|
+| dev | nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt | device type |
+| w | um per finger, inside the PDK's model bins | finger width |
+| l | um, inside the PDK's model bins | gate length |
+| fingers | 1 or more per device, as the pattern allows | fingers of each device |
+| pattern | ABBA or ABAB | placement of the two devices |
+| dummies | 0 or more per row end | dummy gates at each end of the row |
+
+In pattern ABBA the devices are built from units of two fingers around a shared drain,
+placed in A B B A order, so the number of fingers must be a multiple of 4. In pattern
+ABAB the units are interdigitated, and the number of fingers must be even. Dummies sit
+on their own diffusion, with gate, source and drain tied to the bulk rail.
+
+| port | net |
+|---|---|
+| DA | drain of device A |
+| DB | drain of device B |
+| GA | gate of device A |
+| GB | gate of device B |
+| S | common source |
+| B | bulk, guard ring and dummies |
+
+### Layout of a pair
+
+The row is placed inside its guard ring, with the gate tracks above it and the source
+and drain tracks below it, all on met2. From the row down, the tracks are S, DA, DB and
+a second S, so that DA and DB have the same neighbours. Every drain strip runs down to
+the DB track, whichever track it is connected to, so that both drains cross the same
+wires. Above the row, GA and GB lie between two bulk shields tied to the ring for the
+same reason. The pair's own rows in signoff/prims.toml hold the extracted drain and gate
+capacitance of the two sides within 1 % of each other at every corner. The benches that
+measure them are in designs/prims/benches.
+
+## Packages
+
+Every package named in the plan is served from PyPI: klayout, jinja2, numpy, scipy,
+spicelib, click, rich and pytest.
