@@ -18,8 +18,11 @@ prims:
 	$(GAINTK) prim pair --dev pfet_01v8 --w 2 --l 1 --fingers 4 --pattern ABAB --dummies 1 --name pair_pfet -o $(PRIMS)
 	$(GAINTK) prim guardring --guard psub --width 10 --height 6 -o $(PRIMS)
 
+# the declarations here are the example calls', not what the generator wrote beside its cells
 check-prims:
-	$(GAINTK) check layout $(PRIMS)/pair.gds $(PRIMS)/pair_pfet.gds $(PRIMS)/guardring.gds
+	$(GAINTK) check layout --guard psub --dummies 2 $(PRIMS)/pair.gds
+	$(GAINTK) check layout --guard nwell --dummies 1 $(PRIMS)/pair_pfet.gds
+	$(GAINTK) check layout --guard psub --dummies 0 $(PRIMS)/guardring.gds
 
 test:
 	$(PYTHON) -m pytest -q

@@ -8,8 +8,8 @@ could fail. This table follows the findings of "Design review of the first plan"
 (sections R1 to R10) and tells you, for each one, the failing case, how serious it is,
 the fix that the plan now carries and the test or run that covers it.
 
-Only the primitives DiffPair and GuardRing, their layout check and the prims sign-off
-are built so far. A finding whose part is not built yet names the step of the "Order of
+Only the primitives DiffPair and GuardRing, their layout check, their capacitance
+balance benches and the prims sign-off are built so far. A finding whose part is not built yet names the step of the "Order of
 work" section of "gainstage-layout-kit architecture" that will cover it, and no test is
 claimed for it until that step exists.
 
@@ -58,9 +58,10 @@ claimed for it until that step exists.
      - serious
      - The summing nodes are pins of integ1 (SUMP, SUMN) in the schematic and the
        layout, and every net that a bench probes is a labelled pin.
-     - step 3: the six benches, with a test that each probed net in the bench decks is a
-       pin (not built yet). step 5: the integrator's layout and
-       ``signoff run --only faults`` on the first layout (not built yet)
+     - tests/test_decks.py fails on any probe into a cell in every bench deck, today
+       the two pair benches. step 3: the six benches of integ1 (not built yet). step 5:
+       the integrator's layout and ``signoff run --only faults`` on the first layout
+       (not built yet)
    * - R4
      - The top-plate switch is lifted above VDD by the bottom-plate step.
      - A 1.6 V bottom-plate step in 0.2 ns lifts the channel of a 10/0.15 nfet_01v8
@@ -127,8 +128,9 @@ claimed for it until that step exists.
      - minor
      - Every figure of a bench comes from one analysis with no ``reset`` or
        ``alterparam``.
-     - step 3: the six benches, with a test that checks the decks for ``reset`` and
-       ``alterparam`` (not built yet)
+     - tests/test_decks.py checks every bench deck for ``reset``, ``alterparam`` and
+       ``.options seed``, today the two pair benches. step 3: the six benches of integ1
+       (not built yet)
    * - R10
      - Only the lock can mark a row out of reach.
      - A project row with the locked row's name is refused ("needs a name of its own"),

@@ -61,15 +61,24 @@ def check():
 
 
 @check.command()
+@click.option("--guard", type=click.Choice(["psub", "nwell"]), help="declared ring type, in place of CELL.toml")
+@click.option("--dummies", type=click.IntRange(min=0), help="declared dummies per row end, in place of CELL.toml")
 @click.argument("layouts", nargs=-1, required=True)
-def layout(layouts):
-    """Check each primitive's guard ring and dummies by device extraction on its GDS."""
-    from gaintk.checks.layout import CheckError, check_layout
+def layout(layouts, guard, dummies):
+    """Check each primitive's guard ring and dummies by device extraction on its GDS.
 
+    The declared ring type and dummies come from --guard and --dummies, or else from the
+    parameters written beside the layout (CELL.toml).
+    """
+    from gaintk.checks.layout import CheckError, Declaration, check_layout
+
+    if (guard is None) != (dummies is None):
+        raise click.UsageError("give --guard and --dummies together, or neither")
+    declaration = Declaration(guard, dummies) if guard else None
     failed, broken = 0, 0
     for path in layouts:
         try:
-            report = check_layout(path)
+            report = check_layout(path, declaration)
         except (CheckError, KitError) as error:
             click.echo(f"{path}: cannot check: {error}")
             broken += 1

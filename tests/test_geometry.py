@@ -17,8 +17,14 @@ def shapes(gds):
     layout = kdb.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
-    return {(info.layer, info.datatype): kdb.Region(top.begin_shapes_rec(index))
-            for index, info in zip(layout.layer_indexes(), layout.layer_infos())}
+    result = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        # copy the shapes out, because a region built on the iterator dies with its layout
+        region = kdb.Region()
+        region.insert(top.begin_shapes_rec(index))
+        result[(info.layer, info.datatype)] = region
+    return result
 
 
 @pytest.mark.parametrize("primitive, parameters", CELLS, ids=["pair", "pair_lvt", "ring"])
@@ -65,3 +71,26 @@ def test_pins_implant_and_well(tmp_path, dev, implant, well):
         assert (diff - drawn[well]).is_empty()
     else:
         assert (64, 20) not in drawn
+
+
+MISS_ENDS = pytest.mark.xfail(strict=True, reason="miss:pair_abba_ends, device A takes both ends of the row")
+
+
+@pytest.mark.parametrize("pattern, fingers", [
+    ("ABBA", 8), ("ABBA", 16), ("ABAB", 4), ("ABAB", 6),
+    pytest.param("ABBA", 4, marks=MISS_ENDS), pytest.param("ABBA", 12, marks=MISS_ENDS),
+])
+def test_both_devices_see_the_same_diffusion_edges(tmp_path, pattern, fingers):
+    # the distances from each gate to the two ends of its diffusion set its stress
+    pair = DiffPair(fingers=fingers, pattern=pattern, dummies=1)
+    pair.write(tmp_path)
+    drawn = shapes(tmp_path / "pair.gds")
+    islands, active = pair.islands()
+    island = sorted((p.bbox() for p in drawn[(65, 20)].each()), key=lambda b: b.left)[active]
+    gates = sorted((p.bbox() for p in (drawn[(66, 20)] & drawn[(65, 20)]).each() if island.contains(p.bbox().center())),
+                   key=lambda b: b.left)
+    assert len(gates) == 2 * fingers
+    edges = {"GA": [], "GB": []}
+    for net, gate in zip(islands[active].gates, gates):
+        edges[net].append(tuple(sorted((gate.left - island.left, island.right - gate.right))))
+    assert sorted(edges["GA"]) == sorted(edges["GB"])

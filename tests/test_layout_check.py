@@ -189,3 +189,25 @@ def test_garbled_declaration_fails(tmp_path):
     gds = draw(tmp_path, **NPAIR)
     gds.with_suffix(".toml").write_text("dev = nfet_01v8\n")
     assert gaintk("check", "layout", str(gds)).returncode == 2
+
+
+def test_dummy_of_another_width_is_not_counted(tmp_path):
+    gds = draw(tmp_path, **NPAIR)
+    edit = Edit(gds)
+    islands = sorted((p.bbox() for p in edit.region("diff").each()), key=lambda b: b.left)
+    left = islands[0]
+    narrower = kdb.Box(left.left, left.bottom, left.right, left.top - 1000)
+    edit.replace("diff", edit.region("diff") - kdb.Region(left) + kdb.Region(narrower))
+    assert messages(edit.save(tmp_path, "narrow")) == [
+        "dummy missing: row at y = 2 um, left end holds 0 of 2 dummies"]
+
+
+def test_declaration_on_the_command_line_wins(tmp_path):
+    gds = draw(tmp_path, **NPAIR)
+    result = gaintk("check", "layout", "--guard", "psub", "--dummies", "3", str(gds))
+    assert result.returncode == 1
+    assert "dummy missing: row at y = 2 um, left end holds 2 of 3 dummies" in result.stdout
+    gds.with_suffix(".toml").unlink()
+    assert gaintk("check", "layout", "--guard", "psub", "--dummies", "2", str(gds)).returncode == 0
+    assert gaintk("check", "layout", "--guard", "nwell", "--dummies", "2", str(gds)).returncode == 1
+    assert gaintk("check", "layout", "--guard", "psub", str(gds)).returncode == 2

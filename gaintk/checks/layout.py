@@ -104,7 +104,7 @@ class Extraction:
         psub.insert(everything - nwell)
         self.layers = {"nwell": nwell, "psub": psub}
 
-        # device recognition
+        # recognise devices
         pdiff, ndiff = diff & psdm, diff & nsdm
         gate_n, gate_p = poly & ndiff, poly & pdiff
         nsd, psd = ndiff - gate_n, pdiff - gate_p
@@ -122,7 +122,7 @@ class Extraction:
         l2n.extract_devices(kdb.DeviceExtractorMOS4Transistor("PMOS"),
                             {"SD": psd, "G": gate_p, "P": poly, "W": nwell})
 
-        # connectivity
+        # connect layers and labels
         for lower, upper in ((nsd, licon), (psd, licon), (poly, licon), (self.ptap, licon),
                              (self.ntap, licon), (licon, li), (li, mcon), (mcon, met1),
                              (met1, via), (via, met2), (self.ntap, nwell), (self.ptap, psub)):
@@ -144,7 +144,7 @@ class Extraction:
                 net = device.net_for_terminal(terminal.id())
                 nets[terminal.name] = net.cluster_id if net else None
             centre = device.trans.disp
-            result.append(Gate(klass.name, nets, centre.x, centre.y))
+            result.append(Gate(klass.name, nets, centre.x, centre.y, device.parameter("W"), device.parameter("L")))
         return result
 
     def ring_net(self, polygon, tap):
@@ -162,9 +162,14 @@ class Gate:
     nets: dict
     x: float
     y: float
+    w: float
+    l: float
 
     def tied_to(self, net):
         return all(self.nets.get(t) == net for t in ("S", "G", "D"))
+
+    def size(self):
+        return round(self.w, 3), round(self.l, 3)
 
 
 def find_ring(extraction, guard):
@@ -178,17 +183,32 @@ def find_ring(extraction, guard):
     return None
 
 
+def rows_of(gates):
+    """Group gates whose channels overlap in y into rows, each sorted left to right."""
+    rows = []
+    for gate in sorted(gates, key=lambda g: g.y - g.w / 2):
+        if rows and gate.y - gate.w / 2 < max(g.y + g.w / 2 for g in rows[-1]):
+            rows[-1].append(gate)
+        else:
+            rows.append([gate])
+    return [sorted(row, key=lambda g: g.x) for row in rows]
+
+
 def count_dummies(gates, bulk):
-    """Count the dummies at each end of each row of gates, left and right."""
-    rows = {}
-    for gate in gates:
-        rows.setdefault(round(gate.y, 3), []).append(gate)
+    """Count the dummies at each end of each row: gates tied to the bulk and sized as the row's active gates."""
     counts = []
-    for y in sorted(rows):
-        row = sorted(rows[y], key=lambda g: g.x)
-        left = next((i for i, g in enumerate(row) if not g.tied_to(bulk)), len(row))
-        right = next((i for i, g in enumerate(reversed(row)) if not g.tied_to(bulk)), len(row))
-        counts.append((y, left, right, len(row)))
+    for row in rows_of(gates):
+        active = [g for g in row if not g.tied_to(bulk)]
+        sizes = [g.size() for g in active]
+        size = max(sorted(set(sizes)), key=sizes.count) if sizes else None
+
+        def dummy(gate):
+            return gate.tied_to(bulk) and gate.size() == size
+
+        left = next((i for i, g in enumerate(row) if not dummy(g)), len(row))
+        right = next((i for i, g in enumerate(reversed(row)) if not dummy(g)), len(row))
+        y = sum(g.y for g in active or row) / len(active or row)
+        counts.append((round(y, 3), left, right, len(active)))
     return counts
 
 
@@ -219,9 +239,9 @@ def check_layout(gds, declaration=None):
         return report
     report.add(True, f"a closed {kind} ring on net {net.name} encloses all {len(gates)} gates")
 
-    for y, left, right, total in count_dummies(gates, net.cluster_id):
+    for y, left, right, active in count_dummies(gates, net.cluster_id):
         where = f"row at y = {y:g} um"
-        if total - left < 1:
+        if not active:
             report.add(False, f"{DUMMY_MISSING}: {where} holds no active gate")
             continue
         for end, count in (("left", left), ("right", right)):

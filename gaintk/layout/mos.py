@@ -84,13 +84,13 @@ def draw_row(canvas, w_nm, l_nm, islands, x0=0, y0=0):
         row.diffs.append(diff)
         gate_x = [x + end_extension() + i * pitch for i in range(count)]
 
-        # gates
+        # draw gates
         for net, gx in zip(island.gates, gate_x):
             poly = Box(gx, y0 - rule("poly.8"), gx + l_nm, bar_y0)
             canvas.rect("poly", poly)
             row.gates.append((net, Box(gx, y0, gx + l_nm, y0 + w_nm)))
 
-        # source and drain strips
+        # draw source and drain strips
         for j, net in enumerate(island.strips):
             cx = x + end_extension() - rule("licon.11") - licon // 2 + j * pitch
             area = Box(cx - licon // 2, y0 + rule("licon.5c"), cx + licon // 2, y0 + w_nm - rule("licon.5c"))
@@ -103,7 +103,7 @@ def draw_row(canvas, w_nm, l_nm, islands, x0=0, y0=0):
             met1 = Box(cx - licon // 2 - m1_side, cuts.y0 - m1_end, cx + licon // 2 + m1_side, cuts.y1 + m1_end)
             row.strips.append(Strip(net, index, canvas.rect("met1", met1)))
 
-        # poly bars with their contacts
+        # draw poly bars with their contacts
         for first, last in island.bars:
             left, right = gate_x[first], gate_x[last] + l_nm
             middle = (left + right) // 2

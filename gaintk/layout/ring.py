@@ -33,7 +33,7 @@ def tap_ring(canvas, inner, kind, net="B"):
         for layer in ("tap", "li", "met1"):
             canvas.rect(layer, side)
 
-    # contacts, with the left and right sides kept clear of the corners
+    # place contacts, keeping the left and right sides clear of the corners
     along, mcon_end = rule("licon.7"), rule("m1.5")
     for index, side in enumerate(sides):
         if index < 2:
@@ -43,7 +43,7 @@ def tap_ring(canvas, inner, kind, net="B"):
             cut_array(canvas, "licon", side.grow(0, -along))
             cut_array(canvas, "mcon", side.grow(0, -rule("ct.2")))
 
-    # implant and well
+    # draw implant and well
     implant = "psdm" if kind == "psub" else "nsdm"
     grow = rule("nsd.5a")
     for side in sides:

@@ -85,9 +85,6 @@ class Canvas:
         self.cell.shapes(self.layer(f"{metal}.label")).insert(
             kdb.Text(text, kdb.Trans(box.cx, box.cy)))
 
-    def region(self, name):
-        return kdb.Region(self.cell.begin_shapes_rec(self.layer(name)))
-
     def bbox(self):
         return self.cell.bbox()
 

@@ -14,6 +14,8 @@ PATTERNS = {
     "ABAB": ("AB", 2),
 }
 
+SWAP = str.maketrans("AB", "BA")
+
 TRACK_NM = 300
 TRACK_PITCH_NM = 500
 RING_CLEARANCE_NM = 400
@@ -51,8 +53,13 @@ class DiffPair(Primitive):
         return sky130.DEVICES[self.dev]
 
     def units(self):
+        """Units of two fingers left to right, one letter each."""
         letters, period = PATTERNS[self.pattern]
-        return letters * (self.fingers // period)
+        periods = self.fingers // period
+        if self.pattern == "ABAB":
+            return letters * periods
+        # alternate ABBA with BAAB so that each device takes one end of the row
+        return "".join(letters if k % 2 == 0 else letters.translate(SWAP) for k in range(periods))
 
     def islands(self):
         """Return the row's islands and the index of the active one."""
@@ -80,7 +87,7 @@ class DiffPair(Primitive):
         def via_at(x, y):
             return canvas.rect("via", Box(x - via // 2, y - via // 2, x + via // 2, y + via // 2))
 
-        # source and drain tracks below the row
+        # route sources and drains below the row
         strips = [s for s in row.strips if s.island == active]
         lowest = min(s.met1.y0 for s in strips)
         x0, x1 = active_diff.x0 - 100, active_diff.x1 + 100
@@ -97,7 +104,7 @@ class DiffPair(Primitive):
                 bottom = drain_bottom
             canvas.rect("met1", Box(strip.met1.x0, bottom, strip.met1.x1, strip.met1.y1))
 
-        # gate tracks above the row
+        # route gates above the row
         bars = [b for b in row.bars if b.island == active]
         highest = max(b.met1.y1 for b in bars)
         above = {net: track(highest + TRACK_PITCH_NM * (k + 2), x0, x1) for k, net in enumerate(("GA", "GB"))}
@@ -111,13 +118,13 @@ class DiffPair(Primitive):
         for net, box in below + list(above.items()):
             canvas.pin("met2", net, box)
 
-        # implant, threshold adjust
+        # draw implant and threshold layer
         diffs = bound(row.diffs)
         canvas.rect("nsdm" if self.device.polarity == "n" else "psdm", diffs.grow(rule("nsd.5a")))
         if self.device.lvt:
             canvas.rect("lvtn", diffs.grow(rule("lvtn.4b")))
 
-        # guard ring, with the dummies tied to it
+        # draw the guard ring and tie the dummies to it
         top = max(box.y1 for box in above.values()) + TRACK_PITCH_NM
         metal_bottom = min(min(s.met1.y0 for s in row.strips), below[-1][1].cy - via // 2 - via_end)
         inner = Box(diffs.x0 - RING_CLEARANCE_NM, metal_bottom - RING_CLEARANCE_NM,
