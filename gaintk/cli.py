@@ -4,6 +4,7 @@ import sys
 
 import click
 
+from gaintk.layout.ring import KINDS
 from gaintk.pdk.sky130 import KitError
 from gaintk.prim import DiffPair, GuardRing, ParameterError
 
@@ -61,7 +62,7 @@ def check():
 
 
 @check.command()
-@click.option("--guard", type=click.Choice(["psub", "nwell"]), help="declared ring type, in place of CELL.toml")
+@click.option("--guard", type=click.Choice(KINDS), help="declared ring type, in place of CELL.toml")
 @click.option("--dummies", type=click.IntRange(min=0), help="declared dummies per row end, in place of CELL.toml")
 @click.argument("layouts", nargs=-1, required=True)
 def layout(layouts, guard, dummies):

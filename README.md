@@ -97,7 +97,8 @@ In pattern ABBA the devices are built from units of two fingers around a shared 
 placed in A B B A order, so the number of fingers must be a multiple of 4. Successive
 periods alternate between ABBA and BAAB, so that with a multiple of 8 fingers each
 device takes one end of the row and both see the same distances to the diffusion edges.
-With 4, 12 or 20 fingers device A takes both ends, which is listed in signoff/pending. In pattern
+With an odd multiple of 4 fingers (4, 12, 20 and on) device A takes both ends, which is
+listed in signoff/pending. In pattern
 ABAB the units are interdigitated, and the number of fingers must be even. Note that
 ABAB is not common-centroid: the centroid of A lies one unit to the left of that of B,
 so a linear gradient along the row leaves an offset that ABBA cancels. Dummies sit
