@@ -17,6 +17,8 @@ prims:
 	$(GAINTK) prim pair --dev nfet_01v8 --w 4 --l 0.5 --fingers 8 --pattern ABBA --dummies 2 -o $(PRIMS)
 	$(GAINTK) prim pair --dev pfet_01v8 --w 2 --l 1 --fingers 4 --pattern ABAB --dummies 1 --name pair_pfet -o $(PRIMS)
 	$(GAINTK) prim guardring --guard psub --width 10 --height 6 -o $(PRIMS)
+	$(GAINTK) prim mirror --dev pfet_01v8 --ratio 1:4 --guard nwell -o $(PRIMS)
+	$(GAINTK) prim switch --kind tgate --ndev nfet_01v8_lvt --wn 2.5 --ln 0.15 --pdev pfet_01v8_lvt --wp 5 --lp 0.35 --fingers 4 --dummies 1 -o $(PRIMS)
 
 # the declarations here are the example calls', not what the generator wrote beside its cells
 check-prims:

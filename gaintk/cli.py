@@ -6,7 +6,7 @@ import click
 
 from gaintk.layout.ring import KINDS
 from gaintk.pdk.sky130 import KitError
-from gaintk.prim import DiffPair, GuardRing, ParameterError
+from gaintk.prim import DiffPair, GuardRing, Mirror, ParameterError, Switch
 
 
 def build(primitive, output, **parameters):
@@ -54,6 +54,37 @@ def pair(output, **parameters):
 def guardring(output, **parameters):
     """A closed tap ring with its pin B."""
     build(GuardRing, output, **parameters)
+
+
+@prim.command()
+@click.option("--dev", default="nfet_01v8", show_default=True)
+@click.option("--w", type=float, default=2.0, show_default=True, help="width per finger, um")
+@click.option("--l", type=float, default=1.0, show_default=True, help="length, um")
+@click.option("--ratio", default="1:4", show_default=True, help="reference to output units, N:M")
+@click.option("--guard", default="", help="psub for NMOS, nwell for PMOS  [default: the device's]")
+@click.option("--dummies", type=int, default=1, show_default=True, help="dummy gates per row end")
+@click.option("--name", default="mirror", show_default=True)
+@click.option("-o", "--output", type=click.Path(file_okay=False), default=".", show_default=True)
+def mirror(output, **parameters):
+    """A current mirror of two-finger units, the reference units spread among the outputs."""
+    build(Mirror, output, **parameters)
+
+
+@prim.command()
+@click.option("--kind", default="tgate", show_default=True, help="nmos, pmos or tgate")
+@click.option("--ndev", default="nfet_01v8_lvt", show_default=True)
+@click.option("--wn", type=float, default=2.5, show_default=True, help="NMOS width per finger, um")
+@click.option("--ln", type=float, default=0.15, show_default=True, help="NMOS length, um")
+@click.option("--pdev", default="pfet_01v8_lvt", show_default=True)
+@click.option("--wp", type=float, default=5.0, show_default=True, help="PMOS width per finger, um")
+@click.option("--lp", type=float, default=0.35, show_default=True, help="PMOS length, um")
+@click.option("--fingers", type=int, default=4, show_default=True, help="fingers per device")
+@click.option("--dummies", type=int, default=1, show_default=True, help="dummy gates per row end")
+@click.option("--name", default="switch", show_default=True)
+@click.option("-o", "--output", type=click.Path(file_okay=False), default=".", show_default=True)
+def switch(output, **parameters):
+    """An NMOS, PMOS or transmission-gate switch, each device in its own guard ring."""
+    build(Switch, output, **parameters)
 
 
 @main.group()

@@ -16,6 +16,11 @@ def stand_in(deck, name, drains, gates):
     cell = (f".subckt {name} DA DB GA GB S B\n"
             f"CDA DA S {drains[0]}f\nCDB DB S {drains[1]}f\n"
             f"CGA GA B {gates[0]}f\nCGB GB B {gates[1]}f\n.ends\n")
+    return stand_in_with(deck, cell)
+
+
+def stand_in_with(deck, cell):
+    """Drop the deck's kit and cell lines and put a stand-in cell after its parameters."""
     lines = []
     for line in deck.read_text().splitlines():
         if line.lower().startswith((".lib", ".include")):
@@ -26,10 +31,10 @@ def stand_in(deck, name, drains, gates):
     return "\n".join(lines) + "\n"
 
 
-def figures(text):
+def figures(text, names=("cd_imbalance_pct", "cg_imbalance_pct")):
     found = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M))
-    if not {"cd_imbalance_pct", "cg_imbalance_pct"} <= found.keys():
-        raise ValueError("the bench printed no imbalance figures")
+    if not set(names) <= found.keys():
+        raise ValueError(f"the bench printed none of {', '.join(names)}")
     return {k: float(v) for k, v in found.items()}
 
 
@@ -65,3 +70,32 @@ def test_deck_without_its_cell_prints_no_figure(tmp_path):
     text = stand_in(BENCHES / deck, "other", (10, 10), (50, 50))
     with pytest.raises(ValueError):
         figures(run(tmp_path, deck, text))
+
+
+def switch_stand_in(ohms_at_low, ohms_at_high, name="switch"):
+    """The switch deck on a resistor that moves linearly from one value at A = 0 to another at A = vdd."""
+    cell = (f".subckt {name} A Z G GB BN BP\n"
+            f"BR A Z I = V(A, Z) / ({ohms_at_low} + ({ohms_at_high} - {ohms_at_low}) * V(A) / 1.8)\n.ends\n")
+    return stand_in_with(BENCHES / "switch_ron.sp", cell)
+
+
+def switch_figures(text):
+    return figures(text, ("ron_peak_kohm", "ron_vcm_kohm"))
+
+
+@pytest.mark.parametrize("low, high", [(1000, 2000), (2000, 1000)], ids=["peak_high", "peak_low"])
+def test_switch_peak_against_hand_calculation(tmp_path, low, high):
+    # the peak lies at whichever end is higher, and mid-supply reads the mean of the two ends
+    values = switch_figures(run(tmp_path, "switch_ron.sp", switch_stand_in(low, high)))
+    assert values["ron_peak_kohm"] == pytest.approx(2.0, rel=1e-3)
+    assert values["ron_vcm_kohm"] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_switch_just_past_the_limit(tmp_path):
+    values = switch_figures(run(tmp_path, "switch_ron.sp", switch_stand_in(2901, 1000)))
+    assert values["ron_peak_kohm"] > 2.9
+
+
+def test_switch_deck_without_its_cell_prints_no_figure(tmp_path):
+    with pytest.raises(ValueError):
+        switch_figures(run(tmp_path, "switch_ron.sp", switch_stand_in(1000, 1000, name="other")))

@@ -4,13 +4,16 @@ import klayout.db as kdb
 import pytest
 
 from gaintk.pdk import sky130
-from gaintk.prim import DiffPair, GuardRing
+from gaintk.prim import DiffPair, GuardRing, Mirror, Switch
 
 CELLS = [
     (DiffPair, dict(dev="nfet_01v8", w=4, l=0.5, fingers=8, pattern="ABBA", dummies=2, name="pair")),
     (DiffPair, dict(dev="pfet_01v8_lvt", w=2, l=0.35, fingers=4, pattern="ABAB", dummies=1, name="pair")),
     (GuardRing, dict(guard="nwell", width=3.5, height=2.25, name="ring")),
+    (Mirror, dict(dev="pfet_01v8", w=2, l=1, ratio="1:4", guard="nwell", dummies=1, name="mirror")),
+    (Switch, dict(kind="tgate", fingers=3, dummies=1, name="switch")),
 ]
+IDS = ["pair", "pair_lvt", "ring", "mirror", "switch"]
 
 
 def shapes(gds):
@@ -27,7 +30,7 @@ def shapes(gds):
     return result
 
 
-@pytest.mark.parametrize("primitive, parameters", CELLS, ids=["pair", "pair_lvt", "ring"])
+@pytest.mark.parametrize("primitive, parameters", CELLS, ids=IDS)
 def test_same_parameters_give_same_geometry(tmp_path, primitive, parameters):
     first, second = tmp_path / "first", tmp_path / "second"
     primitive(**parameters).write(first)
@@ -39,7 +42,7 @@ def test_same_parameters_give_same_geometry(tmp_path, primitive, parameters):
     assert all((one[key] ^ two[key]).is_empty() for key in one)
 
 
-@pytest.mark.parametrize("primitive, parameters", CELLS, ids=["pair", "pair_lvt", "ring"])
+@pytest.mark.parametrize("primitive, parameters", CELLS, ids=IDS)
 def test_every_vertex_on_the_grid(tmp_path, primitive, parameters):
     primitive(**parameters).write(tmp_path)
     for region in shapes(tmp_path / f"{parameters['name']}.gds").values():
@@ -94,3 +97,24 @@ def test_both_devices_see_the_same_diffusion_edges(tmp_path, pattern, fingers):
     for net, gate in zip(islands[active].gates, gates):
         edges[net].append(tuple(sorted((gate.left - island.left, island.right - gate.right))))
     assert sorted(edges["GA"]) == sorted(edges["GB"])
+
+
+@pytest.mark.parametrize("reference, output", [(1, 4), (2, 4), (2, 3), (4, 1), (3, 6), (1, 3), (3, 1), (1, 1)])
+def test_mirror_units_share_their_centroid_where_they_can(reference, output):
+    # a reference of odd count among an even number of units cannot sit symmetrically
+    units = Mirror(ratio=f"{reference}:{output}").units()
+    symmetric = not (reference % 2 and (reference + output) % 2 == 0)
+    assert (units == units[::-1]) == symmetric
+    if reference > 1 and output > 1:
+        assert "RR" not in units
+
+
+def test_switch_rings_sit_side_by_side(tmp_path):
+    Switch(kind="tgate", name="switch").write(tmp_path)
+    drawn = shapes(tmp_path / "switch.gds")
+    taps = sorted((p.bbox() for p in drawn[(65, 44)].merged().each()), key=lambda b: b.left)
+    wells = list(drawn[(64, 20)].merged().each())
+    assert len(taps) == 2 and len(wells) == 1
+    # the n-well holds the PMOS ring on the right and keeps difftap.11 from the p-tap ring
+    assert wells[0].bbox().contains(taps[1].center()) and not wells[0].bbox().overlaps(taps[0])
+    assert wells[0].bbox().left - taps[0].right >= sky130.rule("difftap.11")

@@ -3,7 +3,7 @@
 import pytest
 
 from conftest import gaintk
-from gaintk.prim import DiffPair, GuardRing, ParameterError
+from gaintk.prim import DiffPair, GuardRing, Mirror, ParameterError, Switch
 
 BAD = [
     (["pair", "--dev", "nfet_05v0_nvt"], "--dev"),
@@ -26,6 +26,28 @@ BAD = [
     (["guardring", "--width", "0.995"], "--width"),
     (["guardring", "--height", "2.001"], "--height"),
     (["pair", "--name", "pair/1"], "--name"),
+    (["mirror", "--ratio", "1:0"], "--ratio"),
+    (["mirror", "--ratio", "0:4"], "--ratio"),
+    (["mirror", "--ratio", "1.5:4"], "--ratio"),
+    (["mirror", "--ratio", "1-4"], "--ratio"),
+    (["mirror", "--ratio", "-1:4"], "--ratio"),
+    (["mirror", "--ratio", ""], "--ratio"),
+    (["mirror", "--dev", "nokit"], "--dev"),
+    (["mirror", "--dev", "pfet_01v8", "--guard", "psub"], "--guard"),
+    (["mirror", "--dev", "nfet_01v8", "--guard", "nwell"], "--guard"),
+    (["mirror", "--guard", "nokit"], "--guard"),
+    (["mirror", "--w", "0.415"], "--w"),
+    (["mirror", "--dummies", "-1"], "--dummies"),
+    (["switch", "--kind", "nokit"], "--kind"),
+    (["switch", "--ndev", "pfet_01v8"], "--ndev"),
+    (["switch", "--pdev", "nfet_01v8_lvt"], "--pdev"),
+    (["switch", "--ndev", "nokit"], "--ndev"),
+    (["switch", "--kind", "pmos", "--pdev", "nokit"], "--pdev"),
+    (["switch", "--wn", "0.415"], "--wn"),
+    (["switch", "--lp", "0.345"], "--lp"),
+    (["switch", "--kind", "nmos", "--ln", "0.145"], "--ln"),
+    (["switch", "--fingers", "0"], "--fingers"),
+    (["switch", "--dummies", "-1"], "--dummies"),
     (["guardring", "--name", "9ring"], "--name"),
 ]
 
@@ -44,6 +66,15 @@ def test_limits_themselves_are_accepted(tmp_path):
     DiffPair(dev="pfet_01v8_lvt", l=0.35, fingers=4)
     DiffPair(w=1010, l=20.2)
     GuardRing(width=1.0, height=1.0)
+    Mirror(ratio="1:1", dummies=0)
+    Switch(kind="nmos", ndev="nfet_01v8", wn=0.42, ln=0.15, fingers=1, dummies=0)
+    Switch(kind="pmos", pdev="pfet_01v8_lvt", wp=0.42, lp=0.35)
+
+
+def test_unused_side_of_a_switch_is_not_read():
+    # an NMOS switch takes no PMOS parameters, so a bad one is neither checked nor written
+    switch = Switch(kind="nmos", pdev="nokit")
+    assert "pdev" not in switch.parameters() and "wp" not in switch.parameters()
 
 
 @pytest.mark.parametrize("parameters, name", [

@@ -3,5 +3,7 @@
 from gaintk.prim.base import ParameterError
 from gaintk.prim.diffpair import DiffPair
 from gaintk.prim.guardring import GuardRing
+from gaintk.prim.mirror import Mirror
+from gaintk.prim.switch import Switch
 
-__all__ = ["DiffPair", "GuardRing", "ParameterError"]
+__all__ = ["DiffPair", "GuardRing", "Mirror", "ParameterError", "Switch"]

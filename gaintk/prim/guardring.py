@@ -39,7 +39,3 @@ class GuardRing(Primitive):
         inner = Box(0, 0, nm(self.width), nm(self.height))
         return tap_ring(canvas, inner, self.guard)
 
-    @staticmethod
-    def around(canvas, inner, guard):
-        """Draw the ring of a primitive around its inside box."""
-        return tap_ring(canvas, inner, guard)

@@ -124,6 +124,73 @@ same reason. The pair's own rows in signoff/prims.toml hold the extracted drain 
 capacitance of the two sides within 1 % of each other at every corner. The benches that
 measure them are in designs/prims/benches.
 
+### Mirror
+
+A current mirror is drawn from two-finger units of one device, each unit around its own
+drain strip, with all gates on G:
+
+```
+gaintk prim mirror --dev pfet_01v8 --ratio 1:4 --guard nwell -o build/prims
+```
+
+The N reference units are spread evenly among the M output units, symmetrically about the
+middle of the row, so a 1:4 mirror reads O O R O O and a 2:4 mirror O R O O R O. The
+reference and the output share their centroid unless N is odd and N + M is even (1:3,
+3:1), where no symmetric placement exists and the reference sits half a unit off the
+middle. The gate is a pin of its own, so you tie G to DR at the level above for a diode
+reference, or drive it from a bias line. Below the row the tracks are S, DR, DO and a
+second S, as in the pair.
+
+| parameter | values | meaning |
+|---|---|---|
+| dev | nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt | device type |
+| w, l | um, inside the PDK's model bins | finger width and gate length |
+| ratio | N:M, two positive integers | reference units to output units, two fingers each |
+| guard | psub for NMOS, nwell for PMOS | guard ring, taken from the device when omitted |
+| dummies | 0 or more per row end | dummy gates at each end of the row |
+
+| port | net |
+|---|---|
+| DR | drain of the reference |
+| DO | drain of the output |
+| G | common gate |
+| S | common source |
+| B | bulk, guard ring and dummies |
+
+### Switch
+
+A switch is an NMOS device, a PMOS device or a transmission gate of both, with `fingers`
+gates between alternating A and Z strips:
+
+```
+gaintk prim switch --kind tgate --ndev nfet_01v8_lvt --wn 2.5 --ln 0.15 --pdev pfet_01v8_lvt --wp 5 --lp 0.35 --fingers 4 --dummies 1 -o build/prims
+```
+
+In a transmission gate the NMOS row sits in a p-tap ring and the PMOS row to its right in
+an n-tap ring in its own n-well, and the A and Z tracks run below both rows through both
+rings. Each ring carries its own bulk pin, so that the n-well can go to VDD and the
+substrate ring to ground. An `nmos` switch takes only ndev, wn and ln, and a `pmos`
+switch only pdev, wp and lp. The other side's parameters are then neither checked nor
+written to CELL.toml. Use nfet_01v8_lvt for switches whose terminals sit near VCM, because
+a plain nfet_01v8 there is slow at ss and -40 C.
+
+| parameter | values | meaning |
+|---|---|---|
+| kind | nmos, pmos, tgate | devices of the switch |
+| ndev, wn, ln | an NMOS device of the kit, W and L in its bins | NMOS device, um per finger |
+| pdev, wp, lp | a PMOS device of the kit, W and L in its bins | PMOS device, um per finger |
+| fingers | 1 or more per device | gates of each device |
+| dummies | 0 or more per row end | dummy gates at each end of each row |
+
+| port | nmos and pmos | tgate |
+|---|---|---|
+| A, Z | switched terminals | switched terminals |
+| G | gate | NMOS gate, on when high |
+| GB | | PMOS gate, on when low |
+| B | bulk, ring and dummies | |
+| BN | | NMOS bulk, p-tap ring and NMOS dummies |
+| BP | | PMOS bulk, n-tap ring and PMOS dummies |
+
 ## Packages
 
 Every package named in the plan is served from PyPI: klayout, jinja2, numpy, scipy,
