@@ -103,7 +103,7 @@ def test_ring_slit_inside_the_tap_is_not_a_gap(tmp_path):
 @pytest.mark.parametrize("parameters, wrong", [(NPAIR, "nwell"), (PPAIR, "psub")], ids=["nmos_ntap", "pmos_ptap"])
 def test_ring_of_wrong_type_fails(tmp_path, monkeypatch, parameters, wrong):
     original = ring_module.tap_ring
-    monkeypatch.setattr("gaintk.prim.guardring.tap_ring", lambda canvas, inner, kind: original(canvas, inner, wrong))
+    monkeypatch.setattr("gaintk.prim.row.tap_ring", lambda canvas, inner, kind, net: original(canvas, inner, wrong, net))
     gds = draw(tmp_path, **parameters)
     assert all(m.startswith("guard ring missing") for m in messages(gds))
     assert messages(gds)
