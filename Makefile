@@ -25,6 +25,7 @@ check-prims:
 	$(GAINTK) check layout --guard psub --dummies 2 $(PRIMS)/pair.gds
 	$(GAINTK) check layout --guard nwell --dummies 1 $(PRIMS)/pair_pfet.gds
 	$(GAINTK) check layout --guard psub --dummies 0 $(PRIMS)/guardring.gds
+	$(GAINTK) check layout --guard nwell --dummies 1 $(PRIMS)/mirror.gds
 
 test:
 	$(PYTHON) -m pytest -q

@@ -8,8 +8,8 @@ could fail. This table follows the findings of "Design review of the first plan"
 (sections R1 to R10) and tells you, for each one, the failing case, how serious it is,
 the fix that the plan now carries and the test or run that covers it.
 
-Only the primitives DiffPair and GuardRing, their layout check, their capacitance
-balance benches and the prims sign-off are built so far. A finding whose part is not built yet names the step of the "Order of
+Only the five primitives, their layout check, their own benches and the prims sign-off
+are built so far. A finding whose part is not built yet names the step of the "Order of
 work" section of "gainstage-layout-kit architecture" that will cover it, and no test is
 claimed for it until that step exists.
 
@@ -141,3 +141,76 @@ claimed for it until that step exists.
        row stays in signoff/pending with its best figure.
      - The lock's ``out_of_reach`` mechanism and the records in doc/attempts/ROW.md.
        No row is out of reach and no record exists yet.
+
+Second review
+-------------
+
+A second reading of the plan against the specification found four more cases (sections
+S1 to S4 of "Design review of the first plan"), and a run of the layout check on an
+instanced pair found a fifth (S5). Each of S1 to S4 was worked by hand, because none of
+their parts is built yet. Each held for the plan as it then stood, the plan now carries
+the fix, and the rule stands in the reason of the open row in signoff/pending that will
+carry it until the part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 30 25
+
+   * - id
+     - finding
+     - failing case
+     - fix
+     - coverage
+   * - S1
+     - The summing nodes float in power-down.
+     - With the clocks stopped low, SUMP and SUMN rest where leakage puts them. Cs (1 unit)
+       against Cf (4 units) pulls their common mode back by a factor of 0.8 a period, so
+       a node 0.5 V off still holds 0.5 x 0.8^6 = 131 mV after six periods (300 ns), while
+       the tail has about 0.2 V at ss. A bench that starts from an operating point can let
+       gmin hold the nodes near VCM and hide this.
+     - Switches driven by ENB hold SUMP and SUMN at VCM until the sequencer releases the
+       integrator. The wake bench displaces both nodes by an initial condition and
+       requires their common mode to settle within 10 mV of its final value as well.
+     - step 3: the power-down design and the wake bench (not built yet), held by the
+       row integ1:spec:wake in signoff/pending
+   * - S2
+     - The corner crossings are seen by one bench only.
+     - The ranges allow ff devices at 85 C and 1.71 V, where output headroom is least and
+       output resistance lowest. The corner table runs ff only at -40 C and 1.89 V, so an
+       extracted integrator with 57 dB of gain there would pass the shortest bench and
+       every table row.
+     - Every bench of integ1 is run once on the extracted netlist at each crossing (ss at
+       -40 C, ff at 85 C and 1.71 V, ss devices with low res and cap, ff devices with high
+       res and cap) before the corners count as closed.
+     - step 8 (not built yet), held by the row unmet:integ1_corner_crossings. The
+       primitives' own switch_ron row already runs at -40 C and 85 C with 1.71 V and
+       1.89 V at every corner.
+   * - S3
+     - The number coding of the stage outputs is undefined.
+     - Reading y3 as two's complement (-8 to 7) and y1, y2 as +/-8 scales stage 3 by 1/8
+       in place of 2/15, a 6.25 % error that leaves 0.125 (1 - z^-1)^3 E2 in the output.
+       Integrating both shaped errors over the band at an oversampling ratio of 16 gives
+       14.8 dB more in-band noise. A word-for-word test against a numpy combination with
+       the same coding still passes.
+     - y1 and y2 are coded +/-15 and y3 as 2 x code - 15 (units of 1/15). The in-band
+       noise of the RTL's output must match the behavioural model's within 1 dB.
+     - step 7 (not built yet), held by the rows unbuilt:cancel_h1h4 and
+       unmet:cancel_h1h4_match
+   * - S4
+     - Wake-up is counted from EN.
+     - A sequencer that takes the request at 0 ns, turns IBIAS on, waits 400 ns and then
+       raises EN, with the common mode in band at 600 ns, reports 200 ns against EN while
+       the modulator waited 600 ns.
+     - Wake is timed from the request REQ at the sequencer's input, with IBIAS off until
+       then, and the order and delays of IBIAS, EN, the precharge release and the
+       integrator release are published in the datasheet.
+     - step 3: the sequencer and the wake bench (not built yet), held by the rows
+       unbuilt:sequencer and integ1:spec:wake
+   * - S5
+     - The layout check refused hierarchy.
+     - The clean example pair placed as an R0, R90 or mirrored instance in a wrapper cell
+       was reported as "guard ring missing: the p-tap ring carries no pin label", because
+       the devices and labels were extracted into the child circuit.
+     - The check names nets through the hierarchy and finds rows in the direction in
+       which their devices are drawn.
+     - tests/test_layout_hierarchy.py, on wrapper layouts written from the example cells
