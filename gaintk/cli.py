@@ -4,7 +4,6 @@ import sys
 
 import click
 
-from gaintk.layout.ring import KINDS
 from gaintk.pdk.sky130 import KitError
 from gaintk.prim import DiffPair, GuardRing, ParameterError
 
@@ -62,20 +61,24 @@ def check():
 
 
 @check.command()
-@click.option("--guard", type=click.Choice(KINDS), help="declared ring type, in place of CELL.toml")
+@click.option("--guard", help="declared ring types (psub, nwell or psub,nwell), in place of CELL.toml")
 @click.option("--dummies", type=click.IntRange(min=0), help="declared dummies per row end, in place of CELL.toml")
 @click.argument("layouts", nargs=-1, required=True)
 def layout(layouts, guard, dummies):
     """Check each primitive's guard ring and dummies by device extraction on its GDS.
 
-    The declared ring type and dummies come from --guard and --dummies, or else from the
-    parameters written beside the layout (CELL.toml).
+    The declared ring types and dummies come from --guard and --dummies, or else from the
+    parameters written beside the layout (CELL.toml). A cell placed as instances is read
+    through its whole hierarchy.
     """
     from gaintk.checks.layout import CheckError, Declaration, check_layout
 
     if (guard is None) != (dummies is None):
         raise click.UsageError("give --guard and --dummies together, or neither")
-    declaration = Declaration(guard, dummies) if guard else None
+    try:
+        declaration = None if guard is None else Declaration(guard, dummies)
+    except CheckError as error:
+        raise click.BadParameter(str(error).split(": ", 1)[1], param_hint="--guard")
     failed, broken = 0, 0
     for path in layouts:
         try:

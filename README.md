@@ -66,8 +66,34 @@ The layout check reads a drawn cell and looks for its guard ring and dummies:
 gaintk check layout build/prims/pair.gds
 ```
 
-On a fault it prints `guard ring missing` or `dummy missing` and exits with a non-zero
-status. Every command can also be run as `python3 -m gaintk ...`.
+On a fault it prints `guard ring missing` or `dummy missing` and exits with status 1.
+An input that cannot be read, such as a missing CELL.toml or an unknown ring type, exits
+with status 2. Every command can also be run as `python3 -m gaintk ...`.
+
+The check reads the whole hierarchy of the cell, so a primitive placed as an instance
+(rotated, mirrored or several levels deep) is judged as it is drawn. Every NMOS gate must
+lie inside a closed p-tap ring and every PMOS gate inside a closed n-tap ring in its
+n-well, on a labelled net that is the gate's bulk. A wrapper can hold several rings, and
+each gate is judged against the rings that enclose it. The rows of gates are found from
+where the source and drain touch each gate, so a rotated row is still one row with two
+ends, and each end must hold the declared dummies tied to that row's bulk. A fault in a
+vertical row is reported at its x place and its bottom or top end.
+
+A cell that holds both polarities, such as a transmission-gate switch, declares both
+ring types, as `guard = "psub,nwell"` or `guard = ["psub", "nwell"]` in CELL.toml, or as
+`--guard psub,nwell` on the command line. A declared type needs its closed, labelled ring
+even when no gate of its polarity is present.
+
+A ring is named only by a label on its own tap and metal. Every p-tap ring meets the
+one substrate net, so the label of another ring in the same layout does not count.
+
+Note the limits of the check. A pair whose own ring is open or gone still counts as
+guarded when a larger ring of its type encloses it, because the check does not know
+where one primitive ends and the next begins. For the same reason, gates of one polarity
+on one line inside the same rings form one row, so two primitives placed end to end in
+one ring are counted only at the outer ends. Both are listed in signoff/pending. Gates
+off the x and y axes (an instance at 45 degrees) cannot be placed in rows, and the check
+exits with status 2.
 
 In a script the same pair is written like this:
 
@@ -79,7 +105,8 @@ DiffPair(dev="nfet_01v8", w=4, l=0.5, fingers=8, pattern="ABBA", dummies=2).writ
 
 `write` places CELL.gds, CELL.spice and CELL.toml in the folder. CELL.toml holds the
 declared parameters, from which the layout check takes the ring type and the number of
-dummies. The netlist is rendered from the parameters alone, never from the drawn shapes,
+dummies. A wrapper cell that you check on its own needs a CELL.toml of its own with
+`guard` and `dummies`. The netlist is rendered from the parameters alone, never from the drawn shapes,
 so LVS compares two independent descriptions.
 
 ### DiffPair parameters
