@@ -26,6 +26,7 @@ check-prims:
 	$(GAINTK) check layout --guard nwell --dummies 1 $(PRIMS)/pair_pfet.gds
 	$(GAINTK) check layout --guard psub --dummies 0 $(PRIMS)/guardring.gds
 	$(GAINTK) check layout --guard nwell --dummies 1 $(PRIMS)/mirror.gds
+	$(GAINTK) check layout --guard psub,nwell --dummies 1 $(PRIMS)/switch.gds
 
 test:
 	$(PYTHON) -m pytest -q
