@@ -17,12 +17,16 @@ prims:
 	$(GAINTK) prim pair --dev nfet_01v8 --w 4 --l 0.5 --fingers 8 --pattern ABBA --dummies 2 -o $(PRIMS)
 	$(GAINTK) prim pair --dev pfet_01v8 --w 2 --l 1 --fingers 4 --pattern ABAB --dummies 1 --name pair_pfet -o $(PRIMS)
 	$(GAINTK) prim guardring --guard psub --width 10 --height 6 -o $(PRIMS)
+	$(GAINTK) prim caparray --dev cap_mim_m3_1 --unit-pf 0.5 --groups 1,4 --centroid -o $(PRIMS)
+	$(GAINTK) prim caparray --dev cap_mim_m3_1 --unit-pf 0.5 --groups 1,4,1,4 --centroid --name caparray_diff -o $(PRIMS)
 
 # the declarations here are the example calls', not what the generator wrote beside its cells
 check-prims:
 	$(GAINTK) check layout --guard psub --dummies 2 $(PRIMS)/pair.gds
 	$(GAINTK) check layout --guard nwell --dummies 1 $(PRIMS)/pair_pfet.gds
 	$(GAINTK) check layout --guard psub --dummies 0 $(PRIMS)/guardring.gds
+	$(GAINTK) check layout --guard none --dummies 1 $(PRIMS)/caparray.gds
+	$(GAINTK) check layout --guard none --dummies 1 $(PRIMS)/caparray_diff.gds
 
 test:
 	$(PYTHON) -m pytest -q

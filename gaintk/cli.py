@@ -6,7 +6,7 @@ import click
 
 from gaintk.layout.ring import KINDS
 from gaintk.pdk.sky130 import KitError
-from gaintk.prim import DiffPair, GuardRing, ParameterError
+from gaintk.prim import CapArray, DiffPair, GuardRing, ParameterError
 
 
 def build(primitive, output, **parameters):
@@ -14,7 +14,8 @@ def build(primitive, output, **parameters):
     try:
         cell = primitive(**parameters)
     except ParameterError as error:
-        raise click.BadParameter(str(error).split(": ", 1)[1], param_hint=f"--{error.parameter}")
+        option = error.parameter.replace("_", "-")
+        raise click.BadParameter(str(error).split(": ", 1)[1], param_hint=f"--{option}")
     except KitError as error:
         raise click.UsageError(str(error))
     for path in cell.write(output):
@@ -56,13 +57,25 @@ def guardring(output, **parameters):
     build(GuardRing, output, **parameters)
 
 
+@prim.command()
+@click.option("--dev", default="cap_mim_m3_1", show_default=True)
+@click.option("--unit-pf", "unit_pf", type=float, default=0.5, show_default=True, help="capacitance of one unit, pF")
+@click.option("--groups", default="1,4", show_default=True, help="units of each capacitor, such as 1,4,1,4")
+@click.option("--centroid", is_flag=True, help="common-centroid placement; without it the groups follow each other")
+@click.option("--name", default="caparray", show_default=True)
+@click.option("-o", "--output", type=click.Path(file_okay=False), default=".", show_default=True)
+def caparray(output, **parameters):
+    """MIM capacitors of equal units with a ring of dummy units and an SH shield net."""
+    build(CapArray, output, **parameters)
+
+
 @main.group()
 def check():
     """The project's own checks."""
 
 
 @check.command()
-@click.option("--guard", type=click.Choice(KINDS), help="declared ring type, in place of CELL.toml")
+@click.option("--guard", type=click.Choice(KINDS + ("none",)), help="declared ring type, in place of CELL.toml")
 @click.option("--dummies", type=click.IntRange(min=0), help="declared dummies per row end, in place of CELL.toml")
 @click.argument("layouts", nargs=-1, required=True)
 def layout(layouts, guard, dummies):
@@ -91,3 +104,45 @@ def layout(layouts, guard, dummies):
         sys.exit(2)
     if failed:
         sys.exit(1)
+
+
+@main.group()
+def report():
+    """Reports on built and extracted cells."""
+
+
+@report.command()
+@click.argument("netlist")
+@click.option("--declared", help="CELL.toml with the declared groups and unit_pf")
+@click.option("--groups", help="units of each capacitor, such as 1,4,1,4, in place of --declared")
+@click.option("--unit-pf", "unit_pf", type=float, help="capacitance of one unit, pF, with --groups")
+def caps(netlist, declared, groups, unit_pf):
+    """Group capacitance, ratio errors and top-plate coupling of an extracted capacitor array.
+
+    Exits with 2 when the netlist cannot be read or lacks a group's nets, and with 1 when its
+    devices do not make the declared array.
+    """
+    from gaintk.prim.caparray import parse_groups
+    from gaintk.sim.caps import NetlistError, analyse, markdown, read_declaration, read_netlist
+
+    if bool(declared) == bool(groups or unit_pf is not None):
+        raise click.UsageError("give --declared, or --groups with --unit-pf")
+    try:
+        if declared:
+            counts, unit_pf = read_declaration(declared)
+        else:
+            if not groups or unit_pf is None:
+                raise click.UsageError("give --groups and --unit-pf together")
+            try:
+                counts = parse_groups(groups)
+            except ParameterError as error:
+                raise click.BadParameter(str(error).split(": ", 1)[1], param_hint="--groups")
+        result = analyse(read_netlist(netlist), counts, unit_pf)
+    except (NetlistError, KitError) as error:
+        click.echo(f"caps: cannot report: {error}")
+        sys.exit(2)
+    if result.problems:
+        for problem in result.problems:
+            click.echo(f"caps: FAIL {problem}")
+        sys.exit(1)
+    click.echo(markdown(result), nl=False)

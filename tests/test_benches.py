@@ -16,6 +16,11 @@ def stand_in(deck, name, drains, gates):
     cell = (f".subckt {name} DA DB GA GB S B\n"
             f"CDA DA S {drains[0]}f\nCDB DB S {drains[1]}f\n"
             f"CGA GA B {gates[0]}f\nCGB GB B {gates[1]}f\n.ends\n")
+    return stand_in_text(deck, cell)
+
+
+def stand_in_text(deck, cell):
+    """Drop the deck's kit and cell, and put a cell of the same name after its .param line."""
     lines = []
     for line in deck.read_text().splitlines():
         if line.lower().startswith((".lib", ".include")):
@@ -65,3 +70,63 @@ def test_deck_without_its_cell_prints_no_figure(tmp_path):
     text = stand_in(BENCHES / deck, "other", (10, 10), (50, 50))
     with pytest.raises(ValueError):
         figures(run(tmp_path, deck, text))
+
+
+# the capacitor array's deck
+
+ARRAY_DECK = BENCHES / "caparray_match.sp"
+ARRAY_PORTS = "TOP0 BOT0 TOP1 BOT1 TOP2 BOT2 TOP3 BOT3 SH"
+
+
+def array_stand_in(name, groups, couplings=()):
+    """The array's deck on capacitors of known value in fF: each group, then (top, bottom, value) extras."""
+    cell = [f".subckt {name} {ARRAY_PORTS}"]
+    cell += [f"CG{g} TOP{g} BOT{g} {value}f" for g, value in enumerate(groups)]
+    cell += [f"CS{g} TOP{g} SH 30f" for g in range(4)]
+    cell += [f"CX{i} TOP{top} BOT{bottom} {value}f" for i, (top, bottom, value) in enumerate(couplings)]
+    cell.append(".ends")
+    return stand_in_text(ARRAY_DECK, "\n".join(cell) + "\n")
+
+
+def array_figures(text):
+    found = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M))
+    if not {"ratio_error_pct", "top_coupling_ff"} <= found.keys():
+        raise ValueError("the bench printed no array figures")
+    return {k: float(v) for k, v in found.items()}
+
+
+@pytest.mark.parametrize("groups, couplings, worst, coupling", [
+    # group 3 off by 0.2 %, group 1 by 0.1 %; TOP2 to BOT3 the largest coupling
+    ((500, 2002, 500, 2004), [(0, 1, 0.1), (2, 3, 0.3), (1, 0, 0.2)], 0.2, 0.3),
+    # the same in the other order
+    ((500, 2004, 500, 2002), [(0, 1, 0.3), (2, 3, 0.1), (3, 2, 0.2)], 0.2, 0.3),
+], ids=["group3_worst", "group1_worst"])
+def test_array_figures_against_hand_calculation(tmp_path, groups, couplings, worst, coupling):
+    values = array_figures(run(tmp_path, "caparray_match.sp", array_stand_in("caparray_diff", groups, couplings)))
+    assert values["ratio_error_pct"] == pytest.approx(worst, abs=1e-6)
+    assert values["top_coupling_ff"] == pytest.approx(coupling, abs=1e-6)
+    assert [values[f"c{g}_ff"] for g in range(4)] == pytest.approx(groups, rel=1e-6)
+
+
+@pytest.mark.parametrize("group", [1, 2, 3])
+def test_array_ratio_just_past_its_limit(tmp_path, group):
+    # 0.0501 % on the ratio to group 0, against a row of 0.05 %
+    groups = [500, 2000, 500, 2000]
+    groups[group] *= 1.000501
+    values = array_figures(run(tmp_path, "caparray_match.sp", array_stand_in("caparray_diff", groups)))
+    assert 0.05 < values["ratio_error_pct"] < 0.0502
+    assert values["top_coupling_ff"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("top, bottom", [(0, 1), (1, 2), (2, 3), (3, 0)])
+def test_array_coupling_just_past_its_limit(tmp_path, top, bottom):
+    text = array_stand_in("caparray_diff", (500, 2000, 500, 2000), [(top, bottom, 0.2501)])
+    values = array_figures(run(tmp_path, "caparray_match.sp", text))
+    assert values["top_coupling_ff"] == pytest.approx(0.2501, abs=1e-6)
+    assert values["top_coupling_ff"] > 0.25
+
+
+def test_array_deck_without_its_cell_prints_no_figure(tmp_path):
+    text = array_stand_in("other", (500, 2000, 500, 2000))
+    with pytest.raises(ValueError):
+        array_figures(run(tmp_path, "caparray_match.sp", text))

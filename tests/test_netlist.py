@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from gaintk.prim import DiffPair, GuardRing
+from gaintk.prim import CapArray, DiffPair, GuardRing
 
 
 def parse(netlist):
@@ -48,3 +48,24 @@ def test_netlist_reads_parameters_not_geometry(monkeypatch):
     pair = DiffPair()
     monkeypatch.setattr(DiffPair, "cell", lambda self, canvas: None)
     assert re.search(r"^XA DA GA S B sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 m=8$", pair.netlist(), re.M)
+
+
+@pytest.mark.parametrize("groups, rows, columns", [((1, 4), 1, 5), ((1, 4, 1, 4), 2, 5), ((3, 3, 3, 3), 3, 4)])
+def test_array_devices_and_sizes(groups, rows, columns):
+    array = CapArray(unit_pf=0.5, groups=groups, name="c")
+    name, ports, devices = parse(array.netlist())
+    assert name == "c"
+    assert ports == [f"{plate}{g}" for g in range(len(groups)) for plate in ("TOP", "BOT")] + ["SH"]
+    model = "sky130_fd_pr__cap_mim_m3_1"
+    expected = [([f"TOP{g}", f"BOT{g}"], model, {"w": 15.66, "l": 15.66, "m": count}) for g, count in enumerate(groups)]
+    dummies = (rows + 2) * (columns + 2) - sum(groups)
+    expected.append((["SH", "SH"], model, {"w": 15.66, "l": 15.66, "m": dummies}))
+    assert devices == expected
+    assert sum(d[2]["m"] for d in devices[:-1]) == sum(groups)
+
+
+def test_array_netlist_reads_parameters_not_geometry(monkeypatch):
+    array = CapArray(unit_pf=1.0, groups=(2, 6))
+    monkeypatch.setattr(CapArray, "cell", lambda self, canvas: None)
+    # 1 pF is 500 um2 of grown area: 22.361 - 0.15 = 22.21 um on the 10 nm grid
+    assert re.search(r"^XC1 TOP1 BOT1 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=6$", array.netlist(), re.M)

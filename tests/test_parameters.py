@@ -3,7 +3,7 @@
 import pytest
 
 from conftest import gaintk
-from gaintk.prim import DiffPair, GuardRing, ParameterError
+from gaintk.prim import CapArray, DiffPair, GuardRing, ParameterError
 
 BAD = [
     (["pair", "--dev", "nfet_05v0_nvt"], "--dev"),
@@ -27,6 +27,17 @@ BAD = [
     (["guardring", "--height", "2.001"], "--height"),
     (["pair", "--name", "pair/1"], "--name"),
     (["guardring", "--name", "9ring"], "--name"),
+    (["caparray", "--groups", "1,0"], "--groups"),
+    (["caparray", "--groups", "1,x"], "--groups"),
+    (["caparray", "--groups", ""], "--groups"),
+    (["caparray", "--groups", "1,,4"], "--groups"),
+    (["caparray", "--groups", "1.5,4"], "--groups"),
+    (["caparray", "--unit-pf", "0.009244"], "--unit-pf"),
+    (["caparray", "--unit-pf", "1.81805"], "--unit-pf"),
+    (["caparray", "--unit-pf", "0"], "--unit-pf"),
+    (["caparray", "--dev", "nokit"], "--dev"),
+    (["caparray", "--dev", "cap_mim_m3_2"], "--dev"),
+    (["caparray", "--name", "9cap"], "--name"),
 ]
 
 
@@ -44,6 +55,9 @@ def test_limits_themselves_are_accepted(tmp_path):
     DiffPair(dev="pfet_01v8_lvt", l=0.35, fingers=4)
     DiffPair(w=1010, l=20.2)
     GuardRing(width=1.0, height=1.0)
+    # one unit holds 2 fF/um2 on (2 + 0.15)^2 to (30 + 0.15)^2 um2
+    CapArray(unit_pf=0.009245)
+    CapArray(unit_pf=1.818045)
 
 
 @pytest.mark.parametrize("parameters, name", [
@@ -56,6 +70,32 @@ def test_python_form_names_the_parameter(parameters, name):
     with pytest.raises(ParameterError) as error:
         DiffPair(**parameters)
     assert error.value.parameter == name
+
+
+@pytest.mark.parametrize("parameters, name", [
+    ({"groups": (1, 0)}, "groups"),
+    ({"groups": ()}, "groups"),
+    ({"groups": (1, 2.0)}, "groups"),
+    ({"groups": 5}, "groups"),
+    ({"unit_pf": "0.5"}, "unit_pf"),
+    ({"unit_pf": True}, "unit_pf"),
+    ({"centroid": "yes"}, "centroid"),
+    ({"dev": "nokit"}, "dev"),
+])
+def test_array_python_form_names_the_parameter(parameters, name):
+    with pytest.raises(ParameterError) as error:
+        CapArray(**parameters)
+    assert error.value.parameter == name
+
+
+def test_array_call_writes_three_files_with_its_declaration(tmp_path):
+    result = gaintk("prim", "caparray", "--dev", "cap_mim_m3_1", "--unit-pf", "0.5", "--groups", "1,4",
+                    "--centroid", "-o", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["caparray.gds", "caparray.spice", "caparray.toml"]
+    toml = (tmp_path / "caparray.toml").read_text()
+    assert 'groups = [1, 4]' in toml and "centroid = true" in toml
+    assert 'guard = "none"' in toml and "dummies = 1" in toml
 
 
 def test_good_call_writes_three_files(tmp_path):

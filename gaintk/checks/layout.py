@@ -6,11 +6,13 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from gaintk.checks import mim
 from gaintk.pdk import sky130
 
 GUARD_MISSING = "guard ring missing"
 DUMMY_MISSING = "dummy missing"
 RING_TAP = {"psub": "p-tap", "nwell": "n-tap"}
+NO_GUARD = "none"
 
 
 class CheckError(RuntimeError):
@@ -57,7 +59,7 @@ def read_declaration(gds):
         guard = sky130.DEVICES[table["dev"]].bulk
     else:
         raise CheckError(f"{path.name}: declares neither a guard ring nor a known device")
-    if guard not in RING_TAP:
+    if guard not in RING_TAP and guard != NO_GUARD:
         raise CheckError(f"{path.name}: unknown guard ring type {guard!r}")
     dummies = table.get("dummies", 0)
     if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
@@ -219,6 +221,10 @@ def check_layout(gds, declaration=None):
     extraction = Extraction(layout, top)
     report = Report(top.name)
     gates = extraction.devices()
+    if mim.holds_mim(layout):
+        mim.check_mim(layout, top, declaration, report)
+    if declaration.guard == NO_GUARD:
+        return mim.no_ring(report, gates)
     kind = RING_TAP[declaration.guard]
 
     wrong = [g for g in gates if (g.kind == "NMOS") != (declaration.guard == "psub")]

@@ -8,6 +8,8 @@ CUTS = {
     "licon": ("licon.1", "licon.2"),
     "mcon": ("ct.1", "ct.2"),
     "via": ("via.1a", "via.2"),
+    "via2": ("via2.1a", "via2.2"),
+    "via3": ("via3.1", "via3.2"),
 }
 
 

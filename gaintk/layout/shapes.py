@@ -78,6 +78,23 @@ class Canvas:
         self.cell.shapes(self.layer(name)).insert(kdb.Box(box.x0, box.y0, box.x1, box.y1))
         return box
 
+    def region(self, name, region):
+        """Draw a klayout.db region, for shapes with holes."""
+        self.cell.shapes(self.layer(name)).insert(region)
+        return region
+
+    def child(self, name):
+        """A canvas on a new cell of the same layout, to be placed as instances."""
+        child = Canvas.__new__(Canvas)
+        child.layout, child.name, child._index = self.layout, name, self._index
+        child.cell = self.layout.create_cell(name)
+        return child
+
+    def place(self, child, x, y, mirror=False):
+        """Place a child cell with its origin at (x, y), mirrored left to right if asked."""
+        trans = kdb.Trans(kdb.Trans.M90 if mirror else kdb.Trans.R0, x, y)
+        self.cell.insert(kdb.CellInstArray(child.cell.cell_index(), trans))
+
     def pin(self, metal, text, box):
         """Draw a pin shape and its label on a metal, in the top cell."""
         self.rect(metal, box)

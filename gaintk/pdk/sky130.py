@@ -40,6 +40,10 @@ LAYER_NAMES = {
     "met3": "met3.drawing",
     "met3.label": "met3.label",
     "met3.pin": "met3.pin",
+    "via3": "via3.drawing",
+    "met4": "met4.drawing",
+    "met4.label": "met4.label",
+    "met4.pin": "met4.pin",
     "capm": "capm.drawing",
     "boundary": "prBoundary.boundary",
 }
@@ -101,6 +105,32 @@ RULES = {
     "m2.4": 0.055,          # met2 enclosure of via
     "m2.5": 0.085,          # met2 enclosure of via, one direction
     "m2.6": 0.0676,         # met2 area, um2
+    "via2.1a": 0.2,         # via2 size
+    "via2.2": 0.2,          # via2 spacing
+    "via2.4": 0.04,         # met2 enclosure of via2
+    "via2.5": 0.085,        # met2 enclosure of via2, one direction
+    "m3.1": 0.3,            # met3 width
+    "m3.2": 0.3,            # met3 spacing
+    "m3.3cd": 0.4,          # met3 spacing beside met3 wider than 3 um
+    "m3.4": 0.065,          # met3 enclosure of via2
+    "m3.6": 0.24,           # met3 area, um2
+    "via3.1": 0.2,          # via3 size
+    "via3.2": 0.2,          # via3 spacing
+    "via3.4": 0.06,         # met3 enclosure of via3
+    "via3.5": 0.09,         # met3 enclosure of via3, one direction
+    "m4.1": 0.3,            # met4 width
+    "m4.2": 0.3,            # met4 spacing
+    "m4.3": 0.065,          # met4 enclosure of via3
+    "m4.4a": 0.24,          # met4 area, um2
+    "m4.5ab": 0.4,          # met4 spacing beside met4 wider than 3 um
+    "capm.1": 1.0,          # capm width
+    "capm.2a": 0.84,        # capm spacing
+    "capm.2b": 1.2,         # bottom plate spacing, met3 around capm
+    "capm.3": 0.14,         # met3 enclosure of capm
+    "capm.4": 0.14,         # capm enclosure of via3
+    "capm.5": 0.14,         # capm to via3 outside it
+    "capm.8": 0.14,         # capm to via2, Magic's 0.1 um from the via2 contact plus via2.4
+    "capm.11": 1.34,        # capm to unrelated met3; Magic's deck, the KLayout deck has 0.5
     "LU.2": 15.0,           # diff to tap of its well
 }
 
@@ -126,6 +156,10 @@ DEVICES = {
     "pfet_01v8": Device("pfet_01v8", "p", False),
     "pfet_01v8_lvt": Device("pfet_01v8_lvt", "p", True),
 }
+
+
+# MIM capacitors that the drawing supports, with their top and bottom plate metals
+MIM_DEVICES = {"cap_mim_m3_1": ("capm", "met3")}
 
 
 def pdk_root():
@@ -195,6 +229,46 @@ def bin_range(dev):
         min(b[0] for b in bins), max(b[1] for b in bins),
         min(b[2] for b in bins), max(b[3] for b in bins),
     )
+
+
+def _leading_number(text, name):
+    found = re.search(r"^\.param\s+%s\s*=\s*\{?\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)" % re.escape(name), text, re.M)
+    if not found:
+        raise KitError(f"{name} is not in the kit's nominal capacitor parameters")
+    return float(found.group(1))
+
+
+@functools.lru_cache(maxsize=None)
+def mim_model():
+    """Return the kit's nominal MIM capacitance in F/um2 and the growth of each side in um."""
+    path = pdk_root() / "libs.tech" / "combined" / "continuous" / "parameters_cap_nom.spice"
+    if not path.is_file():
+        raise KitError(f"the kit's nominal capacitor parameters are missing ({path.name})")
+    text = path.read_text()
+    return _leading_number(text, "sw_cap_mim_ca"), _leading_number(text, "sw_cap_mim_dw") * 1e6
+
+
+@functools.lru_cache(maxsize=None)
+def mim_limits(dev):
+    """Return (smallest, largest) side in um that the kit's Magic generator draws for a MIM."""
+    path = pdk_root() / "libs.tech" / "magic" / "sky130A.tcl"
+    if not path.is_file():
+        raise KitError(f"the kit's Magic generators are missing ({path.name})")
+    body = re.search(r"proc\s+sky130::sky130_fd_pr__%s_defaults\s*\{\}\s*\{(.*?)\n\}" % re.escape(dev),
+                     path.read_text(), re.S)
+    if not body:
+        raise KitError(f"the kit's Magic generator has no defaults for {dev}")
+    values = dict(re.findall(r"\b(wmin|wmax|lmin|lmax)\s+([0-9.]+)", body.group(1)))
+    if len(values) != 4:
+        raise KitError(f"the kit's Magic defaults for {dev} lack side limits")
+    return (max(float(values["wmin"]), float(values["lmin"])),
+            min(float(values["wmax"]), float(values["lmax"])))
+
+
+def mim_fF(side_um):
+    """Nominal capacitance of a square MIM unit in fF, from the kit's model."""
+    area, growth = mim_model()
+    return area * 1e15 * (side_um + growth) ** 2
 
 
 def nm(um):

@@ -67,6 +67,8 @@ def to_toml(fields):
             lines.append(f'{key} = "{value}"')
         elif isinstance(value, bool):
             lines.append(f"{key} = {str(value).lower()}")
+        elif isinstance(value, (list, tuple)):
+            lines.append(f"{key} = [{', '.join(str(v) for v in value)}]")
         else:
             lines.append(f"{key} = {value}")
     return "\n".join(lines) + "\n"
@@ -80,9 +82,16 @@ class Primitive:
     def parameters(self):
         return dataclasses.asdict(self)
 
-    def netlist(self):
+    def declaration(self):
+        """Declared facts beyond the parameters, for the layout check."""
+        return {}
+
+    def render(self, **extra):
         return TEMPLATES.get_template(self.template).render(
-            ports=" ".join(self.ports), **self.parameters())
+            ports=" ".join(self.ports), **self.parameters(), **extra)
+
+    def netlist(self):
+        return self.render()
 
     def cell(self, canvas):
         raise NotImplementedError
@@ -102,7 +111,7 @@ class Primitive:
         try:
             canvas.write(staging / f"{self.name}.gds")
             (staging / f"{self.name}.spice").write_text(netlist)
-            declared = {"primitive": self.primitive, **self.parameters()}
+            declared = {"primitive": self.primitive, **self.parameters(), **self.declaration()}
             (staging / f"{self.name}.toml").write_text(
                 "# declared parameters, written by gaintk with the layout\n" + to_toml(declared))
             written = []
