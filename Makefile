@@ -6,7 +6,10 @@ PYTHON ?= $(shell if [ -x .venv/bin/python ]; then echo .venv/bin/python; else e
 GAINTK = $(PYTHON) -m gaintk
 PRIMS = build/prims
 
-.PHONY: venv prims check-prims test bench signoff clean
+# the commit that the report is built from, marked when the sources hold changes
+COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- gaintk designs signoff Makefile || echo -dirty)
+
+.PHONY: venv prims check-prims test bench signoff caps-report clean
 
 venv:
 	python3 -m venv .venv
@@ -20,13 +23,16 @@ prims:
 	$(GAINTK) prim caparray --dev cap_mim_m3_1 --unit-pf 0.5 --groups 1,4 --centroid -o $(PRIMS)
 	$(GAINTK) prim caparray --dev cap_mim_m3_1 --unit-pf 0.5 --groups 1,4,1,4 --centroid --name caparray_diff -o $(PRIMS)
 
-# the declarations here are the example calls', not what the generator wrote beside its cells
+# the declarations here are the example calls', not what the generator wrote beside its cells;
+# every cell is checked even when an earlier one fails, so that a fault shows in each of them
 check-prims:
-	$(GAINTK) check layout --guard psub --dummies 2 $(PRIMS)/pair.gds
-	$(GAINTK) check layout --guard nwell --dummies 1 $(PRIMS)/pair_pfet.gds
-	$(GAINTK) check layout --guard psub --dummies 0 $(PRIMS)/guardring.gds
-	$(GAINTK) check layout --guard none --dummies 1 $(PRIMS)/caparray.gds
-	$(GAINTK) check layout --guard none --dummies 1 $(PRIMS)/caparray_diff.gds
+	failed=0; \
+	$(GAINTK) check layout --guard psub --dummies 2 $(PRIMS)/pair.gds || failed=1; \
+	$(GAINTK) check layout --guard nwell --dummies 1 $(PRIMS)/pair_pfet.gds || failed=1; \
+	$(GAINTK) check layout --guard psub --dummies 0 $(PRIMS)/guardring.gds || failed=1; \
+	$(GAINTK) check layout --guard none --dummies 1 $(PRIMS)/caparray.gds || failed=1; \
+	$(GAINTK) check layout --guard none --dummies 1 $(PRIMS)/caparray_diff.gds || failed=1; \
+	exit $$failed
 
 test:
 	$(PYTHON) -m pytest -q
@@ -36,6 +42,11 @@ bench:
 
 signoff:
 	signoff run signoff/prims.toml
+
+caps-report: prims
+	signoff extract signoff/prims.toml caparray_diff
+	$(GAINTK) report caps build/extracted/caparray_diff.spice --declared $(PRIMS)/caparray_diff.toml \
+		--update doc/caparray_caps.md --commit $(COMMIT)
 
 clean:
 	rm -rf build

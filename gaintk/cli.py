@@ -116,14 +116,16 @@ def report():
 @click.option("--declared", help="CELL.toml with the declared groups and unit_pf")
 @click.option("--groups", help="units of each capacitor, such as 1,4,1,4, in place of --declared")
 @click.option("--unit-pf", "unit_pf", type=float, help="capacitance of one unit, pF, with --groups")
-def caps(netlist, declared, groups, unit_pf):
+@click.option("--update", "document", help="Markdown file whose part after its marker line is replaced by the report")
+@click.option("--commit", default="an unnamed tree", help="the commit of the build, for --update")
+def caps(netlist, declared, groups, unit_pf, document, commit):
     """Group capacitance, ratio errors and top-plate coupling of an extracted capacitor array.
 
     Exits with 2 when the netlist cannot be read or lacks a group's nets, and with 1 when its
     devices do not make the declared array.
     """
     from gaintk.prim.caparray import parse_groups
-    from gaintk.sim.caps import NetlistError, analyse, markdown, read_declaration, read_netlist
+    from gaintk.sim.caps import NetlistError, analyse, markdown, read_declaration, read_netlist, update
 
     if bool(declared) == bool(groups or unit_pf is not None):
         raise click.UsageError("give --declared, or --groups with --unit-pf")
@@ -145,4 +147,13 @@ def caps(netlist, declared, groups, unit_pf):
         for problem in result.problems:
             click.echo(f"caps: FAIL {problem}")
         sys.exit(1)
-    click.echo(markdown(result), nl=False)
+    if not document:
+        click.echo(markdown(result), nl=False)
+        return
+    source = declared or f"--groups {groups} --unit-pf {unit_pf:g}"
+    try:
+        update(document, result, netlist, source, commit)
+    except NetlistError as error:
+        click.echo(f"caps: cannot update: {error}")
+        sys.exit(2)
+    click.echo(f"wrote {document}")

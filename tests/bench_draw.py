@@ -44,7 +44,7 @@ def main_loop():
                 main(args, standalone_mode=False)
             elapsed = time.perf_counter() - start
         slow += elapsed >= GOAL_S
-        print(f"{name:12s} {elapsed:6.3f} s  (goal under {GOAL_S:g} s)", flush=True)
+        print(f"{name:14s} {elapsed:6.3f} s  (goal under {GOAL_S:g} s)", flush=True)
     return slow
 
 

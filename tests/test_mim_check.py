@@ -71,27 +71,29 @@ def test_counts_against_hand_count(tmp_path):
         "10 active MIM units lie in a ring of dummy units 1 deep, 18 dummies tied to SH"]
 
 
-@pytest.mark.parametrize("position", [(0, 0), (0, 3), (3, 6), (1, 0), (2, 6), (3, 2)],
-                         ids=["top_left", "top", "bottom_right", "left", "right", "bottom"])
-def test_one_dummy_removed_fails(tmp_path, position):
+@pytest.mark.parametrize("position, active, where", [
+    ((0, 0), (1, 1), "above and left of"), ((0, 3), (1, 3), "above"), ((3, 6), (2, 5), "below and right of"),
+    ((1, 0), (1, 1), "left of"), ((2, 6), (2, 5), "right of"), ((3, 2), (2, 2), "below"),
+], ids=["top_left", "top", "bottom_right", "left", "right", "bottom"])
+def test_one_dummy_removed_fails(tmp_path, position, active, where):
     gds, _ = draw(tmp_path, **DIFF)
     edit = Edit(gds)
-    instance = edit.units()[position]
-    x, y = instance.trans.disp.x / 1000, instance.trans.disp.y / 1000
-    instance.delete()
-    found = messages(edit.save(tmp_path, "fewer"))
-    assert found and all(m.startswith(f"dummy missing: no unit at x = {x:g}, y = {y:g} um") for m in found)
+    units = edit.units()
+    unit = units[active].trans.disp
+    units[position].delete()
+    assert messages(edit.save(tmp_path, "fewer")) == [
+        f"dummy missing: no unit {where} the active unit at x = {unit.x / 1000:g}, y = {unit.y / 1000:g} um"]
 
 
 def test_dummy_with_a_floating_plate_fails(tmp_path):
     # cut the met4 stub that ties the top plate of the dummy left of the first active row to SH
     gds, _ = draw(tmp_path, **DIFF)
     edit = Edit(gds)
-    unit, active = edit.units()[(1, 0)].trans.disp, edit.units()[(2, 1)].trans.disp
+    unit, active = edit.units()[(1, 0)].trans.disp, edit.units()[(1, 1)].trans.disp
     edit.cut("met4", kdb.Box(unit.x, unit.y - 1000, unit.x + 12000, unit.y + 1000))
-    found = messages(edit.save(tmp_path, "floating"))
-    assert found == [f"dummy missing: the unit at x = 0, y = {unit.y / 1000:g} um has its plates on two nets, "
-                     f"one of them no pin, beside the active unit at x = {active.x / 1000:g}, y = {active.y / 1000:g} um"]
+    assert messages(edit.save(tmp_path, "floating")) == [
+        f"dummy missing: the unit left of the active unit at x = {active.x / 1000:g}, y = {active.y / 1000:g} um "
+        "has its plates on two nets, one of them no pin"]
 
 
 def test_active_unit_with_a_cut_track_fails(tmp_path):
@@ -107,17 +109,16 @@ def test_active_unit_with_a_cut_track_fails(tmp_path):
 def test_dummy_of_another_size_is_not_counted(tmp_path):
     gds, _ = draw(tmp_path, **ARRAY)
     edit = Edit(gds)
-    unit = edit.units()[(0, 0)].trans.disp
+    unit, active = edit.units()[(0, 0)].trans.disp, edit.units()[(1, 1)].trans.disp
     edit.top.flatten(True)
     index = edit.index("capm")
     region = kdb.Region(edit.top.shapes(index))
     smaller = region.interacting(kdb.Region(kdb.Box(unit.x - 10, unit.y - 10, unit.x + 10, unit.y + 10)))
     edit.top.shapes(index).clear()
     edit.top.shapes(index).insert((region - smaller) + smaller.sized(-100))
-    found = messages(edit.save(tmp_path, "smaller"))
-    assert len(found) == 1
-    assert found[0].startswith(
-        f"dummy missing: the dummy at x = {unit.x / 1000:g}, y = {unit.y / 1000:g} um is 15.46 um wide, not 15.66 um")
+    assert messages(edit.save(tmp_path, "smaller")) == [
+        f"dummy missing: the dummy above and left of the active unit at x = {active.x / 1000:g}, "
+        f"y = {active.y / 1000:g} um is 15.46 um wide, not 15.66 um"]
 
 
 def test_no_ring_at_all_fails(tmp_path):
@@ -185,4 +186,4 @@ def test_command_line_prints_the_fault(tmp_path):
             instance.delete()
     result = gaintk("check", "layout", "--guard", "none", "--dummies", "1", str(edit.save(tmp_path, "bare")))
     assert result.returncode == 1
-    assert "caparray: FAIL dummy missing: no unit at" in result.stdout
+    assert "caparray: FAIL dummy missing: no unit above the active unit at" in result.stdout

@@ -117,6 +117,15 @@ def check_mim(layout, top, declaration, report):
     def where(column, row):
         return f"x = {um(x0 + column * pitch_x)}, y = {um(y0 + row * pitch_y)} um"
 
+    def direction(dc, dr):
+        """Where a ring position lies from its active unit, in rows and columns of the grid."""
+        words = []
+        if dr:
+            words.append(("" if abs(dr) == 1 else f"{abs(dr)} rows ") + ("above" if dr > 0 else "below"))
+        if dc:
+            words.append(("" if abs(dc) == 1 else f"{abs(dc)} columns ") + ("right of" if dc > 0 else "left of"))
+        return " and ".join(words)
+
     # look for a dummy at every position within the ring of each active unit
     depth = declaration.dummies
     missing, ring = {}, set()
@@ -128,17 +137,22 @@ def check_mim(layout, top, declaration, report):
                 position = (column + dc, row + dr)
                 ring.add(position)
                 neighbour = grid.get(position)
+                # name the position from its active unit, since a lone row or column leaves one pitch unknown
+                beside = f"{direction(dc, dr)} the active unit at {where(column, row)}"
                 if neighbour is None:
-                    found = f"no unit at {where(*position)}"
+                    found = f"no unit {beside}"
                 elif not neighbour.dummy and not neighbour.active:
-                    found = f"the unit at {where(*position)} has its plates on two nets, one of them no pin"
+                    found = f"the unit {beside} has its plates on two nets, one of them no pin"
                 elif neighbour.dummy and neighbour.size != size:
-                    found = f"the dummy at {where(*position)} is {um(neighbour.size[0])} um wide, not {um(size[0])} um"
+                    found = f"the dummy {beside} is {um(neighbour.size[0])} um wide, not {um(size[0])} um"
                 else:
                     continue
-                missing.setdefault(position, f"{found}, beside the active unit at {where(column, row)}")
+                # report each position once, from its nearest active unit
+                distance = abs(dc) + abs(dr)
+                if position not in missing or distance < missing[position][0]:
+                    missing[position] = (distance, found)
     for position in sorted(missing, key=lambda p: (-p[1], p[0])):
-        report.add(False, f"{DUMMY_MISSING}: {missing[position]}")
+        report.add(False, f"{DUMMY_MISSING}: {missing[position][1]}")
 
     # dummies beyond the declared ring
     surplus = [p for p, u in grid.items() if u.dummy and p not in ring]

@@ -15,7 +15,7 @@ TRACK_NM = 400          # tracks, shields and buses
 SPACE_NM = 300          # between tracks and shields
 MARGIN_NM = 300         # SH met3 beyond the outer shields of a channel
 ROW_MESH_NM = 600       # SH met3 between rows of units
-WIDE_SPACE_NM = 400     # met3 beside the wide SH mesh and plane
+WIDE_SPACE_NM = rule("m3.3cd")  # met3 beside the wide SH mesh and plane
 ISLAND_NM = 500         # met3 under a via3 on a via2, large enough for m3.6
 BUS_SPACE_NM = 500      # between the top-plate buses, so that plane holes at neighbouring buses stay apart
 PIN_NM = 2000           # bus run-out beyond the array, where the pins sit
@@ -152,11 +152,7 @@ class CapArray(Primitive):
 
 
 class Drawing:
-    """Units on a grid with a ring of dummies, an SH mesh between them, and plates routed to buses.
-
-    Top plates leave on met4 up through channels that hold only top-plate tracks, bottom plates
-    leave on met2 down through the channels between, and SH met3 lies between the two levels.
-    """
+    """Units on a grid inside their dummy ring, with top plates routed up on met4 and bottom plates down on met2."""
 
     def __init__(self, array, canvas):
         self.array, self.canvas = array, canvas
@@ -167,7 +163,8 @@ class Drawing:
         self.elements = 4 * self.rows + 1
         metal = self.elements * TRACK_NM + (self.elements - 1) * SPACE_NM
         self.channel = metal + 2 * MARGIN_NM
-        self.clear = rule("capm.11")
+        # SH met3 keeps capm.11 from every capm and capm.2b from every bottom plate
+        self.clear = max(rule("capm.11"), rule("capm.2b") + rule("capm.3"))
         self.pitch_x = self.side + 2 * self.clear + self.channel
         self.pitch_y = self.side + 2 * self.clear + ROW_MESH_NM
         self.breaks = {}        # (layer, channel, element): y ranges cut out for stubs

@@ -4,8 +4,8 @@ gaintk is the Python package with which modulator teams draw the switched-capaci
 front end of a 2-1-1 cascade on SKY130 1.8 V devices. You describe matched primitives
 (DiffPair, Mirror, CapArray, GuardRing and Switch) with a few parameters, and gaintk
 draws them with klayout.db and writes their netlists. The same package builds the first
-integrator and the behavioural model of the cascade. Today DiffPair and GuardRing are
-built, and the rest is listed in signoff/pending.
+integrator and the behavioural model of the cascade. Today DiffPair, GuardRing and
+CapArray are built, and the rest is listed in signoff/pending.
 
 ## Requirements
 
@@ -55,6 +55,7 @@ A differential pair and a guard ring are drawn from the command line as follows:
 ```
 gaintk prim pair --dev nfet_01v8 --w 4 --l 0.5 --fingers 8 --pattern ABBA --dummies 2 -o build/prims
 gaintk prim guardring --guard psub --width 10 --height 6 -o build/prims
+gaintk prim caparray --dev cap_mim_m3_1 --unit-pf 0.5 --groups 1,4 --centroid -o build/prims
 ```
 
 The width and height of a guard ring are the inside of the ring in um, and `--guard` is
@@ -123,6 +124,110 @@ wires. Above the row, GA and GB lie between two bulk shields tied to the ring fo
 same reason. The pair's own rows in signoff/prims.toml hold the extracted drain and gate
 capacitance of the two sides within 1 % of each other at every corner. The benches that
 measure them are in designs/prims/benches.
+
+## CapArray
+
+A capacitor array is a set of capacitors built from equal MIM units
+(sky130_fd_pr__cap_mim_m3_1) inside a ring of dummy units one unit deep. The bottom
+plate (met3) of each unit is the driven side and the top plate (capm, contacted by via3 to
+met4) the sensitive one. In a script you write `CapArray(dev="cap_mim_m3_1",
+unit_pf=0.5, groups=(1, 4), centroid=True, name="caparray")`.
+
+| parameter | values | meaning |
+|---|---|---|
+| dev | cap_mim_m3_1 | MIM device |
+| unit_pf | 0.009245 to 1.818045 pF | capacitance of one unit |
+| groups | unit counts of 1 or more, such as 1,4,1,4 | units of each capacitor |
+| centroid | flag | common-centroid placement, or else the groups in order, row by row |
+| name | cell name | name of the cell and its files |
+
+A unit is a square capm of side s, and the kit's nominal model gives it 2 fF/um2 on
+(s + 0.15 um)^2. The side is the nearest multiple of 10 nm to the one that holds unit_pf,
+so that the unit stays centred on the 5 nm grid, and it must lie within the 2 to 30 um
+that the kit's Magic generator draws. A unit of 0.5 pF is 15.66 um square and holds
+499.91 fF. All units are instances of one unit cell (CELL_unit), mirrored in every second
+column.
+
+| port | net |
+|---|---|
+| TOPn | top plate of group n, on met2 at the left end of its bus above the array |
+| BOTn | bottom plate of group n, on met3 at the left end of its bus below the array |
+| SH | both plates of every dummy unit, the met3 mesh and every shield, on met3 at the left of the mesh |
+
+The ports come in group order (TOP0 BOT0 TOP1 BOT1 ... SH). SH is meant to be tied to VCM.
+CELL.toml declares `guard = "none"` and `dummies = 1` for the layout check.
+
+### Placement
+
+The units are placed on a grid of rows by columns with no spare position, where the
+number of rows is the largest divisor of the unit count that is not above its square root
+(10 units give 2 rows of 5). With `--centroid`, positions are taken in pairs that are
+point-symmetric about the centre of the grid:
+
+1. The first group with an odd count takes the centre position, where one exists.
+2. The single leftover units of the other odd groups are paired in group order, and each
+   pair takes the free symmetric pair nearest the centre.
+3. The remaining pairs are dealt to the groups in turn, in row order, so that the groups
+   interleave.
+
+Every group's centroid then lies at the array centre, except for a paired odd unit, whose
+joint centroid with its partner does. For 1,4,1,4 the two 1-unit groups take the centre
+column, which is what a fully differential integrator wants:
+
+| row | column 1 | column 2 | column 3 | column 4 | column 5 |
+|---|---|---|---|---|---|
+| upper | 1 | 3 | 0 | 1 | 3 |
+| lower | 3 | 1 | 2 | 3 | 1 |
+
+### Routing
+
+The channels between columns alternate between top-plate and bottom-plate channels. Each
+unit takes its top plate by a met4 stub into one neighbouring channel and its bottom plate
+by a met2 stub into the other, and the tracks run up to the top-plate buses above the
+array and down to the bottom-plate buses below it. Top-plate and bottom-plate wiring
+therefore never share a channel and never cross. An SH met3 mesh fills every channel and
+every space between rows, and it lies between the met4 and the met2 level. It keeps
+1.34 um from capm (capm.11 in Magic's deck). Every track has an SH shield on each side,
+and a stub that crosses a shield passes through a gap in it.
+
+Above the array the top-plate buses run on met2 under an SH met3 plane, with SH met2
+between them, and a via stack through a hole in the plane lands each track on its own
+bus. Below the array the bottom-plate buses run on met3 with SH met3 between them. The
+only crossings are those of a top-plate track over the other top-plate buses, with the SH
+plane between them, and those of a bottom-plate track under the other bottom-plate buses.
+
+### Checking and measuring an array
+
+The layout check reads the MIM units through the hierarchy and finds the nets of both
+plates of each unit. A unit with its plates on two pins is active, and a unit with both
+plates on one net is a dummy. Every position within `dummies` rows and columns of an
+active unit must hold an active unit or a dummy of the same size, or else the check prints
+`dummy missing`. A declared guard of `none` requires no tap ring, and it fails a layout
+that holds gates.
+
+```
+gaintk check layout --guard none --dummies 1 build/prims/caparray_diff.gds
+```
+
+`gaintk report caps` reads the extracted netlist of an array and prints each group's
+capacitance, the error of each group's ratio to group 0 against the declared ratio, and
+the coupling of each top plate to every other net:
+
+```
+signoff extract signoff/prims.toml caparray_diff
+gaintk report caps build/extracted/caparray_diff.spice --declared build/prims/caparray_diff.toml
+```
+
+A group's capacitance is its MIM units from the kit's nominal model plus every parasitic
+capacitor between its own top and bottom plate. The report ends with `name = value` lines,
+among them `ratio_error_pct` (the worst group) and `top_coupling_ff` (the largest coupling
+of a top plate to another group's bottom plate). It exits with 2 when the netlist is
+missing, cannot be read or lacks a group's nets, and with 1 when a group holds another
+number of units than declared or a MIM device has its plates swapped. `make caps-report`
+writes the report of caparray_diff into doc/caparray_caps.md. The bench
+designs/prims/benches/caparray_match.sp measures the same two figures in ngspice, and the
+rows caparray_diff_ratio_error (at most 0.05 %) and caparray_diff_top_coupling (at most
+0.25 fF) in signoff/prims.toml hold them.
 
 ## Packages
 
