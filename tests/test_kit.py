@@ -2,6 +2,8 @@
 
 import os
 
+import pytest
+
 from conftest import gaintk
 from gaintk.pdk import sky130
 
@@ -13,6 +15,16 @@ def test_layers_against_the_kit_numbers():
     assert table["met1"] == (68, 20) and table["via"] == (68, 44) and table["met2"] == (69, 20)
     assert table["nwell"] == (64, 20) and table["nsdm"] == (93, 44) and table["psdm"] == (94, 20)
     assert table["lvtn"] == (125, 44) and table["npc"] == (95, 20)
+    assert table["via2"] == (69, 44) and table["met3"] == (70, 20) and table["via3"] == (70, 44)
+    assert table["met4"] == (71, 20) and table["capm"] == (89, 44)
+    assert table["met3.label"] == (70, 5) and table["met3.pin"] == (70, 16)
+    assert table["met4.label"] == (71, 5) and table["met4.pin"] == (71, 16)
+
+
+def test_mim_model_and_generator_limits():
+    assert sky130.mim_model() == (2e-15, 0.15)
+    assert sky130.mim_limits("cap_mim_m3_1") == (2.0, 30.0)
+    assert sky130.mim_fF(15.66) == pytest.approx(2 * 15.81 ** 2)
 
 
 def test_bins_of_each_device():

@@ -49,7 +49,7 @@ def connect(layout, top):
     met2, via2, met3, capm = drawn("met2"), drawn("via2"), drawn("met3"), drawn("capm")
     via3, met4 = drawn("via3"), drawn("met4")
 
-    # a via3 on capm reaches the top plate and never the met3 under it
+    # split via3, so that a cut on capm reaches the top plate and never the met3 under it
     via3_top, via3_bottom = via3 & capm, via3 - capm
     l2n.register(via3_top, "via3_top")
     l2n.register(via3_bottom, "via3_bottom")
@@ -154,7 +154,7 @@ def check_mim(layout, top, declaration, report):
     for position in sorted(missing, key=lambda p: (-p[1], p[0])):
         report.add(False, f"{DUMMY_MISSING}: {missing[position][1]}")
 
-    # dummies beyond the declared ring
+    # count dummies beyond the declared ring
     surplus = [p for p, u in grid.items() if u.dummy and p not in ring]
     if surplus:
         report.add(False, f"dummy count: {len(surplus)} dummy units lie beyond the declared ring of {depth}")

@@ -25,7 +25,7 @@ class Unit:
 def unit_geometry(side):
     half = side // 2
     capm = Box(-half, -half, half, half)
-    # the bottom plate reaches out on the left to hold its via2 cuts clear of capm
+    # reach out on the left with the bottom plate to hold its via2 cuts clear of capm
     via2_x1 = -half - rule("capm.8")
     via2_x0 = via2_x1 - rule("via2.1a")
     enclosure = (PAD_NM - rule("via2.1a")) // 2

@@ -219,7 +219,7 @@ class Drawing:
         last = self.elements - 1
         stub_y = (cy - TRACK_NM // 2, cy + TRACK_NM // 2)
 
-        # top plate: met4 into the channel on the right of an even column, left of an odd one
+        # route the top plate on met4 into the channel right of an even column, left of an odd one
         channel = column + 1 if even else column
         if group is None:
             target = 0 if even else last
@@ -231,7 +231,7 @@ class Drawing:
         if group is not None:
             self.tracks.append(("met4", channel, target, group, stub_y))
 
-        # bottom plate: met2 into the channel on the other side
+        # route the bottom plate on met2 into the channel on the other side
         channel = column if even else column + 1
         from_left = not even
         if group is None:
@@ -288,7 +288,7 @@ class Drawing:
                         if self.bottom <= end and end + PAD_NM <= self.top or end >= self.top_end - END_NM:
                             self.via(via, (x0 + x1) // 2, end + PAD_NM // 2)
 
-        # bottom-plate shields also reach the SH lines between the bottom buses
+        # tie the bottom-plate shields also to the SH lines between the bottom buses
         for channel in range(0, self.columns + 3, 2):
             for index in range(0, self.elements, 2):
                 x0, x1 = self.element(channel, index)
@@ -339,7 +339,7 @@ class Drawing:
                 for x in (self.left + MARGIN_NM, self.right - MARGIN_NM - PAD_NM):
                     self.via("via2", x + PAD_NM // 2, yc)
             else:
-                # each bus ends at its last track
+                # end each bus at its last track
                 group = index // 2
                 self.canvas.rect("met2", Box(self.left - PIN_NM, y0, reach[group], y1))
                 self.canvas.pin("met2", f"TOP{group}", Box(self.left - PIN_NM, y0, self.left - PIN_NM + 1000, y1))

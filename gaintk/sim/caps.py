@@ -251,7 +251,7 @@ def analyse(netlist, declared, unit_pf=None):
         if group.units != group.declared:
             problems.append(f"group {group.index} holds {group.units:g} units, {group.declared} declared")
 
-    # parasitic capacitors: own pair into the group, top nets into the coupling table
+    # add parasitic capacitors to their groups and to the coupling table
     coupling, ground = {g.top: {} for g in groups}, {}
     for a, b, farads in netlist.caps:
         a, b = netlist.net(a), netlist.net(b)
