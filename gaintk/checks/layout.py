@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from gaintk.checks import mim
 from gaintk.pdk import sky130
 
 GUARD_MISSING = "guard ring missing"
@@ -14,6 +15,7 @@ DUMMY_MISSING = "dummy missing"
 RING_TAP = {"psub": "p-tap", "nwell": "n-tap"}
 RING_OF = {"NMOS": "psub", "PMOS": "nwell"}
 ENDS = {"x": ("left", "right"), "y": ("bottom", "top")}
+NO_GUARD = "none"
 
 
 class CheckError(RuntimeError):
@@ -40,7 +42,7 @@ class Report:
 
 
 def ring_types(value, source="guard"):
-    """Parse the declared ring types: one name, names joined by commas, or a list of names."""
+    """Parse the declared ring types: one name, names joined by commas, a list of names, or none."""
     if isinstance(value, str):
         names = [name.strip() for name in value.split(",")]
     elif isinstance(value, (list, tuple)) and all(isinstance(name, str) for name in value):
@@ -49,6 +51,8 @@ def ring_types(value, source="guard"):
         raise CheckError(f"{source}: ring types must be a name or a list of names, not {value!r}")
     if not names or names == [""]:
         raise CheckError(f"{source}: names no guard ring type")
+    if names == [NO_GUARD]:
+        return (NO_GUARD,)
     for name in names:
         if name not in RING_TAP:
             raise CheckError(f"{source}: unknown guard ring type {name!r}")
@@ -385,6 +389,10 @@ def check_layout(gds, declaration=None):
     extraction = Extraction(layout, top)
     report = Report(top.name)
     gates = extraction.devices()
+    if mim.holds_mim(layout):
+        mim.check_mim(layout, top, declaration, report)
+    if declaration.guard == (NO_GUARD,):
+        return mim.no_ring(report, gates)
 
     wrong = [g for g in gates if g.guard not in declaration.guard]
     if wrong:

@@ -1,9 +1,10 @@
 # Primitives
 
 from gaintk.prim.base import ParameterError
+from gaintk.prim.caparray import CapArray
 from gaintk.prim.diffpair import DiffPair
 from gaintk.prim.guardring import GuardRing
 from gaintk.prim.mirror import Mirror
 from gaintk.prim.switch import Switch
 
-__all__ = ["DiffPair", "GuardRing", "Mirror", "ParameterError", "Switch"]
+__all__ = ["CapArray", "DiffPair", "GuardRing", "Mirror", "ParameterError", "Switch"]
