@@ -3,9 +3,10 @@
 gaintk is the Python package with which modulator teams draw the switched-capacitor
 front end of a 2-1-1 cascade on SKY130 1.8 V devices. You describe matched primitives
 (DiffPair, Mirror, CapArray, GuardRing and Switch) with a few parameters, and gaintk
-draws them with klayout.db and writes their netlists. The same package builds the first
-integrator and the behavioural model of the cascade. Today DiffPair, GuardRing and
-CapArray are built, and the rest is listed in signoff/pending.
+draws them with klayout.db and writes their netlists. The same package will build the first
+integrator and the behavioural model of the cascade. Today the five primitives are built
+and signed off with their layout check, and every part still to come is listed in
+signoff/pending.
 
 ## Requirements
 
@@ -50,56 +51,23 @@ project, and an installed package would run the unpatched code.
 
 ## Drawing primitives
 
-A differential pair and a guard ring are drawn from the command line as follows:
+The example primitives are drawn from the command line as follows:
 
 ```
 gaintk prim pair --dev nfet_01v8 --w 4 --l 0.5 --fingers 8 --pattern ABBA --dummies 2 -o build/prims
-gaintk prim guardring --guard psub --width 10 --height 6 -o build/prims
+gaintk prim mirror --dev pfet_01v8 --ratio 1:4 --guard nwell -o build/prims
+gaintk prim switch --kind tgate --ndev nfet_01v8_lvt --wn 2.5 --ln 0.15 --pdev pfet_01v8_lvt --wp 5 --lp 0.35 --fingers 4 --dummies 1 -o build/prims
 gaintk prim caparray --dev cap_mim_m3_1 --unit-pf 0.5 --groups 1,4 --centroid -o build/prims
+gaintk prim guardring --guard psub --width 10 --height 6 -o build/prims
 ```
 
-The width and height of a guard ring are the inside of the ring in um, and `--guard` is
-`psub` (a p-tap ring in the substrate) or `nwell` (an n-tap ring in its n-well).
-
-The layout check reads a drawn cell and looks for its guard ring and dummies:
-
-```
-gaintk check layout build/prims/pair.gds
-```
-
-On a fault it prints `guard ring missing` or `dummy missing` and exits with status 1.
-An input that cannot be read, such as a missing CELL.toml or an unknown ring type, exits
-with status 2. Every command can also be run as `python3 -m gaintk ...`.
-
-The check reads the whole hierarchy of the cell, so a primitive placed as an instance
-(rotated, mirrored or several levels deep) is judged as it is drawn. Every NMOS gate must
-lie inside a closed p-tap ring and every PMOS gate inside a closed n-tap ring in its
-n-well, on a labelled net that is the gate's bulk. A wrapper can hold several rings, and
-each gate is judged against the rings that enclose it. The rows of gates are found from
-where the source and drain touch each gate, so a rotated row is still one row with two
-ends, and each end must hold the declared dummies tied to that row's bulk. A fault in a
-vertical row is reported at its x place and its bottom or top end.
-
-A cell that holds both polarities, such as a transmission-gate switch, declares both
-ring types, as `guard = "psub,nwell"` or `guard = ["psub", "nwell"]` in CELL.toml, or as
-`--guard psub,nwell` on the command line. A declared type needs its closed, labelled ring
-even when no gate of its polarity is present.
-
-A ring is named only by a label on its own tap and metal. Every p-tap ring meets the
-one substrate net, so the label of another ring in the same layout does not count.
-
-Note the limits of the check. A pair whose own ring is open or gone still counts as
-guarded when a larger ring of its type encloses it, because the check does not know
-where one primitive ends and the next begins. For the same reason, gates of one polarity
-on one line inside the same rings form one row, so two primitives placed end to end in
-one ring are counted only at the outer ends. Both are listed in signoff/pending. Gates
-off the x and y axes (an instance at 45 degrees) cannot be placed in rows, and the check
-exits with status 2.
+Every command can also be run as `python3 -m gaintk ...`. A bad parameter exits with
+status 2, names the parameter and writes nothing.
 
 In a script the same pair is written like this:
 
 ```python
-from gaintk.prim import DiffPair, GuardRing
+from gaintk.prim import CapArray, DiffPair, GuardRing, Mirror, Switch
 
 DiffPair(dev="nfet_01v8", w=4, l=0.5, fingers=8, pattern="ABBA", dummies=2).write("build/prims")
 ```
@@ -110,7 +78,7 @@ dummies. A wrapper cell that you check on its own needs a CELL.toml of its own w
 `guard` and `dummies`. The netlist is rendered from the parameters alone, never from the drawn shapes,
 so LVS compares two independent descriptions.
 
-### DiffPair parameters
+### DiffPair
 
 | parameter | values | meaning |
 |---|---|---|
@@ -141,7 +109,7 @@ on their own diffusion, with gate, source and drain tied to the bulk rail.
 | S | common source |
 | B | bulk, guard ring and dummies |
 
-### Layout of a pair
+#### Layout of a pair
 
 The row is placed inside its guard ring, with the gate tracks above it and the source
 and drain tracks below it, all on met2. From the row down, the tracks are S, DA, DB and
@@ -219,6 +187,13 @@ a plain nfet_01v8 there is slow at ss and -40 C.
 | BN | | NMOS bulk, p-tap ring and NMOS dummies |
 | BP | | PMOS bulk, n-tap ring and PMOS dummies |
 
+The bench designs/prims/benches/switch_ron.sp walks A from rail to rail with Z held
+10 mV below it and prints the largest on-resistance of the example transmission gate. Its
+row switch_ron_peak in signoff/prims.toml allows 2.9 kohm at every corner, each at -40 C
+and 85 C and at 1.71 V and 1.89 V, so that the slow, cold crossing is included. In a
+sampling phase of 20 ns, 0.5 pF settles to 0.1 % through 5.8 kohm, and the row gives half
+of that to the transmission gate and half to the top-plate switch in series with it.
+
 ### CapArray
 
 A capacitor array is a set of capacitors built from equal MIM units
@@ -290,18 +265,62 @@ bus. Below the array the bottom-plate buses run on met3 with SH met3 between the
 only crossings are those of a top-plate track over the other top-plate buses, with the SH
 plane between them, and those of a bottom-plate track under the other bottom-plate buses.
 
-#### Checking and measuring an array
+### GuardRing
 
-The layout check reads the MIM units through the hierarchy and finds the nets of both
-plates of each unit. A unit with its plates on two pins is active, and a unit with both
-plates on one net is a dummy. Every position within `dummies` rows and columns of an
-active unit must hold an active unit or a dummy of the same size, or else the check prints
-`dummy missing`. A declared guard of `none` requires no tap ring, and it fails a layout
-that holds gates.
+A lone guard ring is a closed tap ring with its pin B. Its width and height are the inside
+of the ring in um, and `--guard` is `psub` (a p-tap ring in the substrate) or `nwell` (an
+n-tap ring in its n-well). The MOS primitives draw the same ring around their rows.
+
+## Layout check
+
+The layout check reads a drawn cell and looks for its guard ring and dummies:
+
+```
+gaintk check layout build/prims/pair.gds
+```
+
+On a fault it prints `guard ring missing` or `dummy missing` and exits with status 1.
+An input that cannot be read, such as a missing CELL.toml or an unknown ring type, exits
+with status 2. The check reads only the GDS and the declaration, never the generator's
+records, and it runs KLayout's device extraction on the layout.
+
+The check reads the whole hierarchy of the cell, so a primitive placed as an instance
+(rotated, mirrored or several levels deep) is judged as it is drawn. Every NMOS gate must
+lie inside a closed p-tap ring and every PMOS gate inside a closed n-tap ring in its
+n-well, on a labelled net that is the gate's bulk. A wrapper can hold several rings, and
+each gate is judged against the rings that enclose it. The rows of gates are found from
+where the source and drain touch each gate, so a rotated row is still one row with two
+ends, and each end must hold the declared dummies tied to that row's bulk. A fault in a
+vertical row is reported at its x place and its bottom or top end.
+
+A cell that holds both polarities, such as a transmission-gate switch, declares both
+ring types, as `guard = "psub,nwell"` or `guard = ["psub", "nwell"]` in CELL.toml, or as
+`--guard psub,nwell` on the command line. A declared type needs its closed, labelled ring
+even when no gate of its polarity is present.
+
+A ring is named only by a label on its own tap and metal. Every p-tap ring meets the
+one substrate net, so the label of another ring in the same layout does not count.
+
+In a capacitor array the check reads the MIM units through the hierarchy and finds the
+nets of both plates of each unit. A unit with its plates on two pins is active, and a
+unit with both plates on one net is a dummy. Every position within `dummies` rows and
+columns of an active unit must hold an active unit or a dummy of the same size, or else
+the check prints `dummy missing`. The array declares `guard = "none"`, which requires no
+tap ring and fails a layout that holds gates.
 
 ```
 gaintk check layout --guard none --dummies 1 build/prims/caparray_diff.gds
 ```
+
+Note the limits of the check. A pair whose own ring is open or gone still counts as
+guarded when a larger ring of its type encloses it, because the check does not know
+where one primitive ends and the next begins. For the same reason, gates of one polarity
+on one line inside the same rings form one row, so two primitives placed end to end in
+one ring are counted only at the outer ends. Both are listed in signoff/pending. Gates
+off the x and y axes (an instance at 45 degrees) cannot be placed in rows, and the check
+exits with status 2.
+
+## Capacitance report
 
 `gaintk report caps` reads the extracted netlist of an array and prints each group's
 capacitance, the error of each group's ratio to group 0 against the declared ratio, and
