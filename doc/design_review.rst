@@ -85,7 +85,10 @@ claimed for it until that step exists.
        nfet_01v8_lvt (15.9 kohm um at ss -40 C) or bootstrapped, sized at the slow, cold
        crossing and at the gate's weak point. The weight bench transfers its step from
        inputs at VCM +/- 0.1 V per side, so incomplete sampling shows in g1_error.
-     - step 3: the weight bench and the crossing run on the schematic (not built yet)
+     - The Switch primitive draws nfet_01v8_lvt and pfet_01v8_lvt halves, and the row
+       switch_ron_peak holds the example transmission gate's largest on-resistance from
+       rail to rail at 2.9 kohm at every corner, each at -40 C and 85 C. step 3: the
+       weight bench and the crossing run on the schematic (not built yet)
    * - R6
      - The g1_error row leaves about 1 fF for summing-node coupling.
      - The 0.2 % limit is 1.0 fF of Cs, which a 14 um parallel met3 run (74 aF/um at
@@ -95,8 +98,13 @@ claimed for it until that step exists.
      - The summing nodes run on reserved tracks with a VCM shield on each side, and
        input and reference nets stay out from under the top-plate straps. The datasheet
        reports the summing-node coupling from the extracted netlist.
-     - step 5: the integrator's layout and extraction, with the coupling in the
-       datasheet of step 4 (not built yet)
+     - The capacitor array runs every top-plate net on its own met4 tracks between SH
+       shields, away from the bottom-plate tracks. ``gaintk report caps`` and the bench
+       caparray_match measure each top plate's coupling on the extracted array, and the
+       row caparray_diff_top_coupling holds the largest coupling to another group's bottom
+       plate at 0.25 fF (doc/caparray_caps.md). Magic gives capm itself no capacitance,
+       which stands as miss:caparray_capm_coupling. step 5: the integrator's layout and
+       extraction (not built yet)
    * - R7
      - The CI budget has nothing left to cut.
      - At least 85 ngspice runs and four extractions, each run loading the kit in
