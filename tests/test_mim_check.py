@@ -1,13 +1,11 @@
 # The dummy-ring check of capacitor arrays
 
-import shutil
-
 import klayout.db as kdb
 import pytest
 
+import test_layout_check as layout_check
 from conftest import gaintk
 from gaintk.checks.layout import Declaration, check_layout
-from gaintk.pdk import sky130
 from gaintk.prim import CapArray, DiffPair
 
 ARRAY = dict(dev="cap_mim_m3_1", unit_pf=0.5, groups=(1, 4), centroid=True, name="caparray")
@@ -24,14 +22,8 @@ def messages(gds, declaration=None):
     return [f.message for f in check_layout(gds, declaration).findings if not f.ok]
 
 
-class Edit:
+class Edit(layout_check.Edit):
     """Open a written array, change its top cell, and save it as a new cell file with the same declaration."""
-
-    def __init__(self, gds):
-        self.source = gds
-        self.layout = kdb.Layout()
-        self.layout.read(str(gds))
-        self.top = self.layout.top_cell()
 
     def units(self):
         """Unit instances by grid position, row 0 at the top and column 0 at the left."""
@@ -40,20 +32,11 @@ class Edit:
         ys = sorted({i.trans.disp.y for i in instances}, reverse=True)
         return {(ys.index(i.trans.disp.y), xs.index(i.trans.disp.x)): i for i in instances}
 
-    def index(self, name):
-        return self.layout.layer(*sky130.layers()[name])
-
     def cut(self, name, box):
         shapes = self.top.shapes(self.index(name))
         region = kdb.Region(shapes) - kdb.Region(box)
         shapes.clear()
         shapes.insert(region)
-
-    def save(self, folder, stem):
-        path = folder / f"{stem}.gds"
-        self.layout.write(str(path))
-        shutil.copy(self.source.with_suffix(".toml"), path.with_suffix(".toml"))
-        return path
 
 
 @pytest.mark.parametrize("parameters", [ARRAY, DIFF, dict(DIFF, groups=(3, 3, 3, 3), name="c12")],
