@@ -1,11 +1,12 @@
-# The layout check on the mirror and the switch
+# The layout check on the mirror, the switch and the array
 
 import klayout.db as kdb
 import pytest
 
+from cases.hierarchy import Child, wrap
 from test_layout_check import Edit, draw, messages
-from gaintk.checks.layout import check_layout
-from gaintk.prim import Mirror, Switch
+from gaintk.checks.layout import Declaration, check_layout
+from gaintk.prim import CapArray, Mirror, Switch
 
 MIRROR = dict(dev="pfet_01v8", ratio="1:4", guard="nwell", dummies=1, name="mirror")
 SWITCH = dict(kind="tgate", ndev="nfet_01v8_lvt", wn=2.5, ln=0.15, pdev="pfet_01v8_lvt", wp=5, lp=0.35,
@@ -70,3 +71,47 @@ def test_switch_declared_with_one_ring_type_fails(tmp_path):
     gds = draw(tmp_path, Switch, **SWITCH)
     gds.with_suffix(".toml").write_text(gds.with_suffix(".toml").read_text().replace('"psub,nwell"', '"psub"'))
     assert messages(gds) == ["guard ring missing: 6 PMOS gates need another ring than a p-tap ring"]
+
+
+# the cells placed as instances, as the integrator will place them
+
+ARRAY = dict(dev="cap_mim_m3_1", unit_pf=0.5, groups=(1, 4, 1, 4), centroid=True, name="caparray_diff")
+DECLARED = {"mirror": Declaration("nwell", 1), "switch": Declaration("psub,nwell", 1),
+            "caparray_diff": Declaration("none", 1)}
+TURNS = {"r90": kdb.Trans(1, False, 0, 0), "mirrored": kdb.Trans(0, True, 0, 0), "m90": kdb.Trans(1, True, 0, 0)}
+
+
+def placed(tmp_path, cell, turn, edit=None):
+    primitive, parameters = (CapArray, ARRAY) if cell == "caparray_diff" else CELLS[cell]
+    child = Child(tmp_path, primitive, parameters)
+    if edit:
+        edit(child)
+    path = tmp_path / f"wrap_{cell}_{turn}.gds"
+    wrap([(child, TURNS[turn])]).write(str(path))
+    return check_layout(path, DECLARED[cell])
+
+
+def drop_corner_unit(child):
+    # the unit instance nearest the lower left corner is a dummy of the ring
+    instances = sorted(child.cell.each_inst(), key=lambda i: (i.trans.disp.x, i.trans.disp.y))
+    instances[0].delete()
+
+
+@pytest.mark.parametrize("turn", TURNS)
+@pytest.mark.parametrize("cell", ["mirror", "switch", "caparray_diff"])
+def test_instanced_cells_pass(tmp_path, cell, turn):
+    report = placed(tmp_path, cell, turn)
+    assert report.ok, [f.message for f in report.findings]
+
+
+@pytest.mark.parametrize("cell, edit", [("mirror", Child.drop_left_dummy), ("switch", Child.drop_right_dummy),
+                                        ("caparray_diff", drop_corner_unit)])
+def test_instanced_cell_without_a_dummy_fails(tmp_path, cell, edit):
+    found = [f.message for f in placed(tmp_path, cell, "r90", edit).findings if not f.ok]
+    assert found and all(m.startswith("dummy missing") for m in found), found
+
+
+@pytest.mark.parametrize("cell", ["mirror", "switch"])
+def test_instanced_cell_with_a_ring_gap_fails(tmp_path, cell):
+    found = [f.message for f in placed(tmp_path, cell, "mirrored", Child.cut_left_side).findings if not f.ok]
+    assert found and all(m.startswith("guard ring missing") for m in found), found
