@@ -156,3 +156,23 @@ def test_array_deck_without_its_cell_prints_no_figure(tmp_path):
     text = array_stand_in("other", (500, 2000, 500, 2000))
     with pytest.raises(ValueError):
         array_figures(run(tmp_path, "caparray_match.sp", text))
+
+
+def mirror_stand_in(gain, name="mirror"):
+    """The mirror deck on a diode and a current-controlled source of known gain."""
+    cell = (f".subckt {name} DR DO G S B\n"
+            f"VSENSE S SX 0\nDREF SX DR dmodel\n.model dmodel D\n"
+            f"FOUT S DO VSENSE {gain}\n.ends\n")
+    return stand_in_with(BENCHES / "mirror_match.sp", cell)
+
+
+@pytest.mark.parametrize("gain, error", [(4.02, 0.5), (3.98, -0.5)], ids=["high", "low"])
+def test_mirror_ratio_against_hand_calculation(tmp_path, gain, error):
+    # an output of 4.02 times the reference reads +0.5 %, and 3.98 times reads -0.5 %
+    values = figures(run(tmp_path, "mirror_match.sp", mirror_stand_in(gain)), ("ratio_error_pct",))
+    assert values["ratio_error_pct"] == pytest.approx(error, abs=1e-6)
+
+
+def test_mirror_deck_without_its_cell_prints_no_figure(tmp_path):
+    with pytest.raises(ValueError):
+        figures(run(tmp_path, "mirror_match.sp", mirror_stand_in(4, name="other")), ("ratio_error_pct",))
