@@ -197,8 +197,9 @@ carry it until the part is built.
      - The number coding of the stage outputs is undefined.
      - Reading y3 as two's complement (-8 to 7) and y1, y2 as +/-8 scales stage 3 by 1/8
        in place of 2/15, a 6.25 % error that leaves 0.125 (1 - z^-1)^3 E2 in the output.
-       Integrating both shaped errors over the band at an oversampling ratio of 16 gives
-       14.8 dB more in-band noise. A word-for-word test against a numpy combination with
+       With E2 of power 1/3 and E3 of power (2/15)^2/12, integrating 0.125^2 E2 through
+       |1 - z^-1|^6 against 4 E3 through |1 - z^-1|^8 up to pi/16 gives 14.8 dB more
+       in-band noise. A word-for-word test against a numpy combination with
        the same coding still passes.
      - y1 and y2 are coded +/-15 and y3 as 2 x code - 15 (units of 1/15). The in-band
        noise of the RTL's output must match the behavioural model's within 1 dB.

@@ -158,8 +158,9 @@ the block's 10 uA as a diode, holds the output at the reference's drain voltage 
 prints the error of the output current against 40 uA. Its row mirror_ratio_mismatch in
 signoff/prims.toml holds 3 sigma over 20 mismatch samples at tt within 10 %, the accuracy
 that the bias lines of the integrator may assume. The example's units of 2/1 um run at
-a source-gate voltage of 1.24 V at tt, so a mirror for the integrator's bias will need
-wider units where the rails leave less headroom.
+a source-gate voltage of 1.24 V at tt (`signoff sim signoff/prims.toml mirror_match
+--schematic`), so a mirror for the integrator's bias will need wider units where the
+rails leave less headroom.
 
 ### Switch
 
