@@ -73,4 +73,4 @@ class DiffPair(Primitive):
 
     def cell(self, canvas):
         # a second source track below DB gives DA and DB the same neighbours
-        return draw_rows(canvas, [self.row()], ("S", "DA", "DB", "S"))[0].ring
+        return draw_rows(canvas, [self.row()], ("S", "DA", "DB", "S"))[0]

@@ -73,4 +73,4 @@ class Mirror(Primitive):
                        self.dummies, ("G",))
 
     def cell(self, canvas):
-        return draw_rows(canvas, [self.row()], ("S", "DR", "DO", "S"))[0].ring
+        return draw_rows(canvas, [self.row()], ("S", "DR", "DO", "S"))[0]

@@ -33,13 +33,6 @@ class RowSpec:
         return [dummy, self.active, Island(dummy.gates, dummy.strips, dummy.bars)], 1
 
 
-@dataclass
-class DrawnRow:
-    spec: RowSpec
-    ring: object
-    tracks: dict           # net: list of met2 track boxes
-
-
 def ring_gap(left, right):
     """Space between the outer edges of two neighbouring rings."""
     if left.device.polarity == right.device.polarity == "p":
@@ -49,7 +42,7 @@ def ring_gap(left, right):
 
 
 def draw_rows(canvas, specs, below):
-    """Draw rows left to right, each in its own ring, sharing the met2 tracks below them.
+    """Draw rows left to right, each in its own ring, sharing the met2 tracks below them; return the rings.
 
     Every strip off the first track's net runs down to the lowest track of another net, and every
     gate stub up to the row's top gate track, so that the nets of one kind cross the same wires.
@@ -94,13 +87,9 @@ def draw_rows(canvas, specs, below):
     metal_bottom = min(min(s.met1.y0 for _, row, _ in rows for s in row.strips),
                        below_tracks[-1][1].cy - via // 2 - via_end)
 
-    drawn = []
+    rings = []
     for spec, row, active in rows:
         active_diff = row.diffs[active]
-        tracks = {}
-        for net, box in below_tracks:
-            tracks.setdefault(net, []).append(box)
-
         # route gates to the row's own tracks above
         bars = [b for b in row.bars if b.island == active]
         highest = max(b.met1.y1 for b in bars)
@@ -114,7 +103,6 @@ def draw_rows(canvas, specs, below):
             canvas.rect("met1", Box(bar.met1.cx - stub_half, bar.met1.y0, bar.met1.cx + stub_half, stub_top))
         for net, box in above:
             canvas.pin("met2", net, box)
-            tracks.setdefault(net, []).append(box)
 
         # draw implant and threshold layer
         diffs = bound(row.diffs)
@@ -139,5 +127,5 @@ def draw_rows(canvas, specs, below):
             shield = canvas.rect("met2", track(y_center, ring.outer.x0, ring.outer.x1))
             for side in ring.sides[2:]:
                 via_at(side.cx, shield.cy)
-        drawn.append(DrawnRow(spec, ring, tracks))
-    return drawn
+        rings.append(ring)
+    return rings

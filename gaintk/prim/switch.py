@@ -83,4 +83,4 @@ class Switch(Primitive):
         return specs
 
     def cell(self, canvas):
-        return [row.ring for row in draw_rows(canvas, self.rows(), ("A", "Z"))]
+        return draw_rows(canvas, self.rows(), ("A", "Z"))
