@@ -55,9 +55,8 @@ class Mirror(Primitive):
         if not is_integer(self.dummies) or self.dummies < 0:
             raise ParameterError("dummies", f"must be an integer of 0 or more, not {self.dummies!r}")
 
-    def parameters(self):
-        return {**super().parameters(), "unit_fingers": UNIT_FINGERS,
-                "reference": self.reference, "output": self.output}
+    def netlist(self):
+        return self.render(unit_fingers=UNIT_FINGERS, reference=self.reference, output=self.output)
 
     def units(self):
         return interleave(self.reference, self.output)

@@ -63,8 +63,10 @@ class Switch(Primitive):
 
     def parameters(self):
         unused = {"nmos": ("pdev", "wp", "lp"), "pmos": ("ndev", "wn", "ln"), "tgate": ()}[self.kind]
-        fields = {k: v for k, v in super().parameters().items() if k not in unused}
-        return {**fields, "guard": self.guard}
+        return {k: v for k, v in super().parameters().items() if k not in unused}
+
+    def declaration(self):
+        return {"guard": self.guard}
 
     def rows(self):
         """One row per device, fingers between alternating A and Z strips."""
