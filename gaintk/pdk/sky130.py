@@ -265,6 +265,12 @@ def mim_limits(dev):
             min(float(values["wmax"]), float(values["lmax"])))
 
 
+def mim_side(unit_pf):
+    """Side in um of the square MIM unit that holds unit_pf under the kit's nominal model."""
+    area, growth = mim_model()
+    return (unit_pf * 1e-12 / area) ** 0.5 - growth
+
+
 def mim_fF(side_um):
     """Nominal capacitance of a square MIM unit in fF, from the kit's model."""
     area, growth = mim_model()

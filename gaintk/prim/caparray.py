@@ -42,9 +42,8 @@ def unit_side(dev, unit_pf):
     """Side in nm of the square unit nearest to unit_pf, on 10 nm so that the unit stays centred."""
     if not isinstance(unit_pf, (int, float)) or isinstance(unit_pf, bool) or not unit_pf > 0:
         raise ParameterError("unit_pf", f"must be a capacitance in pF above 0, not {unit_pf!r}")
-    area, growth = sky130.mim_model()
     smallest, largest = sky130.mim_limits(dev)
-    exact = math.sqrt(unit_pf * 1e-12 / area) - growth
+    exact = sky130.mim_side(unit_pf)
     if not smallest - 1e-9 <= exact <= largest + 1e-9:
         low, high = sky130.mim_fF(smallest) / 1000, sky130.mim_fF(largest) / 1000
         raise ParameterError("unit_pf", f"{unit_pf} pF needs a side of {exact:.3f} um, and one unit holds "

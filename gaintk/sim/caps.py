@@ -222,10 +222,7 @@ def analyse(netlist, declared, unit_pf=None):
 
     problems, dummies = [], 0
     by_top = {g.top: g for g in groups}
-    side = None
-    if unit_pf is not None:
-        area, growth = sky130.mim_model()
-        side = (unit_pf * 1e-12 / area) ** 0.5 - growth
+    side = None if unit_pf is None else sky130.mim_side(unit_pf)
     for mim in netlist.mims:
         if mim.top == mim.bottom:
             dummies += mim.m
