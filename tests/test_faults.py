@@ -1,7 +1,7 @@
 # Planted faults on every example cell
 
-import re
 import os
+import re
 import shutil
 import subprocess
 import sys
