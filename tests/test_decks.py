@@ -6,7 +6,17 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = sorted(ROOT.glob("designs/*/benches/*.sp"))
+FILES = sorted(ROOT.glob("designs/*/benches/*.sp"))
+
+
+def is_library(path):
+    """A file of subcircuits that decks include, such as the clock generator: .subckt and no .end."""
+    cards = [line.split()[0].lower() for line in path.read_text().splitlines() if line.strip()]
+    return ".subckt" in cards and ".end" not in cards
+
+
+DECKS = [path for path in FILES if not is_library(path)]
+LIBRARIES = [path for path in FILES if is_library(path)]
 
 
 def control(deck):
@@ -22,6 +32,13 @@ def probes(deck):
 
 def test_decks_are_found():
     assert len(DECKS) >= 2
+
+
+@pytest.mark.parametrize("library", LIBRARIES, ids=[path.name for path in LIBRARIES])
+def test_every_library_is_included_by_a_deck(library):
+    including = [deck for deck in DECKS
+                 if re.search(rf"^\.include\s+\S*\b{re.escape(library.name)}\s*$", deck.read_text(), re.M | re.I)]
+    assert including, f"no deck includes {library.name}"
 
 
 @pytest.mark.parametrize("deck", DECKS, ids=[d.name for d in DECKS])

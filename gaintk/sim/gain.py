@@ -1,0 +1,104 @@
+# Incremental gain of the OTA over the output swing
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+
+from gaintk.sim.waves import PhaseError, WaveError, high_intervals, last_high_sample, level, locate, read
+
+NAME = "gain"
+SWING_V = 1.0
+
+
+@dataclass
+class Pair:
+    index: int
+    time: tuple
+    vod: tuple
+    vid: tuple
+
+    @property
+    def gain(self):
+        return -(self.vod[1] - self.vod[0]) / (self.vid[1] - self.vid[0])
+
+    @property
+    def middle(self):
+        return (self.vod[0] + self.vod[1]) / 2
+
+    def name(self):
+        return (f"pair {self.index} (samples at {self.time[0] * 1e9:.3f} ns and {self.time[1] * 1e9:.3f} ns, "
+                f"vod {self.vod[0]:.6f} V to {self.vod[1]:.6f} V, vid {self.vid[0]:.9f} V to {self.vid[1]:.9f} V)")
+
+
+def samples(waves):
+    """Indices of the samples that end each high interval of p1."""
+    time, p1 = waves["time"], waves["p1"]
+    high = level(waves, "p1")
+    found = []
+    for span in high_intervals(time, p1, high / 2):
+        if span.fall is None:
+            continue
+        end = last_high_sample(p1, span, high)
+        if end is not None:
+            found.append(end)
+    return found
+
+
+def gain(waves, swing=SWING_V):
+    """Least incremental gain over the swing, the gain nearest vod = 0 and where the least one lies."""
+    time, vod, vid = waves["time"], waves["vod"], waves["vid"]
+
+    # sample at the end of each p1
+    ends = samples(waves)
+    if len(ends) < 2:
+        raise PhaseError(f"{waves.path}: p1 ends {len(ends)} times, and a gain needs two samples")
+    pairs = [Pair(k, (time[a], time[b]), (vod[a], vod[b]), (vid[a], vid[b]))
+             for k, (a, b) in enumerate(zip(ends, ends[1:]))]
+
+    # check that every pair inverts
+    for pair in pairs:
+        if pair.vid[1] == pair.vid[0]:
+            raise PhaseError(f"{waves.path}: vid does not change in {pair.name()}")
+        if not pair.gain > 0:
+            raise PhaseError(f"{waves.path}: dvod/dvid is not negative in {pair.name()}")
+
+    # keep the pairs within the swing, which the samples must cover
+    lowest, highest = min(vod[i] for i in ends), max(vod[i] for i in ends)
+    if lowest > -swing or highest < swing:
+        raise PhaseError(f"{waves.path}: range not covered: the samples of vod run from {lowest:.6f} V "
+                         f"to {highest:.6f} V, short of -{swing:g} V to +{swing:g} V")
+    inside = [pair for pair in pairs if min(pair.vod) <= swing and max(pair.vod) >= -swing]
+    least = min(inside, key=lambda pair: pair.gain)
+    middle = min(inside, key=lambda pair: abs(pair.middle))
+    print(f"{NAME}: {len(ends)} samples, {len(inside)} of {len(pairs)} pairs within +/-{swing:g} V, "
+          f"least gain {least.gain:.6g} in {least.name()}", flush=True)
+    return 20 * math.log10(least.gain), 20 * math.log10(middle.gain), least.middle
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=f"python3 -m gaintk.sim.{NAME}",
+                                     description="Least incremental gain of the OTA over its swing, from gain.txt.")
+    parser.add_argument("path", nargs="?", help=f"{NAME}.txt or its folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--swing", type=float, default=SWING_V, help="differential output swing each way, V")
+    arguments = parser.parse_args(argv)
+    if not arguments.swing > 0:
+        parser.error("--swing must be positive")
+
+    try:
+        waves = read(locate(arguments.path, NAME), ("vod", "vid", "p1"))
+        dc_gain_db, dc_gain_mid_db, gain_at_vod = gain(waves, arguments.swing)
+    except WaveError as error:
+        print(f"{NAME}: cannot read: {error}", file=sys.stderr)
+        return 2
+    except PhaseError as error:
+        print(f"{NAME}: FAIL {error}", file=sys.stderr)
+        return 1
+    print(f"dc_gain_db = {dc_gain_db:.4f}")
+    print(f"dc_gain_mid_db = {dc_gain_mid_db:.4f}")
+    print(f"gain_at_vod = {gain_at_vod:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,14 @@
+* test case for the deck lint: a voltage probe without its closing parenthesis
+.param vdd=1.8
+
+XDUT INP INN OUTP OUTN VDD 0 amp
+VDD VDD 0 {vdd}
+VINP INP 0 0.9
+VINN INN 0 0.9
+
+.control
+set num_threads=1
+tran 1n 100n
+print v(OUTP
+.endc
+.end

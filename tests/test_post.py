@@ -1,0 +1,396 @@
+# Post scripts of the integrator's benches
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+from gaintk.sim.waves import WaveError, read
+
+NS = 1e-9
+HIGH = 1.8
+BAND = 0.8e-3
+STEP = 0.8
+FINAL = 0.4
+DT = 0.05 * NS
+
+
+def write(path, columns):
+    """Columns in wrdata's form with wr_vecnames and wr_singlescale: a named header, then %.8e values."""
+    names = list(columns)
+    lines = [" " + "".join(f"{name:<16s}" for name in names)]
+    for row in zip(*columns.values()):
+        lines.append("".join(f" {value: .8e} " for value in row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def cli(module, *args, env=None):
+    environment = {**os.environ, "PYTHONPATH": str(ROOT), **(env or {})}
+    result = subprocess.run([sys.executable, "-m", f"gaintk.sim.{module}", *map(str, args)],
+                            capture_output=True, text=True, cwd=ROOT, env=environment)
+    print(f"{module} {' '.join(map(str, args))}: exit {result.returncode}", flush=True)
+    return result
+
+
+# settling waveforms
+
+def trapezoid(t, start, end, high=HIGH, edge=0.1 * NS):
+    """A phase with 0.1 ns edges, starting to rise at start and to fall at end; its 50 % points are edge / 2 later."""
+    if t <= start or t >= end + edge:
+        return 0.0
+    if t < start + edge:
+        return high * (t - start) / edge
+    if t <= end:
+        return high
+    return high * (end + edge - t) / edge
+
+
+def grid(stop_ns, step=DT):
+    return [i * step for i in range(round(stop_ns * NS / step) + 1)]
+
+
+def settle_case(path, response, start_ns=20.0, end_ns=220.0, stop_ns=260.0, extra_phases=()):
+    """p2 high from start to end, and vod = FINAL - response(t - t0) after its rising 50 % point t0."""
+    time = grid(stop_ns)
+    t0 = (start_ns + 0.05) * NS
+    phases = [(start_ns, end_ns)] + list(extra_phases)
+    p2 = [max(trapezoid(t, a * NS, b * NS) for a, b in phases) for t in time]
+    vod = [FINAL - (STEP if t < t0 else response(t - t0)) for t in time]
+    return write(path, {"time": time, "vod": vod, "p2": p2}), time, vod, p2
+
+
+def run_settle(path, *args):
+    result = cli("settle", path, *args)
+    assert result.returncode == 0, result.stderr
+    return figures(result.stdout)
+
+
+@pytest.mark.parametrize("tau_ns", [5.0, 12.0])
+def test_exponential_settles_in_tau_ln_step_over_band(tmp_path, tau_ns):
+    path, *_ = settle_case(tmp_path / "settle.txt", lambda x: STEP * math.exp(-x / (tau_ns * NS)))
+    values = run_settle(path)
+    assert values["settle_ns"] == pytest.approx(tau_ns * math.log(STEP / BAND), rel=0.01)
+    assert values["step_v"] == pytest.approx(STEP, abs=1e-6)
+
+
+def test_band_option(tmp_path):
+    path, *_ = settle_case(tmp_path / "settle.txt", lambda x: STEP * math.exp(-x / (5 * NS)))
+    values = run_settle(path, "--band", 8e-3)
+    assert values["settle_ns"] == pytest.approx(5 * math.log(STEP / 8e-3), rel=0.01)
+
+
+def test_never_leaves_the_band(tmp_path):
+    time = grid(260)
+    p2 = [trapezoid(t, 20 * NS, 220 * NS) for t in time]
+    vod = [FINAL + 0.4 * BAND * math.sin(t / (7 * NS)) for t in time]
+    values = run_settle(write(tmp_path / "settle.txt", {"time": time, "vod": vod, "p2": p2}))
+    assert values["settle_ns"] == 0
+    assert abs(values["step_v"]) < BAND
+
+
+@pytest.mark.parametrize("factor", [1.01, 0.99], ids=["just_past", "just_inside"])
+def test_band_at_the_end_of_the_window(tmp_path, factor):
+    # the sample before the final one lifted to 1.01 or 0.99 of the band above the final value
+    path, time, vod, p2 = settle_case(tmp_path / "settle.txt", lambda x: STEP * math.exp(-x / (5 * NS)))
+    end = max(i for i, t in enumerate(time) if t < 220.05 * NS and p2[i] >= 0.9 * HIGH)
+    vod[end - 1] = vod[end] + factor * BAND
+    write(path, {"time": time, "vod": vod, "p2": p2})
+    values = run_settle(path)
+    if factor > 1:
+        # the band's edge lies 0.01 / 1.01 of a step after that sample
+        crossing = time[end - 1] + 0.01 / 1.01 * DT
+        assert values["settle_ns"] == pytest.approx((crossing - 20.05 * NS) / NS, abs=1e-3)
+    else:
+        assert values["settle_ns"] == pytest.approx(5 * math.log(STEP / BAND), rel=0.01)
+
+
+def test_ringing_picks_the_last_exit(tmp_path):
+    tau, period = 12 * NS, 10 * NS
+
+    def ring(x):
+        return STEP * math.exp(-x / tau) * math.cos(2 * math.pi * x / period)
+
+    path, time, *_ = settle_case(tmp_path / "settle.txt", ring)
+
+    # last time |ring| reaches the band, by bisection from a fine scan
+    x = [i * 0.001 * NS for i in range(200000)]
+    last = max(i for i, value in enumerate(x) if abs(ring(value)) > BAND)
+    low, high = x[last], x[last + 1]
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if abs(ring(middle)) > BAND else (low, middle)
+
+    # the first entry into the band comes near the first zero of the cosine, 2.5 ns after t0
+    values = run_settle(path)
+    assert values["settle_ns"] == pytest.approx(low / NS, rel=0.01)
+    assert values["settle_ns"] > 5 * period / NS
+
+
+@pytest.mark.parametrize("order", ["long_first", "long_last"])
+def test_longest_phase_is_picked(tmp_path, order):
+    # a 30 ns phase 2 before or after the 200 ns one; vod settles only in the long one
+    time = grid(560)
+    long_start = 20.0 if order == "long_first" else 320.0
+    short_start = 300.0 if order == "long_first" else 20.0
+    p2 = [max(trapezoid(t, long_start * NS, (long_start + 200) * NS),
+              trapezoid(t, short_start * NS, (short_start + 30) * NS)) for t in time]
+    t0 = (long_start + 0.05) * NS
+    vod = [FINAL - (STEP if t < t0 else STEP * math.exp(-(t - t0) / (5 * NS))) if t < t0 + 250 * NS else 0.0
+           for t in time]
+    values = run_settle(write(tmp_path / "settle.txt", {"time": time, "vod": vod, "p2": p2}))
+    assert values["settle_ns"] == pytest.approx(5 * math.log(STEP / BAND), rel=0.01)
+
+
+@pytest.mark.parametrize("length_ns, code", [(149.9, 1), (150.1, 0)], ids=["too_short", "long_enough"])
+def test_shortest_phase(tmp_path, length_ns, code):
+    path, *_ = settle_case(tmp_path / "settle.txt", lambda x: STEP * math.exp(-x / (5 * NS)),
+                           end_ns=20 + length_ns)
+    result = cli("settle", path)
+    assert result.returncode == code, result.stderr
+    if code:
+        assert "under the 150 ns" in result.stderr
+
+
+def test_phase_cut_by_the_end_of_the_file_fails(tmp_path):
+    path, *_ = settle_case(tmp_path / "settle.txt", lambda x: STEP * math.exp(-x / (5 * NS)), stop_ns=219)
+    result = cli("settle", path)
+    assert result.returncode == 1
+    assert "no falling edge" in result.stderr
+
+
+def test_settle_reads_signoff_dir_and_a_folder(tmp_path):
+    settle_case(tmp_path / "settle.txt", lambda x: STEP * math.exp(-x / (5 * NS)))
+    by_variable = cli("settle", env={"SIGNOFF_DIR": str(tmp_path)})
+    by_folder = cli("settle", tmp_path)
+    assert by_variable.returncode == by_folder.returncode == 0
+    assert figures(by_variable.stdout) == figures(by_folder.stdout)
+
+
+def test_settle_without_signoff_dir_fails(tmp_path):
+    environment = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, "-m", "gaintk.sim.settle"], capture_output=True, text=True,
+                            cwd=tmp_path, env={**environment, "PYTHONPATH": str(ROOT)})
+    assert result.returncode == 2
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+# incremental gain waveforms
+
+PERIOD_NS = 50
+
+
+def staircase(levels, gains, default=2000.0):
+    """vod at the given levels, and vid from each step's gain (default where gains names none)."""
+    vid = [-levels[0] / default]
+    for k in range(len(levels) - 1):
+        vid.append(vid[-1] - (levels[k + 1] - levels[k]) / gains.get(k, default))
+    return vid
+
+
+def gain_case(path, levels, vid):
+    """One p1 per level, 1 ns steps: p1 high from 1 to 25 ns of each period, the level held from 30 ns on."""
+    time, vod, vid_wave, p1 = [], [], [], []
+    for k in range(len(levels) + 1):
+        for step in range(PERIOD_NS):
+            time.append((k * PERIOD_NS + step) * NS)
+            p1.append(HIGH if 1 <= step <= 25 and k < len(levels) else 0.0)
+            level = k if step < 30 else k + 1
+            level = min(level, len(levels) - 1)
+            vod.append(levels[level])
+            vid_wave.append(vid[level])
+    return write(path, {"time": time, "vod": vod, "vid": vid_wave, "p1": p1})
+
+
+LEVELS = [round(-1.25 + 0.1 * k, 10) for k in range(26)]
+
+
+def run_gain(path, *args):
+    result = cli("gain", path, *args)
+    assert result.returncode == 0, result.stderr
+    return figures(result.stdout)
+
+
+def test_staircase_of_known_gain(tmp_path):
+    # vid steps of 50 uV and vod steps of 0.1 V, both printed exactly
+    vid = [round(-v / 2000, 12) for v in LEVELS]
+    values = run_gain(gain_case(tmp_path / "gain.txt", LEVELS, vid))
+    assert values["dc_gain_db"] == pytest.approx(20 * math.log10(2000), abs=1e-6)
+    assert values["dc_gain_mid_db"] == pytest.approx(20 * math.log10(2000), abs=1e-6)
+
+
+@pytest.mark.parametrize("low_pair, other_pair", [(6, 18), (18, 6)], ids=["least_below", "least_above"])
+def test_least_gain_is_picked(tmp_path, low_pair, other_pair):
+    # pair 6 spans -0.65 to -0.55 V and pair 18 spans 0.55 to 0.65 V; pair 12 spans -0.05 to 0.05 V
+    vid = staircase(LEVELS, {low_pair: 1500.0, other_pair: 1800.0, 12: 2500.0})
+    values = run_gain(gain_case(tmp_path / "gain.txt", LEVELS, vid))
+    assert values["dc_gain_db"] == pytest.approx(20 * math.log10(1500), abs=1e-4)
+    assert values["gain_at_vod"] == pytest.approx((LEVELS[low_pair] + LEVELS[low_pair + 1]) / 2, abs=1e-6)
+    assert values["dc_gain_mid_db"] == pytest.approx(20 * math.log10(2500), abs=1e-4)
+
+
+@pytest.mark.parametrize("side", [1, -1], ids=["top", "bottom"])
+@pytest.mark.parametrize("edge, counted", [(1.0001, False), (0.9999, True)], ids=["just_outside", "just_inside"])
+def test_pair_at_the_edge_of_the_swing(tmp_path, side, edge, counted):
+    # a pair of gain 100 from the edge out to 1.2 V, after steps of gain 2000 up to 0.95 V
+    levels = [round(-1.25 + 0.1 * k, 10) for k in range(23)] + [edge, 1.2]
+    levels = [side * level for level in levels]
+    if side < 0:
+        levels.reverse()
+    last = len(levels) - 2 if side > 0 else 0
+    vid = staircase(levels, {last: 100.0})
+    values = run_gain(gain_case(tmp_path / "gain.txt", levels, vid))
+    expected = 100.0 if counted else 2000.0
+    assert values["dc_gain_db"] == pytest.approx(20 * math.log10(expected), abs=1e-3)
+
+
+@pytest.mark.parametrize("side", [1, -1], ids=["top", "bottom"])
+def test_range_not_covered_fails(tmp_path, side):
+    levels = [side * round(-1.25 + 0.1 * k, 10) for k in range(22)] + [side * 0.9999]
+    result = cli("gain", gain_case(tmp_path / "gain.txt", levels, staircase(levels, {})))
+    assert result.returncode == 1
+    assert "range not covered" in result.stderr
+
+
+def test_wrong_sign_fails(tmp_path):
+    vid = staircase(LEVELS, {})
+    vid[10:] = [v + 2 * (vid[9] - vid[10]) for v in vid[10:]]
+    result = cli("gain", gain_case(tmp_path / "gain.txt", LEVELS, vid))
+    assert result.returncode == 1
+    assert "dvod/dvid is not negative in pair 9 " in result.stderr
+
+
+def test_unchanged_vid_fails(tmp_path):
+    vid = staircase(LEVELS, {})
+    vid[8] = vid[7]
+    result = cli("gain", gain_case(tmp_path / "gain.txt", LEVELS, vid))
+    assert result.returncode == 1
+    assert "vid does not change in pair 7 " in result.stderr
+
+
+def test_gain_needs_two_samples(tmp_path):
+    result = cli("gain", gain_case(tmp_path / "gain.txt", [-1.2], [0.0006]))
+    assert result.returncode == 1
+    assert "a gain needs two samples" in result.stderr
+
+
+# missing and garbled input
+
+def good_settle(tmp_path):
+    path, *_ = settle_case(tmp_path / "settle.txt", lambda x: STEP * math.exp(-x / (5 * NS)))
+    return path
+
+
+def good_gain(tmp_path):
+    return gain_case(tmp_path / "gain.txt", LEVELS, staircase(LEVELS, {}))
+
+
+@pytest.mark.parametrize("module", ["settle", "gain"])
+def test_missing_file_fails(tmp_path, module):
+    result = cli(module, tmp_path / "elsewhere" / f"{module}.txt")
+    assert result.returncode == 2
+    assert "no such file" in result.stderr and "elsewhere" in result.stderr
+
+
+@pytest.mark.parametrize("module, good, column", [("settle", good_settle, "p2"), ("gain", good_gain, "vid")])
+def test_missing_column_fails(tmp_path, module, good, column):
+    path = good(tmp_path)
+    text = path.read_text().replace(f" {column} ", " other ", 1)
+    path.write_text(text)
+    result = cli(module, path)
+    assert result.returncode == 2
+    assert f"no column {column}" in result.stderr and str(path) in result.stderr
+
+
+@pytest.mark.parametrize("module, good", [("settle", good_settle), ("gain", good_gain)])
+def test_garbled_line_fails(tmp_path, module, good):
+    path = good(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 2)
+    path.write_text("\n".join(lines) + "\n")
+    result = cli(module, path)
+    assert result.returncode == 2
+    assert f"{path}:41:" in result.stderr and "is not a number" in result.stderr
+
+
+# the reader
+
+HEADER = " time            vod             p2             \n"
+
+
+@pytest.mark.parametrize("text, says", [
+    ("", "the file is empty"),
+    ("\n\n", "the file is empty"),
+    (HEADER, "a header but no samples"),
+    (HEADER + " 0.0e+00  1.0e-01 \n", "2 values on a line where the header names 3"),
+    (HEADER + " 0.0e+00  1.0e-01  0.0e+00  4.0e+00 \n", "4 values on a line where the header names 3"),
+    (HEADER + " 0.0e+00  abc  0.0e+00 \n", "'abc' is not a number"),
+    (HEADER + " 0.0e+00  nan  0.0e+00 \n", "'nan' is not a number"),
+    (HEADER + " 1.0e-09  0.0e+00  0.0e+00 \n 0.5e-09  0.0e+00  0.0e+00 \n", "time goes back"),
+    (HEADER + " 1.0e-09  0.0e+00  0.0e+00 \n 1.0e-09  0.0e+00  0.0e+00 \n", "one distinct time"),
+    (" 0.0e+00  1.0e-01  0.0e+00 \n", "no header of vector names"),
+    (" vod  time  p2 \n 0  0  0 \n 1  1  1 \n", "the first column is vod, not time"),
+    (" time  vod  time  p2 \n 0  0  0  0 \n 1  1  1  1 \n", "more than one time column"),
+    (" time  vod  vod \n 0  0  0 \n 1  1  1 \n", "column vod is named twice"),
+], ids=["empty", "blank", "header_only", "short_line", "long_line", "word", "nan", "time_back", "time_still",
+        "no_header", "time_not_first", "two_times", "twice"])
+def test_reader_refuses(tmp_path, text, says):
+    path = tmp_path / "settle.txt"
+    path.write_text(text)
+    with pytest.raises(WaveError, match=re.escape(says)) as error:
+        read(path, ("vod", "p2"))
+    assert str(path) in str(error.value)
+
+
+def test_reader_keeps_the_later_of_two_rows_at_one_printed_time(tmp_path):
+    path = tmp_path / "settle.txt"
+    path.write_text(HEADER + " 0.0e+00  1.0  0.0 \n 1.0e-09  2.0  0.0 \n 1.0e-09  3.0  0.0 \n 2.0e-09  4.0  0.0 \n")
+    waves = read(path, ("vod", "p2"))
+    assert waves["time"] == [0.0, 1e-9, 2e-9]
+    assert waves["vod"] == [1.0, 3.0, 4.0]
+
+
+# the same scripts on files that ngspice wrote
+
+def ngspice(tmp_path, deck):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    (tmp_path / "bench.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "bench.sp"], capture_output=True, text=True, cwd=tmp_path,
+                            timeout=120)
+    print(f"ngspice exit {result.returncode}", flush=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_settle_on_an_ngspice_file(tmp_path):
+    # 1 kohm and 5 pF: tau = 5 ns, so 0.8 V settles to 0.8 mV in 5 ns x ln(1000) = 34.54 ns
+    ngspice(tmp_path, "* settle of an RC\n"
+            "VIN in 0 pulse(-0.4 0.4 20n 1p 1p 500n 1u)\nR1 in out 1k\nC1 out 0 5p\n"
+            "VP2 p2n 0 pulse(0 1.8 19.95n 0.1n 0.1n 200n 1u)\n"
+            ".control\nset num_threads=1\ntran 10p 240n 0 20p\nlet vod = v(out)\nlet p2 = v(p2n)\n"
+            "set wr_vecnames\nset wr_singlescale\nwrdata settle.txt vod p2\n.endc\n.end\n")
+    values = run_settle(tmp_path)
+    assert values["settle_ns"] == pytest.approx(5 * math.log(1000), rel=0.01)
+    assert values["step_v"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_gain_on_an_ngspice_file(tmp_path):
+    # vid walks down in steps of 50 uV each period, and vod = -2000 vid walks from -1.25 V to 1.25 V
+    steps = [f"{(k * PERIOD_NS + 30) * NS:.4e} {6.25e-4 - 5e-5 * k:.6e} "
+             f"{(k * PERIOD_NS + 30.1) * NS:.4e} {6.25e-4 - 5e-5 * (k + 1):.6e}" for k in range(25)]
+    ngspice(tmp_path, "* gain of an ideal amplifier\n"
+            f"VID vid 0 pwl(0 6.25e-4 {' '.join(steps)})\nEOUT vod 0 vid 0 -2000\n"
+            f"VP1 p1n 0 pulse(0 1.8 1n 0.1n 0.1n 24n {PERIOD_NS}n)\n"
+            ".control\nset num_threads=1\ntran 0.1n 1300n\nlet p1 = v(p1n)\n"
+            "set wr_vecnames\nset wr_singlescale\nwrdata gain.txt vod vid p1\n.endc\n.end\n")
+    values = run_gain(tmp_path)
+    assert values["dc_gain_db"] == pytest.approx(20 * math.log10(2000), abs=1e-3)
