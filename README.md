@@ -447,11 +447,11 @@ negative in every pair. The pairs that overlap -1 V to +1 V (`--swing`) count, a
 samples must reach both ends. dc_gain_db is the least of them in dB, dc_gain_mid_db is the
 pair nearest vod = 0, and gain_at_vod is the middle vod of the least pair.
 
-A script exits with status 2 when its file is missing, empty or garbled, or lacks a column,
-and with 1 when the waveform breaks a rule above. The message goes to stderr and names the
-file. wrdata prints nine significant digits unless numdgt is set, and around an event of a digital gate ngspice
-takes far smaller steps than that, so a row that repeats the time of the row before it
-replaces that row. A time that goes back is an error.
+A script exits with status 2 when its file is missing, empty or garbled, or lacks a
+column, and with 1 when the waveform breaks a rule above. The message goes to stderr and
+names the file. wrdata prints nine significant digits unless numdgt is set, and around an
+event of a digital gate ngspice takes far smaller steps than that, so a row that repeats
+the time of the row before it replaces that row. A time that goes back is an error.
 
 gaintk.sim.decks lints a bench deck. It lists the lines that hold `reset`, `alterparam`,
 `setseed` or a seed option, every device probe (`@m.xdut.xm1[gm]`), every probed net inside
