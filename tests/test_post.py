@@ -269,12 +269,36 @@ def test_wrong_sign_fails(tmp_path):
     assert "dvod/dvid is not negative in pair 9 " in result.stderr
 
 
-def test_unchanged_vid_fails(tmp_path):
+@pytest.mark.parametrize("step_uv, code", [(4.9, 0), (5.1, 1)], ids=["under_resolution", "over_resolution"])
+def test_wrong_sign_against_the_resolution(tmp_path, step_uv, code):
+    # pair 12 steps vid the wrong way: noise under 5 uV, a failure over it
     vid = staircase(LEVELS, {})
-    vid[8] = vid[7]
+    shift = vid[13] - vid[12] - step_uv * 1e-6
+    vid[13:] = [v - shift for v in vid[13:]]
     result = cli("gain", gain_case(tmp_path / "gain.txt", LEVELS, vid))
+    assert result.returncode == code, result.stderr
+    if code:
+        assert "dvod/dvid is not negative in pair 12 " in result.stderr
+    else:
+        values = figures(result.stdout)
+        assert values["dc_gain_db"] == pytest.approx(20 * math.log10(2000), abs=1e-4)
+        assert values["dc_gain_mid_db"] == pytest.approx(20 * math.log10(0.1 / 5e-6), abs=1e-4)
+
+
+def test_unchanged_vid_counts_at_the_resolution(tmp_path):
+    # pair 12 spans -0.05 to 0.05 V with vid unchanged, the others have a gain of 20
+    vid = staircase(LEVELS, {}, default=20.0)
+    vid[13:] = [v + (vid[12] - vid[13]) for v in vid[13:]]
+    values = run_gain(gain_case(tmp_path / "gain.txt", LEVELS, vid), "--resolution", "1e-3")
+    assert values["dc_gain_db"] == pytest.approx(20 * math.log10(20), abs=1e-4)
+    assert values["dc_gain_mid_db"] == pytest.approx(20 * math.log10(0.1 / 1e-3), abs=1e-4)
+
+
+def test_unchanged_vod_fails(tmp_path):
+    levels = LEVELS[:8] + [LEVELS[7]] + LEVELS[8:]
+    result = cli("gain", gain_case(tmp_path / "gain.txt", levels, staircase(levels, {7: 2000.0})))
     assert result.returncode == 1
-    assert "vid does not change in pair 7 " in result.stderr
+    assert "vod does not change in pair 7 " in result.stderr
 
 
 def test_gain_needs_two_samples(tmp_path):

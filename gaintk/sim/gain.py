@@ -10,6 +10,10 @@ from gaintk.sim.waves import PhaseError, WaveError, high_intervals, last_high_sa
 NAME = "gain"
 SWING_V = 1.0
 
+# The simulator resolves the summing nodes to a few uV, so a smaller step of vid is noise.
+# Such a pair counts with the gain that one resolution step would give, whatever its sign.
+RESOLUTION_V = 5e-6
+
 
 @dataclass
 class Pair:
@@ -18,8 +22,16 @@ class Pair:
     vod: tuple
     vid: tuple
 
+    resolution: float = RESOLUTION_V
+
+    @property
+    def resolved(self):
+        return abs(self.vid[1] - self.vid[0]) >= self.resolution
+
     @property
     def gain(self):
+        if not self.resolved:
+            return abs(self.vod[1] - self.vod[0]) / self.resolution
         return -(self.vod[1] - self.vod[0]) / (self.vid[1] - self.vid[0])
 
     @property
@@ -45,7 +57,7 @@ def samples(waves):
     return found
 
 
-def gain(waves, swing=SWING_V):
+def gain(waves, swing=SWING_V, resolution=RESOLUTION_V):
     """Least incremental gain over the swing, the gain nearest vod = 0 and where the least one lies."""
     time, vod, vid = waves["time"], waves["vod"], waves["vid"]
 
@@ -53,13 +65,13 @@ def gain(waves, swing=SWING_V):
     ends = samples(waves)
     if len(ends) < 2:
         raise PhaseError(f"{waves.path}: p1 ends {len(ends)} times, and a gain needs two samples")
-    pairs = [Pair(k, (time[a], time[b]), (vod[a], vod[b]), (vid[a], vid[b]))
+    pairs = [Pair(k, (time[a], time[b]), (vod[a], vod[b]), (vid[a], vid[b]), resolution)
              for k, (a, b) in enumerate(zip(ends, ends[1:]))]
 
-    # check that every pair inverts
+    # check that every resolved pair inverts
     for pair in pairs:
-        if pair.vid[1] == pair.vid[0]:
-            raise PhaseError(f"{waves.path}: vid does not change in {pair.name()}")
+        if pair.vod[1] == pair.vod[0]:
+            raise PhaseError(f"{waves.path}: vod does not change in {pair.name()}")
         if not pair.gain > 0:
             raise PhaseError(f"{waves.path}: dvod/dvid is not negative in {pair.name()}")
 
@@ -71,7 +83,9 @@ def gain(waves, swing=SWING_V):
     inside = [pair for pair in pairs if min(pair.vod) <= swing and max(pair.vod) >= -swing]
     least = min(inside, key=lambda pair: pair.gain)
     middle = min(inside, key=lambda pair: abs(pair.middle))
-    print(f"{NAME}: {len(ends)} samples, {len(inside)} of {len(pairs)} pairs within +/-{swing:g} V, "
+    unresolved = sum(not pair.resolved for pair in inside)
+    print(f"{NAME}: {len(ends)} samples, {len(inside)} of {len(pairs)} pairs within +/-{swing:g} V "
+          f"({unresolved} with vid steps under {resolution * 1e6:g} uV), "
           f"least gain {least.gain:.6g} in {least.name()}", flush=True)
     return 20 * math.log10(least.gain), 20 * math.log10(middle.gain), least.middle
 
@@ -81,13 +95,17 @@ def main(argv=None):
                                      description="Least incremental gain of the OTA over its swing, from gain.txt.")
     parser.add_argument("path", nargs="?", help=f"{NAME}.txt or its folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--swing", type=float, default=SWING_V, help="differential output swing each way, V")
+    parser.add_argument("--resolution", type=float, default=RESOLUTION_V,
+                        help="smallest step of vid that counts, V")
     arguments = parser.parse_args(argv)
     if not arguments.swing > 0:
         parser.error("--swing must be positive")
+    if not arguments.resolution > 0:
+        parser.error("--resolution must be positive")
 
     try:
         waves = read(locate(arguments.path, NAME), ("vod", "vid", "p1"))
-        dc_gain_db, dc_gain_mid_db, gain_at_vod = gain(waves, arguments.swing)
+        dc_gain_db, dc_gain_mid_db, gain_at_vod = gain(waves, arguments.swing, arguments.resolution)
     except WaveError as error:
         print(f"{NAME}: cannot read: {error}", file=sys.stderr)
         return 2

@@ -1,0 +1,75 @@
+* integ1: first integrator of the 2-1-1 cascade, rendered by gaintk from {{ source }}
+{{ cells }}
+.subckt integ1 {{ ports }}
+
+* input pair and tail
+XPAIR FOLDP FOLDN SUMP SUMN TAIL VSS integ1_pair
+XTAIL IBIAS TAIL IBIAS VSS VSS integ1_tail
+
+* folded cascode
+XSRC FOLDP FOLDN VBP1 VDD VDD integ1_src
+XCP1 OUTP VBP2 FOLDP VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.pcas.fingers }}
+XCP2 OUTN VBP2 FOLDN VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.pcas.fingers }}
+XCN1 OUTP VBN2 SINKP VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.ncas.fingers }}
+XCN2 OUTN VBN2 SINKN VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.ncas.fingers }}
+XSINK SINKP SINKN CMC VSS VSS integ1_sink
+
+* bias from IBIAS; the PMOS sources' reference sits under a replica of their cascode
+XBN1 BN1 IBIAS VSS VSS sky130_fd_pr__{{ d.tail.dev }} w={{ d.tail.w }} l={{ d.tail.l }} m={{ d.bias.branch_fingers }}
+XBN2 BN2 IBIAS VSS VSS sky130_fd_pr__{{ d.tail.dev }} w={{ d.tail.w }} l={{ d.tail.l }} m={{ d.bias.branch_fingers }}
+XBP1 PR VBP1 VDD VDD sky130_fd_pr__{{ d.src.dev }} w={{ d.src.w }} l={{ d.src.l }} m={{ d.bias.src_fingers }}
+XBP1C VBP1 VBP2 PR VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.bias.pcas_replica_fingers }}
+XBP2 VBP2 VBP2 VDD VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.bias.pcas_w }} l={{ d.pcas.l }} m={{ d.bias.pcas_fingers }}
+XBP3 BP3 VBP1 VDD VDD sky130_fd_pr__{{ d.src.dev }} w={{ d.src.w }} l={{ d.src.l }} m={{ d.bias.src_fingers }}
+XBN3 VBN2 VBN2 VSS VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.bias.ncas_w }} l={{ d.ncas.l }} m={{ d.bias.ncas_fingers }}
+
+* common-mode reference: a replica of one sink under its cascode carries a scaled sink current
+XBP4 BP4 VBP1 VDD VDD sky130_fd_pr__{{ d.src.dev }} w={{ d.src.w }} l={{ d.src.l }} m={{ d.bias.src_fingers }}
+XENP4 BP4 VCMR ENB VDD integ1_sw_enp
+XR4C VCMR VBN2 R4 VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.bias.ncas_replica_fingers }}
+XR4 R4 VCMR VSS VSS sky130_fd_pr__{{ d.sink.dev }} w={{ d.sink.w }} l={{ d.sink.l }} m={{ d.bias.sink_replica_fingers }}
+
+* bias branches cut in power-down at their drains, where a switch's drop costs no current
+XENN1 BN1 VBP1 EN VSS integ1_sw_en
+XENN2 BN2 VBP2 EN VSS integ1_sw_en
+XENP3 BP3 VBN2 ENB VDD integ1_sw_enp
+
+* switched-capacitor common-mode feedback, refreshed in both phases
+XCC1 CMC OUTP sky130_fd_pr__{{ d.cmfb.dev }} w={{ d.cmfb.cc_side }} l={{ d.cmfb.cc_side }}
+XCC2 CMC OUTN sky130_fd_pr__{{ d.cmfb.dev }} w={{ d.cmfb.cc_side }} l={{ d.cmfb.cc_side }}
+{% for bank, charge, refresh in (("A", "P1", "P2"), ("B", "P2", "P1")) %}
+{% for side in ("P", "N") %}
+XCS{{ bank }}{{ side }} CT{{ bank }}{{ side }} CB{{ bank }}{{ side }} sky130_fd_pr__{{ d.cmfb.dev }} w={{ d.cmfb.cs_side }} l={{ d.cmfb.cs_side }}
+XS{{ bank }}{{ side }}1 VCMR CT{{ bank }}{{ side }} {{ charge }} {{ charge }}B VSS VDD integ1_sw_cm
+XS{{ bank }}{{ side }}2 VCM CB{{ bank }}{{ side }} {{ charge }} {{ charge }}B VSS VDD integ1_sw_cm
+XS{{ bank }}{{ side }}3 CMC CT{{ bank }}{{ side }} {{ refresh }} {{ refresh }}B VSS VDD integ1_sw_cm
+XS{{ bank }}{{ side }}4 OUT{{ side }} CB{{ bank }}{{ side }} {{ refresh }} {{ refresh }}B VSS VDD integ1_sw_cm
+{% endfor %}
+{% endfor %}
+
+* precharge: CMFB node to its reference, outputs to VCM
+XPRC CMC VCMR PRE VSS integ1_sw_hold
+XPRP OUTP VCM PRE VSS integ1_sw_hold
+XPRN OUTN VCM PRE VSS integ1_sw_hold
+
+* sampling and integrating capacitors
+XCAPS TOPP BOTP SUMP OUTP TOPN BOTN SUMN OUTN VCM integ1_caps
+
+* top-plate switches
+XTVP TOPP VCM P1 VSS integ1_sw_top
+XTVN TOPN VCM P1 VSS integ1_sw_top
+XTSP TOPP SUMP P2 VSS integ1_sw_top
+XTSN TOPN SUMN P2 VSS integ1_sw_top
+
+* bottom-plate switches: input in phase 1, reference chosen by the bit in phase 2
+XBIP INP BOTP P1D P1DB VSS VDD integ1_sw_bot
+XBIN INN BOTN P1D P1DB VSS VDD integ1_sw_bot
+XBRPP VREFP BOTP DP DPB VSS VDD integ1_sw_bot
+XBRNP VREFN BOTP DN DNB VSS VDD integ1_sw_bot
+XBRNN VREFN BOTN DP DPB VSS VDD integ1_sw_bot
+XBRPN VREFP BOTN DN DNB VSS VDD integ1_sw_bot
+
+* summing nodes held at VCM until the integrator is released
+XHP SUMP VCM HOLD VSS integ1_sw_hold
+XHN SUMN VCM HOLD VSS integ1_sw_hold
+.ends integ1
