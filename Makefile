@@ -9,7 +9,7 @@ PRIMS = build/prims
 # the commit that the report is built from, marked when the sources hold changes
 COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- gaintk designs signoff Makefile || echo -dirty)
 
-.PHONY: venv prims check-prims test bench signoff caps-report clean
+.PHONY: venv prims check-prims test bench signoff caps-report luts clean
 
 venv:
 	python3 -m venv .venv
@@ -51,6 +51,9 @@ caps-report: prims
 	signoff extract signoff/prims.toml caparray_diff
 	$(GAINTK) report caps build/extracted/caparray_diff.spice --declared $(PRIMS)/caparray_diff.toml \
 		--update doc/caparray_caps.md --commit $(COMMIT)
+
+luts:
+	$(PYTHON) -m gaintk.sizing.sweep -o build/luts
 
 clean:
 	rm -rf build

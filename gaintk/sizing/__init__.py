@@ -1,0 +1,1 @@
+# Device sizing from gm/ID tables
