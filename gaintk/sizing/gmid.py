@@ -173,8 +173,8 @@ class Table:
     def vgs_for_gmid(self, gm_id, l, vds, vsb=0.0):
         """VGS above the gm/ID peak at which the interpolated gm/ID equals gm_id.
 
-        The gm/ID of pfet_01v8 has a shoulder above threshold, so a value that the curve
-        crosses more than once above its peak is refused rather than guessed."""
+        The gm/ID of pfet_01v8 rises again above threshold on some curves, so a value that
+        the curve meets more than once above its peak is refused rather than guessed."""
         l, vds, vsb = self._inside("l", l), self._inside("vds", vds), self._inside("vsb", vsb)
         vgs = self.axes["vgs"]
         points = np.column_stack([np.full(len(vgs), l), vgs, np.full(len(vgs), vds), np.full(len(vgs), vsb)])
