@@ -9,7 +9,7 @@ PRIMS = build/prims
 # the commit that the report is built from, marked when the sources hold changes
 COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- gaintk designs signoff Makefile || echo -dirty)
 
-.PHONY: venv prims check-prims test bench signoff caps-report luts clean
+.PHONY: venv prims integ1 check-prims test bench signoff caps-report luts clean
 
 venv:
 	python3 -m venv .venv
@@ -24,6 +24,10 @@ prims:
 	$(GAINTK) prim switch --kind tgate --ndev nfet_01v8_lvt --wn 2.5 --ln 0.15 --pdev pfet_01v8_lvt --wp 5 --lp 0.35 --fingers 4 --dummies 1 -o $(PRIMS)
 	$(GAINTK) prim caparray --dev cap_mim_m3_1 --unit-pf 0.5 --groups 1,4 --centroid -o $(PRIMS)
 	$(GAINTK) prim caparray --dev cap_mim_m3_1 --unit-pf 0.5 --groups 1,4,1,4 --centroid --name caparray_diff -o $(PRIMS)
+
+# the integrator's schematic from its committed design point
+integ1:
+	$(GAINTK) block integ1 --fs 20e6 -o build/integ1
 
 # the declarations here are the example calls', not what the generator wrote beside its cells;
 # every cell is checked even when an earlier one fails, so that a fault shows in each of them

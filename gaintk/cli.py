@@ -1,6 +1,7 @@
 # gaintk command line
 
 import sys
+from pathlib import Path
 
 import click
 
@@ -97,6 +98,64 @@ def switch(output, **parameters):
 def caparray(output, **parameters):
     """MIM capacitors of equal units with a ring of dummy units and an SH shield net."""
     build(CapArray, output, **parameters)
+
+
+@main.group()
+def size():
+    """Size a block from the gm/ID tables."""
+
+
+@size.command("integ1")
+@click.option("--fs", type=float, default=20e6, show_default=True, help="clock frequency, Hz")
+@click.option("--luts", default="build/luts", show_default=True, help="folder of the gm/ID tables (make luts)")
+@click.option("-o", "--output", default="designs/integ1/design.toml", show_default=True)
+def size_integ1(fs, luts, output):
+    """Write the integrator's design point and print its predicted settling at W and W/2."""
+    from gaintk.sizing.integ1 import SizingError, TableError, phase_ns, size as size_design, to_toml
+
+    try:
+        design = size_design(luts)
+    except (SizingError, TableError) as error:
+        click.echo(f"size: cannot size integ1: {error}")
+        sys.exit(2)
+    command = f"gaintk size integ1 --fs {fs / 1e6:g}e6 --luts {luts}"
+    Path(output).write_text(to_toml(design, command))
+    click.echo(f"wrote {output}")
+    click.echo(f"phase of {phase_ns(fs):.2f} ns at {fs / 1e6:g} MHz, settling limit 20 ns")
+    click.echo("corner  gm mS  GBW MHz  gain mid/edge dB  IDD mA  settle ns  with W/2 ns")
+    for corner, p in design["prediction"].items():
+        click.echo(f"{corner:6}  {p['gm_ms']:5.2f}  {p['gbw_mhz']:7.1f}  {p['dc_gain_mid_db']:6.1f} / "
+                   f"{p['dc_gain_edge_db']:5.1f}    {p['idd_ma']:6.3f}  {p['settle_ns']:9.2f}  "
+                   f"{p['settle_half_pair_ns']:11.2f}")
+
+
+@main.group()
+def block():
+    """Build a block from its committed design point."""
+
+
+@block.command("integ1")
+@click.option("--fs", type=float, default=20e6, show_default=True, help="clock frequency, Hz")
+@click.option("--design", default="designs/integ1/design.toml", show_default=True)
+@click.option("-o", "--output", type=click.Path(file_okay=False), default="build/integ1", show_default=True)
+def block_integ1(fs, design, output):
+    """Render the integrator's schematic, integ1.spice, from its design point."""
+    from gaintk.blocks import integ1
+
+    if fs != 20e6:
+        raise click.BadParameter("the design point is sized for 20 MHz only", param_hint="--fs")
+    try:
+        point = integ1.load(design)
+        netlist = integ1.netlist(point, design)
+    except (integ1.DesignError, ParameterError, KitError) as error:
+        click.echo(f"block: cannot build integ1: {error}")
+        sys.exit(2)
+    folder = Path(output)
+    folder.mkdir(parents=True, exist_ok=True)
+    staging = folder / ".integ1.spice"
+    staging.write_text(netlist)
+    staging.replace(folder / "integ1.spice")
+    click.echo(f"wrote {folder / 'integ1.spice'}")
 
 
 @main.group()

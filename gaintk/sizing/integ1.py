@@ -1,0 +1,198 @@
+# Sizing of the first integrator
+
+import math
+from dataclasses import dataclass
+
+from gaintk.sizing.gmid import TableError, load_table
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+SIZING_CORNER = "ss"
+
+# the integrator
+UNIT_PF = 0.5
+CS_PF = UNIT_PF
+CF_PF = 4 * UNIT_PF
+LOAD_PF = 1.0
+STEP_V = 0.8
+BAND_V = 0.8e-3
+SWING_V = 0.5
+
+# The array's shields load each summing node with about 0.1 pF (doc/caparray_caps.md).
+SUMMING_PARASITIC_PF = 0.1
+
+# the clock generator's delay from P2 to the reference switches, with the edge
+CLOCK_DELAY_NS = 0.45
+CLOCK_OVERHEAD_NS = 0.6
+
+# bias
+IBIAS_A = 10e-6
+BRANCH_A = 20e-6
+BRANCHES = 4
+
+# device choices: gm/ID at the sizing corner, and the VDS and VSB they are sized at
+CHOICES = {
+    "pair": dict(dev="nfet_01v8_lvt", l=0.5, w=5.0, gm_id=12.0, vds=0.6, vsb=0.2),
+    "src": dict(dev="pfet_01v8", l=0.5, w=5.0, gm_id=10.0, vds=0.3, vsb=0.0),
+    "pcas": dict(dev="pfet_01v8", l=0.5, w=5.0, gm_id=11.0, vds=0.4, vsb=0.3),
+    "ncas": dict(dev="nfet_01v8", l=0.5, w=5.0, gm_id=12.0, vds=0.4, vsb=0.15),
+}
+PAIR_A = 180e-6
+CASCODE_A = 110e-6
+
+# current mirrors share the IBIAS reference: 2 fingers of 2 um carry 10 uA
+MIRROR = dict(dev="nfet_01v8", w=2.0, l=1.0)
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass
+class Point:
+    gm: float
+    gds: float
+    cgg: float
+    vgs: float
+
+
+def operating_point(table, l, width, current, vds, vsb):
+    """gm, gds and cgg of a device of the given width carrying current."""
+    axis = table.axes["vgs"]
+    low, high = float(axis[0]), float(axis[-1])
+    density = current / width
+    if not table.at("id_w", l, low, vds, vsb) < density < table.at("id_w", l, high, vds, vsb):
+        raise SizingError(f"{table.device} at {table.corner} cannot carry {current * 1e6:g} uA "
+                          f"in {width:g} um at VDS = {vds:g} V")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if table.at("id_w", l, middle, vds, vsb) < density:
+            low = middle
+        else:
+            high = middle
+    vgs = (low + high) / 2
+    return Point(gm=table.at("gm_id", l, vgs, vds, vsb) * current,
+                 gds=table.at("gds_id", l, vgs, vds, vsb) * current,
+                 cgg=table.at("cgg_w", l, vgs, vds, vsb) * width, vgs=vgs)
+
+
+def settling_ns(gm, slew_a, cin_pf, pair_a):
+    """Clock delay, slewing and linear settling of the 0.8 V step into the band."""
+    beta = CF_PF / (CF_PF + CS_PF + cin_pf + SUMMING_PARASITIC_PF)
+    load = LOAD_PF + CF_PF * (1 - beta)
+    tau_ns = load * 1e-12 / (beta * gm) * 1e9
+
+    # the pair leaves slewing once the output error times beta falls inside its input range
+    linear_v = min(STEP_V, 2 * pair_a / gm / beta)
+    slew_ns = (STEP_V - linear_v) / (2 * slew_a / (load * 1e-12)) * 1e9
+    return CLOCK_DELAY_NS + slew_ns + tau_ns * math.log(linear_v / BAND_V), beta, load, tau_ns
+
+
+def dc_gain_db(gm1, gds_pair, gds_src, gm_pcas, gds_pcas, gm_ncas, gds_ncas, gds_sink):
+    """gm1 times the folded cascode's output resistance, both halves in parallel."""
+    up = (gds_pair + gds_src) * gds_pcas / gm_pcas
+    down = gds_sink * gds_ncas / gm_ncas
+    return 20 * math.log10(gm1 / (up + down))
+
+
+def size(luts):
+    """Device sizes at the sizing corner and the predicted figures at every corner."""
+    tables = {}
+
+    def table(dev, corner):
+        if (dev, corner) not in tables:
+            tables[dev, corner] = load_table(dev, corner, luts)
+        return tables[dev, corner]
+
+    # size the pair and the cascode branch at the slow corner
+    sized = {}
+    for name, current in (("pair", PAIR_A), ("src", PAIR_A + CASCODE_A), ("pcas", CASCODE_A), ("ncas", CASCODE_A)):
+        choice = CHOICES[name]
+        result = table(choice["dev"], SIZING_CORNER).size(choice["gm_id"], choice["l"], choice["vds"], current,
+                                                          choice["vsb"])
+        sized[name] = dict(dev=choice["dev"], w=choice["w"], l=choice["l"], fingers=result.fingers)
+
+    # round the sources to two-finger units, with a bias diode of the same density
+    src_fingers = sized["src"]["fingers"] + sized["src"]["fingers"] % 2
+    bias_src = max(1, round(BRANCH_A * src_fingers / (PAIR_A + CASCODE_A)))
+    src_a = BRANCH_A * src_fingers / bias_src
+    cascode_a = src_a - PAIR_A
+    design = {
+        "pair": {**sized["pair"], "current_ua": round(PAIR_A * 1e6, 3)},
+        "tail": {**MIRROR, "units": round(2 * PAIR_A / IBIAS_A)},
+        "src": {"dev": sized["src"]["dev"], "w": sized["src"]["w"], "l": sized["src"]["l"], "units": src_fingers // 2},
+        "pcas": sized["pcas"],
+        "ncas": sized["ncas"],
+        "sink": {**MIRROR, "units": round(cascode_a / IBIAS_A)},
+        "bias": {"ibias_ua": round(IBIAS_A * 1e6), "branch_fingers": round(2 * BRANCH_A / IBIAS_A),
+                 "src_fingers": bias_src, "pcas_w": 1.0, "pcas_fingers": 1, "pcas_replica_fingers": 2,
+                 "ncas_w": 1.0, "ncas_fingers": 1, "ncas_replica_fingers": 1,
+                 "sink_replica_fingers": round(2 * BRANCH_A / IBIAS_A)},
+        "cmfb": {"dev": "cap_mim_m3_1", "cc_pf": 0.1, "cs_pf": 0.05},
+        "switches": {"top_w": 2.5, "top_l": 0.15, "top_fingers": 16, "bot_wn": 2.5, "bot_ln": 0.15,
+                     "bot_wp": 5.0, "bot_lp": 0.35, "bot_fingers": 4},
+        "caps": {"unit_pf": UNIT_PF},
+    }
+
+    # predict every corner with the pair at W and at W/2
+    predictions = {}
+    for corner in CORNERS:
+        vdd = table("nfet_01v8_lvt", corner).metadata["vdd"]
+        pair_t, pfet, nfet = table("nfet_01v8_lvt", corner), table("pfet_01v8", corner), table("nfet_01v8", corner)
+        width = design["pair"]["w"] * design["pair"]["fingers"]
+        pair = operating_point(pair_t, design["pair"]["l"], width, PAIR_A, 0.6, 0.2)
+        half = operating_point(pair_t, design["pair"]["l"], width / 2, PAIR_A, 0.6, 0.2)
+        src_w = design["src"]["w"] * src_fingers
+        pcas_w = design["pcas"]["w"] * design["pcas"]["fingers"]
+        ncas_w = design["ncas"]["w"] * design["ncas"]["fingers"]
+        sink_w = MIRROR["w"] * 2 * design["sink"]["units"]
+        figures = {}
+        for label, swing in (("mid", 0.0), ("edge", SWING_V)):
+            top = vdd / 2 + swing
+            bottom = vdd / 2 - swing
+            src = operating_point(pfet, design["src"]["l"], src_w, src_a, 0.2, 0.0)
+            pcas = operating_point(pfet, design["pcas"]["l"], pcas_w, cascode_a, max(0.05, vdd - 0.2 - top), 0.2)
+            sink = operating_point(nfet, MIRROR["l"], sink_w, cascode_a, 0.15, 0.0)
+            ncas = operating_point(nfet, design["ncas"]["l"], ncas_w, cascode_a, max(0.05, bottom - 0.15), 0.15)
+            figures[label] = dc_gain_db(pair.gm, pair.gds, src.gds, pcas.gm, pcas.gds, ncas.gm, ncas.gds, sink.gds)
+        settle, beta, load, tau = settling_ns(pair.gm, min(PAIR_A, cascode_a), pair.cgg * 1e12, PAIR_A)
+        settle_half = settling_ns(half.gm, min(PAIR_A, cascode_a), half.cgg * 1e12, PAIR_A)[0]
+        idd = 2 * src_a + IBIAS_A + BRANCHES * BRANCH_A
+        predictions[corner] = {
+            "gm_ms": round(pair.gm * 1e3, 4),
+            "gm_half_pair_ms": round(half.gm * 1e3, 4),
+            "feedback_factor": round(beta, 4),
+            "load_pf": round(load, 4),
+            "gbw_mhz": round(beta * pair.gm / (2 * math.pi * load * 1e-12) / 1e6, 2),
+            "dc_gain_mid_db": round(figures["mid"], 2),
+            "dc_gain_edge_db": round(figures["edge"], 2),
+            "idd_ma": round(idd * 1e3, 4),
+            "settle_ns": round(settle, 3),
+            "settle_half_pair_ns": round(settle_half, 3),
+        }
+    design["prediction"] = predictions
+    return design
+
+
+def to_toml(design, command):
+    """The design point as TOML, marked as generated."""
+    lines = [f"# generated by `{command}` (gaintk/sizing/integ1.py); change the sizing, not this file"]
+
+    def value(v):
+        if isinstance(v, str):
+            return f'"{v}"'
+        return repr(v)
+
+    for section, fields in design.items():
+        if section == "prediction":
+            continue
+        lines += ["", f"[{section}]"] + [f"{k} = {value(v)}" for k, v in fields.items()]
+    for corner, fields in design["prediction"].items():
+        lines += ["", f"[prediction.{corner}]"] + [f"{k} = {value(v)}" for k, v in fields.items()]
+    return "\n".join(lines) + "\n"
+
+
+def phase_ns(fs):
+    return 0.5e9 / fs - CLOCK_OVERHEAD_NS
+
+
+__all__ = ["size", "settling_ns", "dc_gain_db", "phase_ns", "to_toml", "SizingError", "TableError"]
