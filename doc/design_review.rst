@@ -8,8 +8,9 @@ could fail. This table follows the findings of "Design review of the first plan"
 (sections R1 to R10) and tells you, for each one, the failing case, how serious it is,
 the fix that the plan now carries and the test or run that covers it.
 
-Only the five primitives, their layout check, their own benches and the prims sign-off
-are built so far. A finding whose part is not built yet names the step of the "Order of
+The five primitives, their layout check, their own benches and the prims sign-off are
+built, and so are the integrator's sizing, schematic, clock generator and its gain and
+settle benches, simulated on the schematic at every corner. A finding whose part is not built yet names the step of the "Order of
 work" section of "gainstage-layout-kit architecture" that will cover it, and no test is
 claimed for it until that step exists.
 
@@ -35,8 +36,10 @@ claimed for it until that step exists.
        ``gaintk size`` prints the predicted settling at W and at W/2 at every corner. If
        no sizing with normal margin catches the fault, it stays listed in
        signoff/pending with its analysis and the design is not weakened.
-     - step 3: gm/ID tables and sizing, the integrator's schematic and the halved-pair
-       fault planted on the schematic (not built yet)
+     - The pair is nfet_01v8_lvt at gm/ID = 12 at ss. ``gaintk size integ1`` printed
+       12.05 ns at W/2 against 10.88 ns at W at ss, so it predicted no catch. On the
+       schematic the halve_input_pair_w fault of signoff/integ1.toml is caught at ss
+       (23.7 ns against 15.3 ns), in ``signoff run signoff/integ1.toml`` at 5af6cf2.
    * - R2
      - Wake-up cannot fit in 300 ns from the planned power-down state.
      - With IBIAS off, 10 uA needs 520 ns to slew 5.6 pF of PMOS gate by 0.93 V, and a
@@ -58,10 +61,11 @@ claimed for it until that step exists.
      - serious
      - The summing nodes are pins of integ1 (SUMP, SUMN) in the schematic and the
        layout, and every net that a bench probes is a labelled pin.
-     - tests/test_decks.py fails on any probe into a cell in every bench deck, today
-       the two pair benches. step 3: the six benches of integ1 (not built yet). step 5:
-       the integrator's layout and ``signoff run --only faults`` on the first layout
-       (not built yet)
+     - SUMP, SUMN and the plates of Cs are pins of integ1. tests/test_integ1.py requires
+       every net that the gain and settle benches probe to be on the block's instance
+       line, and tests/test_decks.py refuses a probe into a cell. step 3: the four
+       other benches (not built yet). step 5: the integrator's layout and
+       ``signoff run --only faults`` on the first layout (not built yet)
    * - R4
      - The top-plate switch is lifted above VDD by the bottom-plate step.
      - A 1.6 V bottom-plate step in 0.2 ns lifts the channel of a 10/0.15 nfet_01v8
@@ -73,8 +77,10 @@ claimed for it until that step exists.
        bench prints the peak top-plate voltage and the largest voltage across any
        switch. The project holds its own row that no device of integ1 sees more than
        1.95 V across any two terminals, because signoff does not check it.
-     - step 3: the settle bench on the schematic at every corner and at the slow, cold
-       crossing (not built yet)
+     - The settle bench prints the peak top-plate voltage and the largest voltage across
+       a switch at every corner on the schematic: 2.06 V and 2.13 V at worst, over the
+       1.95 V row, which stays open as unmet:integ1_device_voltage. The slow, cold
+       crossing is not run yet.
    * - R5
      - Switches near VCM fail at the slow, cold crossing.
      - At ss -40 C an nfet_01v8 switch at VCM has 134 kohm um, so a 24 um top-plate
@@ -114,9 +120,10 @@ claimed for it until that step exists.
      - Each bench is given 30 s of simulation on the RC netlist at one thread. CI builds
        from the committed design point and never rebuilds the full gm/ID tables, and
        the tests use a small committed table with its generator.
-     - CI builds only the primitives so far, and the CI time is recorded in the closing
-       of each issue. step 3: the six benches, each timed when it is written (not built
-       yet)
+     - CI renders the integrator from its committed design point and never builds the
+       gm/ID tables, whose tests read a 459 kB slice. The gain and settle benches took
+       15.5 s and 11.0 s at ss on one thread (doc/integ1_schematic.md). step 3: the four
+       other benches, each timed when it is written (not built yet)
    * - R8
      - The wake figure is undefined when the common mode never leaves the band.
      - With the common mode within 3 mV, ``meas ... when dev=0.01 cross=last`` fails

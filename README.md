@@ -3,10 +3,11 @@
 gaintk is the Python package with which modulator teams draw the switched-capacitor
 front end of a 2-1-1 cascade on SKY130 1.8 V devices. You describe matched primitives
 (DiffPair, Mirror, CapArray, GuardRing and Switch) with a few parameters, and gaintk
-draws them with klayout.db and writes their netlists. The same package will build the first
-integrator and the behavioural model of the cascade. Today the five primitives are built
-and signed off with their layout check, and every part still to come is listed in
-signoff/pending.
+draws them with klayout.db and writes their netlists. The same package sizes the first
+integrator (integ1) and renders its schematic, and it will draw its layout and model the
+cascade. Today the five primitives are built and signed off with their layout check, the
+integrator's schematic is simulated at every corner, and every part still to come is
+listed in signoff/pending.
 
 ## Requirements
 
@@ -524,6 +525,31 @@ The tests read only the slice in tests/cases/luts, which `python -m gaintk.sizin
 0.1 V and VSB of 0 and 0.2 V. One of them holds the look-up within 2 % of an ngspice
 operating point between the grid points (L = 0.5 um, VGS = 0.62 V, VDS = 0.55 V,
 VSB = 0.1 V).
+
+## First integrator
+
+`gaintk size integ1 --fs 20e6` reads the gm/ID tables, sizes the input pair, the PMOS
+sources and both cascodes at ss for their chosen gm/ID, and writes the design point to
+designs/integ1/design.toml with its predicted gm, GBW, gain, supply current and settling
+at every corner. It prints the settling with the input pair at W and at W/2. The design
+point is committed, so you need the tables only to size again. To render the schematic
+and simulate it, you run:
+
+```
+make integ1
+signoff sim signoff/integ1.toml settle --schematic --corner ss
+signoff run signoff/integ1.toml
+```
+
+`make integ1` runs `gaintk block integ1 --fs 20e6 -o build/integ1`, which renders
+build/integ1/integ1.spice from the design point and the primitives' subcircuits. The
+benches live in designs/integ1/benches and drive the block from the clock generator above
+and from ideal bench sources. Each probes only pins of the block. The gain bench walks
+the output from -1.05 V to +1.05 V in 0.1 V steps, and gaintk.sim.gain takes the least
+gain over +/-1 V. The settle bench makes the 0.8 V step in a 225 ns integration phase,
+gaintk.sim.settle times it, and the deck itself prints the peak top-plate voltage and
+the largest voltage across a switch. The figures at every corner, the predictions beside
+them and the gain row's first attempt are in doc/integ1_schematic.md.
 
 ## Packages
 
