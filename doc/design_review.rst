@@ -122,7 +122,8 @@ claimed for it until that step exists.
        the tests use a small committed table with its generator.
      - CI renders the integrator from its committed design point and never builds the
        gm/ID tables, whose tests read a 459 kB slice. The gain and settle benches took
-       15.5 s and 11.0 s at ss on one thread (doc/integ1_schematic.md). step 3: the four
+       15.5 s and 11.0 s at ss on one thread (First integrator on the schematic, Bench run
+       times). step 3: the four
        other benches, each timed when it is written (not built yet)
    * - R8
      - The wake figure is undefined when the common mode never leaves the band.
@@ -144,8 +145,8 @@ claimed for it until that step exists.
      - Every figure of a bench comes from one analysis with no ``reset`` or
        ``alterparam``.
      - tests/test_decks.py checks every bench deck for ``reset``, ``alterparam`` and
-       ``.options seed``, today the two pair benches. step 3: the six benches of integ1
-       (not built yet)
+       ``.options seed``, and tests/test_integ1.py runs the same lint on the gain and
+       settle benches of integ1. step 3: the four other benches (not built yet)
    * - R10
      - Only the lock can mark a row out of reach.
      - A project row with the locked row's name is refused ("needs a name of its own"),

@@ -17,7 +17,7 @@ STEP_V = 0.8
 BAND_V = 0.8e-3
 SWING_V = 0.5
 
-# The array's shields load each summing node with about 0.1 pF (doc/caparray_caps.md).
+# The array's shields load each summing node with about 0.1 pF (the array's capacitance report).
 SUMMING_PARASITIC_PF = 0.1
 
 # the clock generator's delay from P2 to the reference switches, with the edge

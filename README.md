@@ -549,7 +549,8 @@ the output from -1.05 V to +1.05 V in 0.1 V steps, and gaintk.sim.gain takes the
 gain over +/-1 V. The settle bench makes the 0.8 V step in a 225 ns integration phase,
 gaintk.sim.settle times it, and the deck itself prints the peak top-plate voltage and
 the largest voltage across a switch. The figures at every corner, the predictions beside
-them and the gain row's first attempt are in doc/integ1_schematic.md.
+them and the gain row's first attempt are in the report First integrator on the schematic, under
+doc/.
 
 ## Packages
 
