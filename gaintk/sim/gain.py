@@ -5,7 +5,7 @@ import math
 import sys
 from dataclasses import dataclass
 
-from gaintk.sim.waves import PhaseError, WaveError, high_intervals, last_high_sample, level, locate, read
+from gaintk.sim.waves import PhaseError, high_intervals, last_high_sample, level, report
 
 NAME = "gain"
 SWING_V = 1.0
@@ -103,20 +103,11 @@ def main(argv=None):
     if not arguments.resolution > 0:
         parser.error("--resolution must be positive")
 
-    try:
-        waves = read(locate(arguments.path, NAME), ("vod", "vid", "p1"))
-        dc_gain_db, dc_gain_mid_db, gain_at_vod = gain(waves, arguments.swing, arguments.resolution)
-    except WaveError as error:
-        print(f"{NAME}: cannot read: {error}", file=sys.stderr)
-        return 2
-    except PhaseError as error:
-        print(f"{NAME}: FAIL {error}", file=sys.stderr)
-        return 1
-    print(f"dc_gain_db = {dc_gain_db:.4f}")
-    print(f"dc_gain_mid_db = {dc_gain_mid_db:.4f}")
-    print(f"gain_at_vod = {gain_at_vod:.6f}")
-    return 0
+    def measure(waves):
+        least, middle, where = gain(waves, arguments.swing, arguments.resolution)
+        return {"dc_gain_db": f"{least:.4f}", "dc_gain_mid_db": f"{middle:.4f}", "gain_at_vod": f"{where:.6f}"}
 
+    return report(NAME, arguments.path, ("vod", "vid", "p1"), measure)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -3,8 +3,7 @@
 import argparse
 import sys
 
-from gaintk.sim.waves import PhaseError, WaveError, crossing, high_intervals, last_high_sample, level, locate, read, \
-    value_at
+from gaintk.sim.waves import PhaseError, crossing, high_intervals, last_high_sample, level, report, value_at
 
 NAME = "settle"
 SHORTEST_PHASE_NS = 150.0
@@ -63,19 +62,11 @@ def main(argv=None):
     if not arguments.band > 0:
         parser.error("--band must be positive")
 
-    try:
-        waves = read(locate(arguments.path, NAME), ("vod", "p2"))
+    def measure(waves):
         settle_ns, step_v = settle(waves, arguments.band)
-    except WaveError as error:
-        print(f"{NAME}: cannot read: {error}", file=sys.stderr)
-        return 2
-    except PhaseError as error:
-        print(f"{NAME}: FAIL {error}", file=sys.stderr)
-        return 1
-    print(f"settle_ns = {settle_ns:.4f}")
-    print(f"step_v = {step_v:.6f}")
-    return 0
+        return {"settle_ns": f"{settle_ns:.4f}", "step_v": f"{step_v:.6f}"}
 
+    return report(NAME, arguments.path, ("vod", "p2"), measure)
 
 if __name__ == "__main__":
     sys.exit(main())

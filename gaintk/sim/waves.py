@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -162,3 +163,18 @@ def last_high_sample(values, span, high):
         if values[i] >= 0.9 * high:
             return i
     return None
+
+
+def report(name, path, columns, measure):
+    """Read NAME.txt, print the figures that measure returns, and give the exit status."""
+    try:
+        figures = measure(read(locate(path, name), columns))
+    except WaveError as error:
+        print(f"{name}: cannot read: {error}", file=sys.stderr)
+        return 2
+    except PhaseError as error:
+        print(f"{name}: FAIL {error}", file=sys.stderr)
+        return 1
+    for figure, text in figures.items():
+        print(f"{figure} = {text}")
+    return 0
