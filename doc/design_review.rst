@@ -51,8 +51,10 @@ claimed for it until that step exists.
        2 uA inside the 5 uA row. The CMFB is precharged from the held bias, refreshed in
        both phases and sized to reach 10 mV in three periods. ``gaintk size`` reports
        the wake budget, and the wake bench starts from the pd bench's operating point.
-     - step 3: gm/ID tables and sizing, the clock generator and sequencer, and the wake
-       and pd benches on the schematic at every corner (not built yet)
+     - The CMFB is refreshed in both phases and precharged (PRE) from a replica of one
+       sink, and the bias branches are cut at their drains in power-down. step 3: the
+       sequencer, the gate isolation and keep-alive replica, the wake budget of
+       ``gaintk size`` and the wake and pd benches (not built yet)
    * - R3
      - Probed summing nodes are lost under layout faults.
      - The gain and weight benches probe inner nets, so under short_cascode_l and
