@@ -63,9 +63,9 @@ claimed for it until that step exists.
      - serious
      - The summing nodes are pins of integ1 (SUMP, SUMN) in the schematic and the
        layout, and every net that a bench probes is a labelled pin.
-     - SUMP, SUMN and the plates of Cs are pins of integ1. tests/test_integ1.py requires
-       every net that the gain and settle benches probe to be on the block's instance
-       line, and tests/test_decks.py refuses a probe into a cell. step 3: the four
+     - SUMP, SUMN and the plates of Cs are pins of integ1. tests/test_decks.py runs the
+       deck lint on every bench of the configurations, which refuses a probe into a cell
+       and a probed net that is not on the instance line of the bench's cell. step 3: the four
        other benches (not built yet). step 5: the integrator's layout and
        ``signoff run --only faults`` on the first layout (not built yet)
    * - R4
@@ -146,9 +146,8 @@ claimed for it until that step exists.
      - minor
      - Every figure of a bench comes from one analysis with no ``reset`` or
        ``alterparam``.
-     - tests/test_decks.py checks every bench deck for ``reset``, ``alterparam`` and
-       ``.options seed``, and tests/test_integ1.py runs the same lint on the gain and
-       settle benches of integ1. step 3: the four other benches (not built yet)
+     - tests/test_decks.py runs the deck lint on every bench of the configurations,
+       which refuses ``reset``, ``alterparam``, ``setseed`` and a seed option. step 3: the four other benches (not built yet)
    * - R10
      - Only the lock can mark a row out of reach.
      - A project row with the locked row's name is refused ("needs a name of its own"),

@@ -1,9 +1,12 @@
 # Bench decks: one analysis, pins only
 
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
+
+from gaintk.sim.decks import problems
 
 ROOT = Path(__file__).resolve().parent.parent
 FILES = sorted(ROOT.glob("designs/*/benches/*.sp"))
@@ -15,23 +18,24 @@ def is_library(path):
     return ".subckt" in cards and ".end" not in cards
 
 
+def configured():
+    """(deck, cell) of every bench in the sign-off configurations."""
+    benches = []
+    for configuration in sorted(ROOT.glob("signoff/*.toml")):
+        for bench in tomllib.loads(configuration.read_text()).get("bench", []):
+            benches.append((ROOT / bench["deck"], bench["cell"]))
+    return benches
+
+
+BENCHES = configured()
 DECKS = [path for path in FILES if not is_library(path)]
 LIBRARIES = [path for path in FILES if is_library(path)]
 
 
-def control(deck):
-    text = deck.read_text().lower()
-    return text[text.index(".control"):text.index(".endc")] if ".control" in text else ""
-
-
-def probes(deck):
-    """Nets and sources probed in the control block, and those that reach inside a cell."""
-    found = re.findall(r"\b[vi]\(\s*([^)\s]+)\s*\)", control(deck))
-    return found, [p for p in found if "." in p or ":" in p]
-
-
-def test_decks_are_found():
-    assert len(DECKS) >= 2
+def test_benches_are_found():
+    print(f"{len(BENCHES)} benches in the configurations")
+    assert len(BENCHES) >= 7
+    assert all(deck.is_file() for deck, _ in BENCHES)
 
 
 @pytest.mark.parametrize("library", LIBRARIES, ids=[path.name for path in LIBRARIES])
@@ -41,22 +45,7 @@ def test_every_library_is_included_by_a_deck(library):
     assert including, f"no deck includes {library.name}"
 
 
-@pytest.mark.parametrize("deck", DECKS, ids=[d.name for d in DECKS])
-def test_no_reset_alterparam_or_seed(deck):
-    text = deck.read_text().lower()
-    assert not re.search(r"^\s*(reset|alterparam)\b", control(deck), re.M)
-    assert not re.search(r"^\s*\.options?\b.*\bseed\b", text, re.M)
-    assert not re.search(r"^\s*(setseed|mc_source)\b", control(deck), re.M)
-
-
-@pytest.mark.parametrize("deck", DECKS, ids=[d.name for d in DECKS])
-def test_probes_only_pins(deck):
-    # a probe into a cell, v(x1.n), reaches an inner net, which a layout fault can remove
-    found, inner = probes(deck)
-    assert found and inner == []
-
-
-def test_probe_check_catches_an_inner_net(tmp_path):
-    deck = tmp_path / "probe.sp"
-    deck.write_text("* probe\n.control\nop\nprint v(xdut.x1.n) i(vdd)\n.endc\n.end\n")
-    assert probes(deck) == (["xdut.x1.n", "vdd"], ["xdut.x1.n"])
+@pytest.mark.parametrize("deck, cell", BENCHES, ids=[deck.name for deck, _ in BENCHES])
+def test_bench_passes_the_lint(deck, cell):
+    # no reset, alterparam or seed, no device probe, and only nets on the cell's instance line
+    assert problems(deck.read_text(), cell) == []

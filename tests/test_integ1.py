@@ -8,7 +8,7 @@ import pytest
 
 from conftest import ROOT, gaintk
 from gaintk.blocks import integ1
-from gaintk.sim.decks import dut_nets, problems
+from gaintk.sim.decks import dut_nets
 from gaintk.sizing.integ1 import dc_gain_db, settling_ns
 
 BENCHES = sorted((ROOT / "designs/integ1/benches").glob("*.sp"))
@@ -31,10 +31,9 @@ def test_benches_are_found():
 
 
 @pytest.mark.parametrize("deck", DECKS, ids=[d.name for d in DECKS])
-def test_bench_probes_only_pins_of_the_block(deck):
-    text = deck.read_text()
-    assert problems(text, "integ1") == []
-    nets = dut_nets(text, "integ1")
+def test_bench_names_each_pin_by_its_own_name(deck):
+    # the lint of every configured bench is in tests/test_decks.py
+    nets = dut_nets(deck.read_text(), "integ1")
     assert [net for net in nets if net != "0"] == [pin.lower() for pin in integ1.PINS if pin != "VSS"]
 
 
