@@ -109,6 +109,11 @@ def library():
     return path
 
 
+def kit_name(library_path):
+    """The library's path from $PDK_ROOT, so that a table names no folder of one machine."""
+    return "$PDK_ROOT/" + str(Path(library_path).relative_to(sky130.pdk_root().parent))
+
+
 def deck(run, library_path):
     """One device with its terminals on sources, swept in VGS and VDS once for each VSB."""
     s = run.sign
@@ -262,7 +267,7 @@ def assemble(results, device, corner, grid, lengths, library_path, command):
     arrays.update(
         device=np.array(device), corner=np.array(corner.name), process=np.array(sky130.pdk_root().name),
         vdd=np.array(corner.vdd), temp=np.array(float(corner.temp)), W=np.array(FINGER_W),
-        command=np.array(command), kit=np.array(str(library_path)),
+        command=np.array(command), kit=np.array(kit_name(library_path)),
     )
     return arrays
 
