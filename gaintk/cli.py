@@ -250,3 +250,44 @@ def caps(netlist, declared, groups, unit_pf, document, commit):
         click.echo(f"caps: cannot update: {error}")
         sys.exit(2)
     click.echo(f"wrote {document}")
+
+
+@check.command("voltages")
+@click.argument("deck", type=click.Path(dir_okay=False))
+@click.option("--corner", type=click.Choice(["tt", "ss", "ff", "sf", "fs"]), default="tt", show_default=True)
+@click.option("--at", "overrides", default="", help="temp=-40,vdd=1.71 in place of the corner's own")
+@click.option("--limit", type=click.FloatRange(min=0, min_open=True), default=1.95, show_default=True,
+              help="largest voltage across two terminals of a device, V")
+@click.option("--runs", type=click.Path(file_okay=False), default="build/voltages", show_default=True,
+              help="folder that holds the run's own folder")
+def check_voltages(deck, corner, overrides, limit, runs):
+    """Run a bench deck with every node saved and find the largest voltage across each device of XDUT.
+
+    Exits with 1 when a device sees more than the limit between two of its terminals, and with 2
+    when the deck, the schematic or the run cannot be read.
+    """
+    from gaintk.sim import voltages
+
+    try:
+        chosen = voltages.corner(corner, overrides)
+    except voltages.VoltageError as error:
+        raise click.BadParameter(str(error), param_hint="--at")
+    folder = Path(runs) / voltages.run_name(deck, chosen)
+    try:
+        devices = voltages.read_netlist(deck)
+        click.echo(f"voltages: {len(devices)} devices below XDUT, running {Path(deck).name} at {chosen.name} "
+                   f"({chosen.vdd:g} V, {chosen.temp:g} C) in {folder}")
+        traces = voltages.simulate(deck, chosen, folder, voltages.nets_of(devices))
+        peaks = voltages.scan(devices, traces)
+        voltages.write_peaks(folder / "peaks.txt", peaks)
+    except (voltages.NetlistError, voltages.VoltageError, KitError) as error:
+        click.echo(f"voltages: cannot scan: {error}")
+        sys.exit(2)
+
+    worst = peaks[0]
+    click.echo(voltages.table(peaks))
+    click.echo(f"worst: {worst.device} ({worst.pair_name}) {worst.value:.4f} V at {worst.time * 1e9:.3f} ns")
+    click.echo(f"device_peak_v = {worst.value:.6f}")
+    if worst.value > limit:
+        click.echo(f"voltages: FAIL {worst.device} sees {worst.value:.4f} V, over the limit of {limit:g} V")
+        sys.exit(1)

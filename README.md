@@ -552,6 +552,69 @@ the largest voltage across a switch. The figures at every corner, the prediction
 them and the gain row's first attempt are in the report First integrator on the schematic, under
 doc/.
 
+### Device voltages
+
+No device of integ1 may see more than 1.95 V between two of its terminals in any bench,
+which is the operating range of the kit's 1.8 V devices. signoff does not check voltages
+across devices, and the benches probe only pins of the block, so the project holds this
+row with a check of its own. It runs a bench deck on the schematic with every node saved:
+
+```
+make integ1
+gaintk check voltages designs/integ1/benches/settle.sp --corner ss
+gaintk check voltages designs/integ1/benches/settle.sp --corner ss --at temp=-40
+```
+
+The check reads the deck and the files it includes, and follows the instance XDUT through
+every subcircuit down to the kit's devices, naming each device and net as ngspice does
+(xdut.xpair.xa on xdut.foldp, or the bench's own net for a pin). It then copies the deck
+into a folder of its own under build/voltages (settle_ss, or settle_ss_temp-40 with an
+override). There the kit's library is loaded at the corner, `.param vdd` and `.temp` take
+the corner's values, the relative `.include` lines are made absolute, `.save all` is added,
+and every terminal net is written with wrdata after the deck's own analysis. ngspice runs
+with one thread. The corners are those of the gm/ID tables, and `--at` sets the
+temperature or VDD of a crossing. Any deck in the form of the integrator's benches can be
+checked: one `.lib sky130.lib.spice SECTION` line, one `.param vdd`, an instance XDUT and a
+control block with one `tran`.
+
+For each MOS device the check takes the largest absolute voltage over time across d-s,
+g-s, g-d, d-b, s-b and g-b, and for each MIM capacitor the voltage across its plates. It
+prints the ten worst devices and ends with `device_peak_v = value`. peaks.txt in the run's
+folder lists every device.
+
+| column | meaning |
+|---|---|
+| device | the device as ngspice names it, such as xdut.xbip.xn |
+| model | the kit's device |
+| pair | the terminals of the largest voltage, such as g-s or top-bot |
+| time ns | time of the peak |
+| volts | the peak |
+
+| exit status | meaning |
+|---|---|
+| 0 | every device stays within the limit (`--limit`) |
+| 1 | a device exceeds the limit |
+| 2 | the scan cannot run: the deck, schematic or traces cannot be read, ngspice reports an error or a missing vector, or a terminal has no trace |
+
+On the current schematic the settle bench fails the row at every corner:
+
+| corner | device | pair | time ns | volts | top_peak_v of the deck |
+|---|---|---|---|---|---|
+| tt | xdut.xbip.xn | g-s | 26.563 | 2.1468 | 2.0747 |
+| ss | xdut.xbip.xn | g-s | 26.565 | 2.0490 | 2.0391 |
+| ff | xdut.xbip.xn | g-s | 126.547 | 2.2476 | 2.0520 |
+| sf | xdut.xbip.xn | g-s | 226.490 | 2.2169 | 1.9997 |
+| fs | xdut.xtvn.xn | g-d | 227.025 | 2.1316 | 2.1316 |
+
+Between the fall of P1D and the rise of DP or DN the bottom plates float, and the edges of
+P1D and P2 lift them above VDD through the switches' gate capacitance and Cs. At tt BOTP
+rises from 1.70 V to 2.15 V within 0.3 ns, while the gates of the NMOS halves of its
+switches are at 0 V. The deck's own switch_peak_v compares the bottom plates only with
+VDD, the inputs and the references, so it does not show this. Note that the kit's
+sections hold nominal resistors and capacitors, whereas signoff/integ1.limits.toml pairs
+ss with high and ff with low ones. With high ones at ss, the top plate of Cs reaches
+2.06 V.
+
 ## Packages
 
 Every package named in the plan is served from PyPI: klayout, jinja2, numpy, scipy,
