@@ -137,8 +137,11 @@ claimed for it until that step exists.
        when the common mode never leaves the band, and the run fails when the common
        mode is still outside at the end. The supply current must also be within 5 % of
        its settled value at that time.
-     - step 3: the wake bench and its post script, with a test for each case (not built
-       yet)
+     - ``gaintk.sim.wake`` gives wake_ns as the start of the final in-band interval of
+       ocm, scm and the supply current's mean over a period. tests/test_wake.py runs it on
+       written waveforms that never leave the band, are still outside at the end, enter
+       three times, enter last in turn and sit just inside and just outside each band.
+       step 3: the wake bench (not built yet)
    * - R9
      - A bench's own reset draws a new mismatch sample.
      - With tt_mm, ``setseed 11`` and ``reset`` gave 3.88 uA, and an ``alterparam`` and
@@ -222,8 +225,11 @@ carry it until the part is built.
      - Wake is timed from the request REQ at the sequencer's input, with IBIAS off until
        then, and the order and delays of IBIAS, EN, the precharge release and the
        integrator release are published in the datasheet.
-     - step 3: the sequencer and the wake bench (not built yet), held by the rows
-       unbuilt:sequencer and integ1:spec:wake
+     - The sequencer starts on REQ, and the user guide gives the order and delays of
+       IBON, EN, ENB, PRE and HOLD (section Integrator's sequencer), which
+       tests/test_sequencer.py holds against a hand calculation. ``gaintk.sim.wake`` times
+       the wake-up from REQ's edge. step 3: the wake bench on the sequencer (not built
+       yet), held by the rows unbuilt:sequencer and integ1:spec:wake
    * - S5
      - The layout check refused hierarchy.
      - The clean example pair placed as an R0, R90 or mirrored instance in a wrapper cell
