@@ -122,11 +122,11 @@ def size_integ1(fs, luts, output):
     Path(output).write_text(to_toml(design, command))
     click.echo(f"wrote {output}")
     click.echo(f"phase of {phase_ns(fs):.2f} ns at {fs / 1e6:g} MHz, settling limit 20 ns")
-    click.echo("corner  gm mS  GBW MHz  gain mid/edge dB  IDD mA  settle ns  with W/2 ns")
+    click.echo("corner  gm mS  GBW MHz  gain mid/edge dB  IDD mA  settle ns  with W/2 ns  wake ns")
     for corner, p in design["prediction"].items():
         click.echo(f"{corner:6}  {p['gm_ms']:5.2f}  {p['gbw_mhz']:7.1f}  {p['dc_gain_mid_db']:6.1f} / "
                    f"{p['dc_gain_edge_db']:5.1f}    {p['idd_ma']:6.3f}  {p['settle_ns']:9.2f}  "
-                   f"{p['settle_half_pair_ns']:11.2f}")
+                   f"{p['settle_half_pair_ns']:11.2f}  {p['wake_ns']:7.1f}")
 
 
 @main.group()

@@ -247,3 +247,43 @@ def test_reads_signoff_dir(tmp_path):
     result = cli("wake", env={"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["wake_ns"] == pytest.approx(CURRENT_ENTRY_NS, abs=1e-3)
+
+
+# judging at the ends of the phases
+
+def clock(t, phase):
+    """p1 high over the first half of each 50 ns period and p2 over the second, 1 ns apart."""
+    x = (t / NS) % 50
+    start = 1 if phase == 1 else 26
+    return HIGH if start <= x <= start + 23 else 0.0
+
+
+def edge_spikes(size):
+    """A spike of size at every phase edge, 2 ns long, and nothing at the ends of the phases."""
+    return lambda t: size if (t / NS) % 25 < 2 else 0.0
+
+
+def phased_case(path, ocm=zero, scm=zero):
+    time = grid()
+    return write(path, {"time": time, "ocm": [OCM + ocm(t) for t in time], "scm": [SCM + scm(t) for t in time],
+                        "idd": [IDD for t in time], "req": [ramp(t, T_REQ) for t in time],
+                        "p1": [clock(t, 1) for t in time], "p2": [clock(t, 2) for t in time]})
+
+
+def test_edge_spikes_fail_continuously_and_pass_at_phase_ends(tmp_path):
+    path = phased_case(tmp_path / "wake.txt", ocm=edge_spikes(0.03), scm=edge_spikes(-0.03))
+    fails(path, "still outside at the end")
+    values, _ = run_wake(path, "--at-phase-ends")
+    assert values["wake_ns"] == 0
+
+
+def test_entry_is_the_first_phase_end_in_band(tmp_path):
+    # ocm is 20 mV out until 180 ns; the first phase end after that is p2's at 49 ns into the period (199 ns)
+    ocm = pwl([(0, 0.02), (180, 0.02), (180.1, 0)])
+    values, said = run_wake(phased_case(tmp_path / "wake.txt", ocm=ocm), "--at-phase-ends")
+    assert 199 - 100 - 0.2 <= values["wake_ns"] <= 199 - 100 + 0.2
+    assert "ocm enters the band last" in said
+
+
+def test_phase_ends_need_the_phases(tmp_path):
+    fails(wake_case(tmp_path / "wake.txt"), "no column p1", "--at-phase-ends", code=2)

@@ -17,35 +17,37 @@ INPUTS = (0.2, -0.1, 0.15, -0.25, 0.05, 0.3, -0.2, 0.1)
 REFERENCES = (-0.8, 0.8)
 
 
-def transfer_case(path, ratios, inputs=INPUTS, errors=None, tau_ns=2.0):
+def transfer_case(path, ratios, inputs=INPUTS, errors=None, tau_ns=2.0, offset=0.0, references=REFERENCES):
     """One period per ratio, in 0.1 ns steps: p2 rises at 25 ns and falls at 49 ns with 0.1 ns edges.
 
-    While p2 is low, Cs holds the input on its bottom plate and VCM on its top plate. While it is
-    high, the top plate is on the summing node and the bottom plate on the reference, and vod
-    conserves the charge at every sample. errors gives the OTA's input error at the ends of phase 1
-    and phase 2, which vid settles between.
+    While p2 is low, Cs holds the input against VCM. While it is high, it holds the reference that
+    dp selects against the summing node, and vod conserves the charge at every sample, less offset
+    on Cf for each transfer. errors gives the OTA's input error at the ends of phase 1 and phase 2,
+    which vid settles between.
     """
     errors = errors or [(0.0, 0.0)] * len(ratios)
-    columns = {name: [] for name in ("time", "vod", "vid", "top", "bot", "p2")}
+    columns = {name: [] for name in ("time", "vod", "vid", "vin", "vref", "dp", "p2")}
     out = 0.0
     for k, ratio in enumerate(ratios):
         start = k * PERIOD_NS * NS
-        vin, ref = inputs[k % len(inputs)], REFERENCES[k % 2]
+        vin, ref = inputs[k % len(inputs)], references[k % 2]
         sampled, settled = errors[k]
         for step in range(round(PERIOD_NS * NS / DT)):
             t = start + step * DT
+            phase = trapezoid(t, start + 25 * NS, start + 49 * NS)
             if step <= 250:
-                values = (out, sampled, 0.0, vin)
+                values = (out, sampled)
             elif step <= 490:
                 # settle vid and move the charge onto Cf
                 x = (step - 250) * DT
                 error = settled + (sampled - settled) * math.exp(-x / (tau_ns * NS))
-                charge = ratio * ((0.0 - vin) - (error - ref)) + (sampled - out)
-                values = (error - charge, error, error, ref)
+                charge = ratio * ((0.0 - vin) - (error - ref)) + offset + (sampled - out)
+                values = (error - charge, error)
                 held = values
             else:
                 values = held
-            for name, value in zip(columns, (t,) + values + (trapezoid(t, start + 25 * NS, start + 49 * NS),)):
+            row = (t,) + values + (vin, abs(ref), phase if ref > 0 else 0.0, phase)
+            for name, value in zip(columns, row):
                 columns[name].append(value)
         out = held[0]
     return write(path, columns)
@@ -72,7 +74,8 @@ def test_known_ratio(tmp_path, ratio, error):
     values = run_weight(transfer_case(tmp_path / "weight.txt", [ratio] * 6))
     assert values["cs_cf"] == pytest.approx(ratio, abs=1e-6)
     assert values["g1_error_pct"] == pytest.approx(error, abs=1e-4)
-    assert values["cs_cf_spread_pct"] == pytest.approx(0, abs=1e-4)
+    assert values["fit_residual_pct"] == pytest.approx(0, abs=1e-4)
+    assert values["offset_mv"] == pytest.approx(0, abs=1e-6)
     if ratio in (0.24948, 0.25052):
         assert values["g1_error_pct"] > 0.2
 
@@ -85,32 +88,47 @@ def test_input_error_of_the_ota_is_removed(tmp_path):
     assert values["cs_cf"] == pytest.approx(0.25, abs=1e-6)
     assert values["g1_error_pct"] == pytest.approx(0, abs=1e-4)
 
-    # the same transfers read with vid and the top plate taken as VCM miss by far more than the limit
+    # the same transfers read with vid taken as VCM miss by far more than the limit
     waves = read(path)
-    for name in ("vid", "top"):
-        waves.columns[name] = [0.0] * len(waves["time"])
-    misses = [abs(transfer.ratio / 0.25 - 1) * 100 for transfer in transfers(waves)[-4:]]
+    waves.columns["vid"] = [0.0] * len(waves["time"])
+    misses = [abs(t.numerator / t.denominator / 0.25 - 1) * 100 for t in transfers(waves)[-4:]]
     print(f"without vid: {', '.join(f'{miss:.2f} %' for miss in misses)}", flush=True)
     assert min(misses) > 1
 
 
+@pytest.mark.parametrize("offset_mv", [2.0, -2.0])
+def test_offset_charge_is_separated(tmp_path, offset_mv):
+    # a fixed charge on Cf in every transfer reads as an offset, not as a weight error
+    values = run_weight(transfer_case(tmp_path / "weight.txt", [0.25] * 6, offset=offset_mv * 1e-3))
+    assert values["cs_cf"] == pytest.approx(0.25, abs=1e-6)
+    assert values["offset_mv"] == pytest.approx(offset_mv, abs=1e-6)
+
+    # taken one transfer at a time, the same offset would read as an error over the limit
+    waves = read(tmp_path / "weight.txt")
+    misses = [abs(t.numerator / t.denominator / 0.25 - 1) * 100 for t in transfers(waves)[-4:]]
+    assert max(misses) > 0.2
+
+
 @pytest.mark.parametrize("order", ["rising", "falling"])
-def test_spread_of_unequal_transfers(tmp_path, order):
-    # two early transfers at 0.3 are not among the last four
+def test_unequal_transfers_leave_a_residual(tmp_path, order):
     last = [0.2495, 0.25, 0.25, 0.2505]
     if order == "falling":
         last.reverse()
     values = run_weight(transfer_case(tmp_path / "weight.txt", [0.3, 0.3] + last))
-    assert values["cs_cf"] == pytest.approx(0.25, abs=1e-6)
-    assert values["cs_cf_spread_pct"] == pytest.approx(0.001 / 0.25 * 100, abs=1e-4)
-    assert values["g1_error_pct"] == pytest.approx(0, abs=1e-4)
+    assert values["cs_cf"] == pytest.approx(0.25, abs=2e-4)
+    assert values["fit_residual_pct"] > 0.01
 
 
 def test_transfers_option(tmp_path):
     path = transfer_case(tmp_path / "weight.txt", [0.3, 0.3, 0.25, 0.25, 0.25, 0.25])
-    values = run_weight(path, "--transfers", 6)
-    assert values["cs_cf"] == pytest.approx((0.6 + 1.0) / 6, abs=1e-6)
-    assert values["cs_cf_spread_pct"] == pytest.approx(0.05 / (1.6 / 6) * 100, abs=1e-4)
+    assert run_weight(path)["cs_cf"] == pytest.approx(0.25, abs=1e-6)
+    assert run_weight(path, "--transfers", 6)["fit_residual_pct"] > 1
+
+
+def test_alike_steps_fail(tmp_path):
+    # the same input against the same reference in every transfer leaves the offset unknown
+    path = transfer_case(tmp_path / "weight.txt", [0.25] * 6, inputs=(0.2,), references=(0.8, 0.8))
+    fails(path, "too alike to separate")
 
 
 @pytest.mark.parametrize("step_mv, passes", [(10.1, True), (9.9, False)], ids=["just_enough", "too_small"])
@@ -175,7 +193,7 @@ def test_missing_file_fails(tmp_path):
     fails(tmp_path / "elsewhere" / "weight.txt", "no such file", code=2)
 
 
-@pytest.mark.parametrize("column", ["top", "bot", "vid"])
+@pytest.mark.parametrize("column", ["vin", "dp", "vid"])
 def test_missing_column_fails(tmp_path, column):
     path = transfer_case(tmp_path / "weight.txt", [0.25] * 4)
     path.write_text(path.read_text().replace(f" {column} ", " other ", 1))

@@ -51,6 +51,8 @@ def primitives(design):
                ratio=f"{d['sink']['units']}:{d['sink']['units']}", dummies=1, name="integ1_sink"),
         Switch(kind="nmos", ndev="nfet_01v8_lvt", wn=sw["top_w"], ln=sw["top_l"], fingers=sw["top_fingers"],
                dummies=1, name="integ1_sw_top"),
+        Switch(kind="nmos", ndev="nfet_01v8_lvt", wn=sw["pre_w"], ln=0.15, fingers=sw["pre_fingers"], dummies=1,
+               name="integ1_sw_pre"),
         Switch(kind="tgate", ndev="nfet_01v8_lvt", wn=sw["bot_wn"], ln=sw["bot_ln"], pdev="pfet_01v8_lvt",
                wp=sw["bot_wp"], lp=sw["bot_lp"], fingers=sw["bot_fingers"], dummies=1, name="integ1_sw_bot"),
         Switch(kind="tgate", ndev="nfet_01v8_lvt", wn=0.42, ln=0.15, pdev="pfet_01v8_lvt", wp=0.84, lp=0.35,
@@ -67,7 +69,7 @@ def netlist(design, source="designs/integ1/design.toml"):
     """The block's schematic: the primitives' subcircuits, then integ1 itself."""
     cells = "\n".join(cell.netlist() for cell in primitives(design))
     cmfb = dict(design["cmfb"])
-    for name in ("cc", "cs"):
+    for name in ("cc", "cs", "fast"):
         cmfb[f"{name}_side"] = f"{sky130.mim_side(cmfb[name + '_pf']):.2f}"
     context = {**design, "cmfb": cmfb}
     return TEMPLATES.get_template("integ1.spice.j2").render(

@@ -5,7 +5,7 @@ import math
 import sys
 from dataclasses import dataclass
 
-from gaintk.sim.waves import PhaseError, high_intervals, last_high_sample, level, report
+from gaintk.sim.waves import PhaseError, phase_ends, report
 
 NAME = "gain"
 SWING_V = 1.0
@@ -62,7 +62,7 @@ def gain(waves, swing=SWING_V, resolution=RESOLUTION_V):
     time, vod, vid = waves["time"], waves["vod"], waves["vid"]
 
     # sample at the end of each p1
-    ends = samples(waves)
+    ends = phase_ends(waves, "p1")
     if len(ends) < 2:
         raise PhaseError(f"{waves.path}: p1 ends {len(ends)} times, and a gain needs two samples")
     pairs = [Pair(k, (time[a], time[b]), (vod[a], vod[b]), (vid[a], vid[b]), resolution)

@@ -4,7 +4,7 @@ import argparse
 import bisect
 import sys
 
-from gaintk.sim.waves import PhaseError, crossing, high_intervals, level, report, value_at
+from gaintk.sim.waves import PhaseError, crossing, high_intervals, level, phase_ends, report, value_at
 
 NAME = "wake"
 SETTLED_S = 100e-9
@@ -58,8 +58,28 @@ def request_edge(waves):
     return span.rise
 
 
-def wake(waves, settled=SETTLED_S, period=PERIOD_S, band=BAND_V, current_band=CURRENT_BAND_PCT):
+def hold_at_phase_ends(waves):
+    """ocm and scm held from the end of one phase to the end of the next.
+
+    The common modes carry clock-edge transients of tens of mV that last a few ns, while the
+    next stage samples the outputs only at the ends of the phases."""
+    ends = sorted(phase_ends(waves, "p1") + phase_ends(waves, "p2"))
+    if len(ends) < 2:
+        raise PhaseError(f"{waves.path}: p1 and p2 end {len(ends)} times, too few to hold ocm and scm")
+    for name in ("ocm", "scm"):
+        values = list(waves[name])
+        held = values[:ends[0]]
+        for first, last in zip(ends, ends[1:] + [len(values)]):
+            held += [values[first]] * (last - first)
+        waves.columns[name] = held
+    return ends
+
+
+def wake(waves, settled=SETTLED_S, period=PERIOD_S, band=BAND_V, current_band=CURRENT_BAND_PCT,
+         at_phase_ends=False):
     """Wake-up time in ns from REQ, and the settled ocm, scm and supply current."""
+    if at_phase_ends:
+        hold_at_phase_ends(waves)
     time = waves["time"]
     t_req = request_edge(waves)
     start, end = time[0], time[-1]
@@ -129,17 +149,21 @@ def main(argv=None):
     parser.add_argument("--band", type=float, default=BAND_V, help="half width of the band of ocm and scm, V")
     parser.add_argument("--current-band", type=float, default=CURRENT_BAND_PCT,
                         help="half width of the band of the supply current, %% of its settled value")
+    parser.add_argument("--at-phase-ends", action="store_true",
+                        help="judge ocm and scm at the end of each phase of p1 and p2, held in between")
     arguments = parser.parse_args(argv)
     for option in ("settled", "period", "band", "current_band"):
         if not getattr(arguments, option) > 0:
             parser.error(f"--{option.replace('_', '-')} must be positive")
 
     def measure(waves):
-        wake_ns, final = wake(waves, arguments.settled, arguments.period, arguments.band, arguments.current_band)
+        wake_ns, final = wake(waves, arguments.settled, arguments.period, arguments.band, arguments.current_band,
+                              arguments.at_phase_ends)
         return {"wake_ns": f"{wake_ns:.4f}", "ocm_settled_v": f"{final['ocm']:.6f}",
                 "scm_settled_v": f"{final['scm']:.6f}", "idd_settled_ma": f"{final['idd'] * 1e3:.6f}"}
 
-    return report(NAME, arguments.path, ("ocm", "scm", "idd", "req"), measure)
+    columns = ("ocm", "scm", "idd", "req") + (("p1", "p2") if arguments.at_phase_ends else ())
+    return report(NAME, arguments.path, columns, measure)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -165,6 +165,20 @@ def last_high_sample(values, span, high):
     return None
 
 
+def phase_ends(waves, name):
+    """Indices of the samples that end each whole high interval of a phase."""
+    time, values = waves["time"], waves[name]
+    high = level(waves, name)
+    found = []
+    for span in high_intervals(time, values, high / 2):
+        if span.fall is None:
+            continue
+        end = last_high_sample(values, span, high)
+        if end is not None:
+            found.append(end)
+    return found
+
+
 def report(name, path, columns, measure):
     """Read NAME.txt, print the figures that measure returns, and give the exit status."""
     try:

@@ -24,6 +24,11 @@ SUMMING_PARASITIC_PF = 0.1
 CLOCK_DELAY_NS = 0.45
 CLOCK_OVERHEAD_NS = 0.6
 
+# the sequencer's delays and the clock
+T_BIAS_NS = 50.0
+T_RELEASE_NS = 40.0
+PERIOD_NS = 50.0
+
 # bias
 IBIAS_A = 10e-6
 BRANCH_A = 20e-6
@@ -35,12 +40,13 @@ CHOICES = {
     "src": dict(dev="pfet_01v8", l=0.5, w=5.0, gm_id=10.0, vds=0.3, vsb=0.0),
     "pcas": dict(dev="pfet_01v8", l=0.5, w=5.0, gm_id=11.0, vds=0.4, vsb=0.3),
     "ncas": dict(dev="nfet_01v8", l=0.5, w=5.0, gm_id=12.0, vds=0.4, vsb=0.15),
+    "sink": dict(dev="nfet_01v8", l=0.5, w=2.0, gm_id=14.0, vds=0.15, vsb=0.0),
 }
 PAIR_A = 180e-6
 CASCODE_A = 110e-6
 
-# current mirrors share the IBIAS reference: 2 fingers of 2 um carry 10 uA
-MIRROR = dict(dev="nfet_01v8", w=2.0, l=1.0)
+# the tail and the bias branches mirror IBIAS: 2 fingers of 1 um carry 10 uA
+MIRROR = dict(dev="nfet_01v8", w=1.0, l=0.5)
 
 
 class SizingError(ValueError):
@@ -87,6 +93,17 @@ def settling_ns(gm, slew_a, cin_pf, pair_a):
     return CLOCK_DELAY_NS + slew_ns + tau_ns * math.log(linear_v / BAND_V), beta, load, tau_ns
 
 
+def wake_ns(ibias_line_pf, ibias_v, vbp1_line_pf, vbp1_swing_v):
+    """Bias lines charged from the rails, then the precharge and the hold released on phase 1 edges.
+
+    IBIAS charges its gate line, then the PMOS branch pulls the sources' gate line down from VDD.
+    Each release waits for the next phase 1, and the common mode takes one more period."""
+    lines_ns = (ibias_line_pf * 1e-12 * ibias_v / IBIAS_A + vbp1_line_pf * 1e-12 * vbp1_swing_v / BRANCH_A) * 1e9
+    precharge = math.ceil(max(T_BIAS_NS, lines_ns) / PERIOD_NS) * PERIOD_NS
+    release = precharge + math.ceil(T_RELEASE_NS / PERIOD_NS) * PERIOD_NS
+    return release + PERIOD_NS, lines_ns
+
+
 def dc_gain_db(gm1, gds_pair, gds_src, gm_pcas, gds_pcas, gm_ncas, gds_ncas, gds_sink):
     """gm1 times the folded cascode's output resistance, both halves in parallel."""
     up = (gds_pair + gds_src) * gds_pcas / gm_pcas
@@ -116,21 +133,29 @@ def size(luts):
     bias_src = max(1, round(BRANCH_A * src_fingers / (PAIR_A + CASCODE_A)))
     src_a = BRANCH_A * src_fingers / bias_src
     cascode_a = src_a - PAIR_A
+
+    # size the sinks for the cascode current, short so that their gates load the CMFB little
+    choice = CHOICES["sink"]
+    sink = table(choice["dev"], SIZING_CORNER).size(choice["gm_id"], choice["l"], choice["vds"], cascode_a,
+                                                    choice["vsb"])
+    sink_units = math.ceil(sink.width / choice["w"] / 2)
+    sink_replica = max(1, round(BRANCH_A / (cascode_a / (2 * sink_units))))
     design = {
         "pair": {**sized["pair"], "current_ua": round(PAIR_A * 1e6, 3)},
         "tail": {**MIRROR, "units": round(2 * PAIR_A / IBIAS_A)},
         "src": {"dev": sized["src"]["dev"], "w": sized["src"]["w"], "l": sized["src"]["l"], "units": src_fingers // 2},
         "pcas": sized["pcas"],
         "ncas": sized["ncas"],
-        "sink": {**MIRROR, "units": round(cascode_a / IBIAS_A)},
+        "sink": {"dev": choice["dev"], "w": choice["w"], "l": choice["l"], "units": sink_units},
         "bias": {"ibias_ua": round(IBIAS_A * 1e6), "branch_fingers": round(2 * BRANCH_A / IBIAS_A),
                  "src_fingers": bias_src, "pcas_w": 1.0, "pcas_fingers": 1, "pcas_replica_fingers": 2,
                  "ncas_w": 1.0, "ncas_fingers": 1, "ncas_replica_fingers": 1,
-                 "sink_replica_fingers": round(2 * BRANCH_A / IBIAS_A)},
-        "cmfb": {"dev": "cap_mim_m3_1", "cc_pf": 0.1, "cs_pf": 0.05},
-        "switches": {"top_w": 2.5, "top_l": 0.15, "top_fingers": 16, "bot_wn": 2.5, "bot_ln": 0.15,
+                 "sink_replica_fingers": sink_replica},
+        "cmfb": {"dev": "cap_mim_m3_1", "cc_pf": 0.1, "cs_pf": 0.05, "fast_pf": 0.2},
+        "switches": {"top_w": 2.5, "top_l": 0.15, "top_fingers": 16, "pre_w": 2.5, "pre_fingers": 2, "bot_wn": 2.5, "bot_ln": 0.15,
                      "bot_wp": 5.0, "bot_lp": 0.35, "bot_fingers": 4},
         "caps": {"unit_pf": UNIT_PF},
+        "sequencer": {"t_bias_ns": T_BIAS_NS, "t_release_ns": T_RELEASE_NS},
     }
 
     # predict every corner with the pair at W and at W/2
@@ -144,17 +169,24 @@ def size(luts):
         src_w = design["src"]["w"] * src_fingers
         pcas_w = design["pcas"]["w"] * design["pcas"]["fingers"]
         ncas_w = design["ncas"]["w"] * design["ncas"]["fingers"]
-        sink_w = MIRROR["w"] * 2 * design["sink"]["units"]
+        sink_w = design["sink"]["w"] * 2 * design["sink"]["units"]
         figures = {}
         for label, swing in (("mid", 0.0), ("edge", SWING_V)):
             top = vdd / 2 + swing
             bottom = vdd / 2 - swing
             src = operating_point(pfet, design["src"]["l"], src_w, src_a, 0.2, 0.0)
             pcas = operating_point(pfet, design["pcas"]["l"], pcas_w, cascode_a, max(0.05, vdd - 0.2 - top), 0.2)
-            sink = operating_point(nfet, MIRROR["l"], sink_w, cascode_a, 0.15, 0.0)
+            sink = operating_point(nfet, design["sink"]["l"], sink_w, cascode_a, 0.15, 0.0)
             ncas = operating_point(nfet, design["ncas"]["l"], ncas_w, cascode_a, max(0.05, bottom - 0.15), 0.15)
             figures[label] = dc_gain_db(pair.gm, pair.gds, src.gds, pcas.gm, pcas.gds, ncas.gm, ncas.gds, sink.gds)
         settle, beta, load, tau = settling_ns(pair.gm, min(PAIR_A, cascode_a), pair.cgg * 1e12, PAIR_A)
+
+        # the tail and the two bias branches hang on the IBIAS line, the sources and their bias on VBP1
+        tail_w = MIRROR["w"] * (2 * design["tail"]["units"] + 2 + 2 * design["bias"]["branch_fingers"])
+        tail = operating_point(nfet, MIRROR["l"], tail_w, 2 * PAIR_A, 0.2, 0.0)
+        src_line_w = design["src"]["w"] * (2 * src_fingers + 3 * bias_src)
+        source = operating_point(pfet, design["src"]["l"], src_line_w, 2 * src_a, 0.3, 0.0)
+        wake, lines = wake_ns(tail.cgg * 1e12, tail.vgs, source.cgg * 1e12, source.vgs)
         settle_half = settling_ns(half.gm, min(PAIR_A, cascode_a), half.cgg * 1e12, PAIR_A)[0]
         idd = 2 * src_a + IBIAS_A + BRANCHES * BRANCH_A
         predictions[corner] = {
@@ -168,6 +200,8 @@ def size(luts):
             "idd_ma": round(idd * 1e3, 4),
             "settle_ns": round(settle, 3),
             "settle_half_pair_ns": round(settle_half, 3),
+            "bias_lines_ns": round(lines, 1),
+            "wake_ns": round(wake, 1),
         }
     design["prediction"] = predictions
     return design

@@ -12,10 +12,10 @@ IBIAS VDD IBIAS 10u
 VREFP VREFP 0 {vcm}
 VREFN VREFN 0 {vcm}
 
-* a -0.2 V differential period, ten at -0.4 V and 21 at +0.4 V walk the output to -1.05 V
-* and back up to +1.05 V in 0.1 V steps, so that two steps centre on -1 V and +1 V
-VINP INP 0 PWL(0 {vcm-0.1} 49.9n {vcm-0.1} 50n {vcm-0.2} 549.9n {vcm-0.2} 550n {vcm+0.2})
-VINN INN 0 PWL(0 {vcm+0.1} 49.9n {vcm+0.1} 50n {vcm+0.2} 549.9n {vcm+0.2} 550n {vcm-0.2})
+* a -1 V differential period and two at -1.6 V take the output to -1.05 V, and 21 periods
+* at +0.4 V walk it back up to +1.05 V in 0.1 V steps, two of which centre on -1 V and +1 V
+VINP INP 0 PWL(0 {vcm-0.5} 49.9n {vcm-0.5} 50n {vcm-0.8} 149.9n {vcm-0.8} 150n {vcm+0.2})
+VINN INN 0 PWL(0 {vcm+0.5} 49.9n {vcm+0.5} 50n {vcm+0.8} 149.9n {vcm+0.8} 150n {vcm-0.2})
 
 * enabled, released from precharge and hold at 10 ns
 VEN EN 0 {vdd}
@@ -35,8 +35,10 @@ CLN OUTN 0 1p
 XDUT VDD 0 IBIAS VCM VREFP VREFN INP INN OUTP OUTN SUMP SUMN TOPP TOPN BOTP BOTN EN ENB PRE HOLD
 + P1 P1B P1D P1DB P2 P2B DP DPB DN DNB integ1
 
+* The summing nodes move by tens of uV a step, so the solution must be tighter than by default.
+.options reltol=3e-4 vntol=1e-7
 .control
-tran 0.5n 1630n
+tran 1n 1230n
 
 * write output, OTA input and phase for the post script
 let vod = v(outp) - v(outn)

@@ -47,15 +47,29 @@ XS{{ bank }}{{ side }}4 OUT{{ side }} CB{{ bank }}{{ side }} {{ refresh }} {{ re
 {% endfor %}
 {% endfor %}
 
+* a larger bank, joined to the loop only while HOLD is high, settles the common mode at wake-up
+* and leaves the outputs unloaded once the integrator runs
+{% for bank, charge, refresh in (("A", "P1", "P2"), ("B", "P2", "P1")) %}
+{% for side in ("P", "N") %}
+XCF{{ bank }}{{ side }} FT{{ bank }}{{ side }} FB{{ bank }}{{ side }} sky130_fd_pr__{{ d.cmfb.dev }} w={{ d.cmfb.fast_side }} l={{ d.cmfb.fast_side }}
+XF{{ bank }}{{ side }}1 VCMR FT{{ bank }}{{ side }} {{ charge }} {{ charge }}B VSS VDD integ1_sw_cm
+XF{{ bank }}{{ side }}2 VCM FB{{ bank }}{{ side }} {{ charge }} {{ charge }}B VSS VDD integ1_sw_cm
+XF{{ bank }}{{ side }}3 FTR{{ bank }}{{ side }} FT{{ bank }}{{ side }} {{ refresh }} {{ refresh }}B VSS VDD integ1_sw_cm
+XF{{ bank }}{{ side }}4 FBR{{ bank }}{{ side }} FB{{ bank }}{{ side }} {{ refresh }} {{ refresh }}B VSS VDD integ1_sw_cm
+XF{{ bank }}{{ side }}5 CMC FTR{{ bank }}{{ side }} HOLD VSS integ1_sw_hold
+XF{{ bank }}{{ side }}6 OUT{{ side }} FBR{{ bank }}{{ side }} HOLD VSS integ1_sw_hold
+{% endfor %}
+{% endfor %}
+
 * precharge: CMFB node to its reference, outputs to VCM
 XPRC CMC VCMR PRE VSS integ1_sw_hold
-XPRP OUTP VCM PRE VSS integ1_sw_hold
-XPRN OUTN VCM PRE VSS integ1_sw_hold
+XPRP OUTP VCM PRE VSS integ1_sw_pre
+XPRN OUTN VCM PRE VSS integ1_sw_pre
 
 * sampling and integrating capacitors
 XCAPS TOPP BOTP SUMP OUTP TOPN BOTN SUMN OUTN VCM integ1_caps
 
-* top-plate switches
+* top-plate switches, equal so that their charge injections cancel in the summing nodes' common mode
 XTVP TOPP VCM P1 VSS integ1_sw_top
 XTVN TOPN VCM P1 VSS integ1_sw_top
 XTSP TOPP SUMP P2 VSS integ1_sw_top
