@@ -51,10 +51,12 @@ claimed for it until that step exists.
        2 uA inside the 5 uA row. The CMFB is precharged from the held bias, refreshed in
        both phases and sized to reach 10 mV in three periods. ``gaintk size`` reports
        the wake budget, and the wake bench starts from the pd bench's operating point.
-     - The CMFB is refreshed in both phases and precharged (PRE) from a replica of one
-       sink, and the bias branches are cut at their drains in power-down. step 3: the
-       sequencer, the gate isolation and keep-alive replica, the wake budget of
-       ``gaintk size`` and the wake and pd benches (not built yet)
+     - The bias branches are cut at their drains in power-down, the CMFB is precharged
+       (PRE) from a replica of one sink, and a larger CMFB pair joins the loop while HOLD
+       is high. The gate lines are not isolated and no keep-alive replica is drawn: with
+       a 1 um tail and a 20 uA branch on each PMOS line, the lines recover from the rails
+       in about 80 ns, and the wake bench met the row in 20 samples at tt (225.9 ns at
+       worst) and at every corner on the schematic. ``gaintk size`` predicts 200 ns.
    * - R3
      - Probed summing nodes are lost under layout faults.
      - The gain and weight benches probe inner nets, so under short_cascode_l and
@@ -80,9 +82,9 @@ claimed for it until that step exists.
        switch. The project holds its own row that no device of integ1 sees more than
        1.95 V across any two terminals, because signoff does not check it.
      - The settle bench prints the peak top-plate voltage and the largest voltage across
-       a switch at every corner on the schematic: 2.06 V and 2.13 V at worst, over the
-       1.95 V row, which stays open as unmet:integ1_device_voltage. The slow, cold
-       crossing is not run yet.
+       a switch at every corner and crossing on the schematic, and ``gaintk check
+       voltages`` scans every device. The settle bench reaches 2.10 V to 2.25 V, over
+       the 1.95 V row, which stays open as unmet:integ1_device_voltage.
    * - R5
      - Switches near VCM fail at the slow, cold crossing.
      - At ss -40 C an nfet_01v8 switch at VCM has 134 kohm um, so a 24 um top-plate
@@ -95,8 +97,9 @@ claimed for it until that step exists.
        inputs at VCM +/- 0.1 V per side, so incomplete sampling shows in g1_error.
      - The Switch primitive draws nfet_01v8_lvt and pfet_01v8_lvt halves, and the row
        switch_ron_peak holds the example transmission gate's largest on-resistance from
-       rail to rail at 2.9 kohm at every corner, each at -40 C and 85 C. step 3: the
-       weight bench and the crossing run on the schematic (not built yet)
+       rail to rail at 2.9 kohm at every corner, each at -40 C and 85 C. The weight bench
+       samples VCM +/- 0.1 V and met g1_error on the schematic at every corner, at each
+       crossing (0.0125 % at ss -40 C) and in 20 samples at tt.
    * - R6
      - The g1_error row leaves about 1 fF for summing-node coupling.
      - The 0.2 % limit is 1.0 fF of Cs, which a 14 um parallel met3 run (74 aF/um at
@@ -141,7 +144,8 @@ claimed for it until that step exists.
        ocm, scm and the supply current's mean over a period. tests/test_wake.py runs it on
        written waveforms that never leave the band, are still outside at the end, enter
        three times, enter last in turn and sit just inside and just outside each band.
-       step 3: the wake bench (not built yet)
+       The wake bench judges ocm and scm at the ends of the phases, because the clock
+       edges kick them by tens of mV for a few ns.
    * - R9
      - A bench's own reset draws a new mismatch sample.
      - With tt_mm, ``setseed 11`` and ``reset`` gave 3.88 uA, and an ``alterparam`` and
@@ -191,8 +195,8 @@ carry it until the part is built.
      - Switches driven by ENB hold SUMP and SUMN at VCM until the sequencer releases the
        integrator. The wake bench displaces both nodes by an initial condition and
        requires their common mode to settle within 10 mV of its final value as well.
-     - step 3: the power-down design and the wake bench (not built yet), held by the
-       row integ1:spec:wake in signoff/pending
+     - HOLD switches tie SUMP and SUMN to VCM until the integrator is released, and
+       the wake bench starts them 0.5 V below VCM. The row is met on the schematic.
    * - S2
      - The corner crossings are seen by one bench only.
      - The ranges allow ff devices at 85 C and 1.71 V, where output headroom is least and
@@ -202,9 +206,10 @@ carry it until the part is built.
      - Every bench of integ1 is run once on the extracted netlist at each crossing (ss at
        -40 C, ff at 85 C and 1.71 V, ss devices with low res and cap, ff devices with high
        res and cap) before the corners count as closed.
-     - step 8 (not built yet), held by the row unmet:integ1_corner_crossings. The
-       primitives' own switch_ron row already runs at -40 C and 85 C with 1.71 V and
-       1.89 V at every corner.
+     - Every bench was run at the four crossings on the schematic (Corner crossings of
+       the first integrator). The wake row misses at ff 85 C 1.71 V (375.9 ns), which
+       stands as miss:integ1_wake_ff_hot_low. The extracted runs stay open as
+       unmet:integ1_corner_crossings.
    * - S3
      - The number coding of the stage outputs is undefined.
      - Reading y3 as two's complement (-8 to 7) and y1, y2 as +/-8 scales stage 3 by 1/8
@@ -228,8 +233,8 @@ carry it until the part is built.
      - The sequencer starts on REQ, and the user guide gives the order and delays of
        IBON, EN, ENB, PRE and HOLD (section Integrator's sequencer), which
        tests/test_sequencer.py holds against a hand calculation. ``gaintk.sim.wake`` times
-       the wake-up from REQ's edge. step 3: the wake bench on the sequencer (not built
-       yet), held by the rows unbuilt:sequencer and integ1:spec:wake
+       the wake-up from REQ's edge. The wake bench raises REQ at 25 ns with IBIAS off
+       until then.
    * - S5
      - The layout check refused hierarchy.
      - The clean example pair placed as an R0, R90 or mirrored instance in a wrapper cell

@@ -23,7 +23,8 @@ def configured():
     benches = []
     for configuration in sorted(ROOT.glob("signoff/*.toml")):
         for bench in tomllib.loads(configuration.read_text()).get("bench", []):
-            benches.append((ROOT / bench["deck"], bench["cell"]))
+            if (ROOT / bench["deck"], bench["cell"]) not in benches:
+                benches.append((ROOT / bench["deck"], bench["cell"]))
     return benches
 
 

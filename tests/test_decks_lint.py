@@ -69,6 +69,13 @@ def test_bench_net():
     assert problems(text, "amp") == ["net load is not on the instance line of amp"]
 
 
+def test_source_net():
+    # REQ of the wake bench is such a net: the bench drives it, so no layout can remove it
+    text = case("source_net")
+    assert problems(text, "amp") == []
+    assert "start" in probes(text).nets
+
+
 def test_device_probe():
     text = case("device_probe")
     found = probes(text)

@@ -131,3 +131,14 @@ def test_gain_prediction_follows_each_half(first, second):
     values[first] *= 2
     worse = dc_gain_db(2e-3, values["pair"], values["src"], 1e-3, 20e-6, 1e-3, 10e-6, 20e-6)
     assert worse < base
+
+
+@pytest.mark.parametrize("deck", [d for d in DECKS if "sequencer" in d.read_text()],
+                         ids=[d.name for d in DECKS if "sequencer" in d.read_text()])
+def test_sequencer_delays_are_the_design_points(deck):
+    # the sizing predicts the wake-up from these delays, so the benches must use the same
+    sequencer = integ1.load()["sequencer"]
+    found = re.search(r"^XSEQ .* sequencer t_bias=(\S+)n t_release=(\S+)n\s*$", deck.read_text(), re.M)
+    assert found, f"{deck.name} places no sequencer with its delays"
+    assert float(found.group(1)) == sequencer["t_bias_ns"]
+    assert float(found.group(2)) == sequencer["t_release_ns"]

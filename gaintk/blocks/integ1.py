@@ -29,7 +29,8 @@ def load(path=DESIGN):
         design = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise DesignError(f"{path}: {error}") from error
-    missing = [s for s in ("pair", "tail", "src", "pcas", "ncas", "sink", "bias", "cmfb", "switches", "caps")
+    missing = [s for s in ("pair", "tail", "src", "pcas", "ncas", "sink", "bias", "cmfb", "switches", "caps",
+                           "sequencer")
                if s not in design]
     if missing:
         raise DesignError(f"{path}: no section {', '.join(missing)}")

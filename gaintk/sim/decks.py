@@ -120,17 +120,39 @@ def dut_nets(text, cell):
     return nets
 
 
+def source_nets(text):
+    """Nets that the bench's own independent voltage sources drive, at the top level."""
+    nets = []
+    depth = 0
+    for line in lines(text):
+        word = line.text.split()[0].lower()
+        if word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth -= 1
+        if line.control or depth or not word.startswith("v"):
+            continue
+        fields = line.text.split()
+        if len(fields) >= 3 and fields[1].lower() != GROUND:
+            nets.append(fields[1].lower())
+    return nets
+
+
 def problems(text, cell):
     """Every reason why the deck cannot serve as a bench of the cell."""
     found = [f"line {number}: forbidden in a bench: {line}" for number, line in forbidden(text)]
     probed = probes(text)
     found += [f"device probe {device}" for device in probed.devices]
     pins = dut_nets(text, cell)
+
+    # A net that the bench's own source drives, such as the request REQ, is a stimulus of the
+    # bench and stays whatever the layout of the cell.
+    stimuli = source_nets(text)
     if not pins:
         found.append(f"no instance of {cell}")
     for net in probed.nets:
         if "." in net:
             found.append(f"inner net {net}")
-        elif pins and net not in pins:
+        elif pins and net not in pins and net not in stimuli:
             found.append(f"net {net} is not on the instance line of {cell}")
     return found

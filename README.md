@@ -640,14 +640,37 @@ signoff run signoff/integ1.toml
 
 `make integ1` runs `gaintk block integ1 --fs 20e6 -o build/integ1`, which renders
 build/integ1/integ1.spice from the design point and the primitives' subcircuits. The
-benches live in designs/integ1/benches and drive the block from the clock generator above
-and from ideal bench sources. Each probes only pins of the block. The gain bench walks
-the output from -1.05 V to +1.05 V in 0.1 V steps, and gaintk.sim.gain takes the least
-gain over +/-1 V. The settle bench makes the 0.8 V step in a 225 ns integration phase,
-gaintk.sim.settle times it, and the deck itself prints the peak top-plate voltage and
-the largest voltage across a switch. The figures at every corner, the predictions beside
-them and the gain row's first attempt are in the report First integrator on the schematic, under
-doc/.
+benches live in designs/integ1/benches and drive the block from the clock generator, the
+sequencer and ideal bench sources. Each probes only pins of the block and the bench's own
+stimuli.
+
+| bench | figure | what it does |
+|---|---|---|
+| gain | gain.dc_gain_db | walks the output from -1.05 V to +1.05 V in 0.1 V steps; gaintk.sim.gain takes the least gain over +/-1 V |
+| settle | settle.settle_ns | makes the 0.8 V step in a 225 ns integration phase; gaintk.sim.settle times it, and the deck prints the peak top-plate voltage and the largest voltage across a switch |
+| supply | supply.idd_ma | averages the current from VDD, which also feeds IBIAS, over 8 periods once released, with the bit toggling |
+| pd | pd.ipd_ua | averages the same current with no request, the clocks stopped low and the inputs at VCM |
+| wake | wake.wake_ns | starts from the power-down state with SUMP and SUMN displaced by 0.5 V, raises REQ at 25 ns, and gaintk.sim.wake times the wake-up at the ends of the phases |
+| weight | weight.g1_error_pct | transfers inputs at VCM +/- 0.1 V against toggling references; gaintk.sim.weight fits Cs/Cf over four transfers, apart from the switches' fixed charge |
+
+In power-down PRE ties the outputs to VCM and the CMFB node to its reference, HOLD ties
+the summing nodes to VCM, and EN cuts every bias branch at its drain. On a request the
+sequencer turns on IBIAS and EN, releases PRE on the first phase 1 that comes 50 ns later,
+and releases HOLD one period after that. While HOLD is high a second, larger pair of CMFB
+capacitors joins the loop, so that the common mode settles within a few periods. Once the
+integrator runs, only the small pair (0.05 pF) loads the outputs. These delays are
+written in the design point's [sequencer] table, and a test holds the benches to them.
+
+The corner crossings of the specification are corners of signoff/integ1_crossings.toml,
+which is run outside CI with, for example:
+
+```
+signoff sim signoff/integ1_crossings.toml wake --schematic --corner ss_cold --samples 0
+```
+
+The figures at every corner, the predictions beside them and the gain row's first attempt
+are in the report First integrator on the schematic, and the crossings in the report
+Corner crossings of the first integrator, both under doc/.
 
 ### Device voltages
 
@@ -693,15 +716,19 @@ folder lists every device.
 | 1 | a device exceeds the limit |
 | 2 | the scan cannot run: the deck, schematic or traces cannot be read, ngspice reports an error or a missing vector, or a terminal has no trace |
 
-On the current schematic the settle bench fails the row at every corner:
+At commit 885fb8a the settle bench fails the row at every corner, and the wake bench
+stays within it:
 
-| corner | device | pair | time ns | volts | top_peak_v of the deck |
-|---|---|---|---|---|---|
-| tt | xdut.xbip.xn | g-s | 26.563 | 2.1468 | 2.0747 |
-| ss | xdut.xbip.xn | g-s | 26.565 | 2.0490 | 2.0391 |
-| ff | xdut.xbip.xn | g-s | 126.547 | 2.2476 | 2.0520 |
-| sf | xdut.xbip.xn | g-s | 226.490 | 2.2169 | 1.9997 |
-| fs | xdut.xtvn.xn | g-d | 227.025 | 2.1316 | 2.1316 |
+| corner | settle: device, pair | volts | wake: device, pair | volts |
+|---|---|---|---|---|
+| tt | xdut.xbip.xn, g-s | 2.152 | xdut.xbip.xn, g-s | 1.856 |
+| ss | xdut.xtvn.xn, g-d | 2.101 | xdut.xbin.xn, g-s | 1.768 |
+| ff | xdut.xbip.xn, g-s | 2.248 | xdut.xbip.xn, g-s | 1.977 |
+| sf | xdut.xbip.xn, g-s | 2.215 | xdut.xfbp1.xp, g-s | 1.912 |
+| fs | xdut.xtvn.xn, g-d | 2.148 | xdut.xbin.xn, g-s | 1.939 |
+
+Note that the scan takes the kit's library sections, whose resistors and capacitors are
+nominal, while the specification's ss and ff corners pair them with high and low ones.
 
 Between the fall of P1D and the rise of DP or DN the bottom plates float, and the edges of
 P1D and P2 lift them above VDD through the switches' gate capacitance and Cs. At tt BOTP
