@@ -99,9 +99,8 @@ def voltage_nets(line):
     return nets
 
 
-def dut_nets(text, cell):
-    """Nets on the top-level lines that instantiate the cell, in order, each once."""
-    nets = []
+def top_level(text):
+    """Lines of the deck itself, outside subcircuits and the control block."""
     depth = 0
     for line in lines(text):
         word = line.text.split()[0].lower()
@@ -109,7 +108,15 @@ def dut_nets(text, cell):
             depth += 1
         elif word == ".ends":
             depth -= 1
-        if line.control or depth or not word.startswith("x"):
+        elif not line.control and not depth:
+            yield line, word
+
+
+def dut_nets(text, cell):
+    """Nets on the top-level lines that instantiate the cell, in order, each once."""
+    nets = []
+    for line, word in top_level(text):
+        if not word.startswith("x"):
             continue
 
         # drop parameters, whose = may have spaces around it
@@ -123,17 +130,9 @@ def dut_nets(text, cell):
 def source_nets(text):
     """Nets that the bench's own independent voltage sources drive, at the top level."""
     nets = []
-    depth = 0
-    for line in lines(text):
-        word = line.text.split()[0].lower()
-        if word == ".subckt":
-            depth += 1
-        elif word == ".ends":
-            depth -= 1
-        if line.control or depth or not word.startswith("v"):
-            continue
+    for line, word in top_level(text):
         fields = line.text.split()
-        if len(fields) >= 3 and fields[1].lower() != GROUND:
+        if word.startswith("v") and len(fields) >= 3 and fields[1].lower() != GROUND:
             nets.append(fields[1].lower())
     return nets
 

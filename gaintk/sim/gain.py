@@ -43,20 +43,6 @@ class Pair:
                 f"vod {self.vod[0]:.6f} V to {self.vod[1]:.6f} V, vid {self.vid[0]:.9f} V to {self.vid[1]:.9f} V)")
 
 
-def samples(waves):
-    """Indices of the samples that end each high interval of p1."""
-    time, p1 = waves["time"], waves["p1"]
-    high = level(waves, "p1")
-    found = []
-    for span in high_intervals(time, p1, high / 2):
-        if span.fall is None:
-            continue
-        end = last_high_sample(p1, span, high)
-        if end is not None:
-            found.append(end)
-    return found
-
-
 def gain(waves, swing=SWING_V, resolution=RESOLUTION_V):
     """Least incremental gain over the swing, the gain nearest vod = 0 and where the least one lies."""
     time, vod, vid = waves["time"], waves["vod"], waves["vid"]
