@@ -47,8 +47,8 @@ def locate(argument, name):
     return Path(folder) / f"{name}.txt"
 
 
-def read(path, names=()):
-    """Read the time column and the named columns of a file from wrdata with wr_vecnames and wr_singlescale."""
+def load(path):
+    """The path, the header's line number, its vector names in lower case, and the numbered, split lines after it."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -65,6 +65,22 @@ def read(path, names=()):
     header = [name.lower() for name in header]
     if any(is_number(name) for name in header):
         raise WaveError(f"{path}:{number}: no header of vector names (wrdata needs set wr_vecnames)")
+    return path, number, header, lines[1:]
+
+
+def numbers(path, number, fields, width):
+    """The numbers of one line, which must hold one for each column of the header."""
+    if len(fields) != width:
+        raise WaveError(f"{path}:{number}: {len(fields)} values on a line where the header names {width}")
+    for field in fields:
+        if not is_number(field):
+            raise WaveError(f"{path}:{number}: {field!r} is not a number")
+    return [float(field) for field in fields]
+
+
+def read(path, names=()):
+    """Read the time column and the named columns of a file from wrdata with wr_vecnames and wr_singlescale."""
+    path, number, header, lines = load(path)
     if header[0] != "time":
         raise WaveError(f"{path}:{number}: the first column is {header[0]}, not time")
     if header.count("time") > 1:
@@ -75,14 +91,8 @@ def read(path, names=()):
 
     # read the samples
     rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(header):
-            raise WaveError(f"{path}:{number}: {len(fields)} values on a line where the header names {len(header)}")
-        row = []
-        for field in fields:
-            if not is_number(field):
-                raise WaveError(f"{path}:{number}: {field!r} is not a number")
-            row.append(float(field))
+    for number, fields in lines:
+        row = numbers(path, number, fields, len(header))
         if rows and row[0] < rows[-1][1][0]:
             raise WaveError(f"{path}:{number}: time goes back from {rows[-1][1][0]:.9g} to {row[0]:.9g} s")
 
@@ -102,6 +112,64 @@ def read(path, names=()):
     for name in names:
         waves[name]
     return waves
+
+
+class Spectrum(Waves):
+    """Columns of an AC analysis, complex where wrdata wrote a vector's real and imaginary parts."""
+
+    def __init__(self, path, columns, complex_names):
+        super().__init__(path, columns)
+        self.complex_names = complex_names
+
+    def response(self, name):
+        values = self[name]
+        if name.lower() not in self.complex_names:
+            raise WaveError(f"{self.path}: column {name} is real, and a response needs its real and imaginary parts")
+        return values
+
+
+def read_spectrum(path, names=()):
+    """Read the frequency column and the named vectors of a file from wrdata after an AC analysis.
+
+    wrdata writes a complex vector as two columns, its real and then its imaginary part,
+    and heads both with the vector's name."""
+    path, number, header, lines = load(path)
+    if header[0] != "frequency":
+        raise WaveError(f"{path}:{number}: the first column is {header[0]}, not frequency")
+    if header.count("frequency") > 1:
+        raise WaveError(f"{path}:{number}: more than one frequency column (wrdata needs set wr_singlescale)")
+
+    # pair the columns that repeat a name
+    vectors = []
+    i = 1
+    while i < len(header):
+        width = 2 if i + 1 < len(header) and header[i + 1] == header[i] else 1
+        vectors.append((header[i], i, width))
+        i += width
+    named = [name for name, _, _ in vectors]
+    repeated = sorted({name for name in named if named.count(name) > 1})
+    if repeated:
+        raise WaveError(f"{path}:{number}: column {repeated[0]} is named again apart from its pair")
+
+    # read the samples, each frequency above the last
+    rows = []
+    for number, fields in lines:
+        row = numbers(path, number, fields, len(header))
+        if rows and row[0] <= rows[-1][0]:
+            raise WaveError(f"{path}:{number}: frequency does not increase, from {rows[-1][0]:.9g} "
+                            f"to {row[0]:.9g} Hz")
+        rows.append(row)
+    if len(rows) < 2:
+        raise WaveError(f"{path}: too few points: {len(rows)} frequencies in the file, and a response needs two "
+                        "or more")
+
+    columns = {"frequency": [row[0] for row in rows]}
+    for name, i, width in vectors:
+        columns[name] = [complex(row[i], row[i + 1]) if width == 2 else row[i] for row in rows]
+    spectrum = Spectrum(path, columns, {name for name, _, width in vectors if width == 2})
+    for name in names:
+        spectrum.response(name)
+    return spectrum
 
 
 def is_number(text):
