@@ -22,3 +22,12 @@ def gaintk(*args, env=None, cwd=None):
 def kit():
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set: the tests need the SKY130A kit")
+
+
+@pytest.fixture(scope="session")
+def schematic():
+    """The rendered schematic that the bench decks include, written by gaintk when missing."""
+    path = ROOT / "build" / "integ1" / "integ1.spice"
+    if not path.is_file():
+        assert gaintk("block", "integ1", "-o", str(path.parent)).returncode == 0
+    return path

@@ -65,15 +65,6 @@ def test_two_level_case_name_by_name():
     assert voltages.nets_of(devices) == ["outp", "inp", "xdut.xs1.tail", "outn", "inn", "xdut.xs1.xload.mid", "vdd"]
 
 
-@pytest.fixture(scope="module")
-def schematic():
-    """The rendered schematic that the bench decks include, written by gaintk when missing."""
-    path = ROOT / "build" / "integ1" / "integ1.spice"
-    if not path.is_file():
-        assert gaintk("block", "integ1", "-o", str(path.parent)).returncode == 0
-    return path
-
-
 def test_integrator_reads_down_to_its_devices(schematic):
     devices = {d.name: d for d in voltages.read_netlist(SETTLE)}
     print(f"settle.sp: {len(devices)} devices below XDUT", flush=True)
