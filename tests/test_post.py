@@ -226,6 +226,21 @@ def test_staircase_of_known_gain(tmp_path):
     values = run_gain(gain_case(tmp_path / "gain.txt", LEVELS, vid))
     assert values["dc_gain_db"] == pytest.approx(20 * math.log10(2000), abs=1e-6)
     assert values["dc_gain_mid_db"] == pytest.approx(20 * math.log10(2000), abs=1e-6)
+    assert values["gain_low_db"] == pytest.approx(20 * math.log10(2000), abs=1e-6)
+    assert values["gain_low_at_vod"] == pytest.approx(-1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("shift, nearest, other", [(0.02, 2, 1), (-0.02, 2, 3)],
+                         ids=["nearest_above", "nearest_below"])
+def test_low_gain_is_read_from_the_pair_nearest_minus_one_volt(tmp_path, shift, nearest, other):
+    # the nearest pair's middle lies 0.02 V from -1 V, and the next one's 0.08 V on the other side
+    levels = [round(level + shift, 10) for level in LEVELS]
+    vid = staircase(levels, {nearest: 1500.0, other: 1200.0})
+    values = run_gain(gain_case(tmp_path / "gain.txt", levels, vid))
+    middle = (levels[nearest] + levels[nearest + 1]) / 2
+    assert abs(middle + 1) == pytest.approx(0.02, abs=1e-9)
+    assert values["gain_low_db"] == pytest.approx(20 * math.log10(1500), abs=1e-4)
+    assert values["gain_low_at_vod"] == pytest.approx(middle, abs=1e-6)
 
 
 @pytest.mark.parametrize("low_pair, other_pair", [(6, 18), (18, 6)], ids=["least_below", "least_above"])

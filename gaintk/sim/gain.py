@@ -35,6 +35,10 @@ class Pair:
         return -(self.vod[1] - self.vod[0]) / (self.vid[1] - self.vid[0])
 
     @property
+    def db(self):
+        return 20 * math.log10(self.gain)
+
+    @property
     def middle(self):
         return (self.vod[0] + self.vod[1]) / 2
 
@@ -43,8 +47,15 @@ class Pair:
                 f"vod {self.vod[0]:.6f} V to {self.vod[1]:.6f} V, vid {self.vid[0]:.9f} V to {self.vid[1]:.9f} V)")
 
 
+@dataclass
+class Gains:
+    least: Pair
+    middle: Pair
+    low: Pair
+
+
 def gain(waves, swing=SWING_V, resolution=RESOLUTION_V):
-    """Least incremental gain over the swing, the gain nearest vod = 0 and where the least one lies."""
+    """The least incremental gain over the swing, and the gains nearest vod = 0 and vod = -swing."""
     time, vod, vid = waves["time"], waves["vod"], waves["vid"]
 
     # sample at the end of each p1
@@ -69,11 +80,12 @@ def gain(waves, swing=SWING_V, resolution=RESOLUTION_V):
     inside = [pair for pair in pairs if min(pair.vod) <= swing and max(pair.vod) >= -swing]
     least = min(inside, key=lambda pair: pair.gain)
     middle = min(inside, key=lambda pair: abs(pair.middle))
+    low = min(pairs, key=lambda pair: abs(pair.middle + swing))
     unresolved = sum(not pair.resolved for pair in inside)
     print(f"{NAME}: {len(ends)} samples, {len(inside)} of {len(pairs)} pairs within +/-{swing:g} V "
           f"({unresolved} with vid steps under {resolution * 1e6:g} uV), "
           f"least gain {least.gain:.6g} in {least.name()}", flush=True)
-    return 20 * math.log10(least.gain), 20 * math.log10(middle.gain), least.middle
+    return Gains(least, middle, low)
 
 
 def main(argv=None):
@@ -90,8 +102,10 @@ def main(argv=None):
         parser.error("--resolution must be positive")
 
     def measure(waves):
-        least, middle, where = gain(waves, arguments.swing, arguments.resolution)
-        return {"dc_gain_db": f"{least:.4f}", "dc_gain_mid_db": f"{middle:.4f}", "gain_at_vod": f"{where:.6f}"}
+        found = gain(waves, arguments.swing, arguments.resolution)
+        return {"dc_gain_db": f"{found.least.db:.4f}", "dc_gain_mid_db": f"{found.middle.db:.4f}",
+                "gain_at_vod": f"{found.least.middle:.6f}", "gain_low_db": f"{found.low.db:.4f}",
+                "gain_low_at_vod": f"{found.low.middle:.6f}"}
 
     return report(NAME, arguments.path, ("vod", "vid", "p1"), measure)
 
