@@ -498,7 +498,7 @@ python3 -m gaintk.sim.gain RUN_FOLDER/gain.txt --swing 1.0
 | script | file and columns | figures |
 |---|---|---|
 | gaintk.sim.settle | settle.txt: time, vod, p2 | settle_ns, step_v |
-| gaintk.sim.gain | gain.txt: time, vod, vid, p1 | dc_gain_db, dc_gain_mid_db, gain_at_vod |
+| gaintk.sim.gain | gain.txt: time, vod, vid, p1 | dc_gain_db, dc_gain_mid_db, gain_at_vod, gain_low_db, gain_low_at_vod |
 | gaintk.sim.wake | wake.txt: time, ocm, scm, idd, req | wake_ns, ocm_settled_v, scm_settled_v, idd_settled_ma |
 | gaintk.sim.weight | weight.txt: time, vod, vid, top, bot, p2 | cs_cf, g1_error_pct, cs_cf_spread_pct |
 
@@ -512,7 +512,9 @@ The gain script samples vod and vid at the last sample of each p1 high interval 
 its high level, and takes -dvod/dvid of each pair of consecutive samples. dvod/dvid must be
 negative in every pair. The pairs that overlap -1 V to +1 V (`--swing`) count, and the
 samples must reach both ends. dc_gain_db is the least of them in dB, dc_gain_mid_db is the
-pair nearest vod = 0, and gain_at_vod is the middle vod of the least pair.
+pair nearest vod = 0, and gain_at_vod is the middle vod of the least pair. gain_low_db is
+the pair whose middle lies nearest vod = -1 V (minus `--swing`), and gain_low_at_vod that
+middle.
 
 The wake script times the wake-up from t_req, the 50 % rising point of REQ, which must rise
 exactly once and stay high to the end of the file. ocm and scm are the common modes of the
@@ -652,6 +654,7 @@ stimuli.
 | pd | pd.ipd_ua | averages the same current with no request, the clocks stopped low and the inputs at VCM |
 | wake | wake.wake_ns | starts from the power-down state with SUMP and SUMN displaced by 0.5 V, raises REQ at 25 ns, and gaintk.sim.wake times the wake-up at the ends of the phases |
 | weight | weight.g1_error_pct | transfers inputs at VCM +/- 0.1 V against toggling references; gaintk.sim.weight fits Cs/Cf over four transfers, apart from the switches' fixed charge |
+| gain_ac | none | holds phase 1, forces vod with bench-only servos and reads the open-loop AC gain at vod = 0 and -1 V; a command bench, gaintk.sim.gain_ac |
 
 In power-down PRE ties the outputs to VCM and the CMFB node to its reference, HOLD ties
 the summing nodes to VCM, and EN cuts every bias branch at its drain. On a request the
@@ -671,6 +674,71 @@ signoff sim signoff/integ1_crossings.toml wake --schematic --corner ss_cold --sa
 The figures at every corner, the predictions beside them and the gain row's first attempt
 are in the report First integrator on the schematic, and the crossings in the report
 Corner crossings of the first integrator, both under doc/.
+
+### Gain by an AC bench
+
+The gain bench reads the incremental gain from a staircase in the running integrator.
+The bench gain_ac measures the same gain another way, and gates no row. It holds the OTA
+in phase 1 (P1, P1D, P2B, DPB, DNB and EN high, ENB, PRE, HOLD and the other phases low),
+with IBIAS at 10 uA, the references and inputs at VCM and 1 pF on each output. It then
+reads |vod/vid| in an AC analysis at 1 kHz, once with the output at vod = 0 and once at
+vod = -1 V:
+
+```
+make integ1
+signoff sim signoff/integ1.toml gain_ac --schematic --corner ss
+python3 -m gaintk.sim.gain_ac --netlist CELLS --header HEADER --dir FOLDER
+```
+
+In a static phase the switched-capacitor CMFB leaves CMC and the plates of its capacitors
+without a DC path, so the bench works on a copy of the netlist in which CMC is a port of
+integ1. A B source drives CMC through a 1e15 H inductor from the filtered error of the
+output common mode, which holds the DC common mode at VCM and leaves CMC to the CMFB
+capacitors at 1 kHz. A second servo drives SUMP and SUMN about VCM from the filtered error
+of vod, and the AC stimulus adds to it. Both filters have their corner near 1e-10 Hz, and
+the gain is taken from vid at the pins, so the servos do not enter the figure. The servos
+and the sources stay in the bench's decks.
+
+gaintk.sim.gain_ac runs as signoff's `command`. It copies `$SIGNOFF_NETLIST` into
+`$SIGNOFF_DIR` with CMC exposed, writes one deck for each vod that includes
+`$SIGNOFF_HEADER` and the copy, and runs ngspice there with a .spiceinit of its own (one
+thread, `ngbehavior=hsa`, `ng_nomodcheck`). signoff's header gives the models, the seed,
+`.temp` and `.param vdd`, and the start-up file comes from signoff's environment, which the
+script overrides so that a run by hand is the same run. The instance line takes the ports
+from the netlist's `.subckt integ1` line, ties VSS to ground and leaves any port that the
+bench does not drive on a net of its own, which it names as left open. It prints
+ac_gain_mid_db, ac_vod_mid, ac_gain_low_db and ac_vod_low (`--low` moves the low reading,
+`--frequency` the reading). A run takes about 5 s for each vod.
+
+| exit status | meaning |
+|---|---|
+| 0 | both readings hold |
+| 1 | the servo left vod or the common mode more than 1 mV from its target, or the gain changes by more than 0.05 dB from a tenth of the frequency to the frequency |
+| 2 | the bench cannot run: a file or variable is missing, the netlist lacks integ1, CMC or a pin that the bench drives, ngspice fails, complains or runs at another temperature, or a figure is missing from its output |
+
+gaintk.sim.netedit holds the netlist edits: `expose` appends inner nets of one subcircuit
+to its ports, and `split` moves one terminal of one instance onto a new net, so that a
+stability bench can break a loop at a booster's input. Both read continuation lines and
+refuse an unknown cell, net, instance or terminal.
+
+tests/test_gain_compare.py runs both benches at ss through `signoff sim` and holds them
+to within 1 dB at vod = 0 and at vod = -1 V. It is marked slow and takes about a minute;
+`make test` runs it, and `pytest -m "not slow"` leaves it out while you work.
+
+| corner | gain bench, vod = 0 | AC bench, vod = 0 | gain bench, pair nearest -1 V | AC bench, vod = -1 V |
+|---|---|---|---|---|
+| ss | 67.32 dB | 65.77 dB | 36.31 dB at -0.995 V | 37.59 dB |
+| tt | 67.19 dB | 66.70 dB | 44.24 dB at -0.998 V | 46.48 dB |
+
+At ss the two methods are 1.56 dB and 1.29 dB apart. The test expects this failure of its
+last assertion as miss:integ1_gain_two_methods in signoff/pending, and any other failure,
+such as a missing figure, fails it outright. The gain bench samples on P1's falling edge
+(the last sample at 90 % of its high level, 5 to 8 ps into the edge), and the edge's kick
+adds to vid in proportion to vod. Half a nanosecond earlier the same run gives 65.57 dB
+at vod = 0 at ss and 66.59 dB at tt. The CMFB also holds the output common mode above VCM
+in the running integrator (0.874 V against 0.855 V at ss, 0.915 V against 0.900 V at tt),
+while the AC bench holds it at VCM. With the AC bench's common mode at those levels,
+vod = -1 V reads about 36.8 dB at ss and 44.5 dB at tt.
 
 ### Device voltages
 
