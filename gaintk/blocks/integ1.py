@@ -10,7 +10,7 @@ from gaintk.prim import CapArray, DiffPair, Mirror, Switch
 
 PINS = ("VDD", "VSS", "IBIAS", "VCM", "VREFP", "VREFN", "INP", "INN", "OUTP", "OUTN",
         "SUMP", "SUMN", "TOPP", "TOPN", "BOTP", "BOTN", "EN", "ENB", "PRE", "HOLD",
-        "P1", "P1B", "P1D", "P1DB", "P2", "P2B", "DP", "DPB", "DN", "DNB")
+        "P1", "P1B", "P1D", "P1DB", "P2", "P2B", "DP", "DPB", "DN", "DNB", "GCP1", "GCP2", "GCN1", "GCN2")
 
 DESIGN = Path(__file__).resolve().parents[2] / "designs" / "integ1" / "design.toml"
 TEMPLATES = jinja2.Environment(
@@ -30,7 +30,7 @@ def load(path=DESIGN):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise DesignError(f"{path}: {error}") from error
     missing = [s for s in ("pair", "tail", "src", "pcas", "ncas", "sink", "bias", "cmfb", "switches", "caps",
-                           "sequencer")
+                           "sequencer", "boost_p", "boost_n")
                if s not in design]
     if missing:
         raise DesignError(f"{path}: no section {', '.join(missing)}")
@@ -41,6 +41,7 @@ def primitives(design):
     """The primitives of the block, each named integ1_NAME."""
     d = design
     sw = d["switches"]
+    bp, bn = d["boost_p"], d["boost_n"]
     return [
         DiffPair(dev=d["pair"]["dev"], w=d["pair"]["w"], l=d["pair"]["l"], fingers=d["pair"]["fingers"],
                  pattern="ABBA", dummies=2, name="integ1_pair"),
@@ -61,6 +62,22 @@ def primitives(design):
         Switch(kind="nmos", ndev="nfet_01v8", wn=1.0, ln=0.15, fingers=1, dummies=1, name="integ1_sw_en"),
         Switch(kind="pmos", pdev="pfet_01v8", wp=2.0, lp=0.15, fingers=1, dummies=1, name="integ1_sw_enp"),
         Switch(kind="nmos", ndev="nfet_01v8_lvt", wn=1.0, ln=0.15, fingers=1, dummies=1, name="integ1_sw_hold"),
+        DiffPair(dev=bp["pair_dev"], w=bp["pair_w"], l=bp["pair_l"], fingers=bp["pair_fingers"],
+                 pattern="ABBA", dummies=2, name="integ1_bstp_pair"),
+        Mirror(dev=d["src"]["dev"], w=d["src"]["w"], l=d["src"]["l"],
+               ratio=f"{bp['src_units']}:{bp['src_units']}", dummies=1, name="integ1_bstp_src"),
+        Mirror(dev=d["sink"]["dev"], w=bp["mirror_w"], l=bp["mirror_l"],
+               ratio=f"{bp['mirror_units']}:{bp['mirror_units']}", dummies=1, name="integ1_bstp_mirror"),
+        DiffPair(dev=bn["pair_dev"], w=bn["pair_w"], l=bn["pair_l"], fingers=bn["pair_fingers"],
+                 pattern="ABBA", dummies=2, name="integ1_bstn_pair"),
+        Mirror(dev=d["tail"]["dev"], w=d["tail"]["w"], l=d["tail"]["l"],
+               ratio=f"{bn['sink_units']}:{bn['sink_units']}", dummies=1, name="integ1_bstn_sink"),
+        Mirror(dev=d["src"]["dev"], w=bn["mirror_w"], l=bn["mirror_l"],
+               ratio=f"{bn['mirror_units']}:{bn['mirror_units']}", dummies=1, name="integ1_bstn_mirror"),
+        Switch(kind="nmos", ndev="nfet_01v8", wn=bp["switch_w"], ln=0.15, fingers=bp["switch_fingers"], dummies=1,
+               name="integ1_sw_bst"),
+        Switch(kind="pmos", pdev="pfet_01v8", wp=bn["switch_w"], lp=0.15, fingers=bn["switch_fingers"], dummies=1,
+               name="integ1_sw_bstp"),
         CapArray(dev="cap_mim_m3_1", unit_pf=d["caps"]["unit_pf"], groups=(1, 4, 1, 4), centroid=True,
                  name="integ1_caps"),
     ]

@@ -1,6 +1,7 @@
 # Incremental gain of the OTA over the output swing
 
 import argparse
+import bisect
 import math
 import sys
 from dataclasses import dataclass
@@ -13,6 +14,10 @@ SWING_V = 1.0
 # The simulator resolves the summing nodes to a few uV, so a smaller step of vid is noise.
 # Such a pair counts with the gain that one resolution step would give, whatever its sign.
 RESOLUTION_V = 5e-6
+
+# Samples are taken this long before each fall of p1, because the edge itself kicks vid by an
+# amount that grows with vod.
+EDGE_GUARD_S = 0.5e-9
 
 
 @dataclass
@@ -58,8 +63,8 @@ def gain(waves, swing=SWING_V, resolution=RESOLUTION_V):
     """The least incremental gain over the swing, and the gains nearest vod = 0 and vod = -swing."""
     time, vod, vid = waves["time"], waves["vod"], waves["vid"]
 
-    # sample at the end of each p1
-    ends = phase_ends(waves, "p1")
+    # sample each p1 just before it falls
+    ends = [bisect.bisect_right(time, time[end] - EDGE_GUARD_S) - 1 for end in phase_ends(waves, "p1")]
     if len(ends) < 2:
         raise PhaseError(f"{waves.path}: p1 ends {len(ends)} times, and a gain needs two samples")
     pairs = [Pair(k, (time[a], time[b]), (vod[a], vod[b]), (vid[a], vid[b]), resolution)

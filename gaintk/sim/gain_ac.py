@@ -17,7 +17,7 @@ NAME = "gain_ac"
 CELL = "integ1"
 CMFB_NET = "CMC"
 COPY = f"{CELL}_ac.spice"
-FREQUENCY_HZ = 1e3
+FREQUENCY_HZ = 10.0
 LOW_VOD_V = -1.0
 TIMEOUT = 600           # s for one ngspice run; a run takes about 5 s
 
@@ -123,14 +123,14 @@ VSTIM STIM 0 DC 0 AC 1
 BSUMP SUMP 0 V = {{vcm}} + (V(DIFF_SERVO)+V(STIM))/2
 BSUMN SUMN 0 V = {{vcm}} - (V(DIFF_SERVO)+V(STIM))/2
 
-* Drive CMC through a 1e15 H inductor. It fixes the DC, which the switched-capacitor loop
+* Drive CMC through a 1e21 H inductor. It fixes the DC, which the switched-capacitor loop
 * leaves undefined in a static phase, and leaves CMC to the capacitors at the reading, where
 * the loop must still act on the common mode as it does in operation.
 BCM CM_ERROR 0 V = {{vdd/2}}*tanh({{servo_gain}}*((V(OUTP)+V(OUTN))/2-{{vcm}})/{{vdd/2}})
 RCM CM_ERROR CM_SERVO 1
 CCM CM_SERVO 0 1e9
 BCMC CMC_DRIVE 0 V = {{vdd/2}} + V(CM_SERVO)
-LCMC CMC_DRIVE {CMFB_NET} 1e15
+LCMC CMC_DRIVE {CMFB_NET} 1e21
 
 .control
 op

@@ -30,7 +30,7 @@ CLP OUTP 0 1p
 CLN OUTN 0 1p
 
 XDUT VDD 0 IBIAS VCM VREFP VREFN INP INN OUTP OUTN SUMP SUMN TOPP TOPN BOTP BOTN EN ENB PRE HOLD
-+ P1 P1B P1D P1DB P2 P2B DP DPB DN DNB integ1
++ P1 P1B P1D P1DB P2 P2B DP DPB DN DNB GCP1 GCP2 GCN1 GCN2 integ1
 
 .control
 tran 0.5n 750n

@@ -1,5 +1,36 @@
 * integ1: first integrator of the 2-1-1 cascade, rendered by gaintk from {{ source }}
 {{ cells }}
+
+* booster of a PMOS cascode: holds the cascode's source at REF, folded into a cascoded NMOS mirror
+.subckt integ1_bstp OUT IN REF VDD VSS NB PB PC NC EN
+XPAIR DA DB IN REF T VSS integ1_bstp_pair
+XTAIL T NB TS VSS sky130_fd_pr__{{ d.tail.dev }} w={{ d.tail.w }} l={{ d.tail.l }} m={{ d.boost_p.tail_fingers }}
+XTEN TS VSS EN VSS integ1_sw_bst
+XSRC DA DB PB VDD VDD integ1_bstp_src
+XCA OUT PC DA VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.boost_p.cas_fingers }}
+XCB X PC DB VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.boost_p.cas_fingers }}
+XNA OUT NC MA VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.boost_p.ncas_fingers }}
+XNB X NC MB VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.boost_p.ncas_fingers }}
+XMIR MB MA X MS VSS integ1_bstp_mirror
+XMEN MS VSS EN VSS integ1_sw_bst
+XOFF VDD OUT EN VDD integ1_sw_enp
+.ends integ1_bstp
+
+* booster of an NMOS cascode: holds the cascode's source at REF, folded into a cascoded PMOS mirror
+.subckt integ1_bstn OUT IN REF VDD VSS NB PB PC NC ENB
+XPAIR DA DB IN REF T VDD integ1_bstn_pair
+XTAIL T PB TS VDD sky130_fd_pr__{{ d.src.dev }} w={{ d.src.w }} l={{ d.src.l }} m={{ d.boost_n.tail_fingers }}
+XTEN TS VDD ENB VDD integ1_sw_bstp
+XSINK DA DB NB VSS VSS integ1_bstn_sink
+XCA OUT NC DA VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.boost_n.ncas_fingers }}
+XCB X NC DB VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.boost_n.ncas_fingers }}
+XPA OUT PC MA VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.boost_n.pcas_fingers }}
+XPB X PC MB VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.boost_n.pcas_fingers }}
+XMIR MB MA X MS VDD integ1_bstn_mirror
+XMEN MS VDD ENB VDD integ1_sw_bstp
+XOFF OUT VSS ENB VSS integ1_sw_en
+.ends integ1_bstn
+
 .subckt integ1 {{ ports }}
 
 * input pair and tail
@@ -8,11 +39,22 @@ XTAIL IBIAS TAIL IBIAS VSS VSS integ1_tail
 
 * folded cascode
 XSRC FOLDP FOLDN VBP1 VDD VDD integ1_src
-XCP1 OUTP VBP2 FOLDP VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.pcas.fingers }}
-XCP2 OUTN VBP2 FOLDN VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.pcas.fingers }}
-XCN1 OUTP VBN2 SINKP VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.ncas.fingers }}
-XCN2 OUTN VBN2 SINKN VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.ncas.fingers }}
+XCP1 OUTP GCP1 FOLDP VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.pcas.fingers }}
+XCP2 OUTN GCP2 FOLDN VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.pcas.fingers }}
+XCN1 OUTP GCN1 SINKP VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.ncas.fingers }}
+XCN2 OUTN GCN2 SINKN VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.ncas.fingers }}
 XSINK SINKP SINKN CMC VSS VSS integ1_sink
+
+* gain boosters, each holding its cascode's source at a replica's level: PR under the PMOS
+* sources' replica, R4 over the sink's replica
+* The two references are bypassed, because the boosters' input pairs kick them in common and the
+* four loops then ring together.
+XDPR VSS PR VSS VSS sky130_fd_pr__nfet_01v8 w={{ d.bias.decap_w }} l={{ d.bias.decap_l }} m={{ d.bias.decap_fingers }}
+XDR4 VDD R4 VDD VDD sky130_fd_pr__pfet_01v8 w={{ d.bias.decap_w }} l={{ d.bias.decap_l }} m={{ d.bias.decap_fingers }}
+XBP1B GCP1 FOLDP PR VDD VSS IBIAS VBP1 VBP2 VBN2 EN integ1_bstp
+XBP2B GCP2 FOLDN PR VDD VSS IBIAS VBP1 VBP2 VBN2 EN integ1_bstp
+XBN1B GCN1 SINKP R4 VDD VSS IBIAS VBP1 VBP2 VBN2 ENB integ1_bstn
+XBN2B GCN2 SINKN R4 VDD VSS IBIAS VBP1 VBP2 VBN2 ENB integ1_bstn
 
 * bias from IBIAS; the PMOS sources' reference sits under a replica of their cascode
 XBN1 BN1 IBIAS VSS VSS sky130_fd_pr__{{ d.tail.dev }} w={{ d.tail.w }} l={{ d.tail.l }} m={{ d.bias.branch_fingers }}
