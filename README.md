@@ -655,6 +655,7 @@ stimuli.
 | wake | wake.wake_ns | starts from the power-down state with SUMP and SUMN displaced by 0.5 V, raises REQ at 25 ns, and gaintk.sim.wake times the wake-up at the ends of the phases |
 | weight | weight.g1_error_pct | transfers inputs at VCM +/- 0.1 V against toggling references; gaintk.sim.weight fits Cs/Cf over four transfers, apart from the switches' fixed charge |
 | gain_ac | none | holds phase 1, forces vod with bench-only servos and reads the open-loop AC gain at vod = 0 and -1 V; a command bench, gaintk.sim.gain_ac |
+| stability | stability.pm_main_deg, stability.pm_booster_deg | holds phase 2 and breaks the main loop and each booster loop in turn, and reads the boosters' closed-loop peaking; a command bench, gaintk.sim.stability_bench |
 
 In power-down PRE ties the outputs to VCM and the CMFB node to its reference, HOLD ties
 the summing nodes to VCM, and EN cuts every bias branch at its drain. On a request the
@@ -739,6 +740,97 @@ at vod = 0 at ss and 66.59 dB at tt. The CMFB also holds the output common mode 
 in the running integrator (0.874 V against 0.855 V at ss, 0.915 V against 0.900 V at tt),
 while the AC bench holds it at VCM. With the AC bench's common mode at those levels,
 vod = -1 V reads about 36.8 dB at ss and 44.5 dB at tt.
+
+### Stability of the loops
+
+The bench stability reads the phase margin of the integrator's loop and of the four gain
+boosters' loops. It holds the OTA in phase 2: P2, P1B, P1DB, DP, DNB and EN high, the other
+phases, PRE and HOLD low, the references and inputs at VCM, IBIAS at 10 uA and 1 pF on each
+output. The sampling capacitors' bottom plates then sit on VREFP and VREFN at VCM, and the
+integrating capacitors close the loop from OUTP and OUTN to SUMP and SUMN.
+
+```
+make integ1
+signoff sim signoff/integ1.toml stability --schematic --corner ss
+python3 -m gaintk.sim.stability_bench --netlist CELLS --header HEADER --dir FOLDER
+```
+
+| loop | broken at | T |
+|---|---|---|
+| main | GA and GB of XPAIR, off SUMP and SUMN | -(v(SUMP) - v(SUMN)) / (v(SUMP_BRK) - v(SUMN_BRK)) |
+| bpp | IN of XBP1B, off FOLDP | -v(FOLDP) / v(FOLDP_BRK) |
+| bpn | IN of XBP2B, off FOLDN | -v(FOLDN) / v(FOLDN_BRK) |
+| bnp | IN of XBN1B, off SINKP | -v(SINKP) / v(SINKP_BRK) |
+| bnn | IN of XBN2B, off SINKN | -v(SINKN) / v(SINKN_BRK) |
+
+Each loop is broken in a run of its own, on a copy of the netlist in which `netedit.split`
+moves the named terminals onto the new nets, and the other loops stay closed. A source of
+0 V DC with an AC part joins each node to its new net, so the AC enters in series
+(Middlebrook's voltage injection). This reads T where the moved input loads the node
+lightly, as the MOS gates of the input pair and of the boosters do. The new nets, CMC and
+the boosters' nodes become ports of the copy, so a deck reads only nets on its instance
+line. A loop with negative feedback starts with T real and positive, and the script prints
+T at the lowest frequency of each loop to show it.
+
+For the closed-loop peaking, no loop is broken. An AC current goes into one cascode gate
+pin at a time (GCP1, GCP2, GCN1, GCN2), and the response at the cascode's source is
+proportional to T/(1 + T) of that booster's loop. gaintk.sim.stability takes from its peak
+the margin of the second-order loop that peaks as much. The four runs add about 10 s to a
+corner, so the peaking runs at every corner (`--no-peaking` leaves it out), but the loop
+break is the method of record.
+
+In phase 2 only capacitors reach SUMP, SUMN and CMC. The vod servo of gain_ac drives SUMP
+and SUMN about VCM, and its common-mode servo drives CMC, each through a 1e15 H inductor.
+The servos' filters have their corner at 1.6e-10 Hz, and each inductor is 6.3e18 ohm at
+1 kHz, the lowest frequency read. At ss, making every inductor and filter capacitor 100
+times larger changes the main loop's T by less than 2e-9 anywhere in the sweep. Every run
+must hold vod within 1 mV of 0 and the output common mode within 1 mV of VCM.
+
+The script first finds the operating point in a deck of its own, op.sp, which takes ngspice
+about 1500 iterations with gmin stepping. It then starts each of the nine other decks from
+that point with .nodeset cards, so each converges in a few Newton steps, and a corner takes
+about 30 s on one thread. The sweep runs from 1 kHz to 20 GHz at 100 points a decade
+(`--start`, `--stop`, `--points`), since the boosters' resonances are only a few percent
+wide. The script writes stability.txt (frequency, main, bpp, bpn, bnp, bnn) and peaking.txt
+in the run's folder, runs gaintk.sim.stability on both and prints its figures: pm_NAME_deg
+and fc_NAME_mhz for each loop, pm_booster_deg, pm_NAME_peak_deg and peak_NAME_db for each
+booster, and pm_booster_peak_deg. gaintk.sim.acbench holds what this bench shares with
+gain_ac: the held phases, the servos, the runs of ngspice and the reading of their logs.
+
+| exit status | meaning |
+|---|---|
+| 0 | every loop crosses 1 once, every response falls 3 dB by the end of the sweep, and every figure is printed |
+| 1 | a servo left vod or the common mode more than 1 mV from its target, or gaintk.sim.stability failed a loop or a response, so a figure is missing |
+| 2 | the bench cannot run: a file or variable is missing, the netlist lacks integ1, a pin, an instance or a terminal that the bench breaks, ngspice fails, complains or runs at another temperature, or a run wrote no column or other frequencies |
+
+The rows stability_main (pm_main_deg, at least 60 deg) and stability_boosters
+(pm_booster_deg, at least 45 deg) are the project's own. With the boosters' first sizing
+neither row is measured: the schematic gives these crossings of |T| = 1 and their margins.
+
+| corner | main | bpp and bpn | bnp and bnn | least peaking margin |
+|---|---|---|---|---|
+| ss | 161.7 MHz 90.1 deg, 415.5 MHz, 468.2 MHz | 323.2 MHz 19.4 deg, 384.3 MHz, 458.1 MHz | 336.4 MHz 29.2 deg | 3.5 deg (bpp and bpn, 24.3 dB at 458 MHz) |
+| tt | 186.3 MHz 86.2 deg, 458.3 MHz, 558.3 MHz | 374.9 MHz 2.4 deg, 433.5 MHz, 528.3 MHz | 374.7 MHz 6.2 deg | 2.3 deg (bpp and bpn, 27.9 dB at 372 MHz) |
+| ff | 227.9 MHz 83.0 deg, 518.1 MHz, 644.3 MHz | 429.6 MHz -9.7 deg, 485.7 MHz, 600.9 MHz | 429.1 MHz -27.8 deg | 4.9 deg (bpp and bpn, 21.3 dB at 427 MHz) |
+| sf | 188.6 MHz 85.1 deg, 449.5 MHz, 549.0 MHz | 365.8 MHz 3.9 deg, 426.3 MHz, 518.9 MHz | 365.4 MHz 9.0 deg | 2.6 deg (bpp and bpn, 26.7 dB at 364 MHz) |
+| fs | 185.1 MHz 87.6 deg, 464.4 MHz, 563.9 MHz | 380.2 MHz 4.1 deg, 438.6 MHz, 535.6 MHz | 381.0 MHz 7.7 deg | 2.2 deg (bpp and bpn, 28.2 dB at 381 MHz) |
+
+Where |T| crosses 1 three times gaintk.sim.stability gives no margin, and the margin at the
+first crossing is shown only as a reading. The main loop's second and third crossings come
+from the boosters' resonance, which its T carries. At ff a current pulse into GCN1 of the
+same static bench rings up at about 436 MHz, as the negative margin of bnp says.
+
+Middlebrook's double injection, a current injected at the same break in a second run, gives
+the exact T. At ss it puts the main loop's first crossing at 150.2 MHz with 85.1 deg, 5 deg
+below the voltage injection, and moves the boosters' margins by about 1 deg (bpp 18.3 deg
+at 326.0 MHz, bnp 28.6 deg at 383.8 MHz, where |T| stays near 1 over 330 to 400 MHz). Above
+about 1 GHz the voltage injection's T levels off at -17 dB (main), -9 dB (bpp) and -5 dB
+(bnp) instead of falling, which is the ratio of the node's impedance to the moved input's.
+
+tests/test_stability_bench.py checks on the schematic that each deck breaks only its own
+loop, at the named instance and terminals, and runs the bench on a stand-in cell of
+transconductors whose five two-pole loops have margins known by hand (53.1, 38.8, 51.9,
+65.6 and 30.7 deg); the bench reads them within 0.05 deg.
 
 ### Device voltages
 
