@@ -38,7 +38,7 @@ BRANCHES = 4
 CHOICES = {
     "pair": dict(dev="nfet_01v8_lvt", l=0.5, w=5.0, gm_id=12.0, vds=0.6, vsb=0.2),
     "src": dict(dev="pfet_01v8", l=0.5, w=5.0, gm_id=10.0, vds=0.3, vsb=0.0),
-    "pcas": dict(dev="pfet_01v8", l=0.5, w=5.0, gm_id=8.0, vds=0.4, vsb=0.2),
+    "pcas": dict(dev="pfet_01v8", l=0.5, w=5.0, gm_id=11.0, vds=0.4, vsb=0.2),
     "ncas": dict(dev="nfet_01v8", l=0.5, w=5.0, gm_id=11.0, vds=0.4, vsb=0.2),
     "sink": dict(dev="nfet_01v8", l=0.5, w=2.0, gm_id=14.0, vds=0.15, vsb=0.0),
 }
@@ -55,13 +55,14 @@ MIRROR_FINGER_A = IBIAS_A / 2
 
 # boosters: unity-gain frequency at the sizing corner with the cascode's gate as load, the
 # share of that load that the booster's own output adds, and the current of each folded branch
-BOOSTER_UGF_HZ = 150e6
+# The targets sit below the window that the loop break reads, because this load model leaves
+# out the fold's and the mirror's poles; the stability bench gives the margins.
 BOOSTER_OUTPUT_LOAD = 0.2
 BOOSTERS = {
     "boost_p": dict(pair="nfet_01v8", pair_w=4.0, pair_l=0.5, gm_id=14.0, branch_a=30e-6, mirror_w=2.0,
-                    drives="pcas"),
-    "boost_n": dict(pair="pfet_01v8", pair_w=5.0, pair_l=0.5, gm_id=14.0, branch_a=20e-6, mirror_w=2.0,
-                    drives="ncas"),
+                    drives="pcas", ugf_hz=105e6),
+    "boost_n": dict(pair="pfet_01v8", pair_w=5.0, pair_l=0.5, gm_id=14.0, branch_a=30e-6, mirror_w=2.0,
+                    drives="ncas", ugf_hz=70e6),
 }
 BOOSTER_MIRROR_DENSITY = 2.5e-6     # A/um in the NMOS-side booster's PMOS mirror
 SHORTEST_L = 0.15
@@ -181,7 +182,7 @@ def size(luts):
         drives = CHOICES[plan["drives"]]
         cascode = operating_point(table(drives["dev"], SIZING_CORNER), drives["l"],
                                   drives["w"] * sized[plan["drives"]]["fingers"], cascode_a, drives["vds"], drives["vsb"])
-        gm = 2 * math.pi * BOOSTER_UGF_HZ * cascode.cgg * (1 + BOOSTER_OUTPUT_LOAD)
+        gm = 2 * math.pi * plan["ugf_hz"] * cascode.cgg * (1 + BOOSTER_OUTPUT_LOAD)
         half = gm / plan["gm_id"]
         pair = table(plan["pair"], SIZING_CORNER).size(plan["gm_id"], plan["pair_l"], 0.6, half, 0.6)
         fingers = 4 * math.ceil(pair.fingers / 4)
