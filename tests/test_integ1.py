@@ -2,6 +2,7 @@
 
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -9,7 +10,7 @@ import pytest
 from conftest import ROOT, gaintk
 from gaintk.blocks import integ1
 from gaintk.sim.decks import dut_nets
-from gaintk.sizing.integ1 import dc_gain_db, settling_ns
+from gaintk.sizing.integ1 import CORNERS, TableError, booster_gain, dc_gain_db, settling_ns, size, to_toml
 
 BENCHES = sorted((ROOT / "designs/integ1/benches").glob("*.sp"))
 DECKS = [path for path in BENCHES if re.search(r"^XDUT\b", path.read_text(), re.M)]
@@ -131,6 +132,113 @@ def test_gain_prediction_follows_each_half(first, second):
     values[first] *= 2
     worse = dc_gain_db(2e-3, values["pair"], values["src"], 1e-3, 20e-6, 1e-3, 10e-6, 20e-6)
     assert worse < base
+
+
+# booster and boosted gain
+
+# The fold node's (10 + 30) uS under a cascode gain of 1 mS / 20 uS = 50 gives 0.8 uS, and the
+# mirror's 40 uS under 2 mS / 10 uS = 200 gives 0.2 uS, so 1 mS of gm_in has a gain of 1000.
+BOOSTER = dict(gm_in=1e-3, gds_in=10e-6, gds_fold=30e-6, gm_fold_cas=1e-3, gds_fold_cas=20e-6, gm_mirror_cas=2e-3,
+               gds_mirror_cas=10e-6, gds_mirror=40e-6)
+
+
+def test_booster_gain_against_a_hand_calculation():
+    hand = 1e-3 / (0.8e-6 + 0.2e-6)
+    assert hand == pytest.approx(1000.0)
+    assert booster_gain(**BOOSTER) == pytest.approx(hand, rel=1e-9)
+
+    # the positional order of the sizing's call
+    assert booster_gain(*BOOSTER.values()) == pytest.approx(hand, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [("gds_fold_cas", "gds_mirror"), ("gds_mirror", "gds_fold_cas")])
+def test_booster_gain_follows_each_half(first, second):
+    # doubling the fold half gives 1.8 uS, doubling the mirror half 1.2 uS, and both 2.0 uS
+    hand = {"gds_fold_cas": 1e-3 / 1.8e-6, "gds_mirror": 1e-3 / 1.2e-6}
+    values = dict(BOOSTER)
+    values[first] *= 2
+    assert booster_gain(**values) == pytest.approx(hand[first], rel=1e-9)
+    values[second] *= 2
+    assert booster_gain(**values) == pytest.approx(500.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, falls", [("gds_in", True), ("gds_fold", True), ("gds_fold_cas", True),
+                                         ("gds_mirror_cas", True), ("gds_mirror", True), ("gm_fold_cas", False),
+                                         ("gm_mirror_cas", False)])
+def test_booster_gain_against_each_conductance(name, falls):
+    base = booster_gain(**BOOSTER)
+    changed = booster_gain(**{**BOOSTER, name: 1.5 * BOOSTER[name]})
+    print(f"{name} x 1.5: booster gain {base:.1f} to {changed:.1f}")
+    assert (changed < base) if falls else (changed > base)
+
+
+def test_boosted_gain_against_a_hand_calculation():
+    # the halves of the unboosted case, 1.6 uS up and 0.2 uS down, over 1 + 99 and 1 + 9
+    hand = 20 * math.log10(2e-3 / (1.6e-6 / 100 + 0.2e-6 / 10))
+    assert hand == pytest.approx(94.89, abs=0.01)
+    found = dc_gain_db(2e-3, 20e-6, 60e-6, 1e-3, 20e-6, 1e-3, 10e-6, 20e-6, boost_up=99.0, boost_down=9.0)
+    assert found == pytest.approx(hand, rel=1e-9)
+
+
+def test_boosts_are_not_interchangeable():
+    # swapped, the halves give 1.6 / 10 + 0.2 / 100 = 0.162 uS
+    arguments = (2e-3, 20e-6, 60e-6, 1e-3, 20e-6, 1e-3, 10e-6, 20e-6)
+    swapped = dc_gain_db(*arguments, boost_up=9.0, boost_down=99.0)
+    assert swapped == pytest.approx(20 * math.log10(2e-3 / 0.162e-6), rel=1e-9)
+    assert swapped < dc_gain_db(*arguments, boost_up=99.0, boost_down=9.0) - 10
+
+
+def test_zero_boost_is_the_unboosted_gain():
+    arguments = (2e-3, 20e-6, 60e-6, 1e-3, 20e-6, 1e-3, 10e-6, 20e-6)
+    assert dc_gain_db(*arguments, 0.0, 0.0) == dc_gain_db(*arguments)
+    assert dc_gain_db(*arguments, 0.0, 0.0) == pytest.approx(20 * math.log10(2e-3 / 1.8e-6), rel=1e-9)
+
+
+# booster predictions in the design point
+
+BOOSTER_FIGURES = ("boost_p_gain_mid_db", "boost_p_gain_edge_db", "boost_p_ugf_mhz", "boost_n_gain_mid_db",
+                   "boost_n_gain_edge_db", "boost_n_ugf_mhz", "dc_gain_mid_db", "dc_gain_edge_db",
+                   "dc_gain_short_main_db", "dc_gain_short_all_db")
+
+
+def test_slice_cannot_size_the_integrator():
+    # The slice holds only nfet_01v8_lvt at tt and ss, so size() must stop at the first missing table
+    # rather than predict from a part of the corners.
+    slice_folder = ROOT / "tests/cases/luts"
+    print(f"slice: {', '.join(sorted(path.name for path in slice_folder.glob('*.npz')))}")
+    with pytest.raises(TableError, match="no table for pfet_01v8 at ss"):
+        size(slice_folder)
+
+
+def test_to_toml_writes_the_booster_predictions():
+    # two corners with unequal figures, so that a swapped corner or key shows
+    design = {
+        "boost_p": {"pair_fingers": 4, "cas_fingers": 2},
+        "prediction": {
+            "tt": {"boost_p_gain_edge_db": 57.28, "boost_p_ugf_mhz": 124.3, "dc_gain_short_main_db": 89.66,
+                   "dc_gain_short_all_db": 73.03},
+            "ss": {"boost_p_gain_edge_db": 54.12, "boost_p_ugf_mhz": 115.3, "dc_gain_short_main_db": 83.7,
+                   "dc_gain_short_all_db": 70.71},
+        },
+    }
+    text = to_toml(design, "gaintk size integ1 --fs 20e6")
+    assert text.startswith("# generated by `gaintk size integ1 --fs 20e6`")
+    parsed = tomllib.loads(text)
+    assert parsed["boost_p"] == design["boost_p"]
+    assert parsed["prediction"] == design["prediction"]
+    assert "[prediction.ss]\nboost_p_gain_edge_db = 54.12\n" in text
+
+
+def test_design_point_holds_the_booster_predictions():
+    design = tomllib.loads((ROOT / "designs/integ1/design.toml").read_text())
+    assert {"boost_p", "boost_n"} <= set(design)
+    assert sorted(design["prediction"]) == sorted(CORNERS)
+    for corner in CORNERS:
+        missing = [key for key in BOOSTER_FIGURES if key not in design["prediction"][corner]]
+        assert not missing, f"prediction.{corner} has no {', '.join(missing)}"
+        for key in BOOSTER_FIGURES:
+            assert math.isfinite(design["prediction"][corner][key]), f"prediction.{corner}.{key}"
+    print(f"design point: {len(BOOSTER_FIGURES)} booster figures at {', '.join(CORNERS)}")
 
 
 @pytest.mark.parametrize("deck", [d for d in DECKS if "sequencer" in d.read_text()],

@@ -322,6 +322,46 @@ def test_gain_needs_two_samples(tmp_path):
     assert "a gain needs two samples" in result.stderr
 
 
+
+def kicked_case(path, levels, vid, window_ns, kick=2e-3):
+    """gain_case's phases, with p1 falling from 25 to 25.1 ns and sampled every 0.1 ns from 24.05 ns on.
+
+    For the last window_ns before each fall vid carries an extra kick times vod, as the edge of p1 does
+    in the bench. The fine samples sit 0.05 ns off the tenths, so that none lies on the edge of a
+    window or of the guard."""
+    steps = [float(step) for step in range(25)] + [24.05 + 0.1 * j for j in range(10)] + [25.0, 25.1]
+    steps += [float(step) for step in range(26, PERIOD_NS)]
+    time, vod, vid_wave, p1 = [], [], [], []
+    for k in range(len(levels) + 1):
+        for step in steps:
+            time.append((k * PERIOD_NS + step) * NS)
+            p1.append(HIGH if 1 <= step <= 25 and k < len(levels) else 0.0)
+            level = min(k if step < 30 else k + 1, len(levels) - 1)
+            vod.append(levels[level])
+            kicked = 25 - window_ns < step < 30
+            vid_wave.append(vid[level] + (kick * levels[level] if kicked else 0.0))
+    return write(path, {"time": time, "vod": vod, "vid": vid_wave, "p1": p1})
+
+
+@pytest.mark.parametrize("window_ns, guarded", [(0.3, True), (0.5, True), (0.6, False), (0.7, False)],
+                         ids=["last_0.3ns", "last_0.5ns", "last_0.6ns", "last_0.7ns"])
+def test_gain_is_read_before_the_edge_of_p1(tmp_path, window_ns, guarded):
+    # A kick of 2 mV per volt of vod adds 200 uV to each step of vid, against the 50 to 67 uV of the
+    # staircase, so every pair would reverse where the kick is sampled.
+    # The guard of 0.5 ns picks the sample at 24.45 ns, which only the kicks of 0.6 and 0.7 ns reach.
+    vid = staircase(LEVELS, {6: 1500.0, 18: 1800.0, 12: 2500.0})
+    result = cli("gain", kicked_case(tmp_path / "gain.txt", LEVELS, vid, window_ns))
+    if guarded:
+        assert result.returncode == 0, result.stderr
+        values = figures(result.stdout)
+        assert values["dc_gain_db"] == pytest.approx(20 * math.log10(1500), abs=1e-4)
+        assert values["gain_at_vod"] == pytest.approx(-0.6, abs=1e-6)
+        assert values["dc_gain_mid_db"] == pytest.approx(20 * math.log10(2500), abs=1e-4)
+    else:
+        assert result.returncode == 1, result.stdout
+        assert "dvod/dvid is not negative in pair 0 (samples at 24.450 ns and 74.450 ns" in result.stderr
+
+
 # missing and garbled input
 
 def good_settle(tmp_path):
