@@ -53,6 +53,8 @@ def primitives(design):
                ratio=f"{d['sink']['units']}:{d['sink']['units']}", dummies=1, name="integ1_sink"),
         Switch(kind="nmos", ndev="nfet_01v8_lvt", wn=sw["top_w"], ln=sw["top_l"], fingers=sw["top_fingers"],
                dummies=1, name="integ1_sw_top"),
+        Switch(kind="nmos", ndev="nfet_01v8_lvt", wn=sw["top_w"], ln=sw["top_l"], fingers=sw["top_fingers"] // 2,
+               dummies=1, name="integ1_sw_top_dummy"),
         Switch(kind="nmos", ndev="nfet_01v8_lvt", wn=sw["pre_w"], ln=0.15, fingers=sw["pre_fingers"], dummies=1,
                name="integ1_sw_pre"),
         Switch(kind="tgate", ndev="nfet_01v8_lvt", wn=sw["bot_wn"], ln=sw["bot_ln"], pdev="pfet_01v8_lvt",

@@ -15,8 +15,8 @@ SWING_V = 1.0
 # Such a pair counts with the gain that one resolution step would give, whatever its sign.
 RESOLUTION_V = 5e-6
 
-# Samples are taken this long before each fall of p1, because the edge itself kicks vid by an
-# amount that grows with vod.
+# Samples are taken this long before the last sample of each p1 at 90 % of its high level,
+# because the falling edge itself kicks vid by an amount that grows with vod.
 EDGE_GUARD_S = 0.5e-9
 
 
@@ -64,7 +64,14 @@ def gain(waves, swing=SWING_V, resolution=RESOLUTION_V):
     time, vod, vid = waves["time"], waves["vod"], waves["vid"]
 
     # sample each p1 just before it falls
-    ends = [bisect.bisect_right(time, time[end] - EDGE_GUARD_S) - 1 for end in phase_ends(waves, "p1")]
+    ends = []
+    high = max(waves["p1"])
+    for end in phase_ends(waves, "p1"):
+        guarded = bisect.bisect_right(time, time[end] - EDGE_GUARD_S) - 1
+        if guarded < 0 or waves["p1"][guarded] < 0.9 * high:
+            raise PhaseError(f"{waves.path}: no sample of p1 at its high level {EDGE_GUARD_S * 1e9:g} ns before "
+                             f"the end at {time[end] * 1e9:.3f} ns")
+        ends.append(guarded)
     if len(ends) < 2:
         raise PhaseError(f"{waves.path}: p1 ends {len(ends)} times, and a gain needs two samples")
     pairs = [Pair(k, (time[a], time[b]), (vod[a], vod[b]), (vid[a], vid[b]), resolution)

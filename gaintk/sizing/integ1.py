@@ -25,7 +25,7 @@ CLOCK_DELAY_NS = 0.45
 CLOCK_OVERHEAD_NS = 0.6
 
 # the sequencer's delays and the clock
-T_BIAS_NS = 50.0
+T_BIAS_NS = 90.0
 T_RELEASE_NS = 40.0
 PERIOD_NS = 50.0
 

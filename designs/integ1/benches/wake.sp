@@ -17,7 +17,7 @@ VINN INN 0 {vcm}
 * the request at 25 ns; IBIAS stays off until then
 VREQ REQ 0 PWL(0 0 25n 0 25.1n {vdd})
 BIBIAS VDD IBIAS I = 10u * v(IBON) / {vdd}
-XSEQ REQ P1 IBON EN ENB PRE HOLD sequencer t_bias=50n t_release=40n
+XSEQ REQ P1 IBON EN ENB PRE HOLD sequencer t_bias=90n t_release=40n
 
 * clocks stopped low in the operating point and running from 5 ns; the bit toggles every period
 VCK CK 0 PULSE(0 {vdd} 0 0.1n 0.1n 24.9n 50n)

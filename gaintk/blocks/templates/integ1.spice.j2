@@ -117,6 +117,11 @@ XTVN TOPN VCM P1 VSS integ1_sw_top
 XTSP TOPP SUMP P2 VSS integ1_sw_top
 XTSN TOPN SUMN P2 VSS integ1_sw_top
 
+* half-size dummies on the summing nodes, shorted and driven by P2B, take back the channel
+* charge that the top-plate switches leave on the summing nodes when phase 2 ends
+XDTP SUMP SUMP P2B VSS integ1_sw_top_dummy
+XDTN SUMN SUMN P2B VSS integ1_sw_top_dummy
+
 * bottom-plate switches: input in phase 1, reference chosen by the bit in phase 2
 XBIP INP BOTP P1D P1DB VSS VDD integ1_sw_bot
 XBIN INN BOTN P1D P1DB VSS VDD integ1_sw_bot

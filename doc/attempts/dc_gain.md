@@ -1,0 +1,82 @@
+# Attempts at dc_gain
+
+The dc_gain row asks for at least 60 dB of incremental gain dVod/dVid over the whole
+output swing, Vod from -1 V to +1 V, at every corner. At ss (1.71 V, 85 C) each rail
+leaves about 0.36 V for the two devices stacked above or below an output at the swing's
+edge, so the row is set by the stacks' headroom rather than by the devices' length.
+
+## Attempt 1: plain folded cascode
+
+The first schematic was a folded cascode with an nfet_01v8_lvt pair, PMOS sources and
+cascodes over the folding nodes, and NMOS cascodes over NMOS sinks. The cascode gates
+were biased from replicas (VBP2, VBN2).
+
+| corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| dc_gain at +/-1 V (dB) | 44.24 | 36.31 | 61.00 | 43.95 | 44.72 |
+
+Run: `signoff run signoff/integ1.toml` at commit 885fb8a, on the schematic.
+
+An open-loop AC run of the same schematic, with the outputs forced by a bench-only DC
+servo in a static phase 1 at ss, gave 37.0 dB at vod = +/-1.0 V, 40.7 dB at +/-0.9 V and
+65.8 dB at 0, against 36.6 to 37.0, 40.0 to 40.2 and 67.1 dB from the gain bench.
+
+Analysis. At the ss edge the PMOS cascode runs with 0.155 V of VDS against about 0.19 V
+of overdrive, so its gm/gds falls to about 5 and the stack's output resistance collapses.
+A longer cascode raises the gain at mid-swing but not at the edge, so the topology was
+replaced.
+
+## Attempt 2: gain-boosted folded cascode
+
+Each of the four main cascodes is driven by a folded booster that holds the cascode's
+source at a replica's level: the PMOS sources' drains at PR (under the sources' replica)
+and the sinks' drains at R4 (over the sink's replica). The PMOS-side boosters have an
+nfet_01v8 pair folded into PMOS cascodes and a cascoded NMOS mirror; the NMOS-side
+boosters have a pfet_01v8 pair folded into NMOS cascodes and a cascoded PMOS mirror. The
+references PR and R4 are bypassed by MOS capacitors, because the boosters' input pairs
+kick them in common and the four loops then ring together. Each PMOS source carries
+1.2 times the tail current (see "Slewing" below).
+
+| corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| dc_gain, gain bench (dB) | 86.01 | 76.97 | 86.00 | 86.01 | 86.02 |
+| open-loop AC at vod = 0 (dB) | GAC_MID_TT | 104.80 | GAC_MID_FF | GAC_MID_SF | GAC_MID_FS |
+| open-loop AC at vod = -1 V (dB) | GAC_LOW_TT | 82.27 | GAC_LOW_FF | GAC_LOW_SF | GAC_LOW_FS |
+| predicted at mid-swing (dB) | 110.3 | 103.9 | 116.1 | 109.7 | 110.6 |
+| predicted at the edge (dB) | 97.4 | 79.9 | 108.7 | 96.8 | 97.6 |
+
+Runs: the gain bench from `signoff run signoff/integ1.toml`, the open-loop AC figures from
+`signoff sim signoff/integ1.toml gain_ac --schematic`, and the predictions from
+`gaintk size integ1 --fs 20e6`, all at commit RUN_COMMIT.
+
+The gain bench reads at most about 86 dB: a step of vid under 5 uV counts with the gain
+that one such step would give, and the summing nodes keep about +/-10 uV of residue at the
+end of phase 1. Every figure of 86.0 dB above is that floor, and the row holds with
+17 dB to spare at ss.
+
+### Slewing
+
+The settle bench's 0.8 V step steers the input pair fully. With the sources at 0.8 times
+the tail, one folding node lost the whole tail current, its cascode turned off and its
+booster drove the cascode's gate to its rail. The step then overshot by 86 mV and took
+23.5 ns at ss. With each source at 1.2 times the tail it settles in 14.9 ns.
+
+![settling at ss before and after](../figures/integ1_settle_slew_ss.png)
+
+Runs: the settle bench at ss on the schematic of the committed sizing and of the same
+sizing with the cascode current set to 110 uA (sources at 0.8 times the tail), drawn by
+doc/figures/plot_settle.py.
+
+### The boosters
+
+| corner | PMOS-side booster, predicted gain mid / edge (dB) | UGF predicted (MHz) | NMOS-side booster, predicted gain mid / edge (dB) | UGF predicted (MHz) |
+|---|---|---|---|---|
+BOOSTER_TABLE
+
+Each booster's predicted gain at its worst point (ss, swing edge) is above the 34 dB that
+the edge gain needs. The loop break reads the boosters' loop gains and crossings (see
+"Stability" in the integrator's report).
+
+### Faults
+
+FAULT_TEXT
