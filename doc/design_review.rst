@@ -164,7 +164,7 @@ claimed for it until that step exists.
        lock is updated with ``out_of_reach`` once those records stand. Until then the
        row stays in signoff/pending with its best figure.
      - The lock's ``out_of_reach`` mechanism and the records in doc/attempts/ROW.md.
-       No row is out of reach and no record exists yet.
+       No row is out of reach. doc/attempts/dc_gain.md holds the two attempts at dc_gain.
 
 Second review
 -------------
@@ -243,3 +243,72 @@ carry it until the part is built.
      - The check names nets through the hierarchy and finds rows in the direction in
        which their devices are drawn.
      - tests/test_layout_hierarchy.py, on wrapper layouts written from the example cells
+
+Third review: the gain-boosted OTA
+----------------------------------
+
+The plain folded cascode missed dc_gain at four corners, so the plan turned the OTA into a
+gain-boosted folded cascode. A reading of the changed plan found five faults (sections T1
+to T5 of "Design review of the first plan", third review). The boosted schematic is
+built, and each finding below names the run or the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 7 30 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - coverage
+   * - T1
+     - The PMOS-side boosters saturate during the settling step.
+     - With the sources at 0.8 times the tail, the fully steered pair empties one folding
+       node, its cascode turns off and its booster drives the gate to its rail.
+     - serious
+     - Each PMOS source carries 1.2 times the tail current (``SLEW_RATIO`` in the sizing).
+     - The settle bench at ss: 23.5 ns with the sources at 0.8 times the tail against
+       14.9 ns at 1.2 times, with both waveforms in Attempts at dc_gain (Slewing).
+       ``signoff run signoff/integ1.toml`` holds settling at every corner.
+   * - T2
+     - Held gates keep the folded path conducting in power-down.
+     - A keep-alive that holds the sources' gates leaves a path through a folding node,
+       the pair and the tail, and the boosters' tails add more.
+     - serious
+     - EN cuts each booster's tail and its mirror, and each booster's output is pulled to
+       the rail that turns its cascode off. No gate is held: the bias cut alone keeps the
+       wake row, so no keep-alive replica is built.
+     - The pd bench at every corner (at most 0.006 uA) and the wake bench at every corner
+       and in 20 samples at tt.
+   * - T3
+     - The cascode fault misses the point that sets dc_gain.
+     - At the ss edge a short main cascode saturates better, so the edge gain does not
+       fall.
+     - serious
+     - Two faults are planted, short_cascode_l (the four main cascodes at 0.15 um) and
+       short_cascode_l_all (every cascode of the OTA), and ``gaintk size`` predicts the
+       least gain under each. Neither is caught, and both are listed as misses.
+     - tests/test_faults.py applies both patches to a copy and checks the rendered
+       netlist. The gain bench on the patched schematic at every corner gives the figures
+       in the integrator's report (Faults).
+   * - T4
+     - Booster loops cannot be broken on the extracted netlist.
+     - A phase-margin row needs a series break inside each booster loop.
+     - minor
+     - The four cascode-gate nets are pins (GCP1, GCP2, GCN1, GCN2). The stability bench
+       breaks each loop on the schematic and reads each booster's closed-loop peaking from
+       a current injected at its pin, and the two are compared.
+     - ``gaintk.sim.stability_bench`` and tests/test_stability_bench.py; the own rows in
+       tests/test_own_rows.py at every corner; at ss the peaking reads 49.3 degrees
+       against 54.1 degrees by the loop break.
+   * - T5
+     - A 30 dB booster leaves no room for 68 dB.
+     - Boosting multiplies the stack's resistance by at most one plus the booster's gain.
+     - minor
+     - Each booster has at least 34 dB at its worst point, and ``gaintk size`` writes
+       each booster's gain at mid-swing and at the edge beside the edge gain.
+     - The design point's predictions at ss (54.1 dB and 41.9 dB at the edge for the
+       PMOS-side and the NMOS-side booster) and the loop break's loop gain at 1 kHz at ss
+       and vod = 0 (47.3 dB and 44.1 dB). The boosters' gain at the edge is not simulated
+       on its own. The gain bench holds dc_gain_68 at every corner.

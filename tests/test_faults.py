@@ -127,7 +127,8 @@ def test_netlist_fault_changes_only_its_devices(tmp_path, unpatched, fault, chan
         assert changed_words == words, patched[i]
         if fault == "halve_input_pair_w":
             assert int(before["m"]) % 2 == 0 and int(after["m"]) * 2 == int(before["m"]), patched[i]
-            assert after == {**before, "m": after["m"]}, patched[i]
+            assert after.get("mult") == after["m"], patched[i]
+            assert after == {**before, "m": after["m"], "mult": after["m"]}, patched[i]
         else:
             assert float(before["l"]) > 0.15
             assert after == {**before, "l": "0.15"}, patched[i]

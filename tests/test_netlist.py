@@ -31,11 +31,11 @@ def test_devices_sizes_and_multiplicity(dev, pattern, fingers, dummies):
     assert name == "p" and ports == ["DA", "DB", "GA", "GB", "S", "B"]
     model = f"sky130_fd_pr__{dev}"
     expected = [
-        (["DA", "GA", "S", "B"], model, {"w": 2.5, "l": 0.5, "m": fingers}),
-        (["DB", "GB", "S", "B"], model, {"w": 2.5, "l": 0.5, "m": fingers}),
+        (["DA", "GA", "S", "B"], model, {"w": 2.5, "l": 0.5, "m": fingers, "mult": fingers}),
+        (["DB", "GB", "S", "B"], model, {"w": 2.5, "l": 0.5, "m": fingers, "mult": fingers}),
     ]
     if dummies:
-        expected.append((["B", "B", "B", "B"], model, {"w": 2.5, "l": 0.5, "m": 2 * dummies}))
+        expected.append((["B", "B", "B", "B"], model, {"w": 2.5, "l": 0.5, "m": 2 * dummies, "mult": 2 * dummies}))
     assert devices == expected
 
 
@@ -47,7 +47,7 @@ def test_guard_ring_netlist_has_only_its_pin():
 def test_netlist_reads_parameters_not_geometry(monkeypatch):
     pair = DiffPair()
     monkeypatch.setattr(DiffPair, "cell", lambda self, canvas: None)
-    assert re.search(r"^XA DA GA S B sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 m=8$", pair.netlist(), re.M)
+    assert re.search(r"^XA DA GA S B sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 m=8 mult=8$", pair.netlist(), re.M)
 
 
 @pytest.mark.parametrize("ratio, reference, output", [("1:4", 1, 4), ("2:3", 2, 3), ("3:1", 3, 1)])
@@ -58,11 +58,11 @@ def test_mirror_devices(ratio, reference, output, dummies):
     assert name == "m" and ports == ["DR", "DO", "G", "S", "B"]
     model = "sky130_fd_pr__pfet_01v8"
     expected = [
-        (["DR", "G", "S", "B"], model, {"w": 2, "l": 1, "m": 2 * reference}),
-        (["DO", "G", "S", "B"], model, {"w": 2, "l": 1, "m": 2 * output}),
+        (["DR", "G", "S", "B"], model, {"w": 2, "l": 1, "m": 2 * reference, "mult": 2 * reference}),
+        (["DO", "G", "S", "B"], model, {"w": 2, "l": 1, "m": 2 * output, "mult": 2 * output}),
     ]
     if dummies:
-        expected.append((["B", "B", "B", "B"], model, {"w": 2, "l": 1, "m": 2 * dummies}))
+        expected.append((["B", "B", "B", "B"], model, {"w": 2, "l": 1, "m": 2 * dummies, "mult": 2 * dummies}))
     assert devices == expected
     assert mirror.units().count("R") == reference and mirror.units().count("O") == output
 
@@ -75,12 +75,12 @@ PSIZE = {"w": 5.0, "l": 0.35}
 
 @pytest.mark.parametrize("kind, dummies, ports, expected", [
     ("tgate", 1, ["A", "Z", "G", "GB", "BN", "BP"], [
-        (["A", "G", "Z", "BN"], N, {**NSIZE, "m": 3}), (["A", "GB", "Z", "BP"], P, {**PSIZE, "m": 3}),
-        (["BN"] * 4, N, {**NSIZE, "m": 2}), (["BP"] * 4, P, {**PSIZE, "m": 2})]),
+        (["A", "G", "Z", "BN"], N, {**NSIZE, "m": 3, "mult": 3}), (["A", "GB", "Z", "BP"], P, {**PSIZE, "m": 3, "mult": 3}),
+        (["BN"] * 4, N, {**NSIZE, "m": 2, "mult": 2}), (["BP"] * 4, P, {**PSIZE, "m": 2, "mult": 2})]),
     ("tgate", 0, ["A", "Z", "G", "GB", "BN", "BP"], [
-        (["A", "G", "Z", "BN"], N, {**NSIZE, "m": 3}), (["A", "GB", "Z", "BP"], P, {**PSIZE, "m": 3})]),
-    ("nmos", 2, ["A", "Z", "G", "B"], [(["A", "G", "Z", "B"], N, {**NSIZE, "m": 3}), (["B"] * 4, N, {**NSIZE, "m": 4})]),
-    ("pmos", 1, ["A", "Z", "G", "B"], [(["A", "G", "Z", "B"], P, {**PSIZE, "m": 3}), (["B"] * 4, P, {**PSIZE, "m": 2})]),
+        (["A", "G", "Z", "BN"], N, {**NSIZE, "m": 3, "mult": 3}), (["A", "GB", "Z", "BP"], P, {**PSIZE, "m": 3, "mult": 3})]),
+    ("nmos", 2, ["A", "Z", "G", "B"], [(["A", "G", "Z", "B"], N, {**NSIZE, "m": 3, "mult": 3}), (["B"] * 4, N, {**NSIZE, "m": 4, "mult": 4})]),
+    ("pmos", 1, ["A", "Z", "G", "B"], [(["A", "G", "Z", "B"], P, {**PSIZE, "m": 3, "mult": 3}), (["B"] * 4, P, {**PSIZE, "m": 2, "mult": 2})]),
 ])
 def test_switch_devices(kind, dummies, ports, expected):
     switch = Switch(kind=kind, fingers=3, dummies=dummies, name="s")

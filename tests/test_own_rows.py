@@ -1,6 +1,5 @@
 # The project's own rows of integ1 on the schematic
 
-import csv
 import os
 import re
 import subprocess
@@ -41,12 +40,15 @@ def printed_figures(text, bench, corner):
     pytest.fail(f"{bench} at {corner} printed no figures:\n{text}")
 
 
-def sample_values(row):
-    """The values of a row in the samples of the last signoff sim, from its values.csv."""
-    path = ROOT / "build" / "signoff" / "integ1.sim.settle" / "spec" / "values.csv"
-    assert path.is_file(), f"{path} is missing"
-    with path.open() as handle:
-        return [(line["where"], float(line["value"])) for line in csv.DictReader(handle) if line["row"] == row]
+def sample_values(bench, corner, figure):
+    """A figure of every sample of the last signoff sim of a bench, from the samples' post logs."""
+    folder = ROOT / "build" / "signoff" / f"integ1.sim.{bench}" / "spec" / bench
+    values = []
+    for run in sorted(folder.glob(f"{corner}_sample_*")):
+        found = re.findall(rf"^{figure} = (\S+)$", (run / "post.log").read_text(), re.M)
+        assert len(found) == 1, f"{run}/post.log holds {len(found)} values of {figure}"
+        values.append((run.name, float(found[0])))
+    return values
 
 
 def test_printed_figures_are_read():
@@ -74,7 +76,7 @@ def test_loops_keep_their_margins(corner):
 @pytest.mark.parametrize("corner", ("tt", "ss"))
 def test_settling_holds_in_samples(corner):
     signoff_sim("settle", corner, "--samples", str(SAMPLES))
-    values = sample_values("settling")
+    values = sample_values("settle", corner, "settle_ns")
     print(f"settling at {corner} in {len(values)} samples: {min(v for _, v in values):.3f} to "
           f"{max(v for _, v in values):.3f} ns", flush=True)
     assert len(values) == SAMPLES

@@ -4,13 +4,13 @@
 * booster of a PMOS cascode: holds the cascode's source at REF, folded into a cascoded NMOS mirror
 .subckt integ1_bstp OUT IN REF VDD VSS NB PB PC NC EN
 XPAIR DA DB IN REF T VSS integ1_bstp_pair
-XTAIL T NB TS VSS sky130_fd_pr__{{ d.tail.dev }} w={{ d.tail.w }} l={{ d.tail.l }} m={{ d.boost_p.tail_fingers }}
+XTAIL T NB TS VSS sky130_fd_pr__{{ d.tail.dev }} w={{ d.tail.w }} l={{ d.tail.l }} m={{ d.boost_p.tail_fingers }} mult={{ d.boost_p.tail_fingers }}
 XTEN TS VSS EN VSS integ1_sw_bst
 XSRC DA DB PB VDD VDD integ1_bstp_src
-XCA OUT PC DA VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.boost_p.cas_fingers }}
-XCB X PC DB VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.boost_p.cas_fingers }}
-XNA OUT NC MA VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.boost_p.ncas_fingers }}
-XNB X NC MB VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.boost_p.ncas_fingers }}
+XCA OUT PC DA VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.boost_p.cas_fingers }} mult={{ d.boost_p.cas_fingers }}
+XCB X PC DB VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.boost_p.cas_fingers }} mult={{ d.boost_p.cas_fingers }}
+XNA OUT NC MA VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.boost_p.ncas_fingers }} mult={{ d.boost_p.ncas_fingers }}
+XNB X NC MB VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.boost_p.ncas_fingers }} mult={{ d.boost_p.ncas_fingers }}
 XMIR MB MA X MS VSS integ1_bstp_mirror
 XMEN MS VSS EN VSS integ1_sw_bst
 XOFF VDD OUT EN VDD integ1_sw_enp
@@ -19,13 +19,13 @@ XOFF VDD OUT EN VDD integ1_sw_enp
 * booster of an NMOS cascode: holds the cascode's source at REF, folded into a cascoded PMOS mirror
 .subckt integ1_bstn OUT IN REF VDD VSS NB PB PC NC ENB
 XPAIR DA DB IN REF T VDD integ1_bstn_pair
-XTAIL T PB TS VDD sky130_fd_pr__{{ d.src.dev }} w={{ d.src.w }} l={{ d.src.l }} m={{ d.boost_n.tail_fingers }}
+XTAIL T PB TS VDD sky130_fd_pr__{{ d.src.dev }} w={{ d.src.w }} l={{ d.src.l }} m={{ d.boost_n.tail_fingers }} mult={{ d.boost_n.tail_fingers }}
 XTEN TS VDD ENB VDD integ1_sw_bstp
 XSINK DA DB NB VSS VSS integ1_bstn_sink
-XCA OUT NC DA VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.boost_n.ncas_fingers }}
-XCB X NC DB VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.boost_n.ncas_fingers }}
-XPA OUT PC MA VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.boost_n.pcas_fingers }}
-XPB X PC MB VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.boost_n.pcas_fingers }}
+XCA OUT NC DA VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.boost_n.ncas_fingers }} mult={{ d.boost_n.ncas_fingers }}
+XCB X NC DB VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.boost_n.ncas_fingers }} mult={{ d.boost_n.ncas_fingers }}
+XPA OUT PC MA VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.boost_n.pcas_fingers }} mult={{ d.boost_n.pcas_fingers }}
+XPB X PC MB VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.boost_n.pcas_fingers }} mult={{ d.boost_n.pcas_fingers }}
 XMIR MB MA X MS VDD integ1_bstn_mirror
 XMEN MS VDD ENB VDD integ1_sw_bstp
 XOFF OUT VSS ENB VSS integ1_sw_en
@@ -39,37 +39,37 @@ XTAIL IBIAS TAIL IBIAS VSS VSS integ1_tail
 
 * folded cascode
 XSRC FOLDP FOLDN VBP1 VDD VDD integ1_src
-XCP1 OUTP GCP1 FOLDP VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.pcas.fingers }}
-XCP2 OUTN GCP2 FOLDN VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.pcas.fingers }}
-XCN1 OUTP GCN1 SINKP VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.ncas.fingers }}
-XCN2 OUTN GCN2 SINKN VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.ncas.fingers }}
+XCP1 OUTP GCP1 FOLDP VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.pcas.fingers }} mult={{ d.pcas.fingers }}
+XCP2 OUTN GCP2 FOLDN VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.pcas.fingers }} mult={{ d.pcas.fingers }}
+XCN1 OUTP GCN1 SINKP VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.ncas.fingers }} mult={{ d.ncas.fingers }}
+XCN2 OUTN GCN2 SINKN VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.ncas.fingers }} mult={{ d.ncas.fingers }}
 XSINK SINKP SINKN CMC VSS VSS integ1_sink
 
 * gain boosters, each holding its cascode's source at a replica's level: PR under the PMOS
 * sources' replica, R4 over the sink's replica
 * The two references are bypassed, because the boosters' input pairs kick them in common and the
 * four loops then ring together.
-XDPR VSS PR VSS VSS sky130_fd_pr__nfet_01v8 w={{ d.bias.decap_w }} l={{ d.bias.decap_l }} m={{ d.bias.decap_fingers }}
-XDR4 VDD R4 VDD VDD sky130_fd_pr__pfet_01v8 w={{ d.bias.decap_w }} l={{ d.bias.decap_l }} m={{ d.bias.decap_fingers }}
+XDPR VSS PR VSS VSS sky130_fd_pr__nfet_01v8 w={{ d.bias.decap_w }} l={{ d.bias.decap_l }} m={{ d.bias.decap_fingers }} mult={{ d.bias.decap_fingers }}
+XDR4 VDD R4 VDD VDD sky130_fd_pr__pfet_01v8 w={{ d.bias.decap_w }} l={{ d.bias.decap_l }} m={{ d.bias.decap_fingers }} mult={{ d.bias.decap_fingers }}
 XBP1B GCP1 FOLDP PR VDD VSS IBIAS VBP1 VBP2 VBN2 EN integ1_bstp
 XBP2B GCP2 FOLDN PR VDD VSS IBIAS VBP1 VBP2 VBN2 EN integ1_bstp
 XBN1B GCN1 SINKP R4 VDD VSS IBIAS VBP1 VBP2 VBN2 ENB integ1_bstn
 XBN2B GCN2 SINKN R4 VDD VSS IBIAS VBP1 VBP2 VBN2 ENB integ1_bstn
 
 * bias from IBIAS; the PMOS sources' reference sits under a replica of their cascode
-XBN1 BN1 IBIAS VSS VSS sky130_fd_pr__{{ d.tail.dev }} w={{ d.tail.w }} l={{ d.tail.l }} m={{ d.bias.branch_fingers }}
-XBN2 BN2 IBIAS VSS VSS sky130_fd_pr__{{ d.tail.dev }} w={{ d.tail.w }} l={{ d.tail.l }} m={{ d.bias.branch_fingers }}
-XBP1 PR VBP1 VDD VDD sky130_fd_pr__{{ d.src.dev }} w={{ d.src.w }} l={{ d.src.l }} m={{ d.bias.src_fingers }}
-XBP1C VBP1 VBP2 PR VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.bias.pcas_replica_fingers }}
-XBP2 VBP2 VBP2 VDD VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.bias.pcas_w }} l={{ d.pcas.l }} m={{ d.bias.pcas_fingers }}
-XBP3 BP3 VBP1 VDD VDD sky130_fd_pr__{{ d.src.dev }} w={{ d.src.w }} l={{ d.src.l }} m={{ d.bias.src_fingers }}
-XBN3 VBN2 VBN2 VSS VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.bias.ncas_w }} l={{ d.ncas.l }} m={{ d.bias.ncas_fingers }}
+XBN1 BN1 IBIAS VSS VSS sky130_fd_pr__{{ d.tail.dev }} w={{ d.tail.w }} l={{ d.tail.l }} m={{ d.bias.branch_fingers }} mult={{ d.bias.branch_fingers }}
+XBN2 BN2 IBIAS VSS VSS sky130_fd_pr__{{ d.tail.dev }} w={{ d.tail.w }} l={{ d.tail.l }} m={{ d.bias.branch_fingers }} mult={{ d.bias.branch_fingers }}
+XBP1 PR VBP1 VDD VDD sky130_fd_pr__{{ d.src.dev }} w={{ d.src.w }} l={{ d.src.l }} m={{ d.bias.src_fingers }} mult={{ d.bias.src_fingers }}
+XBP1C VBP1 VBP2 PR VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.bias.pcas_replica_fingers }} mult={{ d.bias.pcas_replica_fingers }}
+XBP2 VBP2 VBP2 VDD VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.bias.pcas_w }} l={{ d.pcas.l }} m={{ d.bias.pcas_fingers }} mult={{ d.bias.pcas_fingers }}
+XBP3 BP3 VBP1 VDD VDD sky130_fd_pr__{{ d.src.dev }} w={{ d.src.w }} l={{ d.src.l }} m={{ d.bias.src_fingers }} mult={{ d.bias.src_fingers }}
+XBN3 VBN2 VBN2 VSS VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.bias.ncas_w }} l={{ d.ncas.l }} m={{ d.bias.ncas_fingers }} mult={{ d.bias.ncas_fingers }}
 
 * common-mode reference: a replica of one sink under its cascode carries a scaled sink current
-XBP4 BP4 VBP1 VDD VDD sky130_fd_pr__{{ d.src.dev }} w={{ d.src.w }} l={{ d.src.l }} m={{ d.bias.src_fingers }}
+XBP4 BP4 VBP1 VDD VDD sky130_fd_pr__{{ d.src.dev }} w={{ d.src.w }} l={{ d.src.l }} m={{ d.bias.src_fingers }} mult={{ d.bias.src_fingers }}
 XENP4 BP4 VCMR ENB VDD integ1_sw_enp
-XR4C VCMR VBN2 R4 VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.bias.ncas_replica_fingers }}
-XR4 R4 VCMR VSS VSS sky130_fd_pr__{{ d.sink.dev }} w={{ d.sink.w }} l={{ d.sink.l }} m={{ d.bias.sink_replica_fingers }}
+XR4C VCMR VBN2 R4 VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.bias.ncas_replica_fingers }} mult={{ d.bias.ncas_replica_fingers }}
+XR4 R4 VCMR VSS VSS sky130_fd_pr__{{ d.sink.dev }} w={{ d.sink.w }} l={{ d.sink.l }} m={{ d.bias.sink_replica_fingers }} mult={{ d.bias.sink_replica_fingers }}
 
 * bias branches cut in power-down at their drains, where a switch's drop costs no current
 XENN1 BN1 VBP1 EN VSS integ1_sw_en

@@ -1,8 +1,8 @@
 * {{ name }}: {{ dev }} differential pair, {{ pattern }}
 .subckt {{ name }} {{ ports }}
-XA DA GA S B sky130_fd_pr__{{ dev }} w={{ w }} l={{ l }} m={{ fingers }}
-XB DB GB S B sky130_fd_pr__{{ dev }} w={{ w }} l={{ l }} m={{ fingers }}
+XA DA GA S B sky130_fd_pr__{{ dev }} w={{ w }} l={{ l }} m={{ fingers }} mult={{ fingers }}
+XB DB GB S B sky130_fd_pr__{{ dev }} w={{ w }} l={{ l }} m={{ fingers }} mult={{ fingers }}
 {% if dummies %}
-XDUMMY B B B B sky130_fd_pr__{{ dev }} w={{ w }} l={{ l }} m={{ 2 * dummies }}
+XDUMMY B B B B sky130_fd_pr__{{ dev }} w={{ w }} l={{ l }} m={{ 2 * dummies }} mult={{ 2 * dummies }}
 {% endif %}
 .ends {{ name }}

@@ -627,12 +627,22 @@ VSB = 0.1 V).
 
 ## First integrator
 
+integ1 is a gain-boosted folded cascode. Each of its four main cascodes is driven by a
+folded booster that holds the cascode's source at a replica's level, PR for the PMOS
+sources and R4 for the sinks. The cascodes' gates are pins of the block (GCP1 and GCP2 on
+the PMOS cascodes of OUTP and OUTN, GCN1 and GCN2 on the NMOS ones), so that a bench can
+inject a current at them. Each PMOS source carries 1.2 times the tail current, so that the
+0.8 V settling step never empties a folding node. In power-down EN cuts each booster's tail
+and mirror, and each booster's output is pulled to the rail that turns its cascode off.
+
 `gaintk size integ1 --fs 20e6` reads the gm/ID tables, sizes the input pair, the PMOS
-sources and both cascodes at ss for their chosen gm/ID, and writes the design point to
-designs/integ1/design.toml with its predicted gm, GBW, gain, supply current and settling
-at every corner. It prints the settling with the input pair at W and at W/2. The design
-point is committed, so you need the tables only to size again. To render the schematic
-and simulate it, you run:
+sources, both cascodes and the four boosters at ss for their chosen gm/ID and unity-gain
+frequency, and writes the design point to designs/integ1/design.toml. With it go the
+predicted gm, GBW, gain at mid-swing and at the swing's edge, the least gain with the main
+cascodes and with every cascode at 0.15 um, each booster's gain and unity-gain frequency,
+the supply current, the settling at W and at W/2 and the wake-up, at every corner. The
+design point is committed, so you need the tables only to size again. To render the
+schematic and simulate it, you run:
 
 ```
 make integ1
@@ -659,8 +669,9 @@ stimuli.
 
 In power-down PRE ties the outputs to VCM and the CMFB node to its reference, HOLD ties
 the summing nodes to VCM, and EN cuts every bias branch at its drain. On a request the
-sequencer turns on IBIAS and EN, releases PRE on the first phase 1 that comes 50 ns later,
-and releases HOLD one period after that. While HOLD is high a second, larger pair of CMFB
+sequencer turns on IBIAS and EN, releases PRE on the first phase 1 that comes 90 ns later,
+when the bias lines and the boosters have settled, and releases HOLD one period after
+that. While HOLD is high a second, larger pair of CMFB
 capacitors joins the loop, so that the common mode settles within a few periods. Once the
 integrator runs, only the small pair (0.05 pF) loads the outputs. These delays are
 written in the design point's [sequencer] table, and a test holds the benches to them.
@@ -672,9 +683,16 @@ which is run outside CI with, for example:
 signoff sim signoff/integ1_crossings.toml wake --schematic --corner ss_cold --samples 0
 ```
 
-The figures at every corner, the predictions beside them and the gain row's first attempt
-are in the report First integrator on the schematic, and the crossings in the report
-Corner crossings of the first integrator, both under doc/.
+The project's own rows are the loops' margins (the main loop at least 60 degrees and each
+booster loop at least 45 degrees at every corner), settling in 20 mismatch samples at tt
+and at ss, and the gain bench against the AC bench. tests/test_own_rows.py and
+tests/test_gain_compare.py hold them on the schematic. They are not rows of
+signoff/integ1.toml, because until the layout exists a row could only wait in
+signoff/pending, which admits no row of the project's own.
+
+The figures at every corner, the predictions beside them and the runs that made them are
+in the report First integrator on the schematic, the attempts at the gain row in Attempts
+at dc_gain, and the crossings in Corner crossings of the first integrator, all under doc/.
 
 ### Gain by an AC bench
 

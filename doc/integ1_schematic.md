@@ -1,19 +1,22 @@
 # First integrator on the schematic
 
-integ1 is a fully differential folded-cascode OTA with an nfet_01v8_lvt input pair, PMOS
-sources and cascodes above the folding nodes, and NMOS cascodes and sinks below the
-outputs. A switched-capacitor CMFB, refreshed in both phases, drives the sinks. The
+integ1 is a fully differential gain-boosted folded-cascode OTA in a switched-capacitor
+integrator. The input pair is nfet_01v8_lvt. PMOS sources feed the folding nodes, PMOS
+cascodes carry the signal current down to the outputs, and NMOS cascodes over NMOS sinks
+form the lower half of each output stack. Each of the four main cascodes is driven by a
+folded booster that holds the cascode's source at a replica's level: the folding nodes at
+PR, the drain of a replica of the sources under a replica of their cascode, and the sinks'
+drains at R4, the drain of a replica of the sink under its cascode. PR and R4 are bypassed
+by MOS capacitors. A switched-capacitor CMFB, refreshed in both phases, drives the sinks,
+and a larger pair of CMFB capacitors joins the loop only while HOLD is high. The
 bottom-plate switches are transmission gates and the top-plate switches are
-nfet_01v8_lvt. The 1,4,1,4 capacitor array gives Cs = 0.5 pF and Cf = 2 pF on each side.
-The bias is mirrored from IBIAS. The reference of the PMOS sources sits under a replica of
-their cascode, and a replica of one sink under its cascode gives the CMFB its reference.
-A second, larger pair of CMFB capacitors joins the loop only while HOLD is high, at
-wake-up.
+nfet_01v8_lvt, with half-size dummies on the summing nodes driven by P2B. The 1,4,1,4
+capacitor array gives Cs = 0.5 pF and Cf = 2 pF on each side.
 
 The schematic is rendered from designs/integ1/design.toml, which `gaintk size integ1`
-writes from the gm/ID tables. Every figure below comes from the committed design point of
-commit 885fb8a, from `signoff run signoff/integ1.toml` at that commit unless a row names
-another run.
+writes from the gm/ID tables. Every figure below comes from the design point of commit
+193b378, from `signoff run signoff/integ1.toml` at that commit unless a row names another
+run.
 
 ## Pins
 
@@ -25,117 +28,108 @@ another run.
 | INP, INN | input, sampled on the bottom plates in phase 1 |
 | OUTP, OUTN | output |
 | SUMP, SUMN | summing nodes, the OTA's inputs |
-| TOPP, TOPN, BOTP, BOTN | top and bottom plates of Cs, for the settle bench's voltage scan |
-| EN, ENB | bias enable and its complement, which cut every bias branch at its drain |
+| TOPP, TOPN, BOTP, BOTN | top and bottom plates of Cs, for the voltage scan |
+| EN, ENB | bias enable and its complement, which cut every bias branch at its drain and each booster's tail and mirror |
 | PRE | precharge: the CMFB node to its reference and the outputs to VCM |
 | HOLD | holds SUMP and SUMN at VCM until the integrator is released, and joins the larger CMFB pair to the loop |
 | P1, P1B, P1D, P1DB, P2, P2B | phases and complements from the clock generator |
 | DP, DPB, DN, DNB | the delayed phase 2 gated by the quantizer bit, and complements |
+| GCP1, GCP2 | gates of the PMOS cascodes on OUTP and OUTN, driven by their boosters |
+| GCN1, GCN2 | gates of the NMOS cascodes on OUTP and OUTN, driven by their boosters |
 
 ## Design point
 
-| device | type | W x fingers / L (um) | current |
+| device | type | W x fingers / L (um) | current at tt |
 |---|---|---|---|
 | input pair | nfet_01v8_lvt | 5 x 8 / 0.5, ABBA | 180 uA each |
 | tail | nfet_01v8 | 1 x 72 / 0.5 | 360 uA, 36 times IBIAS |
-| PMOS sources | pfet_01v8 | 5 x 40 / 0.5 each side | 267 uA each |
-| PMOS cascodes | pfet_01v8 | 5 x 19 / 0.5 | 87 uA |
-| NMOS cascodes | nfet_01v8 | 5 x 6 / 0.5 | 87 uA |
-| NMOS sinks | nfet_01v8 | 2 x 24 / 0.5 each side | 87 uA, set by the CMFB |
-| top-plate switches | nfet_01v8_lvt | 2.5 x 16 / 0.15 | |
+| PMOS sources | pfet_01v8 | 5 x 58 / 0.5 each side | about 430 uA each, 1.2 times the tail |
+| PMOS cascodes | pfet_01v8 | 5 x 43 / 0.5 | about 250 uA |
+| NMOS cascodes | nfet_01v8 | 5 x 10 / 0.5 | about 250 uA |
+| NMOS sinks | nfet_01v8 | 2 x 54 / 0.5 each side | set by the CMFB |
+| PMOS-side boosters | nfet_01v8 pair 4 x 4 / 0.5, tail 1 x 12, sources 5 x 10, cascodes 5 x 2, cascoded NMOS mirror 2 x 8 | | 60 uA tail |
+| NMOS-side boosters | pfet_01v8 pair 5 x 4 / 0.5, tail 5 x 2, sinks 1 x 8, cascodes 5 x 2, cascoded PMOS mirror 2 x 6 | | about 13 uA tail |
+| reference bypass | nfet_01v8 on PR and pfet_01v8 on R4 | 5 x 4 / 5 each | |
+| top-plate switches | nfet_01v8_lvt | 2.5 x 16 / 0.15, dummies 2.5 x 8 | |
 | bottom-plate switches | nfet_01v8_lvt and pfet_01v8_lvt | 2.5 and 5 x 4 / 0.15 and 0.35 | |
 | CMFB capacitors | cap_mim_m3_1 | 0.1 pF, 0.05 pF, and 0.2 pF while HOLD is high | |
 
+The sequencer releases PRE on the first phase 1 that comes 90 ns after the request, when
+the bias lines and the boosters have settled, and HOLD one period later.
+
 ## Figures at every corner
 
-| row (limit) | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|
-| dc_gain (at least 60 dB) | 44.24 | 36.31 | 61.00 | 43.95 | 44.72 |
-| settling (at most 20 ns) | 10.95 | 15.52 | 11.03 | 12.33 | 13.09 |
-| supply_current (at most 1.5 mA) | 0.621 | 0.616 | 0.624 | 0.621 | 0.620 |
-| wake (at most 300 ns) | 200.9 | 175.9 | 225.9 | 200.9 | 175.9 |
-| pd_current (at most 5 uA, 27 C) | 0.00026 | 0.00023 | 0.00029 | 0.00027 | 0.00023 |
-| g1_error (at most 0.2 %) | 0.0003 | 0.0173 | 0.0266 | 0.0141 | 0.0049 |
+| row (limit) | tt | ss | ff | sf | fs | margin |
+|---|---|---|---|---|---|---|
+| dc_gain (at least 60 dB) | 86.01 | 81.37 | 86.00 | 86.01 | 86.02 | 21.4 dB at ss |
+| settling (at most 20 ns) | 12.25 | 14.99 | 10.67 | 12.12 | 12.51 | 5.0 ns at ss |
+| supply_current (at most 1.5 mA) | 1.255 | 1.250 | 1.254 | 1.254 | 1.253 | 0.245 mA |
+| wake (at most 300 ns) | 225.9 | 225.9 | 225.9 | WAKE_SF | WAKE_FS | 74 ns |
+| pd_current (at most 5 uA, 27 C) | 0.0009 | 0.0005 | 0.0060 | 0.0006 | 0.0024 | about 5 uA |
+| g1_error (at most 0.2 %) | G1_TT | G1_SS | G1_FF | G1_SF | G1_FS | |
 
-Wake-up and g1_error are judged by signoff in 20 mismatch samples at tt, where the worst
-samples gave 225.9 ns and 0.0668 %. Their figures at each corner come from
-`signoff sim signoff/integ1.toml wake --schematic --samples 0` and the same for weight, at
-885fb8a. The pd figure is a fraction of a nA, because EN cuts every branch and IBIAS is
-off.
+signoff judges wake-up and g1_error in 20 mismatch samples at tt. The wake-up took 225.9
+to 275.9 ns and g1_error G1_MC worst. The wake-up at each corner comes from
+`signoff sim signoff/integ1.toml wake --schematic --corner C --samples 0`, and g1_error the
+same way for weight. The gain bench's figure of 86.0 dB is its floor, not the OTA's gain
+(see Attempts at dc_gain). The stretch row dc_gain_68 (at least 68 dB) is met as well.
+
+### Predictions
 
 The predictions are those that `gaintk size integ1 --fs 20e6` wrote into the design point.
 
-| corner | settle_ns | predicted | with the pair at W/2 | predicted at W/2 | wake predicted |
-|---|---|---|---|---|---|
-| tt | 10.95 | 10.41 | 15.06 | 11.35 | 200 |
-| ss | 15.52 | 10.88 | 19.14 | 12.05 | 200 |
-| ff | 11.03 | 9.86 | 12.06 | 10.52 | 200 |
-| sf | 12.33 | 10.41 | 14.71 | 11.34 | 200 |
-| fs | 13.09 | 10.41 | 15.47 | 11.36 | 200 |
+| corner | settle_ns / predicted | gain at vod = -1 V, AC bench / predicted at the edge | gain at vod = 0, AC bench / predicted | supply_current / predicted |
+|---|---|---|---|---|
+| tt | 12.25 / 7.66 | 98.94 / 97.38 | 108.23 / 110.31 | 1.255 / 1.290 |
+| ss | 14.99 / 8.25 | 82.27 / 79.87 | 104.80 / 103.87 | 1.250 / 1.290 |
+| ff | 10.67 / 6.97 | not converged / 108.68 | not converged / 116.14 | 1.254 / 1.290 |
+| sf | 12.12 / 7.66 | 97.78 / 96.85 | 107.06 / 109.69 | 1.254 / 1.290 |
+| fs | 12.51 / 7.67 | 99.34 / 97.59 | 108.61 / 110.56 | 1.253 / 1.290 |
 
-| corner | dc_gain_db at +/-1 V | predicted | predicted at 0 V | supply_current | predicted |
-|---|---|---|---|---|---|
-| tt | 44.24 | 50.76 | 61.34 | 0.621 | 0.623 |
-| ss | 36.31 | 37.66 | 58.35 | 0.616 | 0.623 |
-| ff | 61.00 | 57.94 | 64.21 | 0.624 | 0.623 |
-| sf | 43.95 | 50.75 | 61.34 | 0.621 | 0.623 |
-| fs | 44.72 | 50.76 | 61.35 | 0.620 | 0.623 |
+The AC figures come from `signoff sim signoff/integ1.toml gain_ac --schematic --corner C`.
+At ff the operating point at vod = -1 V does not converge (gmin and source stepping fail),
+which is listed as a miss. The sizing's settling model counts slewing and one pole, so it
+reads 4 to 7 ns low; it leaves out the top-plate switch, the folding pole and the
+boosters' doublet.
 
-The settling row is met at every corner, with 4.5 ns to spare at ss. The sizing's model
-counts slewing and one pole only, so it reads up to 4.6 ns low. It leaves out the
-top-plate switch, whose channel is lifted above VDD while it passes the charge, and the
-folding pole.
+## Stability
 
-The halved input pair (the halve_input_pair_w fault) is not caught: at ss settling grows
-to 19.14 ns, under the 20 ns row, and less elsewhere. The fault stays in the configuration
-and is listed as a miss. The design point of commit 5af6cf2 caught it (23.7 ns at ss),
-and the wake-up work (a shorter tail, shorter sinks and a CMFB precharged from a replica)
-took the catch away without lowering the design's margin.
+`signoff sim signoff/integ1.toml stability --schematic --corner C` breaks each loop in a
+static phase 2 and reads its phase margin (loop break, the method of record), and reads
+each booster loop's closed-loop peaking with a current injected at its cascode-gate pin.
 
-The dc_gain row (at least 60 dB) is missed at every corner but ff. At ss each rail leaves
-0.36 V for the cascode and its source, so both run at the edge of saturation at the
-swing's ends.
+| corner | main loop: margin at crossing | PMOS-side boosters | NMOS-side boosters | least booster by peaking |
+|---|---|---|---|---|
+| tt | 79.9 deg at 170.8 MHz | 52.3 deg at 241.4 MHz | 55.7 deg at 184.2 MHz | 47.0 deg |
+| ss | 84.6 deg at 148.3 MHz | 54.1 deg at 212.5 MHz | 56.6 deg at 163.1 MHz | 49.3 deg |
+| ff | 75.0 deg at 205.9 MHz | 50.8 deg at 274.0 MHz | 54.1 deg at 216.4 MHz | 45.0 deg |
+| sf | 79.4 deg at 173.8 MHz | 50.7 deg at 246.6 MHz | 56.9 deg at 178.0 MHz | 44.7 deg |
+| fs | 80.7 deg at 168.2 MHz | 54.1 deg at 234.5 MHz | 54.5 deg at 188.7 MHz | 49.5 deg |
 
-## Gain
+The own rows (main loop at least 60 degrees, each booster loop at least 45 degrees) hold at
+every corner by the loop break, with 15 degrees and 5.7 degrees to spare. At ss the
+peaking reads the least booster 4.9 degrees lower than the loop break (49.3 against
+54.1 degrees), because a booster's closed loop is not exactly second order. The boosters'
+crossings, 163 to 274 MHz, lie inside the window between the main loop's closed-loop
+bandwidth and the folding pole. The sizing predicted 85 to 137 MHz, about half: it loads
+each booster with the whole gate capacitance of its cascode, while the cascode's source
+follows its gate and bootstraps most of it.
 
-At ss the incremental gain over each 0.1 V step of the gain bench's upward walk was
-(`signoff sim signoff/integ1.toml gain --schematic` at 885fb8a):
+## Settling in mismatch samples
 
-| output (V) | -1.0 | -0.9 | -0.8 | -0.7 | -0.6 | 0 | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| gain (dB) | 36.6 | 40.0 | 44.5 | 51.5 | 58.5 | 67.1 | 58.9 | 51.3 | 44.6 | 40.2 | 37.0 |
+MC_SETTLE_TEXT
 
-The bench solves with a relative tolerance of 3e-4, because the summing nodes move by
-tens of uV a step. At ngspice's default of 1e-3 a step of 6 uV came out with the wrong
-sign near -0.4 V at ss, which the post script refuses.
+## Faults
 
-This is the first attempt at the row. A single folded-cascode stage cannot reach 60 dB at
-+/-1 V at ss, because both devices of each output stack need about 0.2 V. Gain boosting
-of the cascodes, or a second stage that swings the output, can. Gain boosting at this
-supply needs folded auxiliary amplifiers: a plain five-transistor amplifier cannot drive
-the NMOS cascode's gate (about 0.75 V) from an input near 0.15 V, or the PMOS cascode's
-gate (about 0.65 V) from an input near VDD - 0.15 V. In an exploration with ideal
-bias and ideal boosters of gain 30 (behavioural sources, never part of the block), a
-stage of the same kind gave 69 to 73 dB at +/-1 V at ss.
+FAULT_TABLE
 
 ## Voltages across the devices
 
 The settle bench prints the peak top-plate voltage and the largest voltage across any
-switch, both from the block's pins: 1.99 V to 2.13 V at the corners. `gaintk check
-voltages` scans every device of the schematic in the settle and wake benches (see
-Device voltages in the README). The bottom-plate switches see the most, because BOTP and
-BOTN float between P1D and DP or DN and are lifted above VDD by the edges. The row of
-1.95 V stays open as unmet:integ1_device_voltage.
+switch, both from the block's pins: TOP_PEAK at the corners. `gaintk check voltages` was not
+run again on the boosted schematic; the row of 1.95 V stays open as
+unmet:integ1_device_voltage.
 
 ## Bench run times
 
-| bench | run time at ss, one thread |
-|---|---|
-| gain | 25.8 s |
-| settle | 15.6 s |
-| supply | 18.5 s |
-| pd | 2.4 s |
-| wake | 17.9 s |
-| weight | 8.9 s |
-
-Each time is one ngspice run with the kit's load, on the schematic, at 885fb8a. The supply, wake and weight runs were timed four at a time beside other work, so they read high.
+RUNTIME_TEXT

@@ -39,20 +39,20 @@ kick them in common and the four loops then ring together. Each PMOS source carr
 
 | corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| dc_gain, gain bench (dB) | 86.01 | 76.97 | 86.00 | 86.01 | 86.02 |
-| open-loop AC at vod = 0 (dB) | GAC_MID_TT | 104.80 | GAC_MID_FF | GAC_MID_SF | GAC_MID_FS |
-| open-loop AC at vod = -1 V (dB) | GAC_LOW_TT | 82.27 | GAC_LOW_FF | GAC_LOW_SF | GAC_LOW_FS |
+| dc_gain, gain bench (dB) | 86.01 | 81.37 | 86.00 | 86.01 | 86.02 |
+| open-loop AC at vod = 0 (dB) | 108.23 | 104.80 | not converged | 107.06 | 108.61 |
+| open-loop AC at vod = -1 V (dB) | 98.94 | 82.27 | not converged | 97.78 | 99.34 |
 | predicted at mid-swing (dB) | 110.3 | 103.9 | 116.1 | 109.7 | 110.6 |
 | predicted at the edge (dB) | 97.4 | 79.9 | 108.7 | 96.8 | 97.6 |
 
 Runs: the gain bench from `signoff run signoff/integ1.toml`, the open-loop AC figures from
 `signoff sim signoff/integ1.toml gain_ac --schematic`, and the predictions from
-`gaintk size integ1 --fs 20e6`, all at commit RUN_COMMIT.
+`gaintk size integ1 --fs 20e6`, all at commit 193b378.
 
 The gain bench reads at most about 86 dB: a step of vid under 5 uV counts with the gain
 that one such step would give, and the summing nodes keep about +/-10 uV of residue at the
 end of phase 1. Every figure of 86.0 dB above is that floor, and the row holds with
-17 dB to spare at ss.
+21.4 dB to spare at ss.
 
 ### Slewing
 
@@ -63,15 +63,20 @@ booster drove the cascode's gate to its rail. The step then overshot by 86 mV an
 
 ![settling at ss before and after](../figures/integ1_settle_slew_ss.png)
 
-Runs: the settle bench at ss on the schematic of the committed sizing and of the same
-sizing with the cascode current set to 110 uA (sources at 0.8 times the tail), drawn by
-doc/figures/plot_settle.py.
+Runs: the settle bench at ss, run with ngspice on the schematic of the sizing at commit
+d7bf93d and of the same sizing with the cascode current set to 110 uA (sources at 0.8
+times the tail), drawn by doc/figures/plot_settle.py. The committed design point adds only
+the top-plate dummies since, and signoff gives it 14.99 ns at ss.
 
 ### The boosters
 
 | corner | PMOS-side booster, predicted gain mid / edge (dB) | UGF predicted (MHz) | NMOS-side booster, predicted gain mid / edge (dB) | UGF predicted (MHz) |
 |---|---|---|---|---|
-BOOSTER_TABLE
+| tt | 57.5 / 57.3 | 124 | 46.4 / 46.4 | 96 |
+| ss | 54.5 / 54.1 | 115 | 42.1 / 41.9 | 85 |
+| ff | 59.7 / 59.5 | 137 | 50.6 / 50.6 | 115 |
+| sf | 55.7 / 55.3 | 124 | 46.6 / 46.5 | 96 |
+| fs | 58.4 / 58.3 | 124 | 46.3 / 46.2 | 96 |
 
 Each booster's predicted gain at its worst point (ss, swing edge) is above the 34 dB that
 the edge gain needs. The loop break reads the boosters' loop gains and crossings (see
