@@ -700,8 +700,8 @@ The gain bench reads the incremental gain from a staircase in the running integr
 The bench gain_ac measures the same gain another way, and gates no row. It holds the OTA
 in phase 1 (P1, P1D, P2B, DPB, DNB and EN high, ENB, PRE, HOLD and the other phases low),
 with IBIAS at 10 uA, the references and inputs at VCM and 1 pF on each output. It then
-reads |vod/vid| in an AC analysis at 1 kHz, once with the output at vod = 0 and once at
-vod = -1 V:
+reads |vod/vid| in an AC analysis at 10 Hz, below the boosted OTA's dominant pole, once with
+the output at vod = 0 and once at vod = -1 V:
 
 ```
 make integ1
@@ -711,9 +711,9 @@ python3 -m gaintk.sim.gain_ac --netlist CELLS --header HEADER --dir FOLDER
 
 In a static phase the switched-capacitor CMFB leaves CMC and the plates of its capacitors
 without a DC path, so the bench works on a copy of the netlist in which CMC is a port of
-integ1. A B source drives CMC through a 1e15 H inductor from the filtered error of the
+integ1. A B source drives CMC through a 1e21 H inductor from the filtered error of the
 output common mode, which holds the DC common mode at VCM and leaves CMC to the CMFB
-capacitors at 1 kHz. A second servo drives SUMP and SUMN about VCM from the filtered error
+capacitors above about 1e-5 Hz, where the inductor's reactance passes the capacitors'. A second servo drives SUMP and SUMN about VCM from the filtered error
 of vod, and the AC stimulus adds to it. Both filters have their corner near 1e-10 Hz, and
 the gain is taken from vid at the pins, so the servos do not enter the figure. The servos
 and the sources stay in the bench's decks.
@@ -746,18 +746,16 @@ to within 1 dB at vod = 0 and at vod = -1 V. It is marked slow and takes about a
 
 | corner | gain bench, vod = 0 | AC bench, vod = 0 | gain bench, pair nearest -1 V | AC bench, vod = -1 V |
 |---|---|---|---|---|
-| ss | 67.32 dB | 65.77 dB | 36.31 dB at -0.995 V | 37.59 dB |
-| tt | 67.19 dB | 66.70 dB | 44.24 dB at -0.998 V | 46.48 dB |
+| ss | 86.02 dB | 104.80 dB | 81.37 dB at -1.000 V | 82.27 dB |
 
-At ss the two methods are 1.56 dB and 1.29 dB apart. The test expects this failure of its
+At ss the two methods agree within 0.9 dB at vod = -1 V, but not at vod = 0. There the gain
+bench reads 86.0 dB, its floor: a step of vid under 5 uV counts with the gain that one such
+step would give, and the summing nodes keep about +/-10 uV of residue at the end of phase 1,
+so the bench cannot resolve the boosted OTA's 105 dB. The test expects this failure of its
 last assertion as miss:integ1_gain_two_methods in signoff/pending, and any other failure,
-such as a missing figure, fails it outright. The gain bench samples on P1's falling edge
-(the last sample at 90 % of its high level, 5 to 8 ps into the edge), and the edge's kick
-adds to vid in proportion to vod. Half a nanosecond earlier the same run gives 65.57 dB
-at vod = 0 at ss and 66.59 dB at tt. The CMFB also holds the output common mode above VCM
-in the running integrator (0.874 V against 0.855 V at ss, 0.915 V against 0.900 V at tt),
-while the AC bench holds it at VCM. With the AC bench's common mode at those levels,
-vod = -1 V reads about 36.8 dB at ss and 44.5 dB at tt.
+such as a missing figure, fails it outright. The gain bench samples each phase 1 half a
+nanosecond before the last sample at 90 % of its high level, clear of the falling edge's
+kick.
 
 ### Stability of the loops
 
@@ -798,10 +796,11 @@ corner, so the peaking runs at every corner (`--no-peaking` leaves it out), but 
 break is the method of record.
 
 In phase 2 only capacitors reach SUMP, SUMN and CMC. The vod servo of gain_ac drives SUMP
-and SUMN about VCM, and its common-mode servo drives CMC, each through a 1e15 H inductor.
-The servos' filters have their corner at 1.6e-10 Hz, and each inductor is 6.3e18 ohm at
-1 kHz, the lowest frequency read. At ss, making every inductor and filter capacitor 100
-times larger changes the main loop's T by less than 2e-9 anywhere in the sweep. Every run
+and SUMN about VCM, and its common-mode servo drives CMC, each through a 1e21 H inductor.
+The servos' filters have their corner at 1.6e-10 Hz, and each inductor is 6.3e24 ohm at
+1 kHz, the lowest frequency read. With 1e15 H inductors at ss, making every inductor and
+filter capacitor 100 times larger changed the main loop's T by less than 2e-9 anywhere in
+the sweep; that check was not repeated at 1e21 H. Every run
 must hold vod within 1 mV of 0 and the output common mode within 1 mV of VCM.
 
 The script first finds the operating point in a deck of its own, op.sp, which takes ngspice
@@ -821,17 +820,17 @@ gain_ac: the held phases, the servos, the runs of ngspice and the reading of the
 | 1 | a servo left vod or the common mode more than 1 mV from its target, or gaintk.sim.stability failed a loop or a response, so a figure is missing |
 | 2 | the bench cannot run: a file or variable is missing, the netlist lacks integ1, a pin, an instance or a terminal that the bench breaks, ngspice fails, complains or runs at another temperature, or a run wrote no column or other frequencies |
 
-The rows stability_main (pm_main_deg, at least 60 deg) and stability_boosters
-(pm_booster_deg, at least 45 deg) are the project's own. With the boosters' first sizing
-neither row is measured: the schematic gives these crossings of |T| = 1 and their margins.
+The loops' margins are rows of the project's own (the main loop at least 60 degrees, each
+booster loop at least 45 degrees), held by tests/test_own_rows.py at every corner. On the
+committed schematic the loop break gives these margins at the first crossing of |T| = 1.
 
-| corner | main | bpp and bpn | bnp and bnn | least peaking margin |
+| corner | main | bpp and bpn | bnp and bnn | least booster by peaking |
 |---|---|---|---|---|
-| ss | 161.7 MHz 90.1 deg, 415.5 MHz, 468.2 MHz | 323.2 MHz 19.4 deg, 384.3 MHz, 458.1 MHz | 336.4 MHz 29.2 deg | 3.5 deg (bpp and bpn, 24.3 dB at 458 MHz) |
-| tt | 186.3 MHz 86.2 deg, 458.3 MHz, 558.3 MHz | 374.9 MHz 2.4 deg, 433.5 MHz, 528.3 MHz | 374.7 MHz 6.2 deg | 2.3 deg (bpp and bpn, 27.9 dB at 372 MHz) |
-| ff | 227.9 MHz 83.0 deg, 518.1 MHz, 644.3 MHz | 429.6 MHz -9.7 deg, 485.7 MHz, 600.9 MHz | 429.1 MHz -27.8 deg | 4.9 deg (bpp and bpn, 21.3 dB at 427 MHz) |
-| sf | 188.6 MHz 85.1 deg, 449.5 MHz, 549.0 MHz | 365.8 MHz 3.9 deg, 426.3 MHz, 518.9 MHz | 365.4 MHz 9.0 deg | 2.6 deg (bpp and bpn, 26.7 dB at 364 MHz) |
-| fs | 185.1 MHz 87.6 deg, 464.4 MHz, 563.9 MHz | 380.2 MHz 4.1 deg, 438.6 MHz, 535.6 MHz | 381.0 MHz 7.7 deg | 2.2 deg (bpp and bpn, 28.2 dB at 381 MHz) |
+| tt | 79.9 deg at 170.8 MHz | 52.3 deg at 241.4 MHz | 55.7 deg at 184.2 MHz | 47.0 deg |
+| ss | 84.6 deg at 148.3 MHz | 54.1 deg at 212.5 MHz | 56.6 deg at 163.1 MHz | 49.3 deg |
+| ff | 75.0 deg at 205.9 MHz | 50.8 deg at 274.0 MHz | 54.1 deg at 216.4 MHz | 45.0 deg |
+| sf | 79.4 deg at 173.8 MHz | 50.7 deg at 246.6 MHz | 56.9 deg at 178.0 MHz | 44.7 deg |
+| fs | 80.7 deg at 168.2 MHz | 54.1 deg at 234.5 MHz | 54.5 deg at 188.7 MHz | 49.5 deg |
 
 Where |T| crosses 1 three times gaintk.sim.stability gives no margin, and the margin at the
 first crossing is shown only as a reading. The main loop's second and third crossings come

@@ -64,9 +64,9 @@ the bias lines and the boosters have settled, and HOLD one period later.
 | dc_gain (at least 60 dB) | 86.01 | 81.37 | 86.00 | 86.01 | 86.02 | 21.4 dB at ss |
 | settling (at most 20 ns) | 12.25 | 14.99 | 10.67 | 12.12 | 12.51 | 5.0 ns at ss |
 | supply_current (at most 1.5 mA) | 1.255 | 1.250 | 1.254 | 1.254 | 1.253 | 0.245 mA |
-| wake (at most 300 ns) | 225.9 | 225.9 | 225.9 | WAKE_SF | WAKE_FS | 74 ns |
+| wake (at most 300 ns) | 225.9 | 225.9 | 225.9 | 225.9 | 225.9 | 74 ns |
 | pd_current (at most 5 uA, 27 C) | 0.0009 | 0.0005 | 0.0060 | 0.0006 | 0.0024 | about 5 uA |
-| g1_error (at most 0.2 %) | G1_TT | G1_SS | G1_FF | G1_SF | G1_FS | |
+| g1_error (at most 0.2 %) | 0.0086 | 0.0094 | 0.0196 | 0.0042 | 0.0027 | 0.18 points |
 
 signoff judges wake-up and g1_error in 20 mismatch samples at tt. The wake-up took 225.9
 to 275.9 ns and g1_error G1_MC worst. The wake-up at each corner comes from
@@ -121,12 +121,31 @@ MC_SETTLE_TEXT
 
 ## Faults
 
-FAULT_TABLE
+| fault (row) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| none: dc_gain (dB) | 86.01 | 81.37 | 86.00 | 86.01 | 86.02 |
+| short_cascode_l: dc_gain (dB) | 86.01 | 86.02 | 86.00 | 86.01 | 86.02 |
+| predicted least gain | 89.7 | 83.7 | 91.5 | 89.6 | 89.7 |
+| short_cascode_l_all: dc_gain (dB) | 77.93 | 78.08 | 74.67 | 77.44 | 78.04 |
+| predicted least gain | 73.0 | 70.7 | 71.5 | 72.9 | 73.2 |
+| none: settling (ns) | 12.25 | 14.99 | 10.67 | 12.12 | 12.51 |
+| halve_input_pair_w: settling (ns) | 14.46 | 17.49 | 12.09 | 14.40 | 14.57 |
+| predicted at W/2 | 8.93 | 9.79 | 7.90 | 8.91 | 8.94 |
+
+Runs: `signoff sim signoff/integ1.toml gain --schematic` (and settle for the halved pair) in
+a copy of the tree at commit 193b378 with the fault's patch applied, at every corner. No
+fault is caught. The main cascodes at 0.15 um leave the gain at the bench's 86 dB floor:
+their boosters keep them regulated, and at the ss edge the shorter device saturates better
+(Design review of the first plan, T3). Every cascode at 0.15 um costs 3 to 11 dB, which
+the sizing predicted within 4 dB, and leaves 74.7 dB at ff against the 60 dB row. The
+halved pair settles in 17.5 ns at ss, under the 20 ns row. Each stays listed as a miss,
+and the design is not weakened to catch it. signoff judges only short_cascode_l among the
+two cascode faults, because its configuration names only the faults of the locked list.
 
 ## Voltages across the devices
 
 The settle bench prints the peak top-plate voltage and the largest voltage across any
-switch, both from the block's pins: TOP_PEAK at the corners. `gaintk check voltages` was not
+switch, both from the block's pins: 1.96 V to 2.13 V at the corners. `gaintk check voltages` was not
 run again on the boosted schematic; the row of 1.95 V stays open as
 unmet:integ1_device_voltage.
 

@@ -84,4 +84,15 @@ the edge gain needs. The loop break reads the boosters' loop gains and crossings
 
 ### Faults
 
-FAULT_TEXT
+| fault (row) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| none: dc_gain (dB) | 86.01 | 81.37 | 86.00 | 86.01 | 86.02 |
+| short_cascode_l: dc_gain (dB) | 86.01 | 86.02 | 86.00 | 86.01 | 86.02 |
+| predicted least gain | 89.7 | 83.7 | 91.5 | 89.6 | 89.7 |
+| short_cascode_l_all: dc_gain (dB) | 77.93 | 78.08 | 74.67 | 77.44 | 78.04 |
+| predicted least gain | 73.0 | 70.7 | 71.5 | 72.9 | 73.2 |
+| none: settling (ns) | 12.25 | 14.99 | 10.67 | 12.12 | 12.51 |
+| halve_input_pair_w: settling (ns) | 14.46 | 17.49 | 12.09 | 14.40 | 14.57 |
+| predicted at W/2 | 8.93 | 9.79 | 7.90 | 8.91 | 8.94 |
+
+The runs and their reading are in the integrator's report (Faults).
