@@ -112,10 +112,10 @@ class Device:
     role: str
 
     def draw(self, constants, drawn):
-        """Sigma of VT with the fingers as drawn, or as ngspice draws it.
+        """Sigma of VT with the fingers as drawn, or with one finger's area an instance.
 
-        The netlist gives the kit's subcircuit m but leaves its mult at 1, so ngspice draws once for the
-        whole instance with one finger's area."""
+        The second is what ngspice drew while the netlists gave the kit's subcircuit m alone and left
+        its mult at 1. The netlists now pass mult as well, so the fingers as drawn are what it draws."""
         return sigma_vt(constants, self.dev, self.w, self.l, self.fingers if drawn else 1)
 
 
@@ -259,7 +259,7 @@ def report(devices, points, idd, constants):
                      f"| {d.draw(constants, False) * 1e3:.2f} |")
 
     # rank the terms both ways
-    for drawn, title in ((True, "fingers as drawn"), (False, "one draw of one finger an instance, as ngspice runs it")):
+    for drawn, title in ((True, "fingers as drawn"), (False, "one draw of one finger an instance, as ngspice ran it without mult")):
         total, ranked = spread(integ1_terms(devices, points, constants, drawn))
         lines += ["", f"sigma of the supply current, {title}: {total * 1e3:.4f} mA ({total / idd * 100:.1f} %)", "",
                   "| device | dIDD/dVT (uA/mV) | sigma (uA) | share of variance |", "|---|---|---|---|"]
