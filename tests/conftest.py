@@ -1,6 +1,8 @@
 # Shared fixtures
 
 import os
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -31,3 +33,28 @@ def schematic():
     if not path.is_file():
         assert gaintk("block", "integ1", "-o", str(path.parent)).returncode == 0
     return path
+
+
+def command_bench_files(tmp_path, netlist, header):
+    """The netlist and header that signoff hands a command bench, and the variables naming them."""
+    (tmp_path / "cells.spice").write_text(netlist)
+    (tmp_path / "header.spice").write_text(header)
+    return {"SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+            "SIGNOFF_DIR": str(tmp_path / "run")}
+
+
+def run_command_bench(module, *args, env=None):
+    """Run a command bench's script as signoff would, with no SIGNOFF_ variable of the caller's."""
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update(env or {}, PYTHONPATH=str(ROOT))
+    result = subprocess.run([sys.executable, "-m", module, *map(str, args)], capture_output=True, text=True,
+                            cwd=ROOT, env=environment, timeout=300)
+    print(f"{module.rsplit('.', 1)[-1]}{''.join(f' {arg}' for arg in args)}: exit {result.returncode}", flush=True)
+    return result
+
+
+def printed_figures(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+

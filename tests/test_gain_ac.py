@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, command_bench_files, printed_figures, run_command_bench
 from gaintk.sim import gain_ac
 from gaintk.sim.gain_ac import FLAT_DB, OUTPUT_TOLERANCE_V, BenchError, Point, ReadingError, check, values
 
@@ -31,25 +31,14 @@ def stand_in(gm=1e-3, r=1e6, c=0.0, ports=PORTS, cmfb="CMC"):
 
 
 def files(tmp_path, netlist, header=HEADER):
-    (tmp_path / "cells.spice").write_text(netlist)
-    (tmp_path / "header.spice").write_text(header)
-    return {"SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
-            "SIGNOFF_DIR": str(tmp_path / "run")}
+    return command_bench_files(tmp_path, netlist, header)
 
 
 def cli(*args, env=None):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH")
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment.update(env or {}, PYTHONPATH=str(ROOT))
-    result = subprocess.run([sys.executable, "-m", "gaintk.sim.gain_ac", *map(str, args)], capture_output=True,
-                            text=True, cwd=ROOT, env=environment, timeout=300)
-    print(f"gain_ac {' '.join(map(str, args))}: exit {result.returncode}", flush=True)
-    return result
+    return run_command_bench("gaintk.sim.gain_ac", *args, env=env)
 
 
-def figures(text):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+figures = printed_figures
 
 
 def run(tmp_path, netlist, *args):
@@ -58,7 +47,7 @@ def run(tmp_path, netlist, *args):
     return figures(result.stdout)
 
 
-def expected_db(gain, capacitance, frequency=1e3, r=1e6):
+def expected_db(gain, capacitance, frequency=gain_ac.FREQUENCY_HZ, r=1e6):
     pole = 1 / (2 * math.pi * r * capacitance)
     return 20 * math.log10(gain) - 10 * math.log10(1 + (frequency / pole) ** 2)
 
@@ -100,7 +89,7 @@ def test_ports_are_read_from_the_netlist(tmp_path):
 
 # limits of a reading
 
-def flat_capacitance(step_db, frequency=1e3, r=1e6):
+def flat_capacitance(step_db, frequency=gain_ac.FREQUENCY_HZ, r=1e6):
     """The load at which the gain falls by step_db from a tenth of the frequency to the frequency."""
     k = 10 ** (step_db / 10)
     x = (k - 1) / (1 - k / 100)

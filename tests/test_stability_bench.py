@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, command_bench_files, printed_figures, run_command_bench
 from gaintk.sim import netedit, stability_bench
 from gaintk.sim.acbench import OUTPUT_TOLERANCE_V, BenchError
 from gaintk.sim.stability_bench import (BOOSTERS, FREQUENCY_TOLERANCE, LOOPS, Sweep, broken_copy, loop_deck, merge,
@@ -95,25 +95,14 @@ POLES = {"bpp": 50e6, "bpn": 100e6, "bnp": 200e6, "bnn": 30e6}
 
 
 def files(tmp_path, netlist, header=HEADER):
-    (tmp_path / "cells.spice").write_text(netlist)
-    (tmp_path / "header.spice").write_text(header)
-    return {"SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
-            "SIGNOFF_DIR": str(tmp_path / "run")}
+    return command_bench_files(tmp_path, netlist, header)
 
 
 def cli(*args, env=None):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH")
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment.update(env or {}, PYTHONPATH=str(ROOT))
-    result = subprocess.run([sys.executable, "-m", "gaintk.sim.stability_bench", *map(str, args)],
-                            capture_output=True, text=True, cwd=ROOT, env=environment, timeout=300)
-    print(f"stability_bench{''.join(f' {arg}' for arg in args)}: exit {result.returncode}", flush=True)
-    return result
+    return run_command_bench("gaintk.sim.stability_bench", *args, env=env)
 
 
-def figures(text):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+figures = printed_figures
 
 
 # loops broken on the schematic

@@ -690,6 +690,13 @@ tests/test_gain_compare.py hold them on the schematic. They are not rows of
 signoff/integ1.toml, because until the layout exists a row could only wait in
 signoff/pending, which admits no row of the project's own.
 
+`python3 -m gaintk.sizing.matching` estimates by hand the sigma of the supply current from
+the bias chain's mismatch. It reads the kit's mismatch constants, takes each device's
+operating point from an ngspice `.op` of the rendered schematic at tt, and ranks the
+devices by their share of the variance. Every device line passes its finger count as mult
+as well as m, so that the kit draws each device's mismatch for the area of all its
+fingers.
+
 The figures at every corner, the predictions beside them and the runs that made them are
 in the report First integrator on the schematic, the attempts at the gain row in Attempts
 at dc_gain, and the crossings in Corner crossings of the first integrator, all under doc/.

@@ -69,7 +69,7 @@ the bias lines and the boosters have settled, and HOLD one period later.
 | g1_error (at most 0.2 %) | 0.0086 | 0.0094 | 0.0196 | 0.0042 | 0.0027 | 0.18 points |
 
 signoff judges wake-up and g1_error in 20 mismatch samples at tt. The wake-up took 225.9
-to 275.9 ns and g1_error G1_MC worst. The wake-up at each corner comes from
+to 226.0 ns and g1_error 0.0569 % at worst (`signoff run signoff/integ1.toml` at commit 0563aff). The wake-up at each corner comes from
 `signoff sim signoff/integ1.toml wake --schematic --corner C --samples 0`, and g1_error the
 same way for weight. The gain bench's figure of 86.0 dB is its floor, not the OTA's gain
 (see Attempts at dc_gain). The stretch row dc_gain_68 (at least 68 dB) is met as well.
@@ -117,7 +117,29 @@ follows its gate and bootstraps most of it.
 
 ## Settling in mismatch samples
 
-MC_SETTLE_TEXT
+The own rows hold settling in 20 fixed-seed samples at tt and at ss
+(`signoff sim signoff/integ1.toml settle --schematic --corner C --samples 20` at commit
+60bb384, which tests/test_own_rows.py runs):
+
+| corner | settling in 20 samples | sigma | nominal |
+|---|---|---|---|
+| tt | 11.49 to 13.20 ns | 0.53 ns | 12.25 ns |
+| ss | 14.29 to 15.77 ns | 0.44 ns | 14.99 ns |
+
+In 20 samples at tt the supply current spread from 1.076 to 1.392 mA, with a sigma of
+0.086 mA (`signoff sim signoff/integ1.toml supply --schematic --corner tt --samples 20` at commit
+60bb384).
+`python3 -m gaintk.sizing.matching` works the same sigma by hand from the kit's mismatch
+constants (sigma of VT 3.356 mV um for nfet_01v8 with its geometry factor, 5.856 mV um for
+pfet_01v8, over the square root of W L mult) and each device's gm/ID at tt: it gives
+0.093 mA (7.4 %). Three devices set the spread: the IBIAS diode XTAIL.XR (1 um x 2, 66 % of
+the variance), the branch XBN1 (1 um x 4, 25 %) and the PMOS diode XBP1 (5 um x 3, 8 %).
+
+Until commit 60bb384 the netlists gave each device's fingers as m alone and left the kit's
+mult at 1, so ngspice drew one VT for a whole instance with one finger's area. The first
+schematic's spread (0.53 to 0.82 mA at tt) and a first run of the boosted one (settling
+10.2 to 25.6 ns at tt, supply sigma 0.143 mA against 0.152 mA by hand for that model) came
+from that. With mult, the simulated spread matches the fingers as drawn.
 
 ## Faults
 
@@ -151,4 +173,20 @@ unmet:integ1_device_voltage.
 
 ## Bench run times
 
-RUNTIME_TEXT
+| bench | run time at ss, one thread |
+|---|---|
+| gain | 58.5 s |
+| settle | 38.4 s |
+| supply | 52.6 s |
+| pd | 6.7 s |
+| wake | 51.3 s |
+| weight | 22.9 s |
+| stability | 26.9 s (nine ngspice runs) |
+| gain_ac | 22.1 s (two ngspice runs) |
+
+Each time is one `signoff sim signoff/integ1.toml BENCH --schematic --corner ss
+--samples 0` at commit 0563aff, run one after another with nothing else on the machine, and
+includes a few seconds of signoff's own work. Four benches take longer than 30 s: the
+boosters add about 80 devices with nodes that switch within a nanosecond, and the
+transients take several times more steps than on the first schematic (25.8 s for gain).
+This is listed as miss:integ1_bench_run_time.
