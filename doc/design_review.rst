@@ -55,8 +55,11 @@ claimed for it until that step exists.
        (PRE) from a replica of one sink, and a larger CMFB pair joins the loop while HOLD
        is high. The gate lines are not isolated and no keep-alive replica is drawn: with
        a 1 um tail and a 20 uA branch on each PMOS line, the lines recover from the rails
-       in about 80 ns, and the wake bench met the row in 20 samples at tt (225.9 ns at
-       worst) and at every corner on the schematic. ``gaintk size`` predicts 200 ns.
+       in about 100 ns. The sequencer releases PRE 90 ns after the request, once the
+       boosters have settled, and half-size dummies cancel the top-plate switches' charge
+       on the summing nodes. On the gain-boosted schematic the wake bench met the row in
+       20 samples at tt (226.0 ns at worst), at every corner and at the four crossings
+       (225.9 ns). ``gaintk size`` predicts 250 ns.
    * - R3
      - Probed summing nodes are lost under layout faults.
      - The gain and weight benches probe inner nets, so under short_cascode_l and

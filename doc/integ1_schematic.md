@@ -141,6 +141,12 @@ schematic's spread (0.53 to 0.82 mA at tt) and a first run of the boosted one (s
 10.2 to 25.6 ns at tt, supply sigma 0.143 mA against 0.152 mA by hand for that model) came
 from that. With mult, the simulated spread matches the fingers as drawn.
 
+The bias devices were therefore left at 1 um by 0.5 um. By the same hand estimate, an
+IBIAS unit of 1.5 um by 0.75 um would bring the sigma to 0.058 mA but add about 0.5 pF to
+the IBIAS line, which charges from the rail with 10 uA (about 35 ns more before the
+precharge can be released), and 2 um by 1 um would give 0.045 mA for about 85 ns more.
+Both settling rows and the wake row in samples hold without it.
+
 ## Faults
 
 | fault (row) | tt | ss | ff | sf | fs |
