@@ -58,3 +58,44 @@ def run_command_bench(module, *args, env=None):
 def printed_figures(text):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
 
+
+SIM_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
+SIM_PAIR = re.compile(r"(\w+)=(\S+)")
+
+
+class SignoffOutputError(ValueError):
+    """signoff sim printed too little, or a line that does not read."""
+
+
+def signoff_figures(text, corner):
+    """{bench: {figure: value}} from the lines 'BENCH CORNER: name=value, ...' of signoff sim."""
+    found = {}
+    for row in text.splitlines():
+        match = SIM_LINE.match(row)
+        if not match or match[2] != corner:
+            continue
+        figures = {}
+        for item in match[3].split(", "):
+            pair = SIM_PAIR.fullmatch(item.strip())
+            if not pair:
+                raise SignoffOutputError(f"cannot read {item!r} in: {row}")
+            try:
+                figures[pair[1]] = float(pair[2])
+            except ValueError:
+                raise SignoffOutputError(f"{pair[1]} = {pair[2]} is not a number in: {row}") from None
+        found[match[1]] = figures
+    return found
+
+
+def signoff_sim(*args, out, timeout=3600):
+    """Run signoff sim on the schematic from this tree, its logs in out, with this Python's tools first on PATH."""
+    if not shutil.which("signoff"):
+        pytest.fail("signoff is not on PATH")
+    environment = dict(os.environ, PYTHONPATH=str(ROOT),
+                       PATH=f"{Path(sys.executable).parent}{os.pathsep}{os.environ.get('PATH', '')}")
+    command = ["signoff", "sim", *map(str, args), "--schematic", "--out", str(out)]
+    print(f"running {' '.join(command)}", flush=True)
+    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=environment, timeout=timeout)
+    print(f"signoff sim exit {result.returncode}", flush=True)
+    return result
+

@@ -1,21 +1,13 @@
 # The OTA's gain by the transient and the AC bench
 
-import os
-import re
-import shutil
-import subprocess
-import sys
 import time
-from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import SignoffOutputError, signoff_figures, signoff_sim
 
 CORNER = "ss"
 AGREEMENT_DB = 1.0
-LINE = re.compile(r"^(\w+) (\w+): (.*)$")
-PAIR = re.compile(r"(\w+)=(\S+)")
 
 # the figure of each bench at vod = 0 and at vod = -1 V, and the vod at which it was read
 READINGS = {
@@ -24,33 +16,13 @@ READINGS = {
 }
 
 
-class CompareError(ValueError):
-    """signoff printed too little to compare the benches."""
-
-
-def printed(text, corner=CORNER):
-    """{bench: {figure: value}} from the lines 'BENCH CORNER: name=value, ...' of signoff sim."""
-    found = {}
-    for row in text.splitlines():
-        match = LINE.match(row)
-        if not match or match[2] != corner:
-            continue
-        figures = {}
-        for item in match[3].split(", "):
-            pair = PAIR.fullmatch(item.strip())
-            if not pair:
-                raise CompareError(f"cannot read {item!r} in: {row}")
-            try:
-                figures[pair[1]] = float(pair[2])
-            except ValueError:
-                raise CompareError(f"{pair[1]} = {pair[2]} is not a number in: {row}") from None
-        found[match[1]] = figures
-    return found
+# a comparison fails on what signoff printed in the same way as on a line that does not read
+CompareError = SignoffOutputError
 
 
 def differences(text, corner=CORNER):
     """{reading: (transient gain, AC gain, vod)}, failing on any figure missing."""
-    found = printed(text, corner)
+    found = signoff_figures(text, corner)
     readings = {}
     for reading, places in READINGS.items():
         numbers = []
@@ -128,16 +100,10 @@ def test_garbled_value_fails():
 @pytest.mark.slow
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="miss:integ1_gain_two_methods")
 def test_gain_and_ac_benches_agree(schematic, tmp_path):
-    if not shutil.which("signoff"):
-        pytest.fail("signoff is not on PATH")
-    environment = dict(os.environ, PYTHONPATH=str(ROOT),
-                       PATH=f"{Path(sys.executable).parent}{os.pathsep}{os.environ.get('PATH', '')}")
-    command = ["signoff", "sim", "signoff/integ1.toml", "gain", "gain_ac", "--schematic", "--corner", CORNER,
-               "--out", str(tmp_path / "sim")]
-    print(f"running {' '.join(command)}", flush=True)
     start = time.monotonic()
-    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=environment, timeout=1800)
-    print(f"signoff sim took {time.monotonic() - start:.0f} s, exit {result.returncode}", flush=True)
+    result = signoff_sim("signoff/integ1.toml", "gain", "gain_ac", "--corner", CORNER, out=tmp_path / "sim",
+                         timeout=1800)
+    print(f"signoff sim took {time.monotonic() - start:.0f} s", flush=True)
     print(result.stdout + result.stderr, flush=True)
 
     # Only the agreement may fail as the known miss, so anything else fails outright.

@@ -1,12 +1,10 @@
 # The project's own rows of integ1 on the schematic
 
-import os
 import re
-import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import SignoffOutputError, signoff_figures, signoff_sim
 
 CONFIG = "signoff/integ1.toml"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -17,55 +15,51 @@ MAIN_MARGIN_DEG = 60
 BOOSTER_MARGIN_DEG = 45
 SETTLING_NS = 20
 
-LINE = re.compile(r"^(\w+) (\w+): (.*)$", re.M)
 
-
-def signoff_sim(bench, corner, *extra):
-    """Run one bench through signoff on the schematic and return what it printed."""
-    print(f"signoff sim {bench} at {corner} {' '.join(extra)}", flush=True)
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--schematic", "--corner", corner, *extra],
-                            cwd=ROOT, capture_output=True, text=True, env=os.environ, timeout=3600)
+def bench_figures(bench, corner, out):
+    """Run one bench at one corner and return the figures that it printed."""
+    result = signoff_sim(CONFIG, bench, "--corner", corner, out=out)
     assert result.returncode == 0, result.stdout + result.stderr
-    return result.stdout
+    try:
+        found = signoff_figures(result.stdout, corner)
+    except SignoffOutputError as error:
+        pytest.fail(str(error))
+    if bench not in found:
+        pytest.fail(f"{bench} at {corner} printed no figures:\n{result.stdout}")
+    return found[bench]
 
 
-def printed_figures(text, bench, corner):
-    """The figures of the line 'BENCH CORNER: a=1, b=2' that signoff sim prints."""
-    for name, where, rest in LINE.findall(text):
-        if name == bench and where == corner:
-            pairs = [item.split("=", 1) for item in rest.split(", ")]
-            if not all(len(pair) == 2 for pair in pairs):
-                pytest.fail(f"{bench} at {corner}: cannot read {rest!r}")
-            return {key: float(value) for key, value in pairs}
-    pytest.fail(f"{bench} at {corner} printed no figures:\n{text}")
-
-
-def sample_values(bench, corner, figure):
-    """A figure of every sample of the last signoff sim of a bench, from the samples' post logs."""
-    folder = ROOT / "build" / "signoff" / f"integ1.sim.{bench}" / "spec" / bench
+def sample_values(out, bench, corner, figure):
+    """A figure of every sample of a run, from the samples' post logs."""
     values = []
-    for run in sorted(folder.glob(f"{corner}_sample_*")):
+    for run in sorted((out / "spec" / bench).glob(f"{corner}_sample_*")):
         found = re.findall(rf"^{figure} = (\S+)$", (run / "post.log").read_text(), re.M)
         assert len(found) == 1, f"{run}/post.log holds {len(found)} values of {figure}"
         values.append((run.name, float(found[0])))
     return values
 
 
-def test_printed_figures_are_read():
-    text = "stability ss: pm_main_deg=84.5, pm_booster_deg=54.1\nrow x, met\n"
-    assert printed_figures(text, "stability", "ss") == {"pm_main_deg": 84.5, "pm_booster_deg": 54.1}
+def test_sample_values_are_read(tmp_path):
+    for k, value in enumerate((12.5, 19.0), start=1):
+        run = tmp_path / "spec" / "settle" / f"tt_sample_{k}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(f"settle: phase 2\nsettle_ns = {value}\nstep_v = 0.8\n")
+    assert sample_values(tmp_path, "settle", "tt", "settle_ns") == [("tt_sample_1", 12.5), ("tt_sample_2", 19.0)]
 
 
-@pytest.mark.parametrize("text", ["stability tt: pm_main_deg=84.5\n", "stability ss: pm_main_deg\n", ""])
-def test_missing_or_garbled_figures_fail(text):
-    with pytest.raises(pytest.fail.Exception):
-        printed_figures(text, "stability", "ss")
+@pytest.mark.parametrize("text", ["settle: phase 2\n", "settle_ns = 12.5\nsettle_ns = 13.0\n"])
+def test_missing_or_doubled_sample_figure_fails(tmp_path, text):
+    run = tmp_path / "spec" / "settle" / "tt_sample_1"
+    run.mkdir(parents=True)
+    (run / "post.log").write_text(text)
+    with pytest.raises(AssertionError):
+        sample_values(tmp_path, "settle", "tt", "settle_ns")
 
 
 @pytest.mark.slow
 @pytest.mark.parametrize("corner", CORNERS)
-def test_loops_keep_their_margins(corner):
-    found = printed_figures(signoff_sim("stability", corner), "stability", corner)
+def test_loops_keep_their_margins(schematic, tmp_path, corner):
+    found = bench_figures("stability", corner, tmp_path / "sim")
     print(f"stability at {corner}: main {found['pm_main_deg']} deg, least booster {found['pm_booster_deg']} deg",
           flush=True)
     assert found["pm_main_deg"] >= MAIN_MARGIN_DEG
@@ -74,10 +68,12 @@ def test_loops_keep_their_margins(corner):
 
 @pytest.mark.slow
 @pytest.mark.parametrize("corner", ("tt", "ss"))
-def test_settling_holds_in_samples(corner):
-    signoff_sim("settle", corner, "--samples", str(SAMPLES))
-    values = sample_values("settle", corner, "settle_ns")
+def test_settling_holds_in_samples(schematic, tmp_path, corner):
+    out = tmp_path / "sim"
+    result = signoff_sim(CONFIG, "settle", "--corner", corner, "--samples", str(SAMPLES), out=out)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = sample_values(out, "settle", corner, "settle_ns")
+    assert len(values) == SAMPLES, values
     print(f"settling at {corner} in {len(values)} samples: {min(v for _, v in values):.3f} to "
           f"{max(v for _, v in values):.3f} ns", flush=True)
-    assert len(values) == SAMPLES
     assert all(value <= SETTLING_NS for _, value in values), values

@@ -229,12 +229,12 @@ def size(luts):
     }
 
     def booster_current(name):
-        return 2 * (PAIR_HALF[name] + booster_branch[name])
+        return 2 * (pair_half[name] + booster_branch[name])
 
     def booster_point(corner, name, output_vds, short_l):
         """Gain and input gm of one booster, its output stack left output_vds by the cascode's gate."""
         b = design[name]
-        half = PAIR_HALF[name]
+        half = pair_half[name]
         branch = booster_branch[name]
         pfet, nfet = table("pfet_01v8", corner), table("nfet_01v8", corner)
         pcas_t = table(design["pcas"]["dev"], corner)
@@ -261,11 +261,11 @@ def size(luts):
         return gain, pair.gm
 
     # the boosters' currents as drawn: the tail's share and what the fold leaves for the branch
-    PAIR_HALF = {"boost_p": boosters["boost_p"]["tail_fingers"] * MIRROR_FINGER_A / 2,
+    pair_half = {"boost_p": boosters["boost_p"]["tail_fingers"] * MIRROR_FINGER_A / 2,
                  "boost_n": boosters["boost_n"]["tail_fingers"] * src_finger_a / 2}
     booster_branch = {
-        "boost_p": 2 * boosters["boost_p"]["src_units"] * src_finger_a - PAIR_HALF["boost_p"],
-        "boost_n": 2 * boosters["boost_n"]["sink_units"] * MIRROR_FINGER_A - PAIR_HALF["boost_n"],
+        "boost_p": 2 * boosters["boost_p"]["src_units"] * src_finger_a - pair_half["boost_p"],
+        "boost_n": 2 * boosters["boost_n"]["sink_units"] * MIRROR_FINGER_A - pair_half["boost_n"],
     }
 
     # predict every corner with the pair at W and at W/2
@@ -281,16 +281,16 @@ def size(luts):
         ncas_w = design["ncas"]["w"] * design["ncas"]["fingers"]
         sink_w = design["sink"]["w"] * 2 * design["sink"]["units"]
         figures, boost = {}, {}
+        src = operating_point(pfet, design["src"]["l"], src_w, src_a, SOURCE_VDS, 0.0)
+        sink = operating_point(nfet, design["sink"]["l"], sink_w, cascode_a, SINK_VDS, 0.0)
         for label, swing in (("mid", 0.0), ("edge", SWING_V)):
+            top = vdd / 2 + swing
+            bottom = vdd / 2 - swing
             for short in ("", "_short_main", "_short_all"):
                 main_l = SHORTEST_L if short else None
                 booster_l = SHORTEST_L if short == "_short_all" else None
-                top = vdd / 2 + swing
-                bottom = vdd / 2 - swing
-                src = operating_point(pfet, design["src"]["l"], src_w, src_a, SOURCE_VDS, 0.0)
                 pcas = operating_point(table(design["pcas"]["dev"], corner), main_l or design["pcas"]["l"], pcas_w,
                                        cascode_a, max(0.05, vdd - SOURCE_VDS - top), SOURCE_VDS)
-                sink = operating_point(nfet, design["sink"]["l"], sink_w, cascode_a, SINK_VDS, 0.0)
                 ncas = operating_point(nfet, main_l or design["ncas"]["l"], ncas_w, cascode_a,
                                        max(0.05, bottom - SINK_VDS), SINK_VDS)
 
