@@ -1,5 +1,6 @@
 # gaintk command line
 
+import os
 import sys
 from pathlib import Path
 
@@ -253,41 +254,77 @@ def caps(netlist, declared, groups, unit_pf, document, commit):
 
 
 @check.command("voltages")
-@click.argument("deck", type=click.Path(dir_okay=False))
-@click.option("--corner", type=click.Choice(["tt", "ss", "ff", "sf", "fs"]), default="tt", show_default=True)
-@click.option("--at", "overrides", default="", help="temp=-40,vdd=1.71 in place of the corner's own")
+@click.argument("decks", nargs=-1, type=click.Path(dir_okay=False))
+@click.option("--corner", "corner_names", default="",
+              help="corners, with commas between them (default: every corner of the configurations)")
+@click.option("--config", "configs", multiple=True,
+              help="signoff configuration whose benches and corners are scanned (default: integ1's and its crossings')")
+@click.option("--at", "overrides", default="", help="temp=-40,vdd=1.71 in place of each corner's own")
 @click.option("--limit", type=click.FloatRange(min=0, min_open=True), default=1.95, show_default=True,
               help="largest voltage across two terminals of a device, V")
 @click.option("--runs", type=click.Path(file_okay=False), default="build/voltages", show_default=True,
-              help="folder that holds the run's own folder")
-def check_voltages(deck, corner, overrides, limit, runs):
-    """Run a bench deck with every node saved and find the largest voltage across each device of XDUT.
+              help="folder that holds each run's own folder")
+@click.option("--jobs", type=click.IntRange(min=1), default=None, help="runs at a time (default: the cores)")
+def check_voltages(decks, corner_names, configs, overrides, limit, runs, jobs):
+    """Run bench decks with every node saved and find the largest voltage across each device of XDUT.
 
-    Exits with 1 when a device sees more than the limit between two of its terminals, and with 2
-    when the deck, the schematic or the run cannot be read.
+    With no deck, every transient bench of the configurations runs at every corner. Exits with 1
+    when a device sees more than the limit between two of its terminals, and with 2 when a deck,
+    the schematic or a run cannot be read.
     """
     from gaintk.sim import voltages
 
+    # choose the runs
     try:
-        chosen = voltages.corner(corner, overrides)
+        table = voltages.corners(configs or voltages.CONFIGS, voltages.ROOT)
+        names = [name.strip() for name in corner_names.split(",") if name.strip()] or list(table)
+        chosen = [(voltages.corner(name, "", table), voltages.corner(name, overrides, table)) for name in names]
+        if decks:
+            benches, skipped = {Path(deck).stem: Path(deck) for deck in decks}, {}
+        else:
+            benches, skipped = voltages.bench_decks(configs or voltages.CONFIGS, voltages.ROOT)
     except voltages.VoltageError as error:
-        raise click.BadParameter(str(error), param_hint="--at")
-    folder = Path(runs) / voltages.run_name(deck, chosen)
-    try:
-        devices = voltages.read_netlist(deck)
-        click.echo(f"voltages: {len(devices)} devices below XDUT, running {Path(deck).name} at {chosen.name} "
-                   f"({chosen.vdd:g} V, {chosen.temp:g} C) in {folder}")
-        traces = voltages.simulate(deck, chosen, folder, voltages.nets_of(devices))
-        peaks = voltages.scan(devices, traces)
-        voltages.write_peaks(folder / "peaks.txt", peaks)
-    except (voltages.NetlistError, voltages.VoltageError, KitError) as error:
-        click.echo(f"voltages: cannot scan: {error}")
-        sys.exit(2)
+        raise click.BadParameter(str(error), param_hint="--corner, --config or --at")
+    plan = [voltages.Run(bench, deck, corner, Path(runs) / voltages.run_name(deck, corner, base))
+            for bench, deck in benches.items() for base, corner in chosen]
+    for bench, reason in skipped.items():
+        click.echo(f"voltages: {bench} is not scanned: {reason}")
 
-    worst = peaks[0]
-    click.echo(voltages.table(peaks))
-    click.echo(f"worst: {worst.device} ({worst.pair_name}) {worst.value:.4f} V at {worst.time * 1e9:.3f} ns")
-    click.echo(f"device_peak_v = {worst.value:.6f}")
-    if worst.value > limit:
-        click.echo(f"voltages: FAIL {worst.device} sees {worst.value:.4f} V, over the limit of {limit:g} V")
+    # one run: its ten worst devices
+    if len(plan) == 1:
+        run = plan[0]
+        try:
+            devices = voltages.read_netlist(run.deck)
+            click.echo(f"voltages: {len(devices)} devices below XDUT, running {run.deck.name} at {run.corner.name} "
+                       f"({run.corner.vdd:g} V, {run.corner.temp:g} C) in {run.folder}")
+        except voltages.NetlistError as error:
+            click.echo(f"voltages: cannot scan: {error}")
+            sys.exit(2)
+        voltages.scan_run(run)
+        if run.error:
+            click.echo(f"voltages: cannot scan: {run.error}")
+            sys.exit(2)
+        click.echo(voltages.table(run.peaks))
+
+    # many runs: the worst device of each
+    else:
+        click.echo(f"voltages: {len(benches)} benches at {len(chosen)} corners, {len(plan)} runs under {runs}")
+        voltages.scan_runs(plan, jobs or os.cpu_count() or 1, report=lambda text: click.echo(text))
+        click.echo(voltages.summary(plan, limit))
+
+    # judge the worst of all
+    failed = [run for run in plan if run.error]
+    worst = voltages.worst_run(plan)
+    if worst is not None:
+        peak = worst.worst
+        click.echo(f"worst: {peak.device} ({peak.pair_name}) {peak.value:.4f} V at {peak.time * 1e9:.3f} ns "
+                   f"in {worst.bench} at {worst.corner.name}")
+    if failed:
+        click.echo(f"voltages: {len(failed)} of {len(plan)} runs could not be scanned, so no figure is given")
+        sys.exit(2)
+    click.echo(f"device_peak_v = {peak.value:.6f}")
+    if peak.value > limit:
+        over = sum(run.worst.value > limit for run in plan)
+        click.echo(f"voltages: FAIL {peak.device} sees {peak.value:.4f} V, over the limit of {limit:g} V "
+                   f"({over} of {len(plan)} runs over it)")
         sys.exit(1)

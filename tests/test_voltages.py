@@ -115,9 +115,10 @@ def test_bench_that_cannot_be_read_fails(tmp_path, old, new):
 
 def test_deck_takes_the_kit_corner_vdd_and_temperature():
     chosen = voltages.corner("ss", "temp=-40")
-    text = voltages.prepare(BENCH, chosen, ["outp", "xdut.xs1.tail"], "KIT")
+    text, stop = voltages.prepare(BENCH, chosen, ["outp", "xdut.xs1.tail"], ["* KIT ss"])
     lines = text.splitlines()
-    assert ".lib KIT ss" in lines and ".temp -40" in lines and ".param vdd=1.71" in lines
+    assert "* KIT ss" in lines and ".temp -40" in lines and ".param vdd=1.71" in lines
+    assert stop == pytest.approx(3e-9)
     assert f".include {CASES / 'two_level.spice'}" in lines
     assert lines.index(".save all") < lines.index(".control")
     assert lines.index("tran 10p 3n") < lines.index("wrdata device_voltages.txt v(outp) v(xdut.xs1.tail)")
@@ -136,7 +137,7 @@ def test_deck_not_in_the_benches_form_fails(tmp_path, old, new):
     (tmp_path / "bench.sp").write_text(BENCH.read_text().replace(old, new, 1))
     shutil.copy(CASES / "two_level.spice", tmp_path)
     with pytest.raises(VoltageError):
-        voltages.prepare(tmp_path / "bench.sp", voltages.corner("tt"), ["outp"], "KIT")
+        voltages.prepare(tmp_path / "bench.sp", voltages.corner("tt"), ["outp"], ["* KIT"])
 
 
 @pytest.mark.parametrize("at", ["temp=", "vdd=0", "vdd=fast", "corner=ss"])
@@ -148,8 +149,8 @@ def test_bad_override_fails(at):
 def test_override_names_its_run():
     chosen = voltages.corner("ff", "temp=85, vdd=1.71")
     assert (chosen.vdd, chosen.temp) == (1.71, 85)
-    assert voltages.run_name("settle.sp", chosen) == "settle_ff_temp85_vdd1.71"
-    assert voltages.run_name("settle.sp", voltages.corner("ss")) == "settle_ss"
+    assert voltages.run_name("settle.sp", chosen, voltages.corner("ff")) == "settle_ff_temp85_vdd1.71"
+    assert voltages.run_name("settle.sp", voltages.corner("ss"), voltages.corner("ss")) == "settle_ss"
 
 
 # traces
@@ -246,10 +247,11 @@ def fake_run(monkeypatch, peak, drop=()):
     monkeypatch.setattr(voltages, "simulate", simulate)
 
 
-@pytest.mark.parametrize("peak, status", [(1.9501, 1), (1.9499, 0)], ids=["just_past", "just_under"])
+@pytest.mark.parametrize("peak, status", [(1.951, 1), (1.9501, 1), (1.9499, 0)],
+                         ids=["1_mv_past", "just_past", "just_under"])
 def test_limit_on_synthetic_traces(monkeypatch, tmp_path, peak, status):
     fake_run(monkeypatch, peak)
-    result = CliRunner().invoke(main, ["check", "voltages", str(BENCH), "--runs", str(tmp_path)])
+    result = CliRunner().invoke(main, ["check", "voltages", str(BENCH), "--corner", "tt", "--runs", str(tmp_path)])
     print(result.output, flush=True)
     assert result.exit_code == status
     assert figures(result.output)["device_peak_v"] == pytest.approx(peak, abs=1e-9)
@@ -258,13 +260,14 @@ def test_limit_on_synthetic_traces(monkeypatch, tmp_path, peak, status):
 
 def test_other_limit_on_synthetic_traces(monkeypatch, tmp_path):
     fake_run(monkeypatch, 1.9501)
-    result = CliRunner().invoke(main, ["check", "voltages", str(BENCH), "--limit", "2", "--runs", str(tmp_path)])
+    result = CliRunner().invoke(main, ["check", "voltages", str(BENCH), "--corner", "tt", "--limit", "2",
+                                       "--runs", str(tmp_path)])
     assert result.exit_code == 0
 
 
 def test_missing_terminal_trace_exits_2(monkeypatch, tmp_path):
     fake_run(monkeypatch, 1.0, drop=("xdut.xs1.tail",))
-    result = CliRunner().invoke(main, ["check", "voltages", str(BENCH), "--runs", str(tmp_path)])
+    result = CliRunner().invoke(main, ["check", "voltages", str(BENCH), "--corner", "tt", "--runs", str(tmp_path)])
     print(result.output, flush=True)
     assert result.exit_code == 2
     assert "xdut.xs1.tail" in result.output
@@ -278,7 +281,7 @@ def test_bad_option_exits_2(tmp_path, args):
 
 
 def test_missing_deck_exits_2(tmp_path):
-    result = check(tmp_path / "none.sp", "--runs", tmp_path)
+    result = check(tmp_path / "none.sp", "--corner", "tt", "--runs", tmp_path)
     assert result.returncode == 2
 
 
@@ -287,7 +290,7 @@ def test_missing_deck_exits_2(tmp_path):
 @pytest.fixture(scope="module")
 def just_past(tmp_path_factory):
     runs = tmp_path_factory.mktemp("runs")
-    return check(BENCH, "--at", "vdd=1.9501", "--runs", runs), runs / "bench_tt_vdd1.9501"
+    return check(BENCH, "--corner", "tt", "--at", "vdd=1.9501", "--runs", runs), runs / "bench_tt_vdd1.9501"
 
 
 def test_ngspice_run_just_past_the_limit(just_past):
@@ -310,16 +313,18 @@ def test_ngspice_complaint_fails(tmp_path, command):
     # ngspice calls the first an error and the second only a warning, and both must fail
     shutil.copy(CASES / "two_level.spice", tmp_path)
     (tmp_path / "bench.sp").write_text(BENCH.read_text().replace("tran 10p 3n", f"tran 10p 3n\n{command}"))
-    result = check(tmp_path / "bench.sp", "--runs", tmp_path / "runs")
+    result = check(tmp_path / "bench.sp", "--corner", "tt", "--runs", tmp_path / "runs")
     print(result.stdout, flush=True)
     assert result.returncode == 2
     assert "ngspice reported" in result.stdout
 
 
+# The settle bench at ff holds the highest device voltage of every bench and corner (the
+# integrator's report), so the row is held here at that one run.
 @pytest.fixture(scope="module")
 def settle_run(tmp_path_factory, schematic):
     runs = tmp_path_factory.mktemp("runs")
-    return check(SETTLE, "--runs", runs), runs / "settle_tt"
+    return check(SETTLE, "--corner", "ff", "--runs", runs), runs / "settle_ff"
 
 
 def test_settle_peak_covers_the_decks_top_plate_peak(settle_run):
@@ -335,6 +340,11 @@ def test_settle_peak_covers_the_decks_top_plate_peak(settle_run):
     assert (peak > 1.95) == (result.returncode == 1)
 
 
+def test_settle_bench_holds_the_device_voltage_row(settle_run):
+    result, _ = settle_run
+    assert result.returncode == 0, result.stdout
+
+
 def test_flattening_matches_ngspice_on_the_integrator(settle_run, tmp_path):
     _, folder = settle_run
     deck = (folder / "deck.sp").read_text()
@@ -346,3 +356,79 @@ def test_flattening_matches_ngspice_on_the_integrator(settle_run, tmp_path):
     found = listing(result.stdout)
     print(f"ngspice lists {len(found)} devices below XDUT", flush=True)
     assert found == flattened(voltages.read_netlist(SETTLE))
+
+
+# every bench at every corner
+
+def fake_corners(monkeypatch, peaks, drop_at=()):
+    """Stand in for ngspice: INP peaks at a value of each corner, and a corner in drop_at loses a trace."""
+    def simulate(deck, chosen, folder, nets):
+        nodes = {net: [0.9, 0.9, 0.9] for net in nets if not (chosen.name in drop_at and net == "xdut.xs1.tail")}
+        nodes["inp"] = [0.0, peaks[chosen.name], 0.0]
+        return traces(**nodes)
+    monkeypatch.setattr(voltages, "simulate", simulate)
+
+
+@pytest.mark.parametrize("order", ["tt,ss", "ss,tt"])
+def test_worst_run_wins_in_either_order(monkeypatch, tmp_path, order):
+    fake_corners(monkeypatch, {"tt": 1.90, "ss": 1.96})
+    result = CliRunner().invoke(main, ["check", "voltages", str(BENCH), "--corner", order, "--runs", str(tmp_path)])
+    print(result.output, flush=True)
+    assert result.exit_code == 1
+    assert figures(result.output)["device_peak_v"] == pytest.approx(1.96)
+    assert "in bench at ss" in result.output
+    rows = {line.split()[1]: line.split()[-1] for line in result.output.splitlines()
+            if line.startswith("bench ") and not line.split()[1] == "corner"}
+    assert rows == {"tt": "pass", "ss": "FAIL"}
+
+
+def test_runs_under_the_limit_pass(monkeypatch, tmp_path):
+    fake_corners(monkeypatch, {"tt": 1.90, "ss": 1.94})
+    result = CliRunner().invoke(main, ["check", "voltages", str(BENCH), "--corner", "tt,ss", "--runs", str(tmp_path)])
+    assert result.exit_code == 0, result.output
+    assert figures(result.output)["device_peak_v"] == pytest.approx(1.94)
+
+
+def test_run_that_cannot_be_scanned_fails_the_others(monkeypatch, tmp_path):
+    fake_corners(monkeypatch, {"tt": 1.90, "ss": 1.80}, drop_at=("ss",))
+    result = CliRunner().invoke(main, ["check", "voltages", str(BENCH), "--corner", "tt,ss", "--runs", str(tmp_path)])
+    print(result.output, flush=True)
+    assert result.exit_code == 2
+    assert "1 of 2 runs could not be scanned" in result.output
+    assert "device_peak_v" not in result.output
+
+
+def test_unknown_corner_exits_2(tmp_path):
+    result = CliRunner().invoke(main, ["check", "voltages", str(BENCH), "--corner", "tt,nokit", "--runs", str(tmp_path)])
+    assert result.exit_code == 2
+    assert "nokit" in result.output
+
+
+def test_integrators_benches_and_corners():
+    decks, skipped = voltages.bench_decks()
+    assert sorted(decks) == ["gain", "pd", "settle", "supply", "wake", "weight"]
+    assert sorted(skipped) == ["gain_ac", "stability"]
+    table = voltages.corners()
+    assert list(table) == ["tt", "ss", "ff", "sf", "fs", "ss_cold", "ff_hot_low", "ss_low_rc", "ff_high_rc"]
+    assert (table["ss_low_rc"].process, table["ss_low_rc"].res, table["ss_low_rc"].cap) == ("ss", "low", "low")
+
+
+def test_trace_cut_short_fails(tmp_path):
+    path = write_traces(tmp_path / "t.txt", {"time": [0, 1e-9, 2e-9], "v(a)": [0, 1, 0]})
+    assert list(voltages.read_traces(path, ["a"], stop=2e-9).time) == [0, 1e-9, 2e-9]
+    with pytest.raises(VoltageError, match="before the transient's stop"):
+        voltages.read_traces(path, ["a"], stop=3e-9)
+
+
+@pytest.mark.parametrize("text, value", [("456n", 456e-9), ("3e-9", 3e-9), ("1.5u", 1.5e-6), ("2meg", 2e6),
+                                         ("10ps", 10e-12), ("oops", None), ("n", None)])
+def test_spice_numbers(text, value):
+    found = voltages.spice_number(text)
+    assert found == (pytest.approx(value) if value is not None else None)
+
+
+def test_transient_without_a_stop_fails(tmp_path):
+    shutil.copy(CASES / "two_level.spice", tmp_path)
+    (tmp_path / "bench.sp").write_text(BENCH.read_text().replace("tran 10p 3n", "tran 10p"))
+    with pytest.raises(VoltageError, match="stop time"):
+        voltages.prepare(tmp_path / "bench.sp", voltages.corner("tt"), ["outp"], ["* KIT"])

@@ -287,3 +287,84 @@ def nm(um):
 
 def rule(name):
     return nm(RULES[name])
+
+
+# corners composed from the kit's parameter files for fet, res and cap, as its .lib sections are
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+RC_LEVELS = {"nom": ("nom", "typical"), "low": ("low", "low"), "high": ("high", "high")}
+MODEL_FILES = ("models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "nom"
+    cap: str = "nom"
+
+    def __post_init__(self):
+        if self.process not in PROCESSES:
+            raise KitError(f"corner {self.name}: no process {self.process!r} (processes: {', '.join(PROCESSES)})")
+        for key in ("res", "cap"):
+            if getattr(self, key) not in RC_LEVELS:
+                raise KitError(f"corner {self.name}: {key} must be one of {', '.join(RC_LEVELS)}, "
+                               f"not {getattr(self, key)!r}")
+        if not (isinstance(self.vdd, (int, float)) and self.vdd > 0):
+            raise KitError(f"corner {self.name}: vdd must be a positive number, not {self.vdd!r}")
+        if not isinstance(self.temp, (int, float)):
+            raise KitError(f"corner {self.name}: temp must be a number, not {self.temp!r}")
+
+
+def corner_lines(corner, mismatch=False):
+    """The kit's model lines for a corner, composed from its own parameter files."""
+    folder = pdk_root() / "libs.tech" / "combined"
+    res, cap = RC_LEVELS[corner.res], RC_LEVELS[corner.cap]
+    files = [f"continuous/parameters_fet_{corner.process}.spice", f"continuous/parameters_res_{res[0]}.spice",
+             f"continuous/parameters_cap_{cap[0]}.spice"]
+    files += [f"continuous/{name}.spice" for name in MODEL_FILES]
+    files += [f"corners/{corner.process}.spice", f"corners/{corner.process}/specialized_cells.spice",
+              f"rescap/res_{res[1]}__cap_{cap[1]}.spice", f"rescap/res_{res[1]}__cap_{cap[1]}__lin.spice"]
+    missing = [name for name in files if not (folder / name).is_file()]
+    if missing:
+        raise KitError(f"the kit has no {', '.join(missing)} for corner {corner.name}")
+    lines = [f"* {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C, res {corner.res}, "
+             f"cap {corner.cap}",
+             f".param MC_MM_SWITCH={int(mismatch)}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {folder / name}" for name in files]
+    return lines
+
+
+def read_corners(config, root, seen=None):
+    """The [[corner]] tables of a signoff configuration and of the files that it includes.
+
+    As in signoff, an included path is taken from the project's root."""
+    import tomllib
+
+    root = Path(root)
+    config = Path(config) if Path(config).is_absolute() else root / config
+    seen = set() if seen is None else seen
+    if config.resolve() in seen:
+        return {}
+    seen.add(config.resolve())
+    try:
+        data = tomllib.loads(config.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"{config}: {error}") from None
+    found = {}
+    includes = data.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        found.update(read_corners(name, root, seen))
+    for table in data.get("corner", []):
+        try:
+            corner = Corner(table["name"], table["process"], table["vdd"], table["temp"],
+                            table.get("res", "nom"), table.get("cap", "nom"))
+        except KeyError as error:
+            raise KitError(f"{config}: a corner without {error}") from None
+        if corner.name in found and found[corner.name] != corner:
+            raise KitError(f"{config}: corner {corner.name} is defined twice, differently")
+        found[corner.name] = corner
+    return found

@@ -13,9 +13,10 @@ import numpy as np
 
 from gaintk.pdk import sky130
 from gaintk.sim.decks import lines as logical_lines
-from gaintk.sizing.sweep import CORNERS, SPICEINIT
+from gaintk.sizing.sweep import SPICEINIT
 
 ROOT = Path(__file__).resolve().parents[2]
+CONFIGS = ("signoff/integ1.toml", "signoff/integ1_crossings.toml")
 INSTANCE = "xdut"
 GROUND = "0"
 TIMEOUT = 1800          # s for one ngspice run; settle.sp takes about 20 s
@@ -271,11 +272,28 @@ def nets_of(devices):
 
 # corners
 
-def corner(name, at=""):
+def corners(configs=CONFIGS, root=ROOT):
+    """Every corner of the configurations and of the limits that they include, by name."""
+    found = {}
+    try:
+        for config in configs:
+            for name, chosen in sky130.read_corners(config, root).items():
+                if name in found and found[name] != chosen:
+                    raise VoltageError(f"{config}: corner {name} differs from the one of another configuration")
+                found[name] = chosen
+    except sky130.KitError as error:
+        raise VoltageError(str(error)) from None
+    if not found:
+        raise VoltageError(f"no corner in {', '.join(map(str, configs))}")
+    return found
+
+
+def corner(name, at="", table=None):
     """A corner with its VDD and temperature, and any overrides written as temp=-40,vdd=1.71."""
-    if name not in CORNERS:
-        raise VoltageError(f"no corner {name} (corners: {', '.join(CORNERS)})")
-    chosen = CORNERS[name]
+    table = corners() if table is None else table
+    if name not in table:
+        raise VoltageError(f"no corner {name} (corners: {', '.join(table)})")
+    chosen = table[name]
     for item in filter(None, (part.strip() for part in at.split(","))):
         key, _, value = item.partition("=")
         key = key.strip().lower()
@@ -291,27 +309,33 @@ def corner(name, at=""):
     return chosen
 
 
-def run_name(deck, chosen):
-    base = CORNERS[chosen.name]
+def run_name(deck, chosen, base=None):
+    """The run's folder: the deck and the corner, and any override of the corner's own VDD or temperature."""
     name = f"{Path(deck).stem}_{chosen.name}"
-    if chosen.temp != base.temp:
+    if base is not None and chosen.temp != base.temp:
         name += f"_temp{chosen.temp:g}"
-    if chosen.vdd != base.vdd:
+    if base is not None and chosen.vdd != base.vdd:
         name += f"_vdd{chosen.vdd:g}"
     return re.sub(r"[^\w.+-]", "_", name)
 
 
 # deck
 
-def library():
-    path = sky130.pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise VoltageError(f"the kit's combined model library is missing ({path.name})")
-    return path
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
-def prepare(deck, chosen, nets, library_path):
-    """The deck for one run: the kit at the corner, its VDD and temperature, every node saved and written."""
+def spice_number(text):
+    """A SPICE number such as 456n or 1.5u, or None."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not found:
+        return None
+    return float(found[1]) * SUFFIXES.get(found[2], 1.0)
+
+
+def prepare(deck, chosen, nets, model_lines):
+    """The deck for one run: the kit at the corner, its VDD and temperature, every node saved and written.
+
+    Returns the deck's text and the stop time of its transient."""
     deck = Path(deck)
     try:
         raw = deck.read_text().splitlines()
@@ -321,6 +345,7 @@ def prepare(deck, chosen, nets, library_path):
     control = depth = 0
     kit_lines = vdd_lines = analyses = 0
     saved = written = False
+    stop = None
 
     for number, text in enumerate(raw, 1):
         code = text.strip()
@@ -342,6 +367,10 @@ def prepare(deck, chosen, nets, library_path):
                 analyses += 1
                 if word != "tran":
                     raise VoltageError(f"{deck}:{number}: the scan reads a transient analysis, not {word}")
+                words = code.split()
+                stop = spice_number(words[2]) if len(words) > 2 else None
+                if stop is None or stop <= 0:
+                    raise VoltageError(f"{deck}:{number}: a transient whose stop time cannot be read: {code}")
             if word in ("quit", "exit") and not written:
                 out += write_commands(nets)
                 written = True
@@ -354,7 +383,7 @@ def prepare(deck, chosen, nets, library_path):
             if len(words) != 3 or Path(words[1].strip("'\"")).name != "sky130.lib.spice":
                 raise VoltageError(f"{deck}:{number}: a library other than the kit's: {code}")
             kit_lines += 1
-            out.append(f".lib {library_path} {chosen.name}")
+            out += model_lines
             out.append(f".temp {chosen.temp:g}")
             continue
         elif depth == 0 and word == ".temp":
@@ -385,7 +414,7 @@ def prepare(deck, chosen, nets, library_path):
         raise VoltageError(f"{deck}: no .control block")
     if analyses != 1:
         raise VoltageError(f"{deck}: {analyses} analyses in the control block, not one tran")
-    return "\n".join(out) + "\n"
+    return "\n".join(out) + "\n", stop
 
 
 def write_commands(nets):
@@ -408,9 +437,16 @@ def check_log(text, chosen, path):
         raise VoltageError(f"{path}: ngspice ran at {temps[0]:g} C, not {chosen.temp:g} C")
 
 
+def model_lines(chosen):
+    try:
+        return sky130.corner_lines(chosen)
+    except sky130.KitError as error:
+        raise VoltageError(str(error)) from None
+
+
 def simulate(deck, chosen, folder, nets):
     """Run the deck in a folder of its own with one thread, and read back every terminal net."""
-    text = prepare(deck, chosen, nets, library())
+    text, stop = prepare(deck, chosen, nets, model_lines(chosen))
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
@@ -431,11 +467,11 @@ def simulate(deck, chosen, folder, nets):
     if result.returncode != 0:
         raise VoltageError(f"ngspice exited with {result.returncode}, see {log}")
     check_log(log.read_text(errors="replace"), chosen, log)
-    return read_traces(folder / TRACES, nets)
+    return read_traces(folder / TRACES, nets, stop)
 
 
-def read_traces(path, nets):
-    """Time and the named node vectors from wrdata's file, each written as v(net)."""
+def read_traces(path, nets, stop=None):
+    """Time and the named node vectors from wrdata's file, each written as v(net), up to the stop time."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -479,6 +515,9 @@ def read_traces(path, nets):
     data = np.array(values)
     if np.any(np.diff(data[:, 0]) < 0):
         raise VoltageError(f"{path}: time goes back")
+    if stop is not None and data[-1, 0] < stop * (1 - 1e-6):
+        raise VoltageError(f"{path}: the traces end at {data[-1, 0] * 1e9:.3f} ns, before the transient's "
+                           f"stop at {stop * 1e9:.3f} ns")
     return Traces(path, data[:, 0], {name: data[:, i + 1] for i, name in enumerate(names)})
 
 
@@ -523,3 +562,95 @@ def write_peaks(path, peaks):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(table(peaks, len(peaks)) + "\n")
+
+
+# every bench at every corner
+
+@dataclass
+class Run:
+    bench: str
+    deck: Path
+    corner: object
+    folder: Path
+    peaks: list = None
+    error: str = ""
+
+    @property
+    def worst(self):
+        return self.peaks[0] if self.peaks else None
+
+
+def bench_decks(configs=CONFIGS, root=ROOT):
+    """The transient decks of the configurations' benches, each once, and the benches without one."""
+    import tomllib
+
+    decks, skipped = {}, {}
+    for config in configs:
+        path = Path(root) / config
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise VoltageError(f"{path}: {error}") from None
+        for bench in data.get("bench", []):
+            name = bench.get("name")
+            if not name:
+                raise VoltageError(f"{path}: a bench without a name")
+            if "deck" in bench:
+                deck = (Path(root) / bench["deck"]).resolve()
+                if decks.get(name, deck) != deck:
+                    raise VoltageError(f"{path}: bench {name} names another deck than an earlier configuration")
+                decks[name] = deck
+            else:
+                skipped[name] = "a command bench, which runs its own AC analyses and leaves no transient to scan"
+    if not decks:
+        raise VoltageError(f"no bench deck in {', '.join(map(str, configs))}")
+    return decks, {name: reason for name, reason in skipped.items() if name not in decks}
+
+
+def scan_run(run):
+    """Simulate and scan one bench at one corner; a run that cannot be scanned keeps its error."""
+    try:
+        devices = read_netlist(run.deck)
+        traces = simulate(run.deck, run.corner, run.folder, nets_of(devices))
+        run.peaks = scan(devices, traces)
+        write_peaks(run.folder / "peaks.txt", run.peaks)
+    except (NetlistError, VoltageError, sky130.KitError) as error:
+        run.error = str(error)
+    return run
+
+
+def scan_runs(runs, jobs, report=print):
+    """Scan every run, jobs at a time, reporting each as it ends."""
+    from concurrent.futures import ThreadPoolExecutor, as_completed
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(scan_run, run) for run in runs]
+        for future in as_completed(futures):
+            run = future.result()
+            if run.error:
+                report(f"voltages: {run.bench} {run.corner.name}: cannot scan: {run.error}")
+            else:
+                peak = run.worst
+                report(f"voltages: {run.bench} {run.corner.name}: {peak.device} ({peak.pair_name}) "
+                       f"{peak.value:.4f} V at {peak.time * 1e9:.3f} ns")
+    return runs
+
+
+def worst_run(runs):
+    """The scanned run whose worst device sees the most, or None when no run was scanned."""
+    scanned = [run for run in runs if run.peaks]
+    return max(scanned, key=lambda run: run.worst.value) if scanned else None
+
+
+def summary(runs, limit):
+    """A row for each bench and corner, in the order given."""
+    rows = [f"{'bench':8} {'corner':12} {'device':32} {'pair':6} {'time ns':>10} {'volts':>8}  verdict"]
+    for run in runs:
+        if run.error:
+            rows.append(f"{run.bench:8} {run.corner.name:12} {'cannot scan':32} {'':6} {'':>10} {'':>8}  FAIL")
+            continue
+        peak = run.worst
+        verdict = "FAIL" if peak.value > limit else "pass"
+        rows.append(f"{run.bench:8} {run.corner.name:12} {peak.device:32} {peak.pair_name:6} "
+                    f"{peak.time * 1e9:10.3f} {peak.value:8.4f}  {verdict}")
+    return "\n".join(rows)
