@@ -41,6 +41,9 @@ def primitives(design):
     """The primitives of the block, each named integ1_NAME."""
     d = design
     sw = d["switches"]
+    if sw["top_fingers"] % 2:
+        raise DesignError(f"switches.top_fingers is {sw['top_fingers']}, and the summing nodes' dummies "
+                          "need half of it")
     bp, bn = d["boost_p"], d["boost_n"]
     return [
         DiffPair(dev=d["pair"]["dev"], w=d["pair"]["w"], l=d["pair"]["l"], fingers=d["pair"]["fingers"],
@@ -51,10 +54,11 @@ def primitives(design):
                ratio=f"{d['src']['units']}:{d['src']['units']}", dummies=1, name="integ1_src"),
         Mirror(dev=d["sink"]["dev"], w=d["sink"]["w"], l=d["sink"]["l"],
                ratio=f"{d['sink']['units']}:{d['sink']['units']}", dummies=1, name="integ1_sink"),
-        Switch(kind="nmos", ndev="nfet_01v8_lvt", wn=sw["top_w"], ln=sw["top_l"], fingers=sw["top_fingers"],
-               dummies=1, name="integ1_sw_top"),
-        Switch(kind="nmos", ndev="nfet_01v8_lvt", wn=sw["top_w"], ln=sw["top_l"], fingers=sw["top_fingers"] // 2,
-               dummies=1, name="integ1_sw_top_dummy"),
+        Switch(kind="tgate", ndev="nfet_01v8_lvt", wn=sw["top_w"], ln=sw["top_l"], pdev="pfet_01v8_lvt",
+               wp=sw["top_wp"], lp=sw["top_lp"], fingers=sw["top_fingers"], dummies=1, name="integ1_sw_top"),
+        Switch(kind="tgate", ndev="nfet_01v8_lvt", wn=sw["top_w"], ln=sw["top_l"], pdev="pfet_01v8_lvt",
+               wp=sw["top_wp"], lp=sw["top_lp"], fingers=sw["top_fingers"] // 2, dummies=1,
+               name="integ1_sw_top_dummy"),
         Switch(kind="nmos", ndev="nfet_01v8_lvt", wn=sw["pre_w"], ln=0.15, fingers=sw["pre_fingers"], dummies=1,
                name="integ1_sw_pre"),
         Switch(kind="tgate", ndev="nfet_01v8_lvt", wn=sw["bot_wn"], ln=sw["bot_ln"], pdev="pfet_01v8_lvt",
@@ -64,6 +68,8 @@ def primitives(design):
         Switch(kind="nmos", ndev="nfet_01v8", wn=1.0, ln=0.15, fingers=1, dummies=1, name="integ1_sw_en"),
         Switch(kind="pmos", pdev="pfet_01v8", wp=2.0, lp=0.15, fingers=1, dummies=1, name="integ1_sw_enp"),
         Switch(kind="nmos", ndev="nfet_01v8_lvt", wn=1.0, ln=0.15, fingers=1, dummies=1, name="integ1_sw_hold"),
+        Switch(kind="nmos", ndev="nfet_01v8_lvt", wn=sw["fast_w"], ln=0.15, fingers=1, dummies=1,
+               name="integ1_sw_fast"),
         DiffPair(dev=bp["pair_dev"], w=bp["pair_w"], l=bp["pair_l"], fingers=bp["pair_fingers"],
                  pattern="ABBA", dummies=2, name="integ1_bstp_pair"),
         Mirror(dev=d["src"]["dev"], w=d["src"]["w"], l=d["src"]["l"],
@@ -91,6 +97,7 @@ def netlist(design, source="designs/integ1/design.toml"):
     cmfb = dict(design["cmfb"])
     for name in ("cc", "cs", "fast"):
         cmfb[f"{name}_side"] = f"{sky130.mim_side(cmfb[name + '_pf']):.2f}"
-    context = {**design, "cmfb": cmfb}
+    caps = dict(design["caps"], bottom_side=f"{sky130.mim_side(design['caps']['bottom_pf']):.2f}")
+    context = {**design, "cmfb": cmfb, "caps": caps}
     return TEMPLATES.get_template("integ1.spice.j2").render(
         cells=cells, ports=" ".join(PINS), d=context, source=source)

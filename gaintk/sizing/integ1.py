@@ -20,6 +20,10 @@ SWING_V = 0.5
 # The array's shields load each summing node with about 0.1 pF (the array's capacitance report).
 SUMMING_PARASITIC_PF = 0.1
 
+# Each bottom plate carries a capacitor to VSS, so that the charge of the switches that open
+# and close around it while it floats with its top plate cannot lift it past 1.95 V.
+BOTTOM_PF = 0.15
+
 # the clock generator's delay from P2 to the reference switches, with the edge
 CLOCK_DELAY_NS = 0.45
 CLOCK_OVERHEAD_NS = 0.6
@@ -33,6 +37,12 @@ PERIOD_NS = 50.0
 IBIAS_A = 10e-6
 BRANCH_A = 20e-6
 BRANCHES = 4
+
+# The common-mode reference's replica runs at twice a bias branch's density of current. Its
+# line VCMR precharges the sinks' gates (about 1 pF), and with one branch's current it lagged
+# the PMOS sources' gate line by about 40 ns at wake-up, so the sources lifted the outputs
+# past the precharge switches by up to 150 mV in mismatch samples.
+REPLICA_SCALE = 2
 
 # device choices: gm/ID at the sizing corner, and the VDS and VSB they are sized at
 CHOICES = {
@@ -218,12 +228,14 @@ def size(luts):
         "sink": {"dev": choice["dev"], "w": choice["w"], "l": choice["l"], "units": sink_units},
         "bias": {"ibias_ua": round(IBIAS_A * 1e6), "branch_fingers": round(2 * BRANCH_A / IBIAS_A),
                  "src_fingers": bias_src, "pcas_w": 1.0, "pcas_fingers": 1, "pcas_replica_fingers": 1,
-                 "ncas_w": 1.0, "ncas_fingers": 1, "ncas_replica_fingers": 1,
-                 "sink_replica_fingers": sink_replica, "decap_w": 5.0, "decap_l": 5.0, "decap_fingers": 4},
+                 "ncas_w": 1.0, "ncas_fingers": 1, "replica_src_fingers": REPLICA_SCALE * bias_src,
+                 "ncas_replica_fingers": REPLICA_SCALE, "sink_replica_fingers": REPLICA_SCALE * sink_replica,
+                 "decap_w": 5.0, "decap_l": 5.0, "decap_fingers": 4},
         "cmfb": {"dev": "cap_mim_m3_1", "cc_pf": 0.1, "cs_pf": 0.05, "fast_pf": 0.2},
-        "switches": {"top_w": 2.5, "top_l": 0.15, "top_fingers": 16, "pre_w": 2.5, "pre_fingers": 2, "bot_wn": 2.5, "bot_ln": 0.15,
-                     "bot_wp": 5.0, "bot_lp": 0.35, "bot_fingers": 4},
-        "caps": {"unit_pf": UNIT_PF},
+        "switches": {"top_w": 2.5, "top_l": 0.15, "top_wp": 2.5, "top_lp": 0.35, "top_fingers": 16,
+                     "pre_w": 2.5, "pre_fingers": 2, "bot_wn": 2.5, "bot_ln": 0.15, "bot_wp": 5.0, "bot_lp": 0.35,
+                     "bot_fingers": 4, "fast_w": 0.42},
+        "caps": {"unit_pf": UNIT_PF, "bottom_pf": BOTTOM_PF},
         "sequencer": {"t_bias_ns": T_BIAS_NS, "t_release_ns": T_RELEASE_NS},
         **boosters,
     }
@@ -312,7 +324,7 @@ def size(luts):
         source = operating_point(pfet, design["src"]["l"], src_line_w, 2 * src_a, 0.3, 0.0)
         wake, lines = wake_ns(tail.cgg * 1e12, tail.vgs, source.cgg * 1e12, source.vgs)
         settle_half = settling_ns(half.gm, min(PAIR_A, cascode_a), half.cgg * 1e12, PAIR_A)[0]
-        idd = 2 * src_a + IBIAS_A + BRANCHES * BRANCH_A + 2 * booster_current("boost_p") + 2 * booster_current("boost_n")
+        idd = 2 * src_a + IBIAS_A + (BRANCHES - 1 + REPLICA_SCALE) * BRANCH_A + 2 * booster_current("boost_p") + 2 * booster_current("boost_n")
         (bp_mid, bn_mid, pcas_cgg, ncas_cgg), (bp_edge, bn_edge, _, _) = boost["mid"], boost["edge"]
         load_p = pcas_cgg * (1 + BOOSTER_OUTPUT_LOAD)
         load_n = ncas_cgg * (1 + BOOSTER_OUTPUT_LOAD)

@@ -137,7 +137,7 @@ def integ1_devices(design):
             *(Device(f"{booster}.XSRC.{side}", fingers=2 * int(boost_p["src_units"]), role="output", **p)
               for booster in ("XBP1B", "XBP2B") for side in ("XR", "XO")),
             Device("XBP3", fingers=int(bias["src_fingers"]), role="output", **p),
-            Device("XBP4", fingers=int(bias["src_fingers"]), role="output", **p),
+            Device("XBP4", fingers=int(bias["replica_src_fingers"]), role="output", **p),
         ]
     except (KeyError, TypeError, ValueError) as error:
         raise MatchingError(f"the design point lacks or garbles {error}") from None

@@ -66,7 +66,7 @@ XBP3 BP3 VBP1 VDD VDD sky130_fd_pr__{{ d.src.dev }} w={{ d.src.w }} l={{ d.src.l
 XBN3 VBN2 VBN2 VSS VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.bias.ncas_w }} l={{ d.ncas.l }} m={{ d.bias.ncas_fingers }} mult={{ d.bias.ncas_fingers }}
 
 * common-mode reference: a replica of one sink under its cascode carries a scaled sink current
-XBP4 BP4 VBP1 VDD VDD sky130_fd_pr__{{ d.src.dev }} w={{ d.src.w }} l={{ d.src.l }} m={{ d.bias.src_fingers }} mult={{ d.bias.src_fingers }}
+XBP4 BP4 VBP1 VDD VDD sky130_fd_pr__{{ d.src.dev }} w={{ d.src.w }} l={{ d.src.l }} m={{ d.bias.replica_src_fingers }} mult={{ d.bias.replica_src_fingers }}
 XENP4 BP4 VCMR ENB VDD integ1_sw_enp
 XR4C VCMR VBN2 R4 VSS sky130_fd_pr__{{ d.ncas.dev }} w={{ d.ncas.w }} l={{ d.ncas.l }} m={{ d.bias.ncas_replica_fingers }} mult={{ d.bias.ncas_replica_fingers }}
 XR4 R4 VCMR VSS VSS sky130_fd_pr__{{ d.sink.dev }} w={{ d.sink.w }} l={{ d.sink.l }} m={{ d.bias.sink_replica_fingers }} mult={{ d.bias.sink_replica_fingers }}
@@ -91,6 +91,9 @@ XS{{ bank }}{{ side }}4 OUT{{ side }} CB{{ bank }}{{ side }} {{ refresh }} {{ re
 
 * a larger bank, joined to the loop only while HOLD is high, settles the common mode at wake-up
 * and leaves the outputs unloaded once the integrator runs
+* Its switches to CMC and the outputs are of the least width, because the channel charge that
+* they leave on CMC when HOLD falls moves the output common mode, and only the small bank then
+* brings it back (about 15 mV with 1 um switches).
 {% for bank, charge, refresh in (("A", "P1", "P2"), ("B", "P2", "P1")) %}
 {% for side in ("P", "N") %}
 XCF{{ bank }}{{ side }} FT{{ bank }}{{ side }} FB{{ bank }}{{ side }} sky130_fd_pr__{{ d.cmfb.dev }} w={{ d.cmfb.fast_side }} l={{ d.cmfb.fast_side }}
@@ -98,8 +101,8 @@ XF{{ bank }}{{ side }}1 VCMR FT{{ bank }}{{ side }} {{ charge }} {{ charge }}B V
 XF{{ bank }}{{ side }}2 VCM FB{{ bank }}{{ side }} {{ charge }} {{ charge }}B VSS VDD integ1_sw_cm
 XF{{ bank }}{{ side }}3 FTR{{ bank }}{{ side }} FT{{ bank }}{{ side }} {{ refresh }} {{ refresh }}B VSS VDD integ1_sw_cm
 XF{{ bank }}{{ side }}4 FBR{{ bank }}{{ side }} FB{{ bank }}{{ side }} {{ refresh }} {{ refresh }}B VSS VDD integ1_sw_cm
-XF{{ bank }}{{ side }}5 CMC FTR{{ bank }}{{ side }} HOLD VSS integ1_sw_hold
-XF{{ bank }}{{ side }}6 OUT{{ side }} FBR{{ bank }}{{ side }} HOLD VSS integ1_sw_hold
+XF{{ bank }}{{ side }}5 CMC FTR{{ bank }}{{ side }} HOLD VSS integ1_sw_fast
+XF{{ bank }}{{ side }}6 OUT{{ side }} FBR{{ bank }}{{ side }} HOLD VSS integ1_sw_fast
 {% endfor %}
 {% endfor %}
 
@@ -111,16 +114,24 @@ XPRN OUTN VCM PRE VSS integ1_sw_pre
 * sampling and integrating capacitors
 XCAPS TOPP BOTP SUMP OUTP TOPN BOTN SUMN OUTN VCM integ1_caps
 
-* top-plate switches, equal so that their charge injections cancel in the summing nodes' common mode
-XTVP TOPP VCM P1 VSS integ1_sw_top
-XTVN TOPN VCM P1 VSS integ1_sw_top
-XTSP TOPP SUMP P2 VSS integ1_sw_top
-XTSN TOPN SUMN P2 VSS integ1_sw_top
+* Each bottom plate floats with its top plate while its switches change over, and the charge
+* that they release and draw then lands on this capacitor rather than on a few tens of fF.
+XCBP BOTP VSS sky130_fd_pr__cap_mim_m3_1 w={{ d.caps.bottom_side }} l={{ d.caps.bottom_side }}
+XCBN BOTN VSS sky130_fd_pr__cap_mim_m3_1 w={{ d.caps.bottom_side }} l={{ d.caps.bottom_side }}
 
-* half-size dummies on the summing nodes, shorted and driven by P2B, take back the channel
-* charge that the top-plate switches leave on the summing nodes when phase 2 ends
-XDTP SUMP SUMP P2B VSS integ1_sw_top_dummy
-XDTN SUMN SUMN P2B VSS integ1_sw_top_dummy
+* top-plate switches, equal so that their charge injections cancel in the summing nodes' common mode
+* The NMOS halves pass the charge near VCM. A bottom-plate step of 1.6 V lifts a top plate far
+* above VCM, where the NMOS half is nearly cut off by body effect (2.2 V for several ns at ss and
+* -40 C), and the PMOS halves pass that charge.
+XTVP TOPP VCM P1 P1B VSS VDD integ1_sw_top
+XTVN TOPN VCM P1 P1B VSS VDD integ1_sw_top
+XTSP TOPP SUMP P2 P2B VSS VDD integ1_sw_top
+XTSN TOPN SUMN P2 P2B VSS VDD integ1_sw_top
+
+* half-size dummies on the summing nodes, shorted and driven by the complementary phases, take
+* back the channel charge that the top-plate switches leave on the summing nodes when phase 2 ends
+XDTP SUMP SUMP P2B P2 VSS VDD integ1_sw_top_dummy
+XDTN SUMN SUMN P2B P2 VSS VDD integ1_sw_top_dummy
 
 * bottom-plate switches: input in phase 1, reference chosen by the bit in phase 2
 XBIP INP BOTP P1D P1DB VSS VDD integ1_sw_bot
