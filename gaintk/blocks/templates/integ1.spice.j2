@@ -91,9 +91,11 @@ XS{{ bank }}{{ side }}4 OUT{{ side }} CB{{ bank }}{{ side }} {{ refresh }} {{ re
 
 * a larger bank, joined to the loop only while HOLD is high, settles the common mode at wake-up
 * and leaves the outputs unloaded once the integrator runs
-* Its switches to CMC and the outputs are of the least width, because the channel charge that
-* they leave on CMC when HOLD falls moves the output common mode, and only the small bank then
-* brings it back (about 15 mV with 1 um switches).
+* Its switches to CMC are of the least width, because the channel charge that they leave on CMC
+* when HOLD falls moves the output common mode, and only the small bank then brings it back
+* (about 15 mV with 1 um switches). Those to the outputs stay at 1 um, because they also hold
+* the refresh nodes at the outputs' level when the refresh switches open (2.05 V at fs with
+* the least width), and the charge that they leave on the outputs moves no stored level.
 {% for bank, charge, refresh in (("A", "P1", "P2"), ("B", "P2", "P1")) %}
 {% for side in ("P", "N") %}
 XCF{{ bank }}{{ side }} FT{{ bank }}{{ side }} FB{{ bank }}{{ side }} sky130_fd_pr__{{ d.cmfb.dev }} w={{ d.cmfb.fast_side }} l={{ d.cmfb.fast_side }}
@@ -102,7 +104,7 @@ XF{{ bank }}{{ side }}2 VCM FB{{ bank }}{{ side }} {{ charge }} {{ charge }}B VS
 XF{{ bank }}{{ side }}3 FTR{{ bank }}{{ side }} FT{{ bank }}{{ side }} {{ refresh }} {{ refresh }}B VSS VDD integ1_sw_cm
 XF{{ bank }}{{ side }}4 FBR{{ bank }}{{ side }} FB{{ bank }}{{ side }} {{ refresh }} {{ refresh }}B VSS VDD integ1_sw_cm
 XF{{ bank }}{{ side }}5 CMC FTR{{ bank }}{{ side }} HOLD VSS integ1_sw_fast
-XF{{ bank }}{{ side }}6 OUT{{ side }} FBR{{ bank }}{{ side }} HOLD VSS integ1_sw_fast
+XF{{ bank }}{{ side }}6 OUT{{ side }} FBR{{ bank }}{{ side }} HOLD VSS integ1_sw_hold
 {% endfor %}
 {% endfor %}
 
