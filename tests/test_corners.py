@@ -61,3 +61,10 @@ def test_bad_configuration_fails(tmp_path, text):
     (tmp_path / "config.toml").write_text(text)
     with pytest.raises(KitError):
         sky130.read_corners(tmp_path / "config.toml", tmp_path)
+
+
+def test_kit_without_a_corner_file_fails(monkeypatch, tmp_path):
+    (tmp_path / "sky130A" / "libs.tech" / "combined" / "continuous").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match="parameters_fet_tt.spice"):
+        sky130.corner_lines(Corner("tt", "tt", 1.8, 27))

@@ -13,7 +13,7 @@ from conftest import ROOT, command_bench_files, printed_figures, run_command_ben
 from gaintk.sim import gain_ac
 from gaintk.sim.gain_ac import FLAT_DB, OUTPUT_TOLERANCE_V, BenchError, Point, ReadingError, check, values
 
-PORTS = ("VDD VSS IBIAS VCM VREFP VREFN INP INN OUTP OUTN SUMP SUMN TOPP TOPN BOTP BOTN EN ENB PRE HOLD "
+PORTS = ("VDD VSS IBIAS VCM VREFP VREFN INP INN OUTP OUTN SUMP SUMN TOPP TOPN BOTP BOTN EN ENB PRE HOLD HOLDB "
          "P1 P1B P1D P1DB P2 P2B DP DPB DN DNB")
 LOAD_F = 1e-12 + 0.1e-12
 HEADER = ".param vdd=1.8\n.temp 27\n"

@@ -17,10 +17,10 @@ EDGE = 0.1              # ns, the output bridge's ramp
 REQ_RISE = 30.0
 REQ_FALL = 600.0
 VDD = 1.8
-DELAYS = ("wake_ibon_ns", "wake_en_ns", "wake_enb_ns", "wake_pre_ns", "wake_hold_ns",
-          "down_hold_ns", "down_pre_ns", "down_en_ns", "down_enb_ns", "down_ibon_ns")
+DELAYS = ("wake_ibon_ns", "wake_en_ns", "wake_enb_ns", "wake_pre_ns", "wake_hold_ns", "wake_holdb_ns",
+          "down_hold_ns", "down_holdb_ns", "down_pre_ns", "down_en_ns", "down_enb_ns", "down_ibon_ns")
 LEVELS = {"ibon_start_v": 0.0, "en_start_v": 0.0, "enb_start_v": VDD, "pre_start_v": VDD, "hold_start_v": VDD,
-          "rest_error_v": 0.0}
+          "holdb_start_v": 0.0, "rest_error_v": 0.0}
 
 
 def next_p1(after):
@@ -40,7 +40,9 @@ def hand_calculation(t_bias=60.0, t_release=40.0, gate=0.2, request=REQ_RISE):
         "wake_enb_ns": gate + EDGE / 2,
         "wake_pre_ns": pre_edge + gate + EDGE / 2 - request,
         "wake_hold_ns": hold_edge + gate + EDGE / 2 - request,
+        "wake_holdb_ns": hold_edge + gate + EDGE / 2 - request,
         "down_hold_ns": gate + EDGE / 2,
+        "down_holdb_ns": gate + EDGE / 2,
         "down_pre_ns": gate + EDGE / 2,
         "down_en_ns": 2 * gate + EDGE / 2,
         "down_enb_ns": 2 * gate + EDGE / 2,
@@ -100,7 +102,7 @@ def test_deck_runs_one_thread():
 def test_figures_against_hand_calculation(tmp_path, t_bias, t_release, gate):
     def set_timing(deck):
         return deck if (t_bias, t_release, gate) == (60.0, 40.0, 0.2) else replace(
-            deck, "HOLD sequencer\n", f"HOLD sequencer t_bias={t_bias:g}n t_release={t_release:g}n "
+            deck, "HOLDB sequencer\n", f"HOLDB sequencer t_bias={t_bias:g}n t_release={t_release:g}n "
             f"gate_delay={gate:g}n\n")
 
     result = run(tmp_path, deck_edit=set_timing)
@@ -127,7 +129,7 @@ def operating_point(tmp_path, clock="pulse(0 {vdd} 5n 0.1n 0.1n 24.9n 50n)", cel
     def edit(deck):
         deck = re.sub(r"^VCK .*$", f"VCK CK 0 {clock}", deck, flags=re.M)
         deck = re.sub(r"^VREQ .*$", "VREQ REQ 0 0", deck, flags=re.M)
-        return control(deck, ["op", "print v(IBON) v(EN) v(ENB) v(PRE) v(HOLD)"])
+        return control(deck, ["op", "print v(IBON) v(EN) v(ENB) v(PRE) v(HOLD) v(HOLDB)"])
 
     result = run(tmp_path, deck_edit=edit, cell_edit=cell_edit, deck_name="operating_point.sp")
     assert result.returncode == 0, result.stderr
@@ -137,8 +139,8 @@ def operating_point(tmp_path, clock="pulse(0 {vdd} 5n 0.1n 0.1n 24.9n 50n)", cel
     return found
 
 
-POWER_DOWN = {"ibon": 0.0, "en": 0.0, "enb": VDD, "pre": VDD, "hold": VDD}
-RELEASED = {"ibon": VDD, "en": VDD, "enb": 0.0, "pre": 0.0, "hold": 0.0}
+POWER_DOWN = {"ibon": 0.0, "en": 0.0, "enb": VDD, "pre": VDD, "hold": VDD, "holdb": 0.0}
+RELEASED = {"ibon": VDD, "en": VDD, "enb": 0.0, "pre": 0.0, "hold": 0.0, "holdb": VDD}
 
 
 @pytest.mark.parametrize("clock", ["pulse(0 {vdd} 5n 0.1n 0.1n 24.9n 50n)", "0", "{vdd}"],

@@ -16,7 +16,7 @@ from gaintk.sim.stability_bench import (BOOSTERS, FREQUENCY_TOLERANCE, LOOPS, Sw
                                         node_voltages, nodeset)
 from test_stability import hand_margin
 
-PORTS = ("VDD VSS IBIAS VCM VREFP VREFN INP INN OUTP OUTN SUMP SUMN TOPP TOPN BOTP BOTN EN ENB PRE HOLD "
+PORTS = ("VDD VSS IBIAS VCM VREFP VREFN INP INN OUTP OUTN SUMP SUMN TOPP TOPN BOTP BOTN EN ENB PRE HOLD HOLDB "
          "P1 P1B P1D P1DB P2 P2B DP DPB DN DNB GCP1 GCP2 GCN1 GCN2")
 HEADER = ".param vdd=1.8\n.temp 27\n"
 

@@ -432,3 +432,23 @@ def test_transient_without_a_stop_fails(tmp_path):
     (tmp_path / "bench.sp").write_text(BENCH.read_text().replace("tran 10p 3n", "tran 10p"))
     with pytest.raises(VoltageError, match="stop time"):
         voltages.prepare(tmp_path / "bench.sp", voltages.corner("tt"), ["outp"], ["* KIT"])
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "No such file"),
+    ("[[bench]\n", "Expected"),
+    ('[[bench]]\ndeck = "designs/integ1/benches/settle.sp"\n', "a bench without a name"),
+    ('[[bench]]\nname = "gain_ac"\ncommand = "python3 -m gaintk.sim.gain_ac"\n', "no bench deck"),
+], ids=["missing", "garbled", "no_name", "no_deck"])
+def test_configuration_that_cannot_be_read_fails(tmp_path, text, says):
+    if text is not None:
+        (tmp_path / "config.toml").write_text(text)
+    with pytest.raises(VoltageError, match=says):
+        voltages.bench_decks(["config.toml"], tmp_path)
+
+
+def test_bench_on_two_decks_fails(tmp_path):
+    for name, deck in (("one.toml", "a.sp"), ("two.toml", "b.sp")):
+        (tmp_path / name).write_text(f'[[bench]]\nname = "settle"\ndeck = "{deck}"\n')
+    with pytest.raises(VoltageError, match="another deck"):
+        voltages.bench_decks(["one.toml", "two.toml"], tmp_path)

@@ -9,7 +9,7 @@ from gaintk.pdk import sky130
 from gaintk.prim import CapArray, DiffPair, Mirror, Switch
 
 PINS = ("VDD", "VSS", "IBIAS", "VCM", "VREFP", "VREFN", "INP", "INN", "OUTP", "OUTN",
-        "SUMP", "SUMN", "TOPP", "TOPN", "BOTP", "BOTN", "EN", "ENB", "PRE", "HOLD",
+        "SUMP", "SUMN", "TOPP", "TOPN", "BOTP", "BOTN", "EN", "ENB", "PRE", "HOLD", "HOLDB",
         "P1", "P1B", "P1D", "P1DB", "P2", "P2B", "DP", "DPB", "DN", "DNB", "GCP1", "GCP2", "GCN1", "GCN2")
 
 DESIGN = Path(__file__).resolve().parents[2] / "designs" / "integ1" / "design.toml"

@@ -44,9 +44,9 @@ class Phase:
     low: tuple
 
 
-PHASE_1 = Phase("phase 1", high=("EN", "P1", "P1D", "P2B", "DPB", "DNB"),
+PHASE_1 = Phase("phase 1", high=("EN", "HOLDB", "P1", "P1D", "P2B", "DPB", "DNB"),
                 low=("ENB", "PRE", "HOLD", "P1B", "P1DB", "P2", "DP", "DN"))
-PHASE_2 = Phase("phase 2", high=("EN", "P2", "P1B", "P1DB", "DP", "DNB"),
+PHASE_2 = Phase("phase 2", high=("EN", "HOLDB", "P2", "P1B", "P1DB", "DP", "DNB"),
                 low=("ENB", "PRE", "HOLD", "P1", "P1D", "P2B", "DPB", "DN"))
 
 

@@ -189,7 +189,7 @@ def operating_deck(netlist, devices):
         raise MatchingError(f"{netlist} holds no subcircuit integ1")
     ports = found[1].split()
     high = {"EN", "PRE", "HOLD", "P1", "P1D", "P2B", "DPB", "DNB"}
-    low = {"ENB", "P1B", "P1DB", "P2", "DP", "DN"}
+    low = {"ENB", "HOLDB", "P1B", "P1DB", "P2", "DP", "DN"}
     fixed = {"VCM": 0.9, "VREFP": 1.4, "VREFN": 0.4, "INP": 0.9, "INN": 0.9}
     library = sky130.pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
     lines = ["* integ1 bias operating point", f".lib {library} tt", f".include {Path(netlist).resolve()}", ".temp 27",

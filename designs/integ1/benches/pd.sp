@@ -17,7 +17,7 @@ VINN INN 0 {vcm}
 * no request: the sequencer keeps IBIAS off and the block in power-down
 VREQ REQ 0 0
 BIBIAS VDD IBIAS I = 10u * v(IBON) / {vdd}
-XSEQ REQ P1 IBON EN ENB PRE HOLD sequencer t_bias=90n t_release=40n
+XSEQ REQ P1 IBON EN ENB PRE HOLD HOLDB sequencer t_bias=90n t_release=40n
 
 * clocks stopped low
 VCK CK 0 PULSE(0 {vdd} 0 0.1n 0.1n 24.9n 50n)
@@ -29,7 +29,7 @@ XCLK CK BIT RUN P1 P1B P1D P1DB P2 P2B P2D P2DB DP DPB DN DNB clockgen_run
 CLP OUTP 0 1p
 CLN OUTN 0 1p
 
-XDUT VDD 0 IBIAS VCM VREFP VREFN INP INN OUTP OUTN SUMP SUMN TOPP TOPN BOTP BOTN EN ENB PRE HOLD
+XDUT VDD 0 IBIAS VCM VREFP VREFN INP INN OUTP OUTN SUMP SUMN TOPP TOPN BOTP BOTN EN ENB PRE HOLD HOLDB
 + P1 P1B P1D P1DB P2 P2B DP DPB DN DNB GCP1 GCP2 GCN1 GCN2 integ1
 
 .control

@@ -1,5 +1,5 @@
 * Integrator's power sequencer
-.subckt sequencer REQ P1 IBON EN ENB PRE HOLD t_bias=60n t_release=40n gate_delay=0.2n
+.subckt sequencer REQ P1 IBON EN ENB PRE HOLD HOLDB t_bias=60n t_release=40n gate_delay=0.2n
 
 * switch the bridges at half supply
 * The input bridge takes the least delay that the model allows (1 ps), so that the gates
@@ -35,5 +35,5 @@ Aawake [request hold_released] awake gate_or
 Aasleep [request hold_released] asleep gate_nor
 
 * drive the outputs from 0 to vdd
-Adrive [awake awake asleep pre_held hold_held] [IBON EN ENB PRE HOLD] driver
+Adrive [awake awake asleep pre_held hold_held hold_released] [IBON EN ENB PRE HOLD HOLDB] driver
 .ends sequencer

@@ -19,6 +19,7 @@ VEN EN 0 {vdd}
 VENB ENB 0 0
 VPRE PRE 0 PWL(0 {vdd} 10n {vdd} 10.1n 0)
 VHOLD HOLD 0 PWL(0 {vdd} 10n {vdd} 10.1n 0)
+VHOLDB HOLDB 0 PWL(0 0 10n 0 10.1n {vdd})
 
 * 20 MHz clock; the bit toggles every period, so that the output stays within its swing
 VCK CK 0 PULSE(0 {vdd} 0 0.1n 0.1n 24.9n 50n)
@@ -29,7 +30,7 @@ XCLK CK BIT P1 P1B P1D P1DB P2 P2B P2D P2DB DP DPB DN DNB clockgen
 CLP OUTP 0 1p
 CLN OUTN 0 1p
 
-XDUT VDD 0 IBIAS VCM VREFP VREFN INP INN OUTP OUTN SUMP SUMN TOPP TOPN BOTP BOTN EN ENB PRE HOLD
+XDUT VDD 0 IBIAS VCM VREFP VREFN INP INN OUTP OUTN SUMP SUMN TOPP TOPN BOTP BOTN EN ENB PRE HOLD HOLDB
 + P1 P1B P1D P1DB P2 P2B DP DPB DN DNB GCP1 GCP2 GCN1 GCN2 integ1
 
 .control

@@ -96,6 +96,9 @@ XS{{ bank }}{{ side }}4 OUT{{ side }} CB{{ bank }}{{ side }} {{ refresh }} {{ re
 * (about 15 mV with 1 um switches). Those to the outputs stay at 1 um, because they also hold
 * the refresh nodes at the outputs' level when the refresh switches open (2.05 V at fs with
 * the least width), and the charge that they leave on the outputs moves no stored level.
+* Once HOLD has fallen, HOLDB ties the refresh nodes to the levels that the bank is charged
+* to, because the bank is still clocked, and a floating refresh node and plate fell to
+* -0.15 V at sf when the refresh switches opened.
 {% for bank, charge, refresh in (("A", "P1", "P2"), ("B", "P2", "P1")) %}
 {% for side in ("P", "N") %}
 XCF{{ bank }}{{ side }} FT{{ bank }}{{ side }} FB{{ bank }}{{ side }} sky130_fd_pr__{{ d.cmfb.dev }} w={{ d.cmfb.fast_side }} l={{ d.cmfb.fast_side }}
@@ -105,6 +108,8 @@ XF{{ bank }}{{ side }}3 FTR{{ bank }}{{ side }} FT{{ bank }}{{ side }} {{ refres
 XF{{ bank }}{{ side }}4 FBR{{ bank }}{{ side }} FB{{ bank }}{{ side }} {{ refresh }} {{ refresh }}B VSS VDD integ1_sw_cm
 XF{{ bank }}{{ side }}5 CMC FTR{{ bank }}{{ side }} HOLD VSS integ1_sw_fast
 XF{{ bank }}{{ side }}6 OUT{{ side }} FBR{{ bank }}{{ side }} HOLD VSS integ1_sw_hold
+XF{{ bank }}{{ side }}7 VCMR FTR{{ bank }}{{ side }} HOLDB VSS integ1_sw_hold
+XF{{ bank }}{{ side }}8 VCM FBR{{ bank }}{{ side }} HOLDB VSS integ1_sw_hold
 {% endfor %}
 {% endfor %}
 

@@ -427,12 +427,12 @@ digital gates, flip-flops and bridges only, and the including deck must define
 `.param vdd`. It times its releases from the clock generator's phase 1:
 
 ```
-XSEQ REQ P1 IBON EN ENB PRE HOLD sequencer t_bias=60n t_release=40n
+XSEQ REQ P1 IBON EN ENB PRE HOLD HOLDB sequencer t_bias=60n t_release=40n
 ```
 
 REQ is the enable request and P1 the clock generator's phase 1, both read at vdd/2. IBON
-switches the bench's IBIAS source on, PRE precharges the CMFB while it is high, and HOLD
-holds SUMP and SUMN at VCM while it is high. A bench can tune the bias time `t_bias`
+switches the bench's IBIAS source on, PRE precharges the CMFB while it is high, HOLD
+holds SUMP and SUMN at VCM while it is high, and HOLDB is its complement. A bench can tune the bias time `t_bias`
 (60 ns) and the release time `t_release` (40 ns). The order of the outputs and their
 delays in gate delays g (`gate_delay`, 0.2 ns) are part of the block's interface:
 
@@ -443,6 +443,7 @@ delays in gate delays g (`gate_delay`, 0.2 ns) are part of the block's interface
 | ENB | vdd | falls g after REQ rises | rises g after HOLD rises (2g after REQ) |
 | PRE | vdd | falls g after the first rising edge of P1 that comes t_bias or more after REQ rises | rises g after REQ falls |
 | HOLD | vdd | falls g after the first rising edge of P1 that comes t_release or more after PRE starts to fall | rises g after REQ falls |
+| HOLDB | 0 | rises with HOLD's fall | falls with HOLD's rise |
 
 A delay runs from the 50 % point of REQ or P1 to the start of the output's 0.1 ns edge, so
 the output's own 50 % point comes half an edge later. The bias is cut only once the
@@ -469,10 +470,10 @@ t_bias is the one at 106.5 ns. PRE starts to fall at 106.7 ns, so HOLD waits for
 |---|---|---|---|
 | wake_ibon_ns, wake_en_ns, wake_enb_ns | g + e/2 | 0.25 | 0.2510 |
 | wake_pre_ns | 106.5 + g + e/2 - 30 | 76.75 | 76.7530 |
-| wake_hold_ns | 156.5 + g + e/2 - 30 | 126.75 | 126.7530 |
-| down_hold_ns, down_pre_ns | g + e/2 | 0.25 | 0.2520 |
+| wake_hold_ns, wake_holdb_ns | 156.5 + g + e/2 - 30 | 126.75 | 126.7530 |
+| down_hold_ns, down_holdb_ns, down_pre_ns | g + e/2 | 0.25 | 0.2520 |
 | down_en_ns, down_enb_ns, down_ibon_ns | 2g + e/2 | 0.45 | 0.4520 |
-| ibon_start_v, en_start_v | 0 | | 0 V |
+| ibon_start_v, en_start_v, holdb_start_v | 0 | | 0 V |
 | enb_start_v, pre_start_v, hold_start_v | vdd | | 1.8 V |
 
 The bench reads 1 to 3 ps late, because each input bridge adds 1 ps and sees a crossing at
@@ -671,10 +672,18 @@ In power-down PRE ties the outputs to VCM and the CMFB node to its reference, HO
 the summing nodes to VCM, and EN cuts every bias branch at its drain. On a request the
 sequencer turns on IBIAS and EN, releases PRE on the first phase 1 that comes 90 ns later,
 when the bias lines and the boosters have settled, and releases HOLD one period after
-that. While HOLD is high a second, larger pair of CMFB
-capacitors joins the loop, so that the common mode settles within a few periods. Once the
-integrator runs, only the small pair (0.05 pF) loads the outputs. These delays are
-written in the design point's [sequencer] table, and a test holds the benches to them.
+that. While HOLD is high a second, larger pair of CMFB capacitors joins the loop, so that
+the common mode settles within a few periods. Once the integrator runs, only the small pair
+(0.05 pF) loads the outputs. These delays are written in the design point's [sequencer]
+table, and a test holds the benches to them. The CMFB reference VCMR comes from a replica
+of one sink under its cascode, which runs at twice a bias branch's current so that it
+precharges the sinks' gates as fast as VBP1 turns the PMOS sources on.
+
+The top-plate switches are transmission gates. Their NMOS halves pass the charge near VCM,
+and their PMOS halves pass it when a bottom-plate step of 1.6 V lifts a top plate far above
+VCM. Each bottom plate carries a 0.15 pF capacitor to VSS, because it floats with its top
+plate while the switches around it change over, and their charge would otherwise lift it
+past 1.95 V.
 
 The corner crossings of the specification are corners of signoff/integ1_crossings.toml,
 which is run outside CI with, for example:
@@ -684,11 +693,23 @@ signoff sim signoff/integ1_crossings.toml wake --schematic --corner ss_cold --sa
 ```
 
 The project's own rows are the loops' margins (the main loop at least 60 degrees and each
-booster loop at least 45 degrees at every corner), settling in 20 mismatch samples at tt
-and at ss, and the gain bench against the AC bench. tests/test_own_rows.py and
-tests/test_gain_compare.py hold them on the schematic. They are not rows of
-signoff/integ1.toml, because until the layout exists a row could only wait in
-signoff/pending, which admits no row of the project's own.
+booster loop at least 45 degrees at every corner), the rows in mismatch samples, the device
+voltages and the gain bench against the AC bench. tests/test_own_rows.py and
+tests/test_gain_compare.py hold the margins and the gain on the schematic, and
+tests/test_voltages.py the device voltages (see Device voltages).
+
+The rows in samples are [[spec]] rows of signoff/integ1_samples.toml, which is run outside
+CI, because they take about 200 runs:
+
+```
+signoff sim signoff/integ1_samples.toml wake settle supply --schematic
+```
+
+| row | figure | limit | samples |
+|---|---|---|---|
+| wake_in_samples | wake.wake_ns | 300 ns | 20 at tt, ss, ff and ff_hot_low |
+| settling_in_samples | settle.settle_ns | 20 ns | 20 at tt and ss |
+| supply_in_samples | supply.idd_ma | 1.5 mA | 40 at tt |
 
 `python3 -m gaintk.sizing.matching` estimates by hand the sigma of the supply current from
 the bias chain's mismatch. It reads the kit's mismatch constants, takes each device's
@@ -705,7 +726,7 @@ at dc_gain, and the crossings in Corner crossings of the first integrator, all u
 
 The gain bench reads the incremental gain from a staircase in the running integrator.
 The bench gain_ac measures the same gain another way, and gates no row. It holds the OTA
-in phase 1 (P1, P1D, P2B, DPB, DNB and EN high, ENB, PRE, HOLD and the other phases low),
+in phase 1 (P1, P1D, P2B, DPB, DNB, EN and HOLDB high, ENB, PRE, HOLD and the other phases low),
 with IBIAS at 10 uA, the references and inputs at VCM and 1 pF on each output. It then
 reads |vod/vid| in an AC analysis at 10 Hz, below the boosted OTA's dominant pole, once with
 the output at vod = 0 and once at vod = -1 V:
@@ -767,8 +788,8 @@ kick.
 ### Stability of the loops
 
 The bench stability reads the phase margin of the integrator's loop and of the four gain
-boosters' loops. It holds the OTA in phase 2: P2, P1B, P1DB, DP, DNB and EN high, the other
-phases, PRE and HOLD low, the references and inputs at VCM, IBIAS at 10 uA and 1 pF on each
+boosters' loops. It holds the OTA in phase 2: P2, P1B, P1DB, DP, DNB, EN and HOLDB high, the
+other phases, PRE and HOLD low, the references and inputs at VCM, IBIAS at 10 uA and 1 pF on each
 output. The sampling capacitors' bottom plates then sit on VREFP and VREFN at VCM, and the
 integrating capacitors close the loop from OUTP and OUTN to SUMP and SUMN.
 
@@ -861,67 +882,69 @@ transconductors whose five two-pole loops have margins known by hand (53.1, 38.8
 No device of integ1 may see more than 1.95 V between two of its terminals in any bench,
 which is the operating range of the kit's 1.8 V devices. signoff does not check voltages
 across devices, and the benches probe only pins of the block, so the project holds this
-row with a check of its own. It runs a bench deck on the schematic with every node saved:
+row with a check of its own. It runs bench decks on the schematic with every node saved.
+With no deck named, it runs every transient bench of signoff/integ1.toml at every corner
+of the limits file and of signoff/integ1_crossings.toml, 54 runs in all:
 
 ```
 make integ1
-gaintk check voltages designs/integ1/benches/settle.sp --corner ss
-gaintk check voltages designs/integ1/benches/settle.sp --corner ss --at temp=-40
+gaintk check voltages
+gaintk check voltages designs/integ1/benches/settle.sp --corner ss,ss_cold
 ```
 
-The check reads the deck and the files it includes, and follows the instance XDUT through
+The check reads each deck and the files it includes, and follows the instance XDUT through
 every subcircuit down to the kit's devices, naming each device and net as ngspice does
 (xdut.xpair.xa on xdut.foldp, or the bench's own net for a pin). It then copies the deck
-into a folder of its own under build/voltages (settle_ss, or settle_ss_temp-40 with an
-override). There the kit's library is loaded at the corner, `.param vdd` and `.temp` take
-the corner's values, the relative `.include` lines are made absolute, `.save all` is added,
-and every terminal net is written with wrdata after the deck's own analysis. ngspice runs
-with one thread. The corners are those of the gm/ID tables, and `--at` sets the
-temperature or VDD of a crossing. Any deck in the form of the integrator's benches can be
-checked: one `.lib sky130.lib.spice SECTION` line, one `.param vdd`, an instance XDUT and a
-control block with one `tran`.
+into a folder of its own under build/voltages (settle_ss_cold, or settle_ss_temp-40 with
+an override). There the deck's `.lib` line is replaced by the corner's models, `.param vdd`
+and `.temp` take the corner's values, the relative `.include` lines are made absolute,
+`.save all` is added, and every terminal net is written with wrdata after the deck's own
+analysis. ngspice runs with one thread, and as many runs as the machine has cores go at
+once (`--jobs N`). Any deck in the form of the integrator's benches can be checked: one
+`.lib sky130.lib.spice SECTION` line, one `.param vdd`, an instance XDUT and a control
+block with one `tran`.
+
+A corner is composed from the kit's own parameter files for fet, res and cap, as its
+`.lib` sections are, so that ss takes high and ff low resistors and capacitors as the
+specification says. `gaintk.pdk.sky130.corner_lines` writes them, and a test holds the
+five nominal corners to the kit's own sections.
+
+| corner | process | VDD | T | res and cap |
+|---|---|---|---|---|
+| tt, sf, fs | tt, sf, fs | 1.80 V | 27 C | nominal |
+| ss | ss | 1.71 V | 85 C | high |
+| ff | ff | 1.89 V | -40 C | low |
+| ss_cold | ss | 1.71 V | -40 C | high |
+| ff_hot_low | ff | 1.71 V | 85 C | low |
+| ss_low_rc | ss | 1.71 V | 85 C | low |
+| ff_high_rc | ff | 1.89 V | -40 C | high |
 
 For each MOS device the check takes the largest absolute voltage over time across d-s,
-g-s, g-d, d-b, s-b and g-b, and for each MIM capacitor the voltage across its plates. It
-prints the ten worst devices and ends with `device_peak_v = value`. peaks.txt in the run's
-folder lists every device.
+g-s, g-d, d-b, s-b and g-b, and for each MIM capacitor the voltage across its plates.
+peaks.txt in each run's folder lists every device. A single run prints its ten worst
+devices. Several runs print the worst device of each bench and corner as it ends and
+then this table, and all of them end with the worst of all and `device_peak_v = value`.
 
 | column | meaning |
 |---|---|
+| bench, corner | the run |
 | device | the device as ngspice names it, such as xdut.xbip.xn |
-| model | the kit's device |
 | pair | the terminals of the largest voltage, such as g-s or top-bot |
 | time ns | time of the peak |
 | volts | the peak |
+| verdict | pass, or FAIL over the limit or where the run could not be scanned |
 
 | exit status | meaning |
 |---|---|
-| 0 | every device stays within the limit (`--limit`) |
+| 0 | every device of every run stays within the limit (`--limit`) |
 | 1 | a device exceeds the limit |
-| 2 | the scan cannot run: the deck, schematic or traces cannot be read, ngspice reports an error or a missing vector, or a terminal has no trace |
+| 2 | a run cannot be scanned: a deck, the schematic or the traces cannot be read, ngspice reports an error or a missing vector, the traces end before the transient's stop time, or a terminal has no trace |
 
-At commit 885fb8a the settle bench fails the row at every corner, and the wake bench
-stays within it:
-
-| corner | settle: device, pair | volts | wake: device, pair | volts |
-|---|---|---|---|---|
-| tt | xdut.xbip.xn, g-s | 2.152 | xdut.xbip.xn, g-s | 1.856 |
-| ss | xdut.xtvn.xn, g-d | 2.101 | xdut.xbin.xn, g-s | 1.768 |
-| ff | xdut.xbip.xn, g-s | 2.248 | xdut.xbip.xn, g-s | 1.977 |
-| sf | xdut.xbip.xn, g-s | 2.215 | xdut.xfbp1.xp, g-s | 1.912 |
-| fs | xdut.xtvn.xn, g-d | 2.148 | xdut.xbin.xn, g-s | 1.939 |
-
-Note that the scan takes the kit's library sections, whose resistors and capacitors are
-nominal, while the specification's ss and ff corners pair them with high and low ones.
-
-Between the fall of P1D and the rise of DP or DN the bottom plates float, and the edges of
-P1D and P2 lift them above VDD through the switches' gate capacitance and Cs. At tt BOTP
-rises from 1.70 V to 2.15 V within 0.3 ns, while the gates of the NMOS halves of its
-switches are at 0 V. The deck's own switch_peak_v compares the bottom plates only with
-VDD, the inputs and the references, so it does not show this. Note that the kit's
-sections hold nominal resistors and capacitors, whereas signoff/integ1.limits.toml pairs
-ss with high and ff with low ones. With high ones at ss, the top plate of Cs reaches
-2.06 V.
+gain_ac and stability are command benches that run their own AC analyses, so they are
+not scanned, and the check says so. tests/test_voltages.py holds the row in CI on the
+settle bench at ff, which gives the highest voltage of all the runs. The figures of the
+full scan are in the report First integrator on the schematic, section Voltages across
+the devices.
 
 ## Packages
 
