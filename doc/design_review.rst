@@ -57,9 +57,12 @@ claimed for it until that step exists.
        a 1 um tail and a 20 uA branch on each PMOS line, the lines recover from the rails
        in about 100 ns. The sequencer releases PRE 90 ns after the request, once the
        boosters have settled, and half-size dummies cancel the top-plate switches' charge
-       on the summing nodes. On the gain-boosted schematic the wake bench met the row in
-       20 samples at tt (226.0 ns at worst), at every corner and at the four crossings
-       (225.9 ns). ``gaintk size`` predicts 250 ns.
+       on the summing nodes. The CMFB reference's replica runs at twice a branch's current
+       so that the precharge holds the outputs, and the larger pair's switches to CMC are
+       0.42 um wide. At commit 16c9616 the wake bench met the row at every corner (150.9 ns
+       at most), at the four crossings and in 20 samples at tt, ss, ff and ff_hot_low
+       (175.9 ns at worst, signoff/integ1_samples.toml), where the design point of commit
+       5a39191 reached 500.9 ns. ``gaintk size`` predicts 250 ns.
    * - R3
      - Probed summing nodes are lost under layout faults.
      - The gain and weight benches probe inner nets, so under short_cascode_l and
@@ -84,10 +87,12 @@ claimed for it until that step exists.
        bench prints the peak top-plate voltage and the largest voltage across any
        switch. The project holds its own row that no device of integ1 sees more than
        1.95 V across any two terminals, because signoff does not check it.
-     - The settle bench prints the peak top-plate voltage and the largest voltage across
-       a switch at every corner and crossing on the schematic, and ``gaintk check
-       voltages`` scans every device. The settle bench reaches 2.10 V to 2.25 V, over
-       the 1.95 V row, which stays open as unmet:integ1_device_voltage.
+     - The top-plate switches are transmission gates, whose PMOS halves pass a lifted
+       plate's charge, each bottom plate carries 0.15 pF to VSS, and HOLDB ties the larger
+       CMFB pair's refresh nodes once HOLD has fallen. ``gaintk check voltages`` runs every
+       transient bench at every corner and crossing: at commit 16c9616 the largest voltage
+       across a device is 1.914 V, where the settle bench reached 2.25 V at commit
+       5a39191. tests/test_voltages.py holds the row on the settle bench at ff in CI.
    * - R5
      - Switches near VCM fail at the slow, cold crossing.
      - At ss -40 C an nfet_01v8 switch at VCM has 134 kohm um, so a 24 um top-plate
@@ -209,10 +214,9 @@ carry it until the part is built.
      - Every bench of integ1 is run once on the extracted netlist at each crossing (ss at
        -40 C, ff at 85 C and 1.71 V, ss devices with low res and cap, ff devices with high
        res and cap) before the corners count as closed.
-     - Every bench was run at the four crossings on the schematic (Corner crossings of
-       the first integrator). The wake row misses at ff 85 C 1.71 V (375.9 ns), which
-       stands as miss:integ1_wake_ff_hot_low. The extracted runs stay open as
-       unmet:integ1_corner_crossings.
+     - Every bench was run at the four crossings on the schematic of commit 16c9616, and
+       every row holds there (Corner crossings of the first integrator). The extracted runs
+       stay open as unmet:integ1_corner_crossings.
    * - S3
      - The number coding of the stage outputs is undefined.
      - Reading y3 as two's complement (-8 to 7) and y1, y2 as +/-8 scales stage 3 by 1/8
@@ -282,8 +286,8 @@ built, and each finding below names the run or the test that covers it.
      - EN cuts each booster's tail and its mirror, and each booster's output is pulled to
        the rail that turns its cascode off. No gate is held: the bias cut alone keeps the
        wake row, so no keep-alive replica is built.
-     - The pd bench at every corner (at most 0.006 uA) and the wake bench at every corner
-       and in 20 samples at tt.
+     - The pd bench at every corner and crossing (at most 0.0065 uA) and the wake bench at
+       every corner and crossing and in 20 samples at tt, ss, ff and ff_hot_low.
    * - T3
      - The cascode fault misses the point that sets dc_gain.
      - At the ss edge a short main cascode saturates better, so the edge gain does not
@@ -304,7 +308,7 @@ built, and each finding below names the run or the test that covers it.
        a current injected at its pin, and the two are compared.
      - ``gaintk.sim.stability_bench`` and tests/test_stability_bench.py; the own rows in
        tests/test_own_rows.py at every corner; at ss the peaking reads 49.3 degrees
-       against 54.1 degrees by the loop break.
+       against 53.9 degrees by the loop break.
    * - T5
      - A 30 dB booster leaves no room for 68 dB.
      - Boosting multiplies the stack's resistance by at most one plus the booster's gain.

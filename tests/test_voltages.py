@@ -319,8 +319,8 @@ def test_ngspice_complaint_fails(tmp_path, command):
     assert "ngspice reported" in result.stdout
 
 
-# The settle bench at ff holds the highest device voltage of every bench and corner (the
-# integrator's report), so the row is held here at that one run.
+# The full scan of every bench and corner runs outside CI, and the row is held here on the
+# settle bench at ff, where the bottom plates reach their highest level.
 @pytest.fixture(scope="module")
 def settle_run(tmp_path_factory, schematic):
     runs = tmp_path_factory.mktemp("runs")

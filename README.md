@@ -941,10 +941,10 @@ then this table, and all of them end with the worst of all and `device_peak_v = 
 | 2 | a run cannot be scanned: a deck, the schematic or the traces cannot be read, ngspice reports an error or a missing vector, the traces end before the transient's stop time, or a terminal has no trace |
 
 gain_ac and stability are command benches that run their own AC analyses, so they are
-not scanned, and the check says so. tests/test_voltages.py holds the row in CI on the
-settle bench at ff, which gives the highest voltage of all the runs. The figures of the
-full scan are in the report First integrator on the schematic, section Voltages across
-the devices.
+not scanned, and the check says so. The full scan takes about 5 minutes on 8 cores and is
+run outside CI. tests/test_voltages.py holds the row in CI on the settle bench at ff, where
+the bottom plates reach their highest level. The figures of the full scan are in the report
+First integrator on the schematic, section Voltages across the devices.
 
 ## Packages
 

@@ -3,10 +3,13 @@
 The specification's corners pair the slow process with a hot, low supply and the fast
 process with a cold, high one. The crossings below pair them the other way, and every
 bench of integ1 was run once at each on the schematic, outside CI. They are the corners
-ss_cold, ff_hot_low, ss_low_rc and ff_high_rc of signoff/integ1_crossings.toml, each run
-with `signoff sim signoff/integ1_crossings.toml BENCH --schematic --corner CORNER
---samples 0` on the gain-boosted schematic of commit 193b378 (gain) and of commit 60bb384
-(the other benches), whose netlists differ only in the mult parameter that mismatch reads.
+ss_cold, ff_hot_low, ss_low_rc and ff_high_rc of signoff/integ1_crossings.toml, and
+every figure below comes from one run on the design point of commit 16c9616:
+
+```
+signoff sim signoff/integ1_crossings.toml gain settle supply pd wake weight stability \
+    --schematic --samples 0 --corner ss_cold,ff_hot_low,ss_low_rc,ff_high_rc
+```
 
 | crossing | process | VDD | T | res and cap |
 |---|---|---|---|---|
@@ -17,25 +20,44 @@ with `signoff sim signoff/integ1_crossings.toml BENCH --schematic --corner CORNE
 
 | row (limit) | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|
-| dc_gain (at least 60 dB) | 86.02 | 84.19 | 82.05 | 86.00 |
-| settling (at most 20 ns) | 15.36 | 11.66 | 12.72 | 12.12 |
-| supply_current (at most 1.5 mA) | 1.2065 | 1.264 | 1.2503 | 1.254 |
-| wake (at most 300 ns) | 225.9 | 225.9 | 225.9 | 225.9 |
-| pd_current (at most 5 uA, at 27 C) | 0.00046 | 0.0039 | 0.00046 | 0.0060 |
-| g1_error (at most 0.2 %) | 0.0085 | 0.0007 | 0.0188 | 0.0174 |
-| main loop's margin (at least 60 deg) | 83.8 | 78.7 | 82.3 | 77.0 |
-| least booster loop's margin (at least 45 deg) | 52.0 | 55.3 | 54.0 | 51.0 |
+| dc_gain (at least 60 dB) | 86.02 | 84.71 | 81.72 | 86.02 |
+| settling (at most 20 ns) | 13.89 | 12.19 | 13.13 | 12.18 |
+| supply_current (at most 1.5 mA) | 1.226 | 1.286 | 1.270 | 1.276 |
+| wake (at most 300 ns) | 150.9 | 120.8 | 150.9 | 118.5 |
+| pd_current (at most 5 uA, at 27 C) | 0.00060 | 0.0043 | 0.00060 | 0.0065 |
+| g1_error (at most 0.2 %) | 0.0010 | 0.0047 | 0.0029 | 0.0013 |
+| main loop's margin (at least 60 deg) | 83.8 | 80.1 | 83.2 | 78.5 |
+| least booster loop's margin (at least 45 deg) | 51.6 | 55.4 | 53.8 | 51.2 |
+| largest voltage across a device (at most 1.95 V) | 1.78 | 1.80 | 1.89 | 1.91 |
 
-Every row holds at every crossing. The gain bench reads 86.0 dB at its floor; the least
-gain, 82.0 dB at ss_low_rc, is at vod = -1 V, where the output stacks have the least
-headroom. The first schematic woke in 375.9 ns at ff_hot_low. The boosted one wakes in
-225.9 ns there, because the sequencer now waits for the bias lines and the boosters
-before it releases the precharge, and the top-plate dummies leave the summing nodes at
-VCM after the release.
+Every row holds at every crossing. The gain bench reads 86.0 dB at its floor, and the
+least gain, 81.7 dB at ss_low_rc, is at vod = -1 V, where the output stacks have the least
+headroom. The pd row is defined at 27 C, so each crossing was run at 27 C with its process.
 
-The settle bench's peak top-plate voltage was 2.22 V at ss_cold, 1.87 V at ff_hot_low,
-2.07 V at ss_low_rc and 2.04 V at ff_high_rc, and its largest voltage across a switch
-2.22 V, 1.87 V, 2.07 V and 2.10 V, so the device-voltage row stays open.
+## Wake-up in samples at ff_hot_low
 
-The pd row is defined at 27 C, so each crossing was run at 27 C with its process. The
-extracted netlist does not exist yet, and these runs do not stand for it.
+This crossing is where mismatch spread the wake-up furthest. In 20 samples of the draw
+that `--seed 20261221` gives, the design point of commit 5a39191 woke in 225.9 to 500.9 ns,
+with 3 samples past 300 ns. The design point of commit 16c9616 wakes in 77.2 to 175.9 ns in
+the same draw:
+
+```
+signoff sim signoff/integ1_crossings.toml wake --schematic --corner ff_hot_low --samples 20 --seed 20261221
+```
+
+The cause and the mend are in the report First integrator on the schematic, section
+Wake-up in mismatch samples, and ff_hot_low is one of the corners of the row
+wake_in_samples in signoff/integ1_samples.toml.
+
+## Device voltages
+
+`gaintk check voltages` runs the gain, settle, supply, pd, wake and weight benches at
+every crossing with each device's terminals saved. The table above gives the largest
+voltage of each crossing over the six benches. At ff_high_rc it is 1.91 V, in the supply
+bench, where the drain of an NMOS-side booster's PMOS cascode goes about 25 mV below VSS
+for a moment as the bias starts, with its n-well at 1.89 V. On the design point of commit
+5a39191 the settle bench took the top plate of Cs to 2.22 V at ss_cold. The figures for
+each bench are in the report First integrator on the schematic, section Voltages across
+the devices.
+
+The extracted netlist does not exist yet, and these runs do not stand for it.
