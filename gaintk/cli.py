@@ -281,6 +281,8 @@ def check_voltages(decks, corner_names, configs, overrides, limit, runs, jobs):
         chosen = [(voltages.corner(name, "", table), voltages.corner(name, overrides, table)) for name in names]
         if decks:
             benches, skipped = {Path(deck).stem: Path(deck) for deck in decks}, {}
+            if len(benches) != len(decks):
+                raise voltages.VoltageError("two decks of the same name, whose runs would share a folder")
         else:
             benches, skipped = voltages.bench_decks(configs or voltages.CONFIGS, voltages.ROOT)
     except voltages.VoltageError as error:

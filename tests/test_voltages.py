@@ -452,3 +452,12 @@ def test_bench_on_two_decks_fails(tmp_path):
         (tmp_path / name).write_text(f'[[bench]]\nname = "settle"\ndeck = "{deck}"\n')
     with pytest.raises(VoltageError, match="another deck"):
         voltages.bench_decks(["one.toml", "two.toml"], tmp_path)
+
+
+def test_two_decks_of_one_name_exit_2(tmp_path):
+    (tmp_path / "other").mkdir()
+    shutil.copy(BENCH, tmp_path / "other" / "bench.sp")
+    result = CliRunner().invoke(main, ["check", "voltages", str(BENCH), str(tmp_path / "other" / "bench.sp"),
+                                       "--corner", "tt", "--runs", str(tmp_path / "runs")])
+    assert result.exit_code == 2
+    assert "same name" in result.output

@@ -3,6 +3,7 @@
 import functools
 import os
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -342,8 +343,6 @@ def read_corners(config, root, seen=None):
     """The [[corner]] tables of a signoff configuration and of the files that it includes.
 
     As in signoff, an included path is taken from the project's root."""
-    import tomllib
-
     root = Path(root)
     config = Path(config) if Path(config).is_absolute() else root / config
     seen = set() if seen is None else seen
