@@ -38,10 +38,10 @@ IBIAS_A = 10e-6
 BRANCH_A = 20e-6
 BRANCHES = 4
 
-# The common-mode reference's replica runs at twice a bias branch's density of current. Its
-# line VCMR precharges the sinks' gates (about 1 pF), and with one branch's current it lagged
-# the PMOS sources' gate line by about 40 ns at wake-up, so the sources lifted the outputs
-# past the precharge switches by up to 150 mV in mismatch samples.
+# The common-mode reference's replica carries twice a bias branch's current, its devices scaled
+# with it. Its line VCMR precharges the sinks' gates (about 1 pF), and with one branch's current
+# it lagged the PMOS sources' gate line by about 40 ns at wake-up, so the sources lifted the
+# outputs past the precharge switches by up to 150 mV in mismatch samples.
 REPLICA_SCALE = 2
 
 # device choices: gm/ID at the sizing corner, and the VDS and VSB they are sized at
