@@ -774,14 +774,17 @@ to within 1 dB at vod = 0 and at vod = -1 V. It is marked slow and takes about a
 
 | corner | gain bench, vod = 0 | AC bench, vod = 0 | gain bench, pair nearest -1 V | AC bench, vod = -1 V |
 |---|---|---|---|---|
-| ss | 86.02 dB | 104.80 dB | 81.37 dB at -1.000 V | 82.27 dB |
+| ss | 86.02 dB | 104.83 dB | 80.45 dB at -1.000 V | 82.25 dB |
 
-At ss the two methods agree within 0.9 dB at vod = -1 V, but not at vod = 0. There the gain
+The gain bench's figures come from `signoff run signoff/integ1.toml` and the AC bench's from
+`signoff sim signoff/integ1.toml gain_ac --schematic`, both at commit 16c9616. The two methods do not agree within 1 dB at either reading. At vod = 0 the gain
 bench reads 86.0 dB, its floor: a step of vid under 5 uV counts with the gain that one such
 step would give, and the summing nodes keep about +/-10 uV of residue at the end of phase 1,
-so the bench cannot resolve the boosted OTA's 105 dB. The test expects this failure of its
-last assertion as miss:integ1_gain_two_methods in signoff/pending, and any other failure,
-such as a missing figure, fails it outright. The gain bench samples each phase 1 half a
+so the bench cannot resolve the boosted OTA's 105 dB. At vod = -1 V its least pair takes a
+step of vid of about 9.5 uV, so a shift of 1 uV moves its figure by about 1 dB (81.37 dB on
+the design point of commit 5a39191, with the AC bench at 82.27 dB). The test expects this
+failure of its last assertion as miss:integ1_gain_two_methods in signoff/pending, and any
+other failure, such as a missing figure, fails it outright. The gain bench samples each phase 1 half a
 nanosecond before the last sample at 90 % of its high level, clear of the falling edge's
 kick.
 
