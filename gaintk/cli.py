@@ -302,7 +302,7 @@ def check_voltages(decks, corner_names, configs, overrides, limit, runs, jobs):
         except voltages.NetlistError as error:
             click.echo(f"voltages: cannot scan: {error}")
             sys.exit(2)
-        voltages.scan_run(run)
+        voltages.scan_run(run, devices)
         if run.error:
             click.echo(f"voltages: cannot scan: {run.error}")
             sys.exit(2)

@@ -6,6 +6,8 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -582,8 +584,6 @@ class Run:
 
 def bench_decks(configs=CONFIGS, root=ROOT):
     """The transient decks of the configurations' benches, each once, and the benches without one."""
-    import tomllib
-
     decks, skipped = {}, {}
     for config in configs:
         path = Path(root) / config
@@ -607,10 +607,10 @@ def bench_decks(configs=CONFIGS, root=ROOT):
     return decks, {name: reason for name, reason in skipped.items() if name not in decks}
 
 
-def scan_run(run):
+def scan_run(run, devices=None):
     """Simulate and scan one bench at one corner; a run that cannot be scanned keeps its error."""
     try:
-        devices = read_netlist(run.deck)
+        devices = read_netlist(run.deck) if devices is None else devices
         traces = simulate(run.deck, run.corner, run.folder, nets_of(devices))
         run.peaks = scan(devices, traces)
         write_peaks(run.folder / "peaks.txt", run.peaks)
@@ -621,8 +621,6 @@ def scan_run(run):
 
 def scan_runs(runs, jobs, report=print):
     """Scan every run, jobs at a time, reporting each as it ends."""
-    from concurrent.futures import ThreadPoolExecutor, as_completed
-
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(scan_run, run) for run in runs]
         for future in as_completed(futures):
