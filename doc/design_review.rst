@@ -237,8 +237,8 @@ carry it until the part is built.
      - Wake is timed from the request REQ at the sequencer's input, with IBIAS off until
        then, and the order and delays of IBIAS, EN, the precharge release and the
        integrator release are published in the datasheet.
-     - The sequencer starts on REQ, and the user guide gives the order and delays of
-       IBON, EN, ENB, PRE and HOLD (section Integrator's sequencer), which
+     - The sequencer starts on REQ, and the user guide page Integrator's sequencer gives
+       the order and delays of IBON, EN, ENB, PRE and HOLD, which
        tests/test_sequencer.py holds against a hand calculation. ``gaintk.sim.wake`` times
        the wake-up from REQ's edge. The wake bench raises REQ at 25 ns with IBIAS off
        until then.

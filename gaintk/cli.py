@@ -200,6 +200,60 @@ def layout(layouts, guard, dummies):
         sys.exit(1)
 
 
+@main.group(invoke_without_command=False)
+def sim():
+    """Run a block's benches over corners and mismatch, and write its datasheet."""
+
+
+@sim.command("integ1")
+@click.option("--corners", "corner_names", default="", help="corners, with commas between them (default: the limits file's)")
+@click.option("--crossings", is_flag=True, help="add the four corner crossings of the specification")
+@click.option("--mc", type=int, default=0, show_default=True, help="mismatch samples at each corner; 0 runs the nominal only")
+@click.option("--seed", type=int, default=7, show_default=True, help="seed from which each sample's seed follows")
+@click.option("--benches", "bench_names", default="", help="benches, with commas between them (default: every bench)")
+@click.option("--jobs", type=int, default=None, help="workers, each with one ngspice thread (default: the cores)")
+@click.option("--netlist", type=click.Choice(["schematic", "extracted"]), default="schematic", show_default=True)
+@click.option("--dask", "address", default=None, help="run on the dask.distributed scheduler at this address")
+@click.option("--datasheet", "output", type=click.Path(dir_okay=False), default=None,
+              help="datasheet to write (default: designs/integ1/datasheet.md)")
+@click.option("--runs", type=click.Path(file_okay=False), default=None, help="folder of the runs (default: build/integ1/sim)")
+def sim_integ1(corner_names, crossings, mc, seed, bench_names, jobs, netlist, address, output, runs):
+    """Run every bench of integ1 at each corner and over mismatch samples.
+
+    Writes build/integ1/sim/RUN/results.csv and the datasheet. Exits with 2 for a bad value,
+    having written nothing, and with 1 when a sample failed, which is counted and listed.
+    """
+    from gaintk.sim import simulate
+
+    try:
+        choice = simulate.choose(corner_names, crossings, mc, seed, bench_names, jobs, netlist)
+    except simulate.ParameterError as error:
+        raise click.BadParameter(str(error), param_hint=error.parameter)
+    executor = client = None
+    if address:
+        try:
+            from distributed import Client
+            client = Client(address, timeout=30)
+        except (OSError, TimeoutError, ValueError) as error:
+            raise click.BadParameter(f"no dask scheduler at {address}: {error}", param_hint="--dask")
+        executor = client.get_executor()
+    try:
+        folder, found = simulate.simulate(choice, simulate.command_line(sys.argv[2:] if sys.argv[1:2] == ["sim"] else []),
+                                          output, runs, executor, echo=click.echo)
+    except (simulate.datasheet.DatasheetError, simulate.results.ResultsError) as error:
+        click.echo(f"sim: cannot write the datasheet: {error}")
+        sys.exit(1)
+    finally:
+        if client is not None:
+            client.close()
+    bad = [result for result in found if result.failure]
+    if bad:
+        click.echo(f"sim: {len(bad)} of {len(found)} runs FAILED and give no figure; they are listed above and "
+                   "in the datasheet")
+        sys.exit(1)
+    click.echo(f"sim: {len(found)} runs, none failed")
+
+
 @main.group()
 def report():
     """Reports on built and extracted cells."""
@@ -251,6 +305,36 @@ def caps(netlist, declared, groups, unit_pf, document, commit):
         click.echo(f"caps: cannot update: {error}")
         sys.exit(2)
     click.echo(f"wrote {document}")
+
+
+@report.command("datasheet")
+@click.argument("results_file", type=click.Path(dir_okay=False))
+@click.option("--datasheet", "output", type=click.Path(dir_okay=False), default=None,
+              help="datasheet to write (default: designs/integ1/datasheet.md)")
+def report_datasheet(results_file, output):
+    """Write the integrator's datasheet and its plots from a run's results.csv and run.toml."""
+    from gaintk.sim import datasheet, results
+
+    try:
+        written = datasheet.write(results_file, output)
+    except (datasheet.DatasheetError, results.ResultsError) as error:
+        click.echo(f"datasheet: cannot write: {error}")
+        sys.exit(2)
+    click.echo(f"wrote {written}")
+
+
+@main.command("signoff")
+@click.argument("name")
+def signoff_run(name):
+    """Replace this process with signoff run signoff/NAME.toml."""
+    config = f"signoff/{name}.toml"
+    if not Path(config).is_file():
+        raise click.BadParameter(f"no {config} in {Path.cwd()}", param_hint="NAME")
+    try:
+        os.execvp("signoff", ["signoff", "run", config])
+    except FileNotFoundError:
+        click.echo("signoff is not on PATH")
+        sys.exit(2)
 
 
 @check.command("voltages")

@@ -57,6 +57,7 @@ class Gains:
     least: Pair
     middle: Pair
     low: Pair
+    inside: list
 
 
 def gain(waves, swing=SWING_V, resolution=RESOLUTION_V):
@@ -97,10 +98,10 @@ def gain(waves, swing=SWING_V, resolution=RESOLUTION_V):
     print(f"{NAME}: {len(ends)} samples, {len(inside)} of {len(pairs)} pairs within +/-{swing:g} V "
           f"({unresolved} with vid steps under {resolution * 1e6:g} uV), "
           f"least gain {least.gain:.6g} in {least.name()}", flush=True)
-    return Gains(least, middle, low)
+    return Gains(least, middle, low, inside)
 
 
-def main(argv=None):
+def parse(argv=None):
     parser = argparse.ArgumentParser(prog=f"python3 -m gaintk.sim.{NAME}",
                                      description="Least incremental gain of the OTA over its swing, from gain.txt.")
     parser.add_argument("path", nargs="?", help=f"{NAME}.txt or its folder (default: $SIGNOFF_DIR)")
@@ -112,14 +113,24 @@ def main(argv=None):
         parser.error("--swing must be positive")
     if not arguments.resolution > 0:
         parser.error("--resolution must be positive")
+    return arguments
 
-    def measure(waves):
-        found = gain(waves, arguments.swing, arguments.resolution)
-        return {"dc_gain_db": f"{found.least.db:.4f}", "dc_gain_mid_db": f"{found.middle.db:.4f}",
-                "gain_at_vod": f"{found.least.middle:.6f}", "gain_low_db": f"{found.low.db:.4f}",
-                "gain_low_at_vod": f"{found.low.middle:.6f}"}
 
-    return report(NAME, arguments.path, ("vod", "vid", "p1"), measure)
+def columns(arguments):
+    return ("vod", "vid", "p1")
+
+
+def figures(waves, arguments):
+    found = gain(waves, arguments.swing, arguments.resolution)
+    return {"dc_gain_db": f"{found.least.db:.4f}", "dc_gain_mid_db": f"{found.middle.db:.4f}",
+            "gain_at_vod": f"{found.least.middle:.6f}", "gain_low_db": f"{found.low.db:.4f}",
+            "gain_low_at_vod": f"{found.low.middle:.6f}"}
+
+
+def main(argv=None):
+    arguments = parse(argv)
+    return report(NAME, arguments.path, columns(arguments), lambda waves: figures(waves, arguments))
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -10,8 +10,8 @@ SHORTEST_PHASE_NS = 150.0
 BAND_V = 0.8e-3
 
 
-def settle(waves, band=BAND_V):
-    """Settling time in ns and step in V of vod over the longest high interval of p2."""
+def window(waves):
+    """The longest phase 2: its rising edge, the index of its last full-height sample and vod there."""
     time, vod, p2 = waves["time"], waves["vod"], waves["p2"]
 
     # find the longest phase 2, whole and long enough
@@ -34,8 +34,14 @@ def settle(waves, band=BAND_V):
     if end is None:
         raise PhaseError(f"{waves.path}: p2 never reaches 90 % of its high level between "
                          f"{span.rise * 1e9:.3f} ns and {span.fall * 1e9:.3f} ns")
+    return span, end, vod[end]
+
+
+def settle(waves, band=BAND_V):
+    """Settling time in ns and step in V of vod over the longest high interval of p2."""
+    time, vod = waves["time"], waves["vod"]
+    span, end, final = window(waves)
     t0 = span.rise
-    final = vod[end]
     start = value_at(time, vod, t0)
 
     # find the last crossing of the band's edge between t0 and the final sample
@@ -53,7 +59,7 @@ def settle(waves, band=BAND_V):
     return (settled - t0) * 1e9, final - start
 
 
-def main(argv=None):
+def parse(argv=None):
     parser = argparse.ArgumentParser(prog=f"python3 -m gaintk.sim.{NAME}",
                                      description="Settling of vod over the longest phase 2, from settle.txt.")
     parser.add_argument("path", nargs="?", help=f"{NAME}.txt or its folder (default: $SIGNOFF_DIR)")
@@ -61,12 +67,22 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if not arguments.band > 0:
         parser.error("--band must be positive")
+    return arguments
 
-    def measure(waves):
-        settle_ns, step_v = settle(waves, arguments.band)
-        return {"settle_ns": f"{settle_ns:.4f}", "step_v": f"{step_v:.6f}"}
 
-    return report(NAME, arguments.path, ("vod", "p2"), measure)
+def columns(arguments):
+    return ("vod", "p2")
+
+
+def figures(waves, arguments):
+    settle_ns, step_v = settle(waves, arguments.band)
+    return {"settle_ns": f"{settle_ns:.4f}", "step_v": f"{step_v:.6f}"}
+
+
+def main(argv=None):
+    arguments = parse(argv)
+    return report(NAME, arguments.path, columns(arguments), lambda waves: figures(waves, arguments))
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -138,7 +138,7 @@ def wake(waves, settled=SETTLED_S, period=PERIOD_S, band=BAND_V, current_band=CU
     return (entry - t_req) * 1e9, final
 
 
-def main(argv=None):
+def parse(argv=None):
     parser = argparse.ArgumentParser(prog=f"python3 -m gaintk.sim.{NAME}",
                                      description="Wake-up time from the request REQ, from wake.txt.")
     parser.add_argument("path", nargs="?", help=f"{NAME}.txt or its folder (default: $SIGNOFF_DIR)")
@@ -155,15 +155,24 @@ def main(argv=None):
     for option in ("settled", "period", "band", "current_band"):
         if not getattr(arguments, option) > 0:
             parser.error(f"--{option.replace('_', '-')} must be positive")
+    return arguments
 
-    def measure(waves):
-        wake_ns, final = wake(waves, arguments.settled, arguments.period, arguments.band, arguments.current_band,
-                              arguments.at_phase_ends)
-        return {"wake_ns": f"{wake_ns:.4f}", "ocm_settled_v": f"{final['ocm']:.6f}",
-                "scm_settled_v": f"{final['scm']:.6f}", "idd_settled_ma": f"{final['idd'] * 1e3:.6f}"}
 
-    columns = ("ocm", "scm", "idd", "req") + (("p1", "p2") if arguments.at_phase_ends else ())
-    return report(NAME, arguments.path, columns, measure)
+def columns(arguments):
+    return ("ocm", "scm", "idd", "req") + (("p1", "p2") if arguments.at_phase_ends else ())
+
+
+def figures(waves, arguments):
+    wake_ns, final = wake(waves, arguments.settled, arguments.period, arguments.band, arguments.current_band,
+                          arguments.at_phase_ends)
+    return {"wake_ns": f"{wake_ns:.4f}", "ocm_settled_v": f"{final['ocm']:.6f}",
+            "scm_settled_v": f"{final['scm']:.6f}", "idd_settled_ma": f"{final['idd'] * 1e3:.6f}"}
+
+
+def main(argv=None):
+    arguments = parse(argv)
+    return report(NAME, arguments.path, columns(arguments), lambda waves: figures(waves, arguments))
+
 
 if __name__ == "__main__":
     sys.exit(main())

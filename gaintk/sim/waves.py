@@ -114,6 +114,37 @@ def read(path, names=()):
     return waves
 
 
+def from_columns(path, columns, names=()):
+    """Waves from whole columns, such as the vectors of a raw file, under the same rules as read.
+
+    The columns hold floats, time first, and each of them one value for every time."""
+    columns = {name.lower(): list(values) for name, values in columns.items()}
+    if "time" not in columns:
+        raise WaveError(f"{path}: no time vector (vectors: {' '.join(columns)})")
+    time = columns["time"]
+    for name, values in columns.items():
+        if len(values) != len(time):
+            raise WaveError(f"{path}: {name} holds {len(values)} values and time {len(time)}")
+        if not all(math.isfinite(value) for value in values):
+            raise WaveError(f"{path}: {name} holds a value that is not a finite number")
+
+    # keep the later of two points at the same time, as read does
+    kept = []
+    for i, t in enumerate(time):
+        if kept and t < time[kept[-1]]:
+            raise WaveError(f"{path}: time goes back from {time[kept[-1]]:.9g} to {t:.9g} s")
+        if kept and t == time[kept[-1]]:
+            kept[-1] = i
+        else:
+            kept.append(i)
+    if len(kept) < 2:
+        raise WaveError(f"{path}: time does not increase ({len(kept)} distinct times)")
+    waves = Waves(path, {name: [values[i] for i in kept] for name, values in columns.items()})
+    for name in names:
+        waves[name]
+    return waves
+
+
 class Spectrum(Waves):
     """Columns of an AC analysis, complex where wrdata wrote a vector's real and imaginary parts."""
 

@@ -86,7 +86,7 @@ def weight(waves, count=TRANSFERS):
     return slope, offset, residual
 
 
-def main(argv=None):
+def parse(argv=None):
     parser = argparse.ArgumentParser(prog=f"python3 -m gaintk.sim.{NAME}",
                                      description="Weight Cs/Cf of the integrator's transfers, from weight.txt.")
     parser.add_argument("path", nargs="?", help=f"{NAME}.txt or its folder (default: $SIGNOFF_DIR)")
@@ -97,14 +97,24 @@ def main(argv=None):
         parser.error("--transfers must be 2 or more")
     if not arguments.nominal > 0:
         parser.error("--nominal must be positive")
+    return arguments
 
-    def measure(waves):
-        ratio, offset, residual = weight(waves, arguments.transfers)
-        error = abs(ratio / arguments.nominal - 1) * 100
-        return {"cs_cf": f"{ratio:.6f}", "g1_error_pct": f"{error:.4f}", "offset_mv": f"{offset * 1e3:.4f}",
-                "fit_residual_pct": f"{residual:.4f}"}
 
-    return report(NAME, arguments.path, ("vod", "vid", "vin", "vref", "dp", "p2"), measure)
+def columns(arguments):
+    return ("vod", "vid", "vin", "vref", "dp", "p2")
+
+
+def figures(waves, arguments):
+    ratio, offset, residual = weight(waves, arguments.transfers)
+    error = abs(ratio / arguments.nominal - 1) * 100
+    return {"cs_cf": f"{ratio:.6f}", "g1_error_pct": f"{error:.4f}", "offset_mv": f"{offset * 1e3:.4f}",
+            "fit_residual_pct": f"{residual:.4f}"}
+
+
+def main(argv=None):
+    arguments = parse(argv)
+    return report(NAME, arguments.path, columns(arguments), lambda waves: figures(waves, arguments))
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -84,7 +84,7 @@ supply current stay in their bands. The sequencer releases the summing nodes 176
 after the request in the wake bench, and the common modes now stay in band through that
 release, so the figure can lie before it (118.3 to 150.9 ns at the corners). Until the
 release the integrator integrates nothing, so a user of the block waits for the release as
-well, whose delays are given in the sequencer's timing (see the user guide).
+well, whose delays are given in the user guide page Integrator's sequencer.
 
 ### Predictions
 

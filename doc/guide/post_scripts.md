@@ -1,0 +1,74 @@
+# Post scripts
+
+The integrator's benches write their vectors with `wrdata` after `set wr_vecnames` and
+`set wr_singlescale`, which gives a header of names and one time column. signoff runs a
+post script from the project's root after each run, and the script reads NAME.txt in the
+run's folder `$SIGNOFF_DIR`. You can also name the file or its folder:
+
+```
+python3 -m gaintk.sim.settle RUN_FOLDER --band 0.0008
+python3 -m gaintk.sim.gain RUN_FOLDER/gain.txt --swing 1.0
+```
+
+| script | file and columns | figures |
+|---|---|---|
+| gaintk.sim.settle | settle.txt: time, vod, p2 | settle_ns, step_v |
+| gaintk.sim.gain | gain.txt: time, vod, vid, p1 | dc_gain_db, dc_gain_mid_db, gain_at_vod, gain_low_db, gain_low_at_vod |
+| gaintk.sim.wake | wake.txt: time, ocm, scm, idd, req | wake_ns, ocm_settled_v, scm_settled_v, idd_settled_ma |
+| gaintk.sim.weight | weight.txt: time, vod, vid, top, bot, p2 | cs_cf, g1_error_pct, cs_cf_spread_pct |
+
+The settle script takes the longest high interval of p2 (above half its high level), which
+must last 150 ns. Its rising 50 % point is t0, and the final value is vod at the last sample
+at which p2 is still at 90 % of its high level. settle_ns runs from t0 to the last crossing
+of the band around the final value (0.8 mV each way, `--band` in volts), and it is 0 when vod
+stays inside the band. step_v is the final value less vod at t0.
+
+The gain script samples vod and vid at the last sample of each p1 high interval at 90 % of
+its high level, and takes -dvod/dvid of each pair of consecutive samples. dvod/dvid must be
+negative in every pair. The pairs that overlap -1 V to +1 V (`--swing`) count, and the
+samples must reach both ends. dc_gain_db is the least of them in dB, dc_gain_mid_db is the
+pair nearest vod = 0, and gain_at_vod is the middle vod of the least pair. gain_low_db is
+the pair whose middle lies nearest vod = -1 V (minus `--swing`), and gain_low_at_vod that
+middle.
+
+The wake script times the wake-up from t_req, the 50 % rising point of REQ, which must rise
+exactly once and stay high to the end of the file. ocm and scm are the common modes of the
+outputs and of the summing nodes, and idd is the supply current (VDD plus IBIAS) in A. The
+settled values are the means of ocm, scm and idd over the last 100 ns of the file
+(`--settled` in seconds). The current is judged by its mean over the clock period before
+each time (`--period`, 50 ns), so it is not judged in the first period of the file. A time
+is in band when ocm and scm lie within 10 mV of their settled values (`--band` in volts) and
+the mean current within 5 % of its settled value (`--current-band` in %). wake_ns runs from
+t_req to the point at which the waveforms enter the band for the last time, interpolated
+between samples, and the script names the signal that entered last. It is 0 when the
+waveforms are in band from t_req on. The run fails when the last sample is out of band,
+when the final in-band interval is shorter than the settled time, and when the settled
+current is not positive.
+
+The weight script measures Cs/Cf from each whole high interval of p2 (above half its high
+level). vod and vid are the differential output and summing node, and top and bot the
+differential top and bottom plates of Cs. Sample a is the last sample before p2 rises
+through 50 %, and sample b the last sample at which p2 is still at 90 % of its high level.
+The charge on the summing node and the top plate of Cs is conserved between them, which
+gives
+
+```
+Cs/Cf = [(vid_b - vod_b) - (vid_a - vod_a)] / [(top_a - bot_a) - (top_b - bot_b)]
+```
+
+The OTA's input error cancels because vid enters exactly. The script takes the last 4
+transfers (`--transfers`), and it fails when p2 holds fewer whole intervals or when the step
+across Cs in one of them is under 10 mV. cs_cf is their mean, g1_error_pct its error
+against 0.25 (`--nominal`) in %, and cs_cf_spread_pct the largest less the least transfer
+over the mean in %.
+
+A script exits with status 2 when its file is missing, empty or garbled, or lacks a
+column, and with 1 when the waveform breaks a rule above. The message goes to stderr and
+names the file. wrdata prints nine significant digits unless numdgt is set, and around an
+event of a digital gate ngspice takes far smaller steps than that, so a row that repeats
+the time of the row before it replaces that row. A time that goes back is an error.
+
+gaintk.sim.decks lints a bench deck. It lists the lines that hold `reset`, `alterparam`,
+`setseed` or a seed option, every device probe (`@m.xdut.xm1[gm]`), every probed net inside
+a cell (`v(xdut.x1.n)`) and every probed net that is not on the instance line of the cell
+under test.
