@@ -9,7 +9,7 @@ PRIMS = build/prims
 # the commit that the report is built from, marked when the sources hold changes
 COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- gaintk designs signoff Makefile || echo -dirty)
 
-.PHONY: venv prims integ1 check-prims test bench signoff caps-report luts clean
+.PHONY: venv prims integ1 check-prims test bench bench-draw bench-sim sim-short signoff caps-report luts clean
 
 venv:
 	python3 -m venv .venv
@@ -45,8 +45,18 @@ check-prims:
 test:
 	$(PYTHON) -m pytest -q
 
-bench:
+# the runner's short form, as CI runs it
+sim-short:
+	$(GAINTK) sim integ1 --corners tt,ss --mc 4 --benches pd,weight --datasheet build/integ1/datasheet_short.md
+
+bench: bench-draw bench-sim
+
+bench-draw:
 	$(PYTHON) tests/bench_draw.py
+
+# one bench at tt over 40 samples, by the runner and with one ngspice process per sample
+bench-sim:
+	$(PYTHON) tests/bench_runner.py
 
 signoff:
 	signoff run signoff/prims.toml

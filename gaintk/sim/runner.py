@@ -5,6 +5,7 @@ import dataclasses
 import importlib
 import io
 import math
+import multiprocessing
 import os
 import re
 import shlex
@@ -12,7 +13,6 @@ import subprocess
 import sys
 import time
 import tomllib
-import multiprocessing
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -37,14 +37,16 @@ NOMINAL = "nominal"
 SAMPLE_TIMEOUT = 1800
 LOAD_TIMEOUT = 300
 
+# An ngspice error voids a sample. A warning does not, such as the one that a failed gmin
+# stepping leaves before source stepping finds the operating point.
+COMPLAINT = re.compile(r"\berror\b|fatal|abort|timestep too small|singular matrix|not available|no such vector", re.I)
+
 # the longest benches first, so that the last workers do not wait on one long share
 ORDER = ("gain", "supply", "wake", "settle", "stability", "weight", "gain_ac", "pd")
 
 BEGIN = "@@begin"
 END = "@@end"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
-COMPLAINT = re.compile(r"\berror\b|fatal|abort|timestep too small|singular matrix|not available|"
-                       r"no such vector|failed", re.I)
 TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (\S+)", re.M)
 
 
@@ -74,6 +76,7 @@ class Task:
     folder: str
     netlist: str
     root: str = str(ROOT)
+    required: tuple = ()    # figures that the rows read from the bench
 
     @property
     def labels(self):
@@ -189,23 +192,31 @@ def shares(samples, count):
     return [share for share in found if share]
 
 
-def plan(chosen_benches, chosen_corners, mc, seed, jobs, folder, netlist, bench_overrides=None, split=None):
+def plan(chosen_benches, chosen_corners, mc, seed, jobs, folder, netlist, bench_overrides=None, split=None,
+         figures=()):
     """Every task of a run: the nominal run and the shares of the samples, for each bench and corner.
 
-    Each deck bench's share runs in one ngspice process, so the kit is loaded once for it."""
+    Each deck bench's share runs in one ngspice process, so the kit is loaded once for it. figures
+    names the figures, as BENCH.NAME, that each run of its bench must give."""
     bench_overrides = bench_overrides or {}
+    required = {}
+    for figure in figures:
+        bench, _, name = figure.partition(".")
+        required.setdefault(bench, []).append(name.lower())
+    # a share for each worker at most, because every share loads the kit again
     pairs = len(chosen_benches) * len(chosen_corners)
-    split = split or max(1, math.ceil(4 * jobs / max(pairs, 1)))
+    split = split or max(1, math.ceil(jobs / max(pairs, 1)))
     rank = {name: i for i, name in enumerate(ORDER)}
     tasks = []
     for bench in sorted(chosen_benches, key=lambda b: rank.get(b.name, len(ORDER))):
         for corner in chosen_corners:
             at = dataclasses.replace(corner, **bench_overrides.get(bench.name, {}))
+            needed = tuple(required.get(bench.name, ()))
             tasks.append(Task(bench, at, (), seed, str(Path(folder) / f"{corner.name}_{bench.name}_{NOMINAL}"),
-                              str(netlist)))
+                              str(netlist), required=needed))
             for share in (shares(mc, split) if mc else []):
                 name = f"{corner.name}_{bench.name}_{share[0]}-{share[-1]}"
-                tasks.append(Task(bench, at, share, seed, str(Path(folder) / name), str(netlist)))
+                tasks.append(Task(bench, at, share, seed, str(Path(folder) / name), str(netlist), required=needed))
     return tasks
 
 
@@ -295,8 +306,6 @@ def compose(task):
         raise RunnerError(f"{path}: {vdd} definitions of .param vdd, not one")
     if analyses != 1:
         raise RunnerError(f"{path}: {analyses} analyses in the control block, not one")
-    if not printed and not written:
-        raise RunnerError(f"{path}: the control block prints no figure and writes no vectors")
 
     # every sample in turn: seed, redraw, simulate, measure, free the plots
     body = [".control"]
@@ -333,8 +342,11 @@ def sections(text):
     return found
 
 
-def printed_figures(lines, names, temperature):
-    """The figures that the deck printed in one sample, or the reason that the sample failed."""
+def printed_figures(lines, names, temperature, read=()):
+    """The figures that the deck printed in one sample, or the reason that the sample failed.
+
+    Every name must be printed. A name of read may be printed, and a line that gives it must
+    hold a number."""
     for line in lines:
         if COMPLAINT.search(line):
             return None, f"ngspice reported: {line.strip()}"
@@ -346,15 +358,34 @@ def printed_figures(lines, names, temperature):
     figures = {}
     for line in lines:
         match = FIGURE.match(line)
-        if not match or match[1].lower() not in names:
+        if not match or match[1].lower() not in (*names, *read):
             continue
-        value = match[2]
-        if not waves.is_number(value):
+        value = figure_value(match[2])
+        if value is None:
             return None, f"unparsed line: {line.strip()}"
-        figures[match[1].lower()] = float(value)
+        figures[match[1].lower()] = value
     missing = [name for name in names if name not in figures]
     if missing:
         return None, f"no figure {', '.join(missing)} in the log"
+    return figures, ""
+
+
+def figure_value(text):
+    """The number of a printed figure, which meas follows with its window (from= 1e-07 to= 2e-07), or None."""
+    words = text.split(None, 1)
+    if not words or not waves.is_number(words[0]):
+        return None
+    rest = words[1] if len(words) > 1 else ""
+    if rest and not re.fullmatch(r"(?:\w+=\s*\S+\s*)+", rest):
+        return None
+    return float(words[0])
+
+
+def complete(figures, required):
+    """The figures, or None and the reason, when a figure that a row reads is missing."""
+    missing = [name for name in required if name not in figures]
+    if missing:
+        return None, f"no figure {', '.join(missing)}, which a row reads"
     return figures, ""
 
 
@@ -446,14 +477,16 @@ def deck_task(task, folder, start):
     text = log.read_text(errors="replace") if log.is_file() else ""
     found = sections(text)
 
+    # a process that ends badly voids every sample that it ran
+    if note:
+        return [failed(task, label, f"{note}, see {log}", start) for label in task.labels]
     results = []
     for label in task.labels:
         lines = found.get(label)
         if lines is None:
-            reason = note or "ngspice stopped before the sample's end"
-            results.append(failed(task, label, f"{reason}, see {log}", start))
+            results.append(failed(task, label, f"ngspice stopped before the sample's end, see {log}", start))
             continue
-        figures, reason = printed_figures(lines, printed, task.corner.temp)
+        figures, reason = printed_figures(lines, printed, task.corner.temp, task.required)
         if figures is not None and task.bench.post:
             try:
                 more, said = post_figures(task.bench, folder, label, written)
@@ -461,6 +494,10 @@ def deck_task(task, folder, start):
                 (folder / f"post_{label}.log").write_text(said)
             except (waves.WaveError, waves.PhaseError) as error:
                 figures, reason = None, f"post script: {error}"
+        if figures is not None:
+            figures, reason = complete(figures, task.required)
+        if figures == {}:
+            figures, reason = None, "the deck printed no figure"
         if figures is None:
             results.append(failed(task, label, f"{reason} ({log})", start))
             continue
@@ -517,6 +554,8 @@ def command_task(task, folder):
             figures[match[1].lower()] = float(match[2])
         if not reason and not figures:
             reason = "the command printed no figure"
+        if not reason:
+            figures, reason = complete(figures, task.required)
         if reason:
             results.append(failed(task, label, f"{reason} ({run / 'command.log'})", start))
             continue

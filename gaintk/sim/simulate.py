@@ -85,10 +85,11 @@ def commit(root=runner.ROOT):
     """The commit of the tree, marked when the sources hold changes."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
-        clean = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "gaintk", "designs", "signoff"], cwd=root)
+        if head.returncode:
+            return "unversioned"
+        clean = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "gaintk", "designs", "signoff"], cwd=root,
+                               capture_output=True)
     except FileNotFoundError:
-        return "unversioned"
-    if head.returncode:
         return "unversioned"
     return head.stdout.strip() + ("" if clean.returncode == 0 else "-dirty")
 
@@ -123,8 +124,9 @@ def simulate(choice, command, output=None, runs=None, executor=None, echo=print,
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     overrides = runner.overrides(root)
+    figures = [row.figure for row in datasheet.spec_rows(root)]
     tasks = runner.plan(choice.benches, choice.corners, choice.mc, choice.seed, choice.jobs, folder / "work",
-                        choice.netlist, overrides)
+                        choice.netlist, overrides, figures=figures)
     echo(f"sim: {len(choice.benches)} benches at {len(choice.corners)} corners, nominal and {choice.mc} samples, "
          f"{len(tasks)} tasks on {choice.jobs if executor is None else 'the given'} workers, in {folder}")
 

@@ -129,63 +129,14 @@ and the exit status are signoff's own. It adds, filters and judges nothing.
 
 ## Simulation runner
 
-The runner in gaintk/sim/runner.py splits a run into tasks. A task is one bench at one
-corner, either the nominal run or a share of the mismatch samples, and it runs in a
-folder of its own under build/integ1/sim/RUN/work. A deck bench's task is one ngspice
-process on one thread, which loads the kit once for its corner and then runs each sample
-k of its share with `setseed S_k` and `reset`. S_k depends on the seed and k alone, so a
-sample gives the same figures whichever task runs it. The deck may not set a seed itself.
-A command bench (gain_ac and stability) runs its own ngspice processes, so the runner
-starts it once for each sample, as signoff does, with `.option seed=S_k` in the header
-that it includes. The mismatch of its sample k is therefore a different draw from that
-of a deck bench's sample k.
-
-These spicelib classes are used:
-
-| class | use |
-|---|---|
-| `NGspiceSimulator` | runs each task's deck in batch mode, with `-D ngbehavior=hsa` and a time-out |
-| `RawRead` | reads the raw file that each sample's `write` leaves, for the post scripts and the plots |
-
-spicelib's `SpiceEditor` is not used. It reads every `.include` that it can find into the
-deck it writes back, and it stops with `UnrecognizedSyntaxError` on the clock generator's
-XSPICE elements (`Areceive [CK BIT] [clock bit] receiver`). The runner therefore rewrites
-the decks line by line. The kit's `.lib` line becomes the corner's model files, the
-`.param vdd` line takes the corner's VDD, and each `wrdata` becomes a `write` of the same
-vectors to a raw file for each sample.
-
-The corners are composed from the kit's own files under
-`$PDK_ROOT/sky130A/libs.tech/combined`, with the VDD and temperature of the locked corner
-table:
-
-| corner | fet | res and cap | VDD (V) | T (C) |
-|---|---|---|---|---|
-| tt | parameters_fet_tt | nom, typical | 1.80 | 27 |
-| ss | parameters_fet_ss | high | 1.71 | 85 |
-| ff | parameters_fet_ff | low | 1.89 | -40 |
-| sf | parameters_fet_sf | nom, typical | 1.80 | 27 |
-| fs | parameters_fet_fs | nom, typical | 1.80 | 27 |
-| ss_cold (`--crossings`) | parameters_fet_ss | high | 1.71 | -40 |
-| ff_hot_low (`--crossings`) | parameters_fet_ff | low | 1.71 | 85 |
-| ss_low_rc (`--crossings`) | parameters_fet_ss | low | 1.71 | 85 |
-| ff_high_rc (`--crossings`) | parameters_fet_ff | high | 1.89 | -40 |
-
-The pd bench runs at 27 C at every corner, because its row is defined there. A task that
-cannot run, an ngspice error, a missing figure or a line that prints a figure with no
-number fails its sample. The failure is printed, kept as a line with its reason in
-results.csv and listed in the datasheet, and the command then exits with 1. A bad value of
-an option exits with 2 before anything is written.
-
-results.csv holds a line for each corner, sample, bench and figure. It is written whole
-through a temporary file, beside run.toml, which names the command, the commit, the seed,
-the corners and the benches. The nominal runs keep their raw files for the plots, and the
-samples' raw files are deleted once measured.
-
-The default executor is a pool of `--jobs` processes. Each worker must be a process of
-its own, because the post scripts print as they measure and their output is taken aside.
-`--dask ADDRESS` sends the tasks to a `dask.distributed` scheduler through
-`Client.get_executor()`. Its workers must import this tree's gaintk, see the same
-`$PDK_ROOT` and write to the same build folder.
+`gaintk sim` splits a run into tasks, one bench at one corner for the nominal run or a
+share of the mismatch samples, and runs each task as one ngspice process on one thread
+that loads the kit once. Each sample is drawn by `setseed` and `reset` from a seed that
+depends on the run's seed and the sample's number alone. spicelib's `NGspiceSimulator`
+runs the decks and its `RawRead` reads the waveforms. The results go to
+build/integ1/sim/RUN/results.csv and the figures to designs/integ1/datasheet.md. The user
+guide page [Simulation runner](doc/guide/runner.md) describes the corners, the files, the
+failures and the benchmark.
 
 ## User guide
 
@@ -199,9 +150,11 @@ The user guide has a page for each part of the kit:
 - [Post scripts](doc/guide/post_scripts.md) describes the scripts that read the benches' waveforms and print their figures.
 - [Sizing from gm/ID tables](doc/guide/sizing.md) describes how the tables are built and how a device is looked up in them.
 - [First integrator](doc/guide/integrator.md) describes the integrator, its benches, the AC gain bench, the loops' stability and the device voltages.
+- [Simulation runner](doc/guide/runner.md) describes how `gaintk sim` runs the benches over corners and mismatch and writes the datasheet.
 
 The figures of the runs are in these reports:
 
+- [integ1 datasheet](designs/integ1/datasheet.md) gives every row at every corner and over 40 mismatch samples, written by `gaintk sim`.
 - [First integrator on the schematic](doc/integ1_schematic.md) gives the integrator's figures at every corner, in mismatch samples and across its devices.
 - [Corner crossings of the first integrator](doc/integ1_crossings.md) gives every bench's figures at the four crossings.
 - [Attempts at dc_gain](doc/attempts/dc_gain.md) gives the plain and the gain-boosted folded cascode that were tried for the gain row.
