@@ -162,7 +162,11 @@ claimed for it until that step exists.
      - Every figure of a bench comes from one analysis with no ``reset`` or
        ``alterparam``.
      - tests/test_decks.py runs the deck lint on every bench of the configurations,
-       which refuses ``reset``, ``alterparam``, ``setseed`` and a seed option. step 3: the four other benches (not built yet)
+       which refuses ``reset``, ``alterparam``, ``setseed`` and a seed option. ``gaintk
+       sim`` refuses such a deck too, and draws sample k itself with ``setseed S_k`` and
+       ``reset`` ahead of the bench's one analysis. tests/test_runner.py shows that four
+       samples of the pd bench differ, and that each gives the same figure whether the
+       samples run in one, two or four processes.
    * - R10
      - Only the lock can mark a row out of reach.
      - A project row with the locked row's name is refused ("needs a name of its own"),
@@ -239,9 +243,10 @@ carry it until the part is built.
        integrator release are published in the datasheet.
      - The sequencer starts on REQ, and the user guide page Integrator's sequencer gives
        the order and delays of IBON, EN, ENB, PRE and HOLD, which
-       tests/test_sequencer.py holds against a hand calculation. ``gaintk.sim.wake`` times
-       the wake-up from REQ's edge. The wake bench raises REQ at 25 ns with IBIAS off
-       until then.
+       tests/test_sequencer.py holds against a hand calculation. The integrator's
+       datasheet, written by ``gaintk sim``, gives the order and the two release delays in
+       its section Power-up order. ``gaintk.sim.wake`` times the wake-up from REQ's edge.
+       The wake bench raises REQ at 25 ns with IBIAS off until then.
    * - S5
      - The layout check refused hierarchy.
      - The clean example pair placed as an R0, R90 or mirrored instance in a wrapper cell

@@ -375,3 +375,82 @@ def test_a_warning_is_not_an_error():
     assert runner.printed_figures(lines, ["ipd_ua"], 27) == ({"ipd_ua": 1e-3}, "")
     figures, reason = runner.printed_figures(lines + ["Error: tran simulation(s) aborted"], ["ipd_ua"], 27)
     assert figures is None and "ngspice reported" in reason
+
+
+# raw files and plots from a small deck of ideal sources, with no kit
+
+def staircase(levels, period, edge=1e-9):
+    points = []
+    for k, level in enumerate(levels):
+        points += [f"{k * period + (edge if k else 0):.6g} {level:.9g}", f"{(k + 1) * period:.6g} {level:.9g}"]
+    return " ".join(points)
+
+
+def synthetic_run(folder):
+    """Nominal raw files of the gain and settle benches at tt, as the runner leaves them."""
+    levels = [-1.05 + 0.1 * k for k in range(22)]
+    deck = f"""* synthetic gain and settle waves
+VOD OD 0 PWL({staircase(levels, 50e-9)})
+VP1 P1 0 PULSE(0 1.8 1n 0.1n 0.1n 24.8n 50n)
+VP2 P2 0 PWL(0 0 100n 0 100.1n 1.8 320n 1.8 320.1n 0)
+BSET ST 0 V = time < 100.05n ? 0 : 0.8 * (1 - exp(-(time - 100.05n) / 2n))
+BDD DD 0 V = 1
+RDD DD 0 1k
+.control
+tran 0.1n 1100n
+let vod = v(od)
+let vid = -v(od) / 1e4
+let p1 = v(p1)
+write gain_nominal.raw vod vid p1
+let vod = v(st)
+let p2 = v(p2)
+let idd = -i(bdd)
+write settle_nominal.raw vod p2 idd
+quit
+.endc
+.end
+"""
+    work = folder / "work"
+    work.mkdir(parents=True)
+    (work / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    for bench in ("gain", "settle"):
+        (work / f"tt_{bench}_{NOMINAL}").mkdir()
+        shutil.move(work / f"{bench}_{NOMINAL}.raw", work / f"tt_{bench}_{NOMINAL}" / f"{bench}_{NOMINAL}.raw")
+    return folder
+
+
+def test_a_raw_file_gives_vectors_under_their_own_v_or_i_names(tmp_path):
+    folder = synthetic_run(tmp_path)
+    found = runner.read_raw(folder / "work" / f"tt_settle_{NOMINAL}" / f"settle_{NOMINAL}.raw", ("vod", "p2", "idd"))
+    assert len(found["time"]) == len(found["p2"]) > 100
+    assert max(found["p2"]) == pytest.approx(1.8)
+    assert found["idd"][-1] == pytest.approx(1e-3, rel=1e-6)
+    with pytest.raises(runner.waves.WaveError, match="no vector vid"):
+        runner.read_raw(folder / "work" / f"tt_settle_{NOMINAL}" / f"settle_{NOMINAL}.raw", ("vid",))
+
+
+def test_a_missing_or_garbled_raw_file_fails(tmp_path):
+    with pytest.raises(runner.waves.WaveError, match="no such file"):
+        runner.read_raw(tmp_path / "gain_nominal.raw", ("vod",))
+    (tmp_path / "gain_nominal.raw").write_text("Title: not a raw file\n")
+    with pytest.raises(runner.waves.WaveError, match="cannot read"):
+        runner.read_raw(tmp_path / "gain_nominal.raw", ("vod",))
+
+
+def test_the_gain_and_settling_plots_are_drawn_from_the_nominal_runs(tmp_path):
+    folder = synthetic_run(tmp_path / "run")
+    rows = datasheet.spec_rows()
+    drawn, skipped = datasheet.plots(folder, run_file(benches=["gain", "settle"]), {}, rows, tmp_path)
+    assert set(drawn) == {"gain", "settle"} and "samples" in skipped
+    for name in drawn.values():
+        assert (tmp_path / name).stat().st_size > 5000
+    (folder / "work" / f"tt_gain_{NOMINAL}" / f"gain_{NOMINAL}.raw").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="gain plot"):
+        datasheet.plots(folder, run_file(benches=["gain", "settle"]), {}, rows, tmp_path)
+
+
+def test_gaintk_signoff_needs_a_configuration_of_that_name(tmp_path):
+    result = gaintk("signoff", "nokit", cwd=ROOT)
+    assert result.returncode == 2 and "no signoff/nokit.toml" in result.stderr

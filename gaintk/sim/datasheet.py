@@ -101,7 +101,17 @@ def nominal_waves(folder, corner, bench, stem, names):
     return runner.read_raw(path, names)
 
 
-def plot_gain(folder, corners, path):
+def finish(figure, axes, path, xlabel, ylabel, title):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.legend(fontsize=7, ncol=3)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    save(figure, path)
+
+
+def plot_gain(folder, corners, path, limit):
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=90)
     for corner in corners:
@@ -115,19 +125,14 @@ def plot_gain(folder, corners, path):
         floor = [pair for pair in pairs if not pair.resolved]
         axes.plot([pair.middle for pair in floor], [pair.db for pair in floor], linestyle="none", marker="x",
                   color=line.get_color())
-    axes.axhline(60, color="black", linewidth=0.8, linestyle="--")
+    axes.axhline(limit, color="black", linewidth=0.8, linestyle="--")
     axes.text(0.01, 0.02, f"x: vid step under {gain.RESOLUTION_V * 1e6:g} uV, the bench's floor",
               transform=axes.transAxes, fontsize=7)
-    axes.set_xlabel("differential output (V)")
-    axes.set_ylabel("incremental gain (dB)")
-    axes.set_title("Incremental gain over the output swing, nominal runs")
-    axes.legend(fontsize=7, ncol=3)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    save(figure, path)
+    finish(figure, axes, path, "differential output (V)", "incremental gain (dB)",
+           "Incremental gain over the output swing, nominal runs")
 
 
-def plot_settle(folder, corners, path):
+def plot_settle(folder, corners, path, limit):
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=90)
     for corner in corners:
@@ -139,15 +144,10 @@ def plot_settle(folder, corners, path):
                   label=corner)
     for edge in (settle.BAND_V, -settle.BAND_V):
         axes.axhline(edge * 1e3, color="black", linewidth=0.8, linestyle="--")
-    axes.axvline(20, color="grey", linewidth=0.8, linestyle=":")
+    axes.axvline(limit, color="grey", linewidth=0.8, linestyle=":")
     axes.set_ylim(-6, 6)
-    axes.set_xlabel("time from the integration phase's edge (ns)")
-    axes.set_ylabel("vod less its final value (mV)")
-    axes.set_title("Settling of a 0.8 V step, band of 0.8 mV, nominal runs")
-    axes.legend(fontsize=7, ncol=3)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    save(figure, path)
+    finish(figure, axes, path, "time from the integration phase's edge (ns)", "vod less its final value (mV)",
+           f"Settling of a 0.8 V step, band of {settle.BAND_V * 1e3:g} mV, nominal runs")
 
 
 def plot_samples(spreads_by_row, path):
@@ -188,12 +188,16 @@ def plots(folder, run, found, rows, output):
     matplotlib.use("Agg")
     drawn, skipped = {}, {}
     corners = run["corners"]
-    for name, bench, draw in (("gain", "gain", plot_gain), ("settle", "settle", plot_settle)):
+    limits = {row.name: row for row in rows}
+    for name, bench, draw, limit in (("gain", "gain", plot_gain, limits.get("dc_gain")),
+                                     ("settle", "settle", plot_settle, limits.get("settling"))):
         if bench not in run["benches"]:
             skipped[name] = f"the run holds no {bench} bench"
             continue
+        if limit is None:
+            raise DatasheetError(f"the {name} plot needs the row of its limit, and the limits file has none")
         try:
-            draw(folder, corners, output / PLOTS[name])
+            draw(folder, corners, output / PLOTS[name], limit.least if limit.least is not None else limit.most)
         except (waves.WaveError, waves.PhaseError) as error:
             raise DatasheetError(f"the {name} plot cannot be drawn: {error}") from None
         drawn[name] = PLOTS[name]
@@ -253,8 +257,9 @@ def render(found_results, run, root=runner.ROOT, drawn=None, skipped=None, resul
              f"commit {run['commit']}, on the {run['netlist']} netlist. Rerun the command, or "
              f"`gaintk report datasheet {shown(results_path, root)}`, rather than editing it.", "",
              f"The first integrator of the 2-1-1 cascade was simulated at {len(corners)} corners with "
-             f"{samples} at each. Every bench ran on one ngspice thread. A sample's mismatch is drawn by "
-             "`setseed` and `reset` in a process that loaded the kit once.", "",
+             f"{samples} at each. Every bench ran on one ngspice thread. A deck bench's sample is drawn by "
+             "`setseed` and `reset` in a process that loaded the kit once, and a command bench's sample by "
+             "`.option seed` in each of its own runs.", "",
              "## Pins", "", "| pin | use |", "|---|---|"]
     lines += [f"| {pin} | {PIN_USES[pin]} |" for pin in integ1.PINS]
     lines += ["", "## Design point", "", "The committed design point gives these devices.", ""]
@@ -283,7 +288,7 @@ def render(found_results, run, root=runner.ROOT, drawn=None, skipped=None, resul
     for row in rows:
         found[row.name] = results.spreads(found_results, row, corners)
         kind = "stretch row" if row.stretch else "row"
-        lines += [f"### {row.name}", "", f"{row.figure}, {kind} limit {row.limit()}", ""]
+        lines += [f"### {row.name}", "", f"{row.figure}, {kind} limit {row.limit()}, from run {run['name']}", ""]
         lines += row_table(row, found[row.name], predictions) + [""]
 
     failures = sorted((result for result in found_results if result.failure),

@@ -1,7 +1,9 @@
 # Bench deck lint
 
+import os
 import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 FORBIDDEN = [
     re.compile(r"^(reset|alterparam|setseed)\b", re.I),
@@ -12,6 +14,9 @@ VOLTAGE = re.compile(r"(?<![\w.@])v(?:m|p|r|i|db)?\(", re.I)
 DEVICE = re.compile(r"@([^\s\[\]()=,]+)\s*\[\s*(\w+)\s*\]")
 PROBE_CARDS = (".meas", ".measure", ".ic", ".save", ".print", ".plot", ".probe", ".four")
 GROUND = "0"
+ROOT = Path(__file__).resolve().parents[2]
+KIT_LIBRARY = "sky130.lib.spice"
+VDD = re.compile(r"(?<![\w.])(vdd\s*=\s*)(\{[^}]*\}|[^\s{}]+)", re.I)
 
 
 class DeckError(ValueError):
@@ -155,3 +160,42 @@ def problems(text, cell):
         elif pins and net not in pins and net not in stimuli:
             found.append(f"net {net} is not on the instance line of {cell}")
     return found
+
+
+# a bench at a corner
+
+def include_path(argument, folder):
+    """An .include argument as a path, with $ROOT the project's root and relative paths taken from folder."""
+    name = argument.strip("'\"")
+    name = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), name)
+    name = os.path.expandvars(name)
+    path = Path(name)
+    return (path if path.is_absolute() else folder / path).resolve()
+
+
+def at_corner(text, word, code, where, corner, model_lines, folder, swap=None):
+    """The lines that stand for one top-level line of a bench at a corner, with the number of kit
+    libraries and of vdd parameters that the line held.
+
+    The kit's .lib becomes the corner's model lines and temperature, the deck's own .temp goes,
+    an .include takes an absolute path (or its swap), and .param vdd takes the corner's VDD."""
+    if word == ".lib":
+        words = code.split()
+        if len(words) != 3 or Path(words[1].strip("'\"")).name != KIT_LIBRARY:
+            raise DeckError(f"{where}: a library other than the kit's: {code}")
+        return list(model_lines) + [f".temp {corner.temp:g}"], 1, 0
+    if word == ".temp":
+        return [], 0, 0
+    if word in (".include", ".inc"):
+        words = code.split()
+        if len(words) != 2:
+            raise DeckError(f"{where}: an .include that cannot be read: {code}")
+        path = include_path(words[1], folder)
+        path = (swap or {}).get(path, path)
+        if not Path(path).is_file():
+            raise DeckError(f"{where}: no such file {path}")
+        return [f"{words[0]} {path}"], 0, 0
+    if word == ".param":
+        text, count = VDD.subn(lambda m: f"{m[1]}{corner.vdd:g}", text)
+        return [text], 0, count
+    return [text], 0, 0

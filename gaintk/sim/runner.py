@@ -237,6 +237,8 @@ def compose(task):
         number, line = banned[0]
         raise RunnerError(f"{path}:{number}: the runner sets the seeds, and the deck may not: {line}")
 
+    model = sky130.corner_lines(task.corner, mismatch=bool(task.samples))
+    swap = {(Path(task.root) / SCHEMATIC).resolve(): Path(task.netlist)}
     head, control, printed, written = [], [], [], []
     inside = depth = 0
     kit = vdd = analyses = 0
@@ -271,31 +273,16 @@ def compose(task):
             depth += 1
         elif word == ".ends":
             depth -= 1
-        elif depth == 0 and word == ".lib":
-            words = code.split()
-            if len(words) != 3 or Path(words[1].strip("'\"")).name != "sky130.lib.spice":
-                raise RunnerError(f"{path}:{number}: a library other than the kit's: {code}")
-            kit += 1
-            head += sky130.corner_lines(task.corner, mismatch=bool(task.samples))
-            head.append(f".temp {task.corner.temp:g}")
+        elif depth == 0 and word != ".end":
+            try:
+                lines, found_kit, found_vdd = decks.at_corner(text, word, code, f"{path}:{number}", task.corner,
+                                                              model, path.parent, swap)
+            except decks.DeckError as error:
+                raise RunnerError(str(error)) from None
+            kit += found_kit
+            vdd += found_vdd
+            head += lines
             continue
-        elif depth == 0 and word == ".temp":
-            continue
-        elif depth == 0 and word in (".include", ".inc"):
-            words = code.split()
-            if len(words) != 2:
-                raise RunnerError(f"{path}:{number}: an .include that cannot be read: {code}")
-            included = (path.parent / words[1].strip("'\"")).resolve()
-            if included == (Path(task.root) / SCHEMATIC).resolve():
-                included = Path(task.netlist)
-            if not included.is_file():
-                raise RunnerError(f"{path}:{number}: no such file {included}")
-            head.append(f".include {included}")
-            continue
-        elif depth == 0 and word == ".param":
-            text, count = re.subn(r"(?<![\w.])(vdd\s*=\s*)(\{[^}]*\}|[^\s{}]+)",
-                                  lambda m: f"{m[1]}{task.corner.vdd:g}", text, flags=re.I)
-            vdd += count
         elif depth == 0 and word == ".end":
             continue
         head.append(text)

@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from gaintk.pdk import sky130
+from gaintk.sim.decks import DeckError, at_corner, include_path
 from gaintk.sim.decks import lines as logical_lines
 from gaintk.sizing.sweep import SPICEINIT
 
@@ -121,15 +122,6 @@ def split_instance(line, path):
     if not all(re.fullmatch(r"[^\s{}()'\"=,]+", word) for word in plain):
         raise NetlistError(f"{path}:{line.number}: a net or cell that cannot be read: {line.text}")
     return plain[0], plain[1:-1], plain[-1]
-
-
-def include_path(argument, folder):
-    """An .include argument as a path, with $ROOT the project's root and relative paths taken from folder."""
-    name = argument.strip("'\"")
-    name = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), name)
-    name = os.path.expandvars(name)
-    path = Path(name)
-    return (path if path.is_absolute() else folder / path).resolve()
 
 
 def read_file(path, cells, top, seen):
@@ -380,29 +372,16 @@ def prepare(deck, chosen, nets, model_lines):
             depth += 1
         elif word == ".ends":
             depth -= 1
-        elif depth == 0 and word == ".lib":
-            words = code.split()
-            if len(words) != 3 or Path(words[1].strip("'\"")).name != "sky130.lib.spice":
-                raise VoltageError(f"{deck}:{number}: a library other than the kit's: {code}")
-            kit_lines += 1
-            out += model_lines
-            out.append(f".temp {chosen.temp:g}")
+        elif depth == 0:
+            try:
+                found, kit, vdd = at_corner(text, word, code, f"{deck}:{number}", chosen, model_lines,
+                                            deck.resolve().parent)
+            except DeckError as error:
+                raise VoltageError(str(error)) from None
+            kit_lines += kit
+            vdd_lines += vdd
+            out += found
             continue
-        elif depth == 0 and word == ".temp":
-            continue
-        elif depth == 0 and word in (".include", ".inc"):
-            words = code.split()
-            if len(words) != 2:
-                raise VoltageError(f"{deck}:{number}: an .include that cannot be read: {code}")
-            path = include_path(words[1], deck.resolve().parent)
-            if not path.is_file():
-                raise VoltageError(f"{deck}:{number}: no such file {path}")
-            out.append(f"{words[0]} {path}")
-            continue
-        elif depth == 0 and word == ".param":
-            text, count = re.subn(r"(?<![\w.])(vdd\s*=\s*)(\{[^}]*\}|[^\s{}]+)",
-                                  lambda m: f"{m[1]}{chosen.vdd:g}", text, flags=re.I)
-            vdd_lines += count
         out.append(text)
 
     # refuse a deck that is not in the benches' form
