@@ -14,8 +14,13 @@ python3 -m gaintk.sim.gain RUN_FOLDER/gain.txt --swing 1.0
 |---|---|---|
 | gaintk.sim.settle | settle.txt: time, vod, p2 | settle_ns, step_v |
 | gaintk.sim.gain | gain.txt: time, vod, vid, p1 | dc_gain_db, dc_gain_mid_db, gain_at_vod, gain_low_db, gain_low_at_vod |
-| gaintk.sim.wake | wake.txt: time, ocm, scm, idd, req | wake_ns, ocm_settled_v, scm_settled_v, idd_settled_ma |
-| gaintk.sim.weight | weight.txt: time, vod, vid, top, bot, p2 | cs_cf, g1_error_pct, cs_cf_spread_pct |
+| gaintk.sim.wake | wake.txt: time, ocm, scm, idd, req, and p1 and p2 with `--at-phase-ends` | wake_ns, ocm_settled_v, scm_settled_v, idd_settled_ma |
+| gaintk.sim.weight | weight.txt: time, vod, vid, vin, vref, dp, p2 | cs_cf, g1_error_pct, offset_mv, fit_residual_pct |
+
+Each script also gives three functions, through which `gaintk sim` measures the raw file
+of a sample without a process of its own: `parse(options)` reads the options as the
+command line does, `columns(arguments)` names the vectors that it reads, and
+`figures(waves, arguments)` returns the figures that the script prints.
 
 The settle script takes the longest high interval of p2 (above half its high level), which
 must last 150 ns. Its rising 50 % point is t0, and the final value is vod at the last sample
@@ -36,7 +41,7 @@ exactly once and stay high to the end of the file. ocm and scm are the common mo
 outputs and of the summing nodes, and idd is the supply current (VDD plus IBIAS) in A. The
 settled values are the means of ocm, scm and idd over the last 100 ns of the file
 (`--settled` in seconds). The current is judged by its mean over the clock period before
-each time (`--period`, 50 ns), so it is not judged in the first period of the file. A time
+each time (`--period`, 50 ns), so it is not judged in the first period of the file. With `--at-phase-ends`, which the wake bench uses, ocm and scm are judged at the end of each phase of p1 and p2 and held in between, because the clock edges kick them by tens of mV for a few ns. A time
 is in band when ocm and scm lie within 10 mV of their settled values (`--band` in volts) and
 the mean current within 5 % of its settled value (`--current-band` in %). wake_ns runs from
 t_req to the point at which the waveforms enter the band for the last time, interpolated
@@ -46,21 +51,25 @@ when the final in-band interval is shorter than the settled time, and when the s
 current is not positive.
 
 The weight script measures Cs/Cf from each whole high interval of p2 (above half its high
-level). vod and vid are the differential output and summing node, and top and bot the
-differential top and bottom plates of Cs. Sample a is the last sample before p2 rises
-through 50 %, and sample b the last sample at which p2 is still at 90 % of its high level.
-The charge on the summing node and the top plate of Cs is conserved between them, which
-gives
+level). vod and vid are the differential output and summing node, vin the differential
+input, vref the differential reference and dp the phase that selects the reference's sign.
+Sample a is the last sample before p2 rises through 50 %, and sample b the last sample at
+which p2 is still at 90 % of its high level. Cs is taken to hold vin against VCM at a and the
+selected reference against the summing nodes at b, and the charge on the summing node and
+the top plate of Cs is conserved between them:
 
 ```
-Cs/Cf = [(vid_b - vod_b) - (vid_a - vod_a)] / [(top_a - bot_a) - (top_b - bot_b)]
+(vid_b - vod_b) - (vid_a - vod_a) = Cs/Cf x [(0 - vin_a) - (vid_b - vref_b)] + offset
 ```
 
-The OTA's input error cancels because vid enters exactly. The script takes the last 4
-transfers (`--transfers`), and it fails when p2 holds fewer whole intervals or when the step
-across Cs in one of them is under 10 mV. cs_cf is their mean, g1_error_pct its error
-against 0.25 (`--nominal`) in %, and cs_cf_spread_pct the largest less the least transfer
-over the mean in %.
+where vref_b takes the sign of dp. The OTA's input error cancels because vid enters exactly,
+and incomplete sampling or settling of the plates shows as a weight error. The script fits
+a straight line over the last 4 transfers (`--transfers`), so that the switches' fixed charge
+falls into the offset. It fails when p2 holds fewer whole intervals, when the step across Cs
+in one of them is under 10 mV, or when the steps are too alike to separate the weight from
+the offset. cs_cf is the slope, g1_error_pct its error against 0.25 (`--nominal`) in %,
+offset_mv the offset on Cf in mV and fit_residual_pct the largest residual of the fit over
+the largest charge in %.
 
 A script exits with status 2 when its file is missing, empty or garbled, or lacks a
 column, and with 1 when the waveform breaks a rule above. The message goes to stderr and
