@@ -48,6 +48,12 @@ def test_plan_runs_the_nominal_and_each_share_in_folders_of_their_own(tmp_path):
     assert {t.required for t in tasks if t.bench.name == "pd"} == {("ipd_ua",)}
 
 
+def test_a_command_benchs_samples_are_spread_one_a_task(tmp_path):
+    stability = runner.Bench("stability", command="python3 -m gaintk.sim.stability_bench")
+    tasks = runner.plan([stability], [TT], 3, 7, 8, tmp_path, "net.spice")
+    assert [t.samples for t in tasks] == [(), (1,), (2,), (3,)]
+
+
 # the deck of a task
 
 def test_each_sample_is_seeded_redrawn_and_marked(schematic):

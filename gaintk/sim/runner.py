@@ -214,7 +214,9 @@ def plan(chosen_benches, chosen_corners, mc, seed, jobs, folder, netlist, bench_
             needed = tuple(required.get(bench.name, ()))
             tasks.append(Task(bench, at, (), seed, str(Path(folder) / f"{corner.name}_{bench.name}_{NOMINAL}"),
                               str(netlist), required=needed))
-            for share in (shares(mc, split) if mc else []):
+            # A command bench starts its own processes for each sample anyway, so its samples are
+            # spread one a task, which keeps them from trailing the run.
+            for share in (shares(mc, mc if bench.command else split) if mc else []):
                 name = f"{corner.name}_{bench.name}_{share[0]}-{share[-1]}"
                 tasks.append(Task(bench, at, share, seed, str(Path(folder) / name), str(netlist), required=needed))
     return tasks
@@ -429,7 +431,7 @@ def run_task(task):
     start = time.monotonic()
     try:
         if task.bench.command:
-            return command_task(task, folder)
+            return command_task(task, folder, start)
         return deck_task(task, folder, start)
     except (RunnerError, sky130.KitError) as error:
         return [failed(task, label, str(error), start) for label in task.labels]
@@ -498,12 +500,11 @@ def deck_task(task, folder, start):
     return results
 
 
-def command_task(task, folder):
+def command_task(task, folder, start):
     """A command bench, run once for each sample as signoff runs it, with the sample's seed in the header."""
     results = []
     netlist = Path(task.netlist)
     for label in task.labels:
-        start = time.monotonic()
         run = folder / label
         run.mkdir(parents=True, exist_ok=True)
         header = sky130.corner_lines(task.corner, mismatch=label != NOMINAL)
