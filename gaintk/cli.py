@@ -233,8 +233,8 @@ def sim_integ1(corner_names, crossings, mc, seed, bench_names, jobs, netlist, ad
     if address:
         try:
             from distributed import Client
-            client = Client(address, timeout=30)
-        except (OSError, TimeoutError, ValueError) as error:
+            client = Client(address, timeout=10)
+        except (ImportError, OSError, TimeoutError, ValueError) as error:
             raise click.BadParameter(f"no dask scheduler at {address}: {error}", param_hint="--dask")
         executor = client.get_executor()
     try:

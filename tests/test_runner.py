@@ -287,6 +287,13 @@ def test_a_bad_value_exits_2_and_writes_nothing(tmp_path, arguments, parameter):
     assert list(tmp_path.iterdir()) == []
 
 
+def test_a_scheduler_that_does_not_answer_exits_2_and_writes_nothing(tmp_path):
+    result = gaintk("sim", "integ1", "--dask", "tcp://127.0.0.1:9", "--runs", str(tmp_path / "runs"),
+                    "--datasheet", str(tmp_path / "datasheet.md"))
+    assert result.returncode == 2 and "--dask" in result.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
 def test_the_extracted_netlist_waits_for_the_layout(tmp_path):
     result = gaintk("sim", "integ1", "--netlist", "extracted", "--runs", str(tmp_path))
     assert result.returncode == 2 and "no layout yet" in result.stderr
