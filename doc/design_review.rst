@@ -134,10 +134,12 @@ claimed for it until that step exists.
        from the committed design point and never rebuilds the full gm/ID tables, and
        the tests use a small committed table with its generator.
      - CI renders the integrator from its committed design point and never builds the
-       gm/ID tables, whose tests read a 459 kB slice. The gain and settle benches took
-       15.5 s and 11.0 s at ss on one thread (First integrator on the schematic, Bench run
-       times). step 3: the four
-       other benches, each timed when it is written (not built yet)
+       gm/ID tables, whose tests read a 459 kB slice. On the boosted schematic the gain,
+       settle, supply and wake benches take 38 to 58 s at ss on one thread (First
+       integrator on the schematic, Bench run times), over the 30 s, which stands as
+       miss:integ1_bench_run_time. A fresh clone of commit 126eb49 ran .ci/run under
+       ``taskset -c 0,1`` in 2790 s: the integrator's sign-off 1575 s, pytest 981 s and
+       the runner's short form 127 s.
    * - R8
      - The wake figure is undefined when the common mode never leaves the band.
      - With the common mode within 3 mV, ``meas ... when dev=0.01 cross=last`` fails

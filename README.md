@@ -31,14 +31,18 @@ sign off the primitives and run the tests, you run:
 make venv
 make prims integ1
 make signoff
+signoff run signoff/integ1.toml
 make test
 ```
 
 `make venv` creates `.venv` with `python3 -m venv .venv` and installs the package with
 `-e '.[test]'`. `make prims` draws the example primitives into build/prims, `make integ1`
 renders the integrator's schematic into build/integ1, and `make signoff` runs
-`signoff run signoff/prims.toml`. `make check-prims` runs the layout check on every
-example primitive, and `make bench` prints the time to draw each one.
+`signoff run signoff/prims.toml`. `make test` compares the runner's figures at tt with
+the logs that `signoff run signoff/integ1.toml` leaves in build/signoff/integ1, so that
+sign-off must run first, as it does in CI. `make check-prims` runs the layout check on
+every example primitive, and `make bench` prints the time to draw each one and the
+runner's benchmark.
 
 signoff's LVS refuses a cell that holds no device, so the lone guard ring stays open in
 signoff/pending, and `gaintk check layout` stands in for it.

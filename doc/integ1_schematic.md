@@ -174,6 +174,31 @@ Until commit 60bb384 the netlists gave each device's fingers as m alone and left
 mult at 1, so ngspice drew one VT for a whole instance with one finger's area. The first
 schematic's spread (0.53 to 0.82 mA at tt) came from that.
 
+## Every bench over 40 samples
+
+`gaintk sim integ1 --corners tt,ss,ff,sf,fs --mc 40 --seed 7` ran every bench of the
+schematic at the five corners, nominal and over 40 samples each, at commit 14834f7, whose
+design point is that of commit 16c9616 (run 14834f7_seed7_mc40_tt-ss-ff-sf-fs, 183.8
+minutes on 8 cores). The integrator's datasheet gives every row and corner of that run.
+Four figures fall outside a limit, each in one sample:
+
+| row (limit) | corner | sample | figure | spread at that corner |
+|---|---|---|---|---|
+| dc_gain (at least 60 dB) | ss | 1 | 58.73 dB at vod = +1.02 V | 23 samples with a figure, the next least 74.3 dB |
+| supply_current (at most 1.5 mA) | ff | 1 | 1.527 mA | mean 1.297 mA, sigma 0.094 mA |
+| stability_boosters (at least 45 degrees) | ff | 36 | 44.39 degrees | mean 49.9 degrees, sigma 1.9 degrees |
+
+Sample 1 draws the most supply current at every corner, and at ss its larger overdrives
+leave too little headroom at the swing's edges. The bias chain's mismatch, which sets the
+supply current's spread (see Rows in mismatch samples above), sets this sample too.
+Settling holds in every sample (18.14 ns at worst, sf sample 31), as do wake-up (175.9 ns),
+the power-down current (0.0073 uA) and g1_error (0.0655 %).
+
+The gain bench gives no figure in 60 of its 200 samples and the AC bench gain_ac in 42,
+which the datasheet lists with their reasons. In 48 of the gain bench's, vid is still
+settling onto the sample's offset at the first phase-1 sample, 15 ns after the release, so
+the first pair reads a step of the wrong sign. Each of these stands in signoff/pending.
+
 ## Wake-up in mismatch samples
 
 On the design point of commit 5a39191 the wake-up held at every corner and crossing

@@ -115,7 +115,8 @@ tt and ss over 4 samples (`make sim-short`). tests/test_runner_signoff.py runs t
 nominal figure of every bench at tt and compares it with signoff's. For gain, settle,
 supply and pd it reads the logs of CI's own `signoff run`, and for wake, weight, gain_ac
 and stability it runs `signoff sim --corner tt --samples 0`. The full command runs outside
-CI.
+CI. On two cores (`taskset -c 0,1`, commit 126eb49) the short form took 127 s and the whole
+of .ci/run 2790 s.
 
 ## Benchmark
 
