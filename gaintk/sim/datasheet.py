@@ -176,6 +176,7 @@ def save(figure, path):
     os.close(handle)
     try:
         figure.savefig(temporary)
+        os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     finally:
         plt.close(figure)
@@ -323,5 +324,6 @@ def write(results_path, output=None, root=runner.ROOT):
     handle, temporary = tempfile.mkstemp(prefix=f".{output.name}.", dir=output.parent)
     with os.fdopen(handle, "w") as stream:
         stream.write(text)
+    os.chmod(temporary, 0o644)
     os.replace(temporary, output)
     return output

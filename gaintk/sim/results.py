@@ -44,6 +44,7 @@ def write(path, results):
             writer = csv.writer(stream)
             writer.writerow(COLUMNS)
             writer.writerows(lines(results))
+        os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     except BaseException:
         Path(temporary).unlink(missing_ok=True)
