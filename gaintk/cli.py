@@ -146,17 +146,11 @@ def block_integ1(fs, design, output):
     if fs != 20e6:
         raise click.BadParameter("the design point is sized for 20 MHz only", param_hint="--fs")
     try:
-        point = integ1.load(design)
-        netlist = integ1.netlist(point, design)
+        written = integ1.write_netlist(output, design, design)
     except (integ1.DesignError, ParameterError, KitError) as error:
         click.echo(f"block: cannot build integ1: {error}")
         sys.exit(2)
-    folder = Path(output)
-    folder.mkdir(parents=True, exist_ok=True)
-    staging = folder / ".integ1.spice"
-    staging.write_text(netlist)
-    staging.replace(folder / "integ1.spice")
-    click.echo(f"wrote {folder / 'integ1.spice'}")
+    click.echo(f"wrote {written}")
 
 
 @main.group()
@@ -238,8 +232,8 @@ def sim_integ1(corner_names, crossings, mc, seed, bench_names, jobs, netlist, ad
             raise click.BadParameter(f"no dask scheduler at {address}: {error}", param_hint="--dask")
         executor = client.get_executor()
     try:
-        folder, found = simulate.simulate(choice, simulate.command_line(sys.argv[2:] if sys.argv[1:2] == ["sim"] else []),
-                                          output, runs, executor, echo=click.echo)
+        folder, found = simulate.simulate(choice, simulate.command_line(choice), output, runs, executor,
+                                          echo=click.echo)
     except (simulate.datasheet.DatasheetError, simulate.results.ResultsError) as error:
         click.echo(f"sim: cannot write the datasheet: {error}")
         sys.exit(1)

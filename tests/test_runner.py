@@ -467,3 +467,25 @@ def test_the_gain_and_settling_plots_are_drawn_from_the_nominal_runs(tmp_path):
 def test_gaintk_signoff_needs_a_configuration_of_that_name(tmp_path):
     result = gaintk("signoff", "nokit", cwd=ROOT)
     assert result.returncode == 2 and "no signoff/nokit.toml" in result.stderr
+
+
+def test_a_failure_is_listed_without_the_runs_file_names():
+    post = ("post script: build/integ1/sim/R/work/ff_gain_1-40/gain_5.raw: dvod/dvid is not negative in pair 0 "
+            "(samples at 25.348 ns and 75.348 ns) (build/integ1/sim/R/work/ff_gain_1-40/deck.log)")
+    assert datasheet.reason(post, ROOT) == ("post script: dvod/dvid is not negative in pair 0 "
+                                            "(samples at 25.348 ns and 75.348 ns)")
+    command = (f"exit 2: gain_ac: cannot run: ngspice exited with 1, see {ROOT}/build/R/1/gain_ac_low.log "
+               f"({ROOT}/build/R/1/command.log)")
+    assert datasheet.reason(command, ROOT) == "exit 2: gain_ac: cannot run: ngspice exited with 1"
+    singular = ("exit 2: gain_ac: cannot run: build/R/13/gain_ac_low.log: ngspice reported: Warning: singular matrix "
+                "(build/R/13/command.log)")
+    assert datasheet.reason(singular, ROOT) == "exit 2: gain_ac: cannot run: ngspice reported: Warning: singular matrix"
+
+
+def test_the_run_names_the_command_that_repeats_it():
+    from gaintk.sim import simulate
+    every = runner.corners()
+    choice = simulate.Choice([every["tt"], every["ss"]], [PD], 4, 7, 2, ROOT / runner.SCHEMATIC, "schematic")
+    assert simulate.command_line(choice) == "gaintk sim integ1 --corners tt,ss --mc 4 --seed 7 --benches pd"
+    choice.benches = list(runner.benches().values())
+    assert simulate.command_line(choice) == "gaintk sim integ1 --corners tt,ss --mc 4 --seed 7"

@@ -91,6 +91,17 @@ def primitives(design):
     ]
 
 
+def write_netlist(folder, design_path=DESIGN, source="designs/integ1/design.toml"):
+    """Render the schematic from a design point into folder/integ1.spice, whole or not at all."""
+    text = netlist(load(design_path), source)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    staging = folder / ".integ1.spice"
+    staging.write_text(text)
+    staging.replace(folder / "integ1.spice")
+    return folder / "integ1.spice"
+
+
 def netlist(design, source="designs/integ1/design.toml"):
     """The block's schematic: the primitives' subcircuits, then integ1 itself."""
     cells = "\n".join(cell.netlist() for cell in primitives(design))

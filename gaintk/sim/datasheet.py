@@ -3,6 +3,7 @@
 import contextlib
 import io
 import os
+import re
 import tempfile
 import tomllib
 from pathlib import Path
@@ -242,15 +243,30 @@ def shown(path, root):
     return text.replace(f"{Path(root).resolve()}/", "")
 
 
-def render(found_results, run, root=runner.ROOT, drawn=None, skipped=None, results_path=None):
-    """The datasheet's text from a run's results."""
+# the run's own files, which a failure names and which results.csv keeps
+RUN_FILE_MENTION = re.compile(r",? see (?:build/|/)\S+| \((?:build/|/)[^()\s]*\)|(?:build/|/)\S+?\.(?:raw|log): ")
+
+
+def reason(failure, root):
+    """A failure as the datasheet gives it, without the run's file names."""
+    return RUN_FILE_MENTION.sub("", shown(failure, root)).replace("|", "/")
+
+
+def tables(found_results, run, root=runner.ROOT):
+    """The rows that the run's benches give, and each row's spread at every corner of the run."""
+    rows = [row for row in spec_rows(root) if row.bench in run["benches"]]
+    return rows, {row.name: results.spreads(found_results, row, run["corners"]) for row in rows}
+
+
+def render(found_results, run, root=runner.ROOT, drawn=None, skipped=None, results_path=None, spread=None):
+    """The datasheet's text from a run's results, with the rows and spreads of tables."""
     drawn, skipped = drawn or {}, skipped or {}
+    rows, found = spread or tables(found_results, run, root)
     results_path = results_path or Path(root) / runner.RUNS / run["name"] / "results.csv"
     design = integ1.load(Path(root) / "designs/integ1/design.toml")
     predictions = design.get("prediction", {})
     table = runner.corners(root, crossings=True)
     corners = run["corners"]
-    rows = [row for row in spec_rows(root) if row.bench in run["benches"]]
 
     samples = f"{run['mc']} mismatch samples with seed {run['seed']}" if run["mc"] else "no mismatch samples"
     lines = [f"# {runner.CELL} datasheet", "",
@@ -285,9 +301,7 @@ def render(found_results, run, root=runner.ROOT, drawn=None, skipped=None, resul
               "typ is the nominal run at the corner, min and max cover the nominal run and every sample, mean and "
               "sigma cover the samples, and the worst sample is the one furthest toward the limit. The prediction "
               "is the sizing's.", ""]
-    found = {}
     for row in rows:
-        found[row.name] = results.spreads(found_results, row, corners)
         kind = "stretch row" if row.stretch else "row"
         lines += [f"### {row.name}", "", f"{row.figure}, {kind} limit {row.limit()}, from run {run['name']}", ""]
         lines += row_table(row, found[row.name], predictions) + [""]
@@ -295,8 +309,9 @@ def render(found_results, run, root=runner.ROOT, drawn=None, skipped=None, resul
     failures = sorted((result for result in found_results if result.failure),
                       key=lambda r: (r.corner, r.bench, results.sample_key(r.sample)))
     if failures:
-        lines += ["## Failed runs", "", "| corner | bench | sample | reason |", "|---|---|---|---|"]
-        lines += [f"| {r.corner} | {r.bench} | {r.sample} | {shown(r.failure, root).replace('|', '/')} |" for r in failures]
+        lines += ["## Failed runs", "", f"The reasons with the run's log files are in {shown(results_path, root)}.",
+                  "", "| corner | bench | sample | reason |", "|---|---|---|---|"]
+        lines += [f"| {r.corner} | {r.bench} | {r.sample} | {reason(r.failure, root)} |" for r in failures]
         lines.append("")
 
     lines += ["## Plots", ""]
@@ -318,9 +333,9 @@ def write(results_path, output=None, root=runner.ROOT):
     found_results = results.read(results_path)
     output = Path(output) if output else Path(root) / DATASHEET
     output.parent.mkdir(parents=True, exist_ok=True)
-    text, found, rows = render(found_results, run, root, results_path=results_path)
+    rows, found = tables(found_results, run, root)
     drawn, skipped = plots(folder, run, found, rows, output.parent)
-    text, _, _ = render(found_results, run, root, drawn, skipped, results_path)
+    text, _, _ = render(found_results, run, root, drawn, skipped, results_path, (rows, found))
     handle, temporary = tempfile.mkstemp(prefix=f".{output.name}.", dir=output.parent)
     with os.fdopen(handle, "w") as stream:
         stream.write(text)

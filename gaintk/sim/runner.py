@@ -344,18 +344,27 @@ def printed_figures(lines, names, temperature, read=()):
         return None, f"ngspice ran {len(temps)} analyses, not one"
     if abs(temps[0] - temperature) > 1e-6:
         return None, f"ngspice ran at {temps[0]:g} C, not {temperature:g} C"
+    figures, reason = figure_lines(lines, (*names, *read))
+    if reason:
+        return None, reason
+    missing = [name for name in names if name not in figures]
+    if missing:
+        return None, f"no figure {', '.join(missing)} in the log"
+    return figures, ""
+
+
+def figure_lines(lines, names=None):
+    """The figures that lines print as name = number, those of names only when given, or the
+    reason why a line that gives one does not read."""
     figures = {}
     for line in lines:
         match = FIGURE.match(line)
-        if not match or match[1].lower() not in (*names, *read):
+        if not match or names is not None and match[1].lower() not in names:
             continue
         value = figure_value(match[2])
         if value is None:
             return None, f"unparsed line: {line.strip()}"
         figures[match[1].lower()] = value
-    missing = [name for name in names if name not in figures]
-    if missing:
-        return None, f"no figure {', '.join(missing)} in the log"
     return figures, ""
 
 
@@ -531,15 +540,7 @@ def command_task(task, folder, start):
             last = (done.stderr.strip() or done.stdout.strip()).splitlines()[-1:] or [""]
             results.append(failed(task, label, f"exit {done.returncode}: {last[0]} ({run / 'command.log'})", start))
             continue
-        figures, reason = {}, ""
-        for line in done.stdout.splitlines():
-            match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-            if not match:
-                continue
-            if not waves.is_number(match[2]):
-                reason = f"unparsed line: {line.strip()}"
-                break
-            figures[match[1].lower()] = float(match[2])
+        figures, reason = figure_lines(done.stdout.splitlines())
         if not reason and not figures:
             reason = "the command printed no figure"
         if not reason:

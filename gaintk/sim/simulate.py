@@ -102,14 +102,7 @@ def run_name(revision, choice):
 
 def render_schematic(root=runner.ROOT):
     from gaintk.blocks import integ1
-    design = Path(root) / "designs/integ1/design.toml"
-    text = integ1.netlist(integ1.load(design), "designs/integ1/design.toml")
-    path = Path(root) / runner.SCHEMATIC
-    path.parent.mkdir(parents=True, exist_ok=True)
-    staging = path.with_name(".integ1.spice")
-    staging.write_text(text)
-    staging.replace(path)
-    return path
+    return integ1.write_netlist((Path(root) / runner.SCHEMATIC).parent, Path(root) / "designs/integ1/design.toml")
 
 
 def simulate(choice, command, output=None, runs=None, executor=None, echo=print, root=runner.ROOT):
@@ -163,5 +156,12 @@ def simulate(choice, command, output=None, runs=None, executor=None, echo=print,
     return folder, found
 
 
-def command_line(arguments):
-    return "gaintk sim " + " ".join(shlex.quote(str(argument)) for argument in arguments)
+def command_line(choice, root=runner.ROOT):
+    """The command that repeats the run, from the values that it took."""
+    words = ["gaintk", "sim", "integ1", "--corners", ",".join(corner.name for corner in choice.corners),
+             "--mc", str(choice.mc), "--seed", str(choice.seed)]
+    if [bench.name for bench in choice.benches] != list(runner.benches(root)):
+        words += ["--benches", ",".join(bench.name for bench in choice.benches)]
+    if choice.netlist_kind != "schematic":
+        words += ["--netlist", choice.netlist_kind]
+    return " ".join(shlex.quote(word) for word in words)

@@ -188,110 +188,112 @@ stability.pm_booster_deg, row limit >= 45 deg, from run 14834f7_seed7_mc40_tt-ss
 
 ## Failed runs
 
+The reasons with the run's log files are in build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/results.csv.
+
 | corner | bench | sample | reason |
 |---|---|---|---|
-| ff | gain | 5 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_1-40/gain_5.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.003256 V to -0.246555 V, vid 0.001336967 V to 0.001313859 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_1-40/deck.log) |
-| ff | gain | 10 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_1-40/gain_10.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.009119 V to -0.260853 V, vid -0.004197548 V to -0.004203989 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_1-40/deck.log) |
-| ff | gain | 12 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_1-40/gain_12.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.006868 V to -0.258251 V, vid -0.003115798 V to -0.003123699 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_1-40/deck.log) |
-| ff | gain | 13 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_1-40/gain_13.raw: range not covered: the samples of vod run from -1.078951 V to 0.957521 V, short of -1 V to +1 V (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_1-40/deck.log) |
-| ff | gain | 20 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_1-40/gain_20.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.006130 V to -0.242944 V, vid 0.002695087 V to 0.002688513 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_1-40/deck.log) |
-| ff | gain | 31 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_1-40/gain_31.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.006395 V to -0.242935 V, vid 0.002675799 V to 0.002667428 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_1-40/deck.log) |
-| ff | gain | 33 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_1-40/gain_33.raw: range not covered: the samples of vod run from -1.074752 V to 0.970762 V, short of -1 V to +1 V (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_1-40/deck.log) |
-| ff | gain | 34 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_1-40/gain_34.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.006674 V to -0.257817 V, vid -0.003419791 V to -0.003425961 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_1-40/deck.log) |
-| ff | gain | 36 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_1-40/gain_36.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.003294 V to -0.253991 V, vid -0.001459469 V to -0.001489918 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_1-40/deck.log) |
-| ff | gain_ac | 2 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/2/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/2/command.log) |
-| ff | gain_ac | 3 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/3/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/3/command.log) |
-| ff | gain_ac | 4 | exit 2: gain_ac: cannot run: ngspice ran past 600 s, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/4/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/4/command.log) |
-| ff | gain_ac | 5 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/5/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/5/command.log) |
-| ff | gain_ac | 8 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/8/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/8/command.log) |
-| ff | gain_ac | 11 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/11/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/11/command.log) |
-| ff | gain_ac | 12 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/12/gain_ac_mid.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/12/command.log) |
-| ff | gain_ac | 13 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/13/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/13/command.log) |
-| ff | gain_ac | 16 | exit 2: gain_ac: cannot run: ngspice ran past 600 s, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/16/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/16/command.log) |
-| ff | gain_ac | 18 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/18/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/18/command.log) |
-| ff | gain_ac | 19 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/19/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/19/command.log) |
-| ff | gain_ac | 20 | exit 2: gain_ac: cannot run: ngspice ran past 600 s, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/20/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/20/command.log) |
-| ff | gain_ac | 24 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/24/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/24/command.log) |
-| ff | gain_ac | 25 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/25/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/25/command.log) |
-| ff | gain_ac | 26 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/26/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/26/command.log) |
-| ff | gain_ac | 27 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/27/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/27/command.log) |
-| ff | gain_ac | 28 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/28/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/28/command.log) |
-| ff | gain_ac | 34 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/34/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/34/command.log) |
-| ff | gain_ac | 35 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/35/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/35/command.log) |
-| ff | gain_ac | 37 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/37/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ff_gain_ac_1-40/37/command.log) |
-| fs | gain | 5 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/gain_5.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.005088 V to -0.244697 V, vid 0.001408265 V to 0.001382729 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/deck.log) |
-| fs | gain | 10 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/gain_10.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.013992 V to -0.265481 V, vid -0.003784857 V to -0.003790684 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/deck.log) |
-| fs | gain | 13 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/gain_13.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.031625 V to -0.284553 V, vid -0.008794314 V to -0.008808049 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/deck.log) |
-| fs | gain | 15 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/gain_15.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.009786 V to -0.239621 V, vid 0.002570317 V to 0.002560689 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/deck.log) |
-| fs | gain | 18 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/gain_18.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.008071 V to -0.241226 V, vid 0.002773533 V to 0.002763526 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/deck.log) |
-| fs | gain | 20 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/gain_20.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.009139 V to -0.240053 V, vid 0.002488899 V to 0.002477450 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/deck.log) |
-| fs | gain | 23 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/gain_23.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.003200 V to -0.246765 V, vid 0.000469783 V to 0.000463278 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/deck.log) |
-| fs | gain | 26 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/gain_26.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.008475 V to -0.240511 V, vid 0.003101415 V to 0.003093749 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/deck.log) |
-| fs | gain | 31 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/gain_31.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.010347 V to -0.238966 V, vid 0.002737248 V to 0.002723331 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/deck.log) |
-| fs | gain | 32 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/gain_32.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.010875 V to -0.238414 V, vid 0.003596119 V to 0.003586309 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/deck.log) |
-| fs | gain | 33 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/gain_33.raw: range not covered: the samples of vod run from -1.085170 V to 0.963024 V, short of -1 V to +1 V (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/deck.log) |
-| fs | gain | 36 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/gain_36.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.008339 V to -0.259177 V, vid -0.002087369 V to -0.002106881 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/deck.log) |
-| fs | gain | 39 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/gain_39.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.026898 V to -0.220946 V, vid 0.007747562 V to 0.007730082 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_1-40/deck.log) |
-| fs | gain_ac | 1 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_ac_1-40/1/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_ac_1-40/1/command.log) |
-| fs | gain_ac | 10 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_ac_1-40/10/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_ac_1-40/10/command.log) |
-| fs | gain_ac | 16 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_ac_1-40/16/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_ac_1-40/16/command.log) |
-| fs | gain_ac | 17 | exit 2: gain_ac: cannot run: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_ac_1-40/17/gain_ac_low.log: ngspice reported: Warning: singular matrix:  check node xdut.xbn1b.x (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_ac_1-40/17/command.log) |
-| fs | gain_ac | 31 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_ac_1-40/31/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_ac_1-40/31/command.log) |
-| fs | gain_ac | 39 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_ac_1-40/39/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/fs_gain_ac_1-40/39/command.log) |
-| sf | gain | 5 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_1-40/gain_5.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.004383 V to -0.245238 V, vid 0.001768102 V to 0.001750803 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_1-40/deck.log) |
-| sf | gain | 13 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_1-40/gain_13.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.020573 V to -0.273368 V, vid -0.008875692 V to -0.008882518 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_1-40/deck.log) |
-| sf | gain | 15 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_1-40/gain_15.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.006920 V to -0.242361 V, vid 0.002792116 V to 0.002782394 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_1-40/deck.log) |
-| sf | gain | 18 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_1-40/gain_18.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.006018 V to -0.243258 V, vid 0.002724752 V to 0.002715375 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_1-40/deck.log) |
-| sf | gain | 26 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_1-40/gain_26.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.006203 V to -0.242897 V, vid 0.002883988 V to 0.002873891 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_1-40/deck.log) |
-| sf | gain | 31 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_1-40/gain_31.raw: dvod/dvid is not negative in pair 2 (samples at 125.348 ns and 175.329 ns, vod -0.641517 V to -1.040680 V, vid 0.002701368 V to 0.002696308 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_1-40/deck.log) |
-| sf | gain | 32 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_1-40/gain_32.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.007910 V to -0.241309 V, vid 0.003510297 V to 0.003495642 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_1-40/deck.log) |
-| sf | gain | 33 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_1-40/gain_33.raw: range not covered: the samples of vod run from -1.074855 V to 0.975172 V, short of -1 V to +1 V (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_1-40/deck.log) |
-| sf | gain | 34 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_1-40/gain_34.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.005823 V to -0.256718 V, vid -0.002742437 V to -0.002748050 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_1-40/deck.log) |
-| sf | gain | 36 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_1-40/gain_36.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.003145 V to -0.253653 V, vid -0.001296771 V to -0.001307442 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_1-40/deck.log) |
-| sf | gain | 39 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_1-40/gain_39.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.017600 V to -0.230325 V, vid 0.007422248 V to 0.007406581 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_1-40/deck.log) |
-| sf | gain_ac | 16 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_ac_1-40/16/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_ac_1-40/16/command.log) |
-| sf | gain_ac | 31 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_ac_1-40/31/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_ac_1-40/31/command.log) |
-| sf | gain_ac | 35 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_ac_1-40/35/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_ac_1-40/35/command.log) |
-| sf | gain_ac | 39 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_ac_1-40/39/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/sf_gain_ac_1-40/39/command.log) |
-| ss | gain | 2 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/gain_2.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.007065 V to -0.257900 V, vid -0.001954910 V to -0.001962658 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/deck.log) |
-| ss | gain | 5 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/gain_5.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.006475 V to -0.243163 V, vid 0.001726935 V to 0.001704417 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/deck.log) |
-| ss | gain | 10 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/gain_10.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.016400 V to -0.267820 V, vid -0.003854411 V to -0.003881418 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/deck.log) |
-| ss | gain | 13 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/gain_13.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.035018 V to -0.287833 V, vid -0.008690838 V to -0.008749057 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/deck.log) |
-| ss | gain | 16 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/gain_16.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.000911 V to -0.251117 V, vid -0.000210766 V to -0.000216472 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/deck.log) |
-| ss | gain | 18 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/gain_18.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.009456 V to -0.239788 V, vid 0.002830771 V to 0.002825399 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/deck.log) |
-| ss | gain | 20 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/gain_20.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.009101 V to -0.240134 V, vid 0.002312907 V to 0.002302273 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/deck.log) |
-| ss | gain | 21 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/gain_21.raw: dvod/dvid is not negative in pair 23 (samples at 1175.348 ns and 1225.348 ns, vod 0.995519 V to 1.096778 V, vid 0.004070073 V to 0.004078725 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/deck.log) |
-| ss | gain | 22 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/gain_22.raw: dvod/dvid is not negative in pair 23 (samples at 1175.346 ns and 1225.348 ns, vod 0.988703 V to 1.089748 V, vid 0.003850045 V to 0.003865180 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/deck.log) |
-| ss | gain | 26 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/gain_26.raw: dvod/dvid is not negative in pair 23 (samples at 1175.348 ns and 1225.348 ns, vod 0.983730 V to 1.084808 V, vid 0.003053963 V to 0.003071423 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/deck.log) |
-| ss | gain | 28 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/gain_28.raw: dvod/dvid is not negative in pair 23 (samples at 1175.348 ns and 1225.348 ns, vod 0.968218 V to 1.068721 V, vid 0.001600780 V to 0.001618659 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/deck.log) |
-| ss | gain | 31 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/gain_31.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.011111 V to -0.238128 V, vid 0.002783904 V to 0.002764269 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/deck.log) |
-| ss | gain | 32 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/gain_32.raw: dvod/dvid is not negative in pair 23 (samples at 1175.348 ns and 1225.348 ns, vod 0.980911 V to 1.081677 V, vid 0.003678411 V to 0.003686350 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/deck.log) |
-| ss | gain | 33 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/gain_33.raw: range not covered: the samples of vod run from -1.087539 V to 0.961442 V, short of -1 V to +1 V (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/deck.log) |
-| ss | gain | 36 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/gain_36.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.008147 V to -0.258855 V, vid -0.001900263 V to -0.001920653 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/deck.log) |
-| ss | gain | 38 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/gain_38.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.005112 V to -0.244515 V, vid 0.001341281 V to 0.001328883 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/deck.log) |
-| ss | gain | 39 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/gain_39.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.030285 V to -0.217545 V, vid 0.007742648 V to 0.007735379 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_1-40/deck.log) |
-| ss | gain_ac | 1 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_ac_1-40/1/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_ac_1-40/1/command.log) |
-| ss | gain_ac | 3 | exit 2: gain_ac: cannot run: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_ac_1-40/3/gain_ac_low.log: ngspice reported: Warning: singular matrix:  check node m.xdut.xfap2.xn.msky130_fd_pr__nfet_01v8_lvt#drain (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_ac_1-40/3/command.log) |
-| ss | gain_ac | 6 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_ac_1-40/6/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_ac_1-40/6/command.log) |
-| ss | gain_ac | 11 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_ac_1-40/11/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_ac_1-40/11/command.log) |
-| ss | gain_ac | 16 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_ac_1-40/16/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_ac_1-40/16/command.log) |
-| ss | gain_ac | 24 | exit 2: gain_ac: cannot run: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_ac_1-40/24/gain_ac_low.log: ngspice reported: Warning: singular matrix:  check nodes m.xdut.xfap2.xn.msky130_fd_pr__nfet_01v8_lvt#drain and xdut.ftap (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_ac_1-40/24/command.log) |
-| ss | gain_ac | 25 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_ac_1-40/25/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_ac_1-40/25/command.log) |
-| ss | gain_ac | 33 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_ac_1-40/33/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_ac_1-40/33/command.log) |
-| ss | gain_ac | 35 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_ac_1-40/35/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_ac_1-40/35/command.log) |
-| ss | gain_ac | 36 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_ac_1-40/36/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/ss_gain_ac_1-40/36/command.log) |
-| tt | gain | 5 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_1-40/gain_5.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.004645 V to -0.245041 V, vid 0.001600338 V to 0.001580743 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_1-40/deck.log) |
-| tt | gain | 13 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_1-40/gain_13.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.023869 V to -0.276740 V, vid -0.008763708 V to -0.008773407 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_1-40/deck.log) |
-| tt | gain | 15 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_1-40/gain_15.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.007780 V to -0.241564 V, vid 0.002662086 V to 0.002653675 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_1-40/deck.log) |
-| tt | gain | 18 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_1-40/gain_18.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.006806 V to -0.242461 V, vid 0.002753413 V to 0.002744585 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_1-40/deck.log) |
-| tt | gain | 20 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_1-40/gain_20.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.006996 V to -0.242179 V, vid 0.002417993 V to 0.002412339 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_1-40/deck.log) |
-| tt | gain | 26 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_1-40/gain_26.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.331 ns, vod 0.007145 V to -0.241852 V, vid 0.002996785 V to 0.002989231 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_1-40/deck.log) |
-| tt | gain | 32 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_1-40/gain_32.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.009048 V to -0.240220 V, vid 0.003555269 V to 0.003544539 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_1-40/deck.log) |
-| tt | gain | 33 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_1-40/gain_33.raw: range not covered: the samples of vod run from -1.078570 V to 0.969246 V, short of -1 V to +1 V (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_1-40/deck.log) |
-| tt | gain | 36 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_1-40/gain_36.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.005276 V to -0.255974 V, vid -0.001746975 V to -0.001761027 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_1-40/deck.log) |
-| tt | gain | 39 | post script: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_1-40/gain_39.raw: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.020986 V to -0.226868 V, vid 0.007584853 V to 0.007570092 V) (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_1-40/deck.log) |
-| tt | gain_ac | 13 | exit 2: gain_ac: cannot run: build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_ac_1-40/13/gain_ac_low.log: ngspice reported: Warning: singular matrix:  check node xdut.xbn2b.x (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_ac_1-40/13/command.log) |
-| tt | gain_ac | 16 | exit 2: gain_ac: cannot run: ngspice exited with 1, see build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_ac_1-40/16/gain_ac_low.log (build/integ1/sim/14834f7_seed7_mc40_tt-ss-ff-sf-fs/work/tt_gain_ac_1-40/16/command.log) |
+| ff | gain | 5 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.003256 V to -0.246555 V, vid 0.001336967 V to 0.001313859 V) |
+| ff | gain | 10 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.009119 V to -0.260853 V, vid -0.004197548 V to -0.004203989 V) |
+| ff | gain | 12 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.006868 V to -0.258251 V, vid -0.003115798 V to -0.003123699 V) |
+| ff | gain | 13 | post script: range not covered: the samples of vod run from -1.078951 V to 0.957521 V, short of -1 V to +1 V |
+| ff | gain | 20 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.006130 V to -0.242944 V, vid 0.002695087 V to 0.002688513 V) |
+| ff | gain | 31 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.006395 V to -0.242935 V, vid 0.002675799 V to 0.002667428 V) |
+| ff | gain | 33 | post script: range not covered: the samples of vod run from -1.074752 V to 0.970762 V, short of -1 V to +1 V |
+| ff | gain | 34 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.006674 V to -0.257817 V, vid -0.003419791 V to -0.003425961 V) |
+| ff | gain | 36 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.003294 V to -0.253991 V, vid -0.001459469 V to -0.001489918 V) |
+| ff | gain_ac | 2 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ff | gain_ac | 3 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ff | gain_ac | 4 | exit 2: gain_ac: cannot run: ngspice ran past 600 s |
+| ff | gain_ac | 5 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ff | gain_ac | 8 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ff | gain_ac | 11 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ff | gain_ac | 12 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ff | gain_ac | 13 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ff | gain_ac | 16 | exit 2: gain_ac: cannot run: ngspice ran past 600 s |
+| ff | gain_ac | 18 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ff | gain_ac | 19 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ff | gain_ac | 20 | exit 2: gain_ac: cannot run: ngspice ran past 600 s |
+| ff | gain_ac | 24 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ff | gain_ac | 25 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ff | gain_ac | 26 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ff | gain_ac | 27 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ff | gain_ac | 28 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ff | gain_ac | 34 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ff | gain_ac | 35 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ff | gain_ac | 37 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| fs | gain | 5 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.005088 V to -0.244697 V, vid 0.001408265 V to 0.001382729 V) |
+| fs | gain | 10 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.013992 V to -0.265481 V, vid -0.003784857 V to -0.003790684 V) |
+| fs | gain | 13 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.031625 V to -0.284553 V, vid -0.008794314 V to -0.008808049 V) |
+| fs | gain | 15 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.009786 V to -0.239621 V, vid 0.002570317 V to 0.002560689 V) |
+| fs | gain | 18 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.008071 V to -0.241226 V, vid 0.002773533 V to 0.002763526 V) |
+| fs | gain | 20 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.009139 V to -0.240053 V, vid 0.002488899 V to 0.002477450 V) |
+| fs | gain | 23 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.003200 V to -0.246765 V, vid 0.000469783 V to 0.000463278 V) |
+| fs | gain | 26 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.008475 V to -0.240511 V, vid 0.003101415 V to 0.003093749 V) |
+| fs | gain | 31 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.010347 V to -0.238966 V, vid 0.002737248 V to 0.002723331 V) |
+| fs | gain | 32 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.010875 V to -0.238414 V, vid 0.003596119 V to 0.003586309 V) |
+| fs | gain | 33 | post script: range not covered: the samples of vod run from -1.085170 V to 0.963024 V, short of -1 V to +1 V |
+| fs | gain | 36 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.008339 V to -0.259177 V, vid -0.002087369 V to -0.002106881 V) |
+| fs | gain | 39 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.026898 V to -0.220946 V, vid 0.007747562 V to 0.007730082 V) |
+| fs | gain_ac | 1 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| fs | gain_ac | 10 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| fs | gain_ac | 16 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| fs | gain_ac | 17 | exit 2: gain_ac: cannot run: ngspice reported: Warning: singular matrix:  check node xdut.xbn1b.x |
+| fs | gain_ac | 31 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| fs | gain_ac | 39 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| sf | gain | 5 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.004383 V to -0.245238 V, vid 0.001768102 V to 0.001750803 V) |
+| sf | gain | 13 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.020573 V to -0.273368 V, vid -0.008875692 V to -0.008882518 V) |
+| sf | gain | 15 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.006920 V to -0.242361 V, vid 0.002792116 V to 0.002782394 V) |
+| sf | gain | 18 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.006018 V to -0.243258 V, vid 0.002724752 V to 0.002715375 V) |
+| sf | gain | 26 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.006203 V to -0.242897 V, vid 0.002883988 V to 0.002873891 V) |
+| sf | gain | 31 | post script: dvod/dvid is not negative in pair 2 (samples at 125.348 ns and 175.329 ns, vod -0.641517 V to -1.040680 V, vid 0.002701368 V to 0.002696308 V) |
+| sf | gain | 32 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.007910 V to -0.241309 V, vid 0.003510297 V to 0.003495642 V) |
+| sf | gain | 33 | post script: range not covered: the samples of vod run from -1.074855 V to 0.975172 V, short of -1 V to +1 V |
+| sf | gain | 34 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.005823 V to -0.256718 V, vid -0.002742437 V to -0.002748050 V) |
+| sf | gain | 36 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.003145 V to -0.253653 V, vid -0.001296771 V to -0.001307442 V) |
+| sf | gain | 39 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.017600 V to -0.230325 V, vid 0.007422248 V to 0.007406581 V) |
+| sf | gain_ac | 16 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| sf | gain_ac | 31 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| sf | gain_ac | 35 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| sf | gain_ac | 39 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ss | gain | 2 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.007065 V to -0.257900 V, vid -0.001954910 V to -0.001962658 V) |
+| ss | gain | 5 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.006475 V to -0.243163 V, vid 0.001726935 V to 0.001704417 V) |
+| ss | gain | 10 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.016400 V to -0.267820 V, vid -0.003854411 V to -0.003881418 V) |
+| ss | gain | 13 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.035018 V to -0.287833 V, vid -0.008690838 V to -0.008749057 V) |
+| ss | gain | 16 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.000911 V to -0.251117 V, vid -0.000210766 V to -0.000216472 V) |
+| ss | gain | 18 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.009456 V to -0.239788 V, vid 0.002830771 V to 0.002825399 V) |
+| ss | gain | 20 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.009101 V to -0.240134 V, vid 0.002312907 V to 0.002302273 V) |
+| ss | gain | 21 | post script: dvod/dvid is not negative in pair 23 (samples at 1175.348 ns and 1225.348 ns, vod 0.995519 V to 1.096778 V, vid 0.004070073 V to 0.004078725 V) |
+| ss | gain | 22 | post script: dvod/dvid is not negative in pair 23 (samples at 1175.346 ns and 1225.348 ns, vod 0.988703 V to 1.089748 V, vid 0.003850045 V to 0.003865180 V) |
+| ss | gain | 26 | post script: dvod/dvid is not negative in pair 23 (samples at 1175.348 ns and 1225.348 ns, vod 0.983730 V to 1.084808 V, vid 0.003053963 V to 0.003071423 V) |
+| ss | gain | 28 | post script: dvod/dvid is not negative in pair 23 (samples at 1175.348 ns and 1225.348 ns, vod 0.968218 V to 1.068721 V, vid 0.001600780 V to 0.001618659 V) |
+| ss | gain | 31 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.011111 V to -0.238128 V, vid 0.002783904 V to 0.002764269 V) |
+| ss | gain | 32 | post script: dvod/dvid is not negative in pair 23 (samples at 1175.348 ns and 1225.348 ns, vod 0.980911 V to 1.081677 V, vid 0.003678411 V to 0.003686350 V) |
+| ss | gain | 33 | post script: range not covered: the samples of vod run from -1.087539 V to 0.961442 V, short of -1 V to +1 V |
+| ss | gain | 36 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.008147 V to -0.258855 V, vid -0.001900263 V to -0.001920653 V) |
+| ss | gain | 38 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.005112 V to -0.244515 V, vid 0.001341281 V to 0.001328883 V) |
+| ss | gain | 39 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.030285 V to -0.217545 V, vid 0.007742648 V to 0.007735379 V) |
+| ss | gain_ac | 1 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ss | gain_ac | 3 | exit 2: gain_ac: cannot run: ngspice reported: Warning: singular matrix:  check node m.xdut.xfap2.xn.msky130_fd_pr__nfet_01v8_lvt#drain |
+| ss | gain_ac | 6 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ss | gain_ac | 11 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ss | gain_ac | 16 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ss | gain_ac | 24 | exit 2: gain_ac: cannot run: ngspice reported: Warning: singular matrix:  check nodes m.xdut.xfap2.xn.msky130_fd_pr__nfet_01v8_lvt#drain and xdut.ftap |
+| ss | gain_ac | 25 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ss | gain_ac | 33 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ss | gain_ac | 35 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| ss | gain_ac | 36 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
+| tt | gain | 5 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.004645 V to -0.245041 V, vid 0.001600338 V to 0.001580743 V) |
+| tt | gain | 13 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.023869 V to -0.276740 V, vid -0.008763708 V to -0.008773407 V) |
+| tt | gain | 15 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.007780 V to -0.241564 V, vid 0.002662086 V to 0.002653675 V) |
+| tt | gain | 18 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.006806 V to -0.242461 V, vid 0.002753413 V to 0.002744585 V) |
+| tt | gain | 20 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.006996 V to -0.242179 V, vid 0.002417993 V to 0.002412339 V) |
+| tt | gain | 26 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.331 ns, vod 0.007145 V to -0.241852 V, vid 0.002996785 V to 0.002989231 V) |
+| tt | gain | 32 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.009048 V to -0.240220 V, vid 0.003555269 V to 0.003544539 V) |
+| tt | gain | 33 | post script: range not covered: the samples of vod run from -1.078570 V to 0.969246 V, short of -1 V to +1 V |
+| tt | gain | 36 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod -0.005276 V to -0.255974 V, vid -0.001746975 V to -0.001761027 V) |
+| tt | gain | 39 | post script: dvod/dvid is not negative in pair 0 (samples at 25.348 ns and 75.348 ns, vod 0.020986 V to -0.226868 V, vid 0.007584853 V to 0.007570092 V) |
+| tt | gain_ac | 13 | exit 2: gain_ac: cannot run: ngspice reported: Warning: singular matrix:  check node xdut.xbn2b.x |
+| tt | gain_ac | 16 | exit 2: gain_ac: cannot run: ngspice exited with 1 |
 
 ## Plots
 
