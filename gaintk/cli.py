@@ -140,17 +140,27 @@ def block():
 @click.option("--design", default="designs/integ1/design.toml", show_default=True)
 @click.option("-o", "--output", type=click.Path(file_okay=False), default="build/integ1", show_default=True)
 def block_integ1(fs, design, output):
-    """Render the integrator's schematic, integ1.spice, from its design point."""
+    """Render the integrator's schematic, integ1.spice, and draw its layout, integ1.gds, from its design point.
+
+    integ1.toml beside them declares each placed primitive's ring and dummies for gaintk check
+    layout. A net that the router cannot finish is named, and no layout is written.
+    """
     from gaintk.blocks import integ1
+    from gaintk.layout.router import RouteError
 
     if fs != 20e6:
         raise click.BadParameter("the design point is sized for 20 MHz only", param_hint="--fs")
     try:
         written = integ1.write_netlist(output, design, design)
+        click.echo(f"wrote {written}")
+        gds, block = integ1.write_layout(output, design, design)
     except (integ1.DesignError, ParameterError, KitError) as error:
         click.echo(f"block: cannot build integ1: {error}")
         sys.exit(2)
-    click.echo(f"wrote {written}")
+    except RouteError as error:
+        click.echo(f"block: cannot route integ1: {error}")
+        sys.exit(1)
+    click.echo(f"wrote {gds} ({block.area_um2:.0f} um2) and its declarations")
 
 
 @main.group()
@@ -167,9 +177,10 @@ def layout(layouts, guard, dummies):
 
     The declared ring types and dummies come from --guard and --dummies, or else from the
     parameters written beside the layout (CELL.toml). A cell placed as instances is read
-    through its whole hierarchy.
+    through its whole hierarchy. A block, whose CELL.toml holds a [cells.NAME] table for each
+    placed primitive, has every placed cell checked against its own table.
     """
-    from gaintk.checks.layout import CheckError, Declaration, check_layout
+    from gaintk.checks.layout import CheckError, Declaration, check_block, check_layout, is_block
 
     if (guard is None) != (dummies is None):
         raise click.UsageError("give --guard and --dummies together, or neither")
@@ -180,14 +191,18 @@ def layout(layouts, guard, dummies):
     failed, broken = 0, 0
     for path in layouts:
         try:
-            report = check_layout(path, declaration)
+            if declaration is None and is_block(path):
+                reports = check_block(path)
+            else:
+                reports = [check_layout(path, declaration)]
         except (CheckError, KitError) as error:
             click.echo(f"{path}: cannot check: {error}")
             broken += 1
             continue
-        for finding in report.findings:
-            click.echo(f"{report.cell}: {'pass' if finding.ok else 'FAIL'} {finding.message}")
-        failed += not report.ok
+        for report in reports:
+            for finding in report.findings:
+                click.echo(f"{report.cell}: {'pass' if finding.ok else 'FAIL'} {finding.message}")
+            failed += not report.ok
     if broken:
         sys.exit(2)
     if failed:

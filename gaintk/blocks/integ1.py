@@ -1,12 +1,16 @@
 # First integrator
 
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
+import klayout.db as kdb
 
+from gaintk.layout import Box, Canvas, router
 from gaintk.pdk import sky130
-from gaintk.prim import CapArray, DiffPair, Mirror, Switch
+from gaintk.prim import CapArray, DiffPair, Mirror, Switch, Transistor
+from gaintk.prim.base import to_toml
 
 PINS = ("VDD", "VSS", "IBIAS", "VCM", "VREFP", "VREFN", "INP", "INN", "OUTP", "OUTN",
         "SUMP", "SUMN", "TOPP", "TOPN", "BOTP", "BOTN", "EN", "ENB", "PRE", "HOLD", "HOLDB",
@@ -112,3 +116,650 @@ def netlist(design, source="designs/integ1/design.toml"):
     context = {**design, "cmfb": cmfb, "caps": caps}
     return TEMPLATES.get_template("integ1.spice.j2").render(
         cells=cells, ports=" ".join(PINS), d=context, source=source)
+
+
+# ---------------------------------------------------------------------------------------------
+# Layout: the schematic's instances, each drawn by a primitive, placed, routed and pinned
+
+MIM_ARRAYS = (
+    # (cell, schematic instances in group order, unit from the design, shield net)
+    ("integ1_cc", ("XCC1", "XCC2"), ("cmfb", "cc_pf"), "VSS"),
+    ("integ1_cs", ("XCSAP", "XCSAN", "XCSBP", "XCSBN"), ("cmfb", "cs_pf"), "VSS"),
+    ("integ1_cf", ("XCFAP", "XCFAN", "XCFBP", "XCFBN"), ("cmfb", "fast_pf"), "VSS"),
+    ("integ1_cb", ("XCBP", "XCBN"), ("caps", "bottom_pf"), "VSS"),
+)
+
+
+def subcircuits(text):
+    """Subcircuits of a rendered netlist: name -> (ports, instance lines)."""
+    cells, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            cells[current] = (words[2:], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current and words[0][0] in "Xx":
+            cells[current][1].append(words)
+    return cells
+
+
+def flat_instances(text, top="integ1"):
+    """The top cell's instances with the boosters opened: (name, nets, cell, parameters)."""
+    cells = subcircuits(text)
+    if top not in cells:
+        raise DesignError(f"the netlist holds no subcircuit {top}")
+    opened = ("integ1_bstp", "integ1_bstn")
+
+    def split(words):
+        nets = [w for w in words[1:] if "=" not in w]
+        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+        return words[0], nets[:-1], nets[-1], params
+
+    flat = []
+    for words in cells[top][1]:
+        name, nets, cell, params = split(words)
+        if cell in opened:
+            ports, lines = cells[cell]
+            outer = dict(zip(ports, nets))
+            for inner in lines:
+                iname, inets, icell, iparams = split(inner)
+                flat.append((f"{name}.{iname}", [outer.get(n, f"{name}.{n}") for n in inets], icell, iparams))
+        else:
+            flat.append((name, nets, cell, params))
+    return flat
+
+
+@dataclass
+class Pin:
+    """A connection point of a drawn cell, in the cell's own coordinates."""
+
+    name: str
+    layer: str
+    box: Box
+
+
+@dataclass
+class Cell:
+    name: str
+    canvas: Canvas
+    ports: tuple
+    pins: list              # Pin
+    kind: str               # "mos" or "mim"
+    primitive: object = None
+
+    @property
+    def bbox(self):
+        b = self.canvas.cell.bbox()
+        return Box(b.left, b.bottom, b.right, b.top)
+
+
+def drawn_pins(canvas):
+    """Labelled met1, met2 and met3 pins of a drawn cell, and its unlabelled met2 bulk shields."""
+    layout, cell = canvas.layout, canvas.cell
+    pins, labels = [], []
+    for metal in ("met1", "met2", "met3"):
+        texts = [(s.text.string, s.text.x, s.text.y)
+                 for s in cell.shapes(canvas.layer(f"{metal}.label")).each() if s.is_text()]
+        labels += [(metal, *t) for t in texts]
+        for shape in cell.shapes(canvas.layer(f"{metal}.pin")).each():
+            b = shape.box
+            for text, x, y in texts:
+                if b.left <= x <= b.right and b.bottom <= y <= b.top:
+                    pins.append(Pin(text, metal, Box(b.left, b.bottom, b.right, b.top)))
+                    break
+    pin_boxes = {(p.layer, p.box) for p in pins}
+    rings = [(text, x) for metal, text, x, _ in labels if metal == "met1"]
+    for shape in cell.shapes(canvas.layer("met2")).each():
+        b = shape.box
+        box = Box(b.left, b.bottom, b.right, b.top)
+        if ("met2", box) in pin_boxes or not rings:
+            continue
+        inside = [text for text, x in rings if b.left <= x <= b.right]
+        if len(inside) == 1:
+            pins.append(Pin(inside[0], "met2", box))
+    return pins
+
+
+def transistor_for(cell, params):
+    """The Transistor cell that draws one device of the schematic."""
+    dev = cell.removeprefix("sky130_fd_pr__")
+    w, l, m = float(params["w"]), float(params["l"]), int(params["m"])
+    text = f"{w:g}_{l:g}_{m}".replace(".", "p")
+    return Transistor(dev=dev, w=w, l=l, fingers=m, dummies=1, name=f"integ1_{dev.replace('_01v8', '')}_{text}")
+
+
+def layout_instances(design, text=None):
+    """Every device of the schematic as (instance, primitive, {port: net}), the MIMs in their arrays."""
+    text = text or netlist(design)
+    prims = {p.name: p for p in primitives(design)}
+    flat = flat_instances(text)
+    mims = {name: nets for name, nets, cell, _ in flat if cell == "sky130_fd_pr__cap_mim_m3_1"}
+    placed = []
+    for name, nets, cell, params in flat:
+        if cell in prims:
+            prim = prims[cell]
+            if len(prim.ports) != len(nets):
+                raise DesignError(f"{name}: {len(nets)} nets for the {len(prim.ports)} ports of {cell}")
+            placed.append((name, prim, dict(zip(prim.ports, nets))))
+        elif cell.startswith("sky130_fd_pr__") and "fet" in cell:
+            prim = transistor_for(cell, params)
+            placed.append((name, prim, dict(zip(prim.ports, nets))))
+        elif cell != "sky130_fd_pr__cap_mim_m3_1":
+            raise DesignError(f"{name}: no primitive draws {cell}")
+    for array, members, (section, key), shield in MIM_ARRAYS:
+        missing = [m for m in members if m not in mims]
+        if missing:
+            raise DesignError(f"{array}: the schematic holds no {', '.join(missing)}")
+        prim = CapArray(dev="cap_mim_m3_1", unit_pf=design[section][key], groups=(1,) * len(members),
+                        centroid=True, name=array)
+        nets = {"SH": shield}
+        for index, member in enumerate(members):
+            nets[f"TOP{index}"], nets[f"BOT{index}"] = mims.pop(member)
+        placed.append((array.upper().replace("INTEG1_", "X"), prim, nets))
+    if mims:
+        raise DesignError(f"no array draws {', '.join(sorted(mims))}")
+    return placed
+
+
+# Floorplan, bottom tier first. A tier holds the instances that sit on the block's axis, side by
+# side about it, and then pairs placed outward from them: the first of a pair left of the axis
+# as drawn, the second mirrored to the right, so that the two halves of the differential path
+# are mirror images. The summing nodes' switches sit over the capacitor array and under the
+# input pair; the common-mode feedback and its capacitors sit on top.
+FLOORPLAN = (
+    (("XCAPS",), (("XCB", "XCC"),)),
+    ((), (("XTSP", "XTSN"), ("XDTP", "XDTN"), ("XHP", "XHN"), ("XTVP", "XTVN"), ("XBIP", "XBIN"),
+          ("XBRPP", "XBRNN"), ("XBRNP", "XBRPN"), ("XPRP", "XPRN"))),
+    (("XPAIR",), (("XCN1", "XCN2"), ("XCP1", "XCP2"), ("XBP1B.XPAIR", "XBP2B.XPAIR"),
+                  ("XBN1B.XPAIR", "XBN2B.XPAIR"), ("XBP1B.XSRC", "XBP2B.XSRC"),
+                  ("XBN1B.XSINK", "XBN2B.XSINK"))),
+    (("XSINK",), (("XBP1B.XMIR", "XBP2B.XMIR"), ("XBN1B.XMIR", "XBN2B.XMIR"), ("XBP1B.XTAIL", "XBP2B.XTAIL"),
+                  ("XBP1B.XCA", "XBP2B.XCA"), ("XBP1B.XCB", "XBP2B.XCB"), ("XBP1B.XNA", "XBP2B.XNA"),
+                  ("XBP1B.XNB", "XBP2B.XNB"))),
+    (("XSRC",), (("XBN1B.XCA", "XBN2B.XCA"), ("XBN1B.XCB", "XBN2B.XCB"), ("XBN1B.XPA", "XBN2B.XPA"),
+                 ("XBN1B.XPB", "XBN2B.XPB"), ("XBN1B.XTAIL", "XBN2B.XTAIL"), ("XBP1B.XTEN", "XBP2B.XTEN"),
+                 ("XBP1B.XMEN", "XBP2B.XMEN"), ("XBP1B.XOFF", "XBP2B.XOFF"), ("XBN1B.XTEN", "XBN2B.XTEN"),
+                 ("XBN1B.XMEN", "XBN2B.XMEN"), ("XBN1B.XOFF", "XBN2B.XOFF"))),
+    (("XTAIL",), (("XBN1", "XBN2"), ("XBP1", "XBP3"), ("XBP1C", "XBP2"), ("XBN3", "XR4C"), ("XBP4", "XR4"),
+                  ("XENP4", "XENP3"), ("XENN1", "XENN2"), ("XPRC", None))),
+    ((), (("XSAP1", "XSAN1"), ("XSAP2", "XSAN2"), ("XSAP3", "XSAN3"), ("XSAP4", "XSAN4"),
+          ("XSBP1", "XSBN1"), ("XSBP2", "XSBN2"), ("XSBP3", "XSBN3"), ("XSBP4", "XSBN4"),
+          ("XFAP5", "XFAN5"), ("XFAP6", "XFAN6"), ("XFAP7", "XFAN7"), ("XFAP8", "XFAN8"),
+          ("XFBP5", "XFBN5"), ("XFBP6", "XFBN6"), ("XFBP7", "XFBN7"), ("XFBP8", "XFBN8"))),
+    (("XCF",), (("XFAP1", "XFAN1"), ("XFAP2", "XFAN2"), ("XFAP3", "XFAN3"), ("XFAP4", "XFAN4"),
+                ("XFBP1", "XFBN1"), ("XFBP2", "XFBN2"), ("XFBP3", "XFBN3"), ("XFBP4", "XFBN4"))),
+    (("XCS",), (("XDPR", "XDR4"),)),
+)
+
+BULK_PINS = ("B", "BN", "BP")
+GAP_X_NM = 4200          # between neighbours in a tier, for met2 columns
+GAP_Y_NM = 12000         # between tiers, for met3 rows
+MIM_GAP_NM = 15000       # beside a capacitor array, where its buses run out and leave
+MARGIN_NM = 15000         # around the placed instances, for the pins and the routes around them
+PIN_LENGTH_NM = 2000
+EXTENSION_NM = 3000      # a capacitor array's bus past its own run-out, where the route lands
+LANDING_NM = 1200        # from the run-out's end to the first landing column
+
+
+@dataclass
+class Placed:
+    name: str
+    cell: Cell
+    nets: dict
+    x: int
+    y: int
+    mirror: bool
+
+    def box(self, box):
+        """A box of the cell in the block's coordinates."""
+        if self.mirror:
+            return Box(self.x - box.x1, self.y + box.y0, self.x - box.x0, self.y + box.y1)
+        return Box(self.x + box.x0, self.y + box.y0, self.x + box.x1, self.y + box.y1)
+
+    @property
+    def bbox(self):
+        return self.box(self.cell.bbox)
+
+
+def snap(value, step=5):
+    return value - value % step
+
+
+def gap(cell):
+    """Room beside a cell: a capacitor array's buses run out on one side and leave there."""
+    return MIM_GAP_NM if cell.kind == "mim" else GAP_X_NM
+
+
+def place(cells, instances):
+    """Positions of every instance from the floorplan: {name: Placed}."""
+    listed = [n for centre, pairs in FLOORPLAN for n in (*centre, *[m for p in pairs for m in p]) if n]
+    known = {name for name, _, _ in instances}
+    missing, unknown = sorted(known - set(listed)), sorted(set(listed) - known)
+    if missing or unknown or len(listed) != len(set(listed)):
+        raise DesignError(f"the floorplan misses {missing}, names unknown {unknown}, or lists one twice")
+    by_name = {name: (prim, nets) for name, prim, nets in instances}
+    placed, y = {}, 0
+    for centre, pairs in FLOORPLAN:
+        members = list(centre) + [m for p in pairs for m in p if m]
+        height = max(cells[by_name[m][0].name].bbox.height for m in members)
+        widths = [cells[by_name[m][0].name].bbox.width for m in centre]
+        x = -snap((sum(widths) + GAP_X_NM * max(0, len(widths) - 1)) // 2)
+        for name, width in zip(centre, widths):
+            cell = cells[by_name[name][0].name]
+            placed[name] = Placed(name, cell, by_name[name][1], x - cell.bbox.x0, y - cell.bbox.y0, False)
+            x += width + gap(cell)
+        offset = x if centre else GAP_X_NM // 2
+        for left, right in pairs:
+            width = max(cells[by_name[m][0].name].bbox.width for m in (left, right) if m)
+            for name, mirror in ((left, False), (right, True)):
+                if not name:
+                    continue
+                cell = cells[by_name[name][0].name]
+                if mirror:
+                    # the cell's left edge lands at +offset
+                    placed[name] = Placed(name, cell, by_name[name][1], offset + cell.bbox.x1, y - cell.bbox.y0, True)
+                else:
+                    placed[name] = Placed(name, cell, by_name[name][1], -offset - cell.bbox.x1, y - cell.bbox.y0, False)
+            offset += width + max(gap(cells[by_name[m][0].name]) for m in (left, right) if m)
+        y += height + GAP_Y_NM
+    return placed
+
+
+# Ports by side: the P half's on the left edge, the N half's on the right edge at the same rows,
+# the common ones along the top edge about the axis.
+LEFT_PORTS = ("INP", "BOTP", "TOPP", "SUMP", "OUTP", "GCN1", "GCP1")
+RIGHT_PORTS = ("INN", "BOTN", "TOPN", "SUMN", "OUTN", "GCN2", "GCP2")
+TOP_PORTS = ("VREFP", "DP", "DPB", "DN", "DNB", "P1D", "P1DB", "P1", "P1B", "P2", "P2B", "VCM", "IBIAS",
+             "EN", "ENB", "PRE", "HOLD", "HOLDB", "VREFN")
+# nets in routing order: the summing nodes and the plates first, then the rest of the signal path,
+# the bias and the clocks, and the supplies last; each P net is routed and its N net mirrored
+SYMMETRIC = (("SUMP", "SUMN"), ("TOPP", "TOPN"), ("BOTP", "BOTN"), ("INP", "INN"), ("OUTP", "OUTN"),
+             ("FOLDP", "FOLDN"), ("SINKP", "SINKN"), ("GCP1", "GCP2"), ("GCN1", "GCN2"))
+
+
+def mos_terminals(grid, placed):
+    """Each met2 track of a primitive with its escape: a via2 on the track and met3 straight out of the
+    cell to the first row where met2 is free, tracks below the devices down and those above up.
+
+    The escapes of one cell take columns two apart, so that each keeps its spacing, and are kept for
+    their nets before any net is routed, so that no route can close a track in.
+    """
+    bbox = placed.bbox
+    reach = router.M2_END + sky130.rule("m2.2") + router.PITCH_Y
+    below_row = grid.row_of(bbox.y0 - reach)
+    above_row = grid.row_of(bbox.y1 + reach) + 1
+    half = router.VIA // 2 + sky130.rule("via2.5")
+    # a track runs on in the top cell as far as its ring's bulk shields, so that a short one has room
+    # for its escape; tracks side by side at one height (a transmission gate's two gates) keep apart
+    shields = [placed.box(p.box) for p in placed.cell.pins if p.layer == "met2" and p.name in BULK_PINS]
+    tracks = []
+    for pin in placed.cell.pins:
+        if pin.layer != "met2":
+            continue
+        box = placed.box(pin.box)
+        if pin.name not in BULK_PINS:
+            over = [s for s in shields if s.x0 < box.x1 and box.x0 < s.x1]
+            if over:
+                box = Box(min(s.x0 for s in over), box.y0, max(s.x1 for s in over), box.y1)
+        down = box.cy < bbox.cy
+        columns = [c for c in range(grid.column_of(box.x0 + half) + 1, grid.column_of(box.x1 - half) + 1)
+                   if box.x0 + half <= grid.x(c) <= box.x1 - half]
+        tracks.append((pin, box, down, columns))
+    taken = []              # (column, y0, y1) of the escapes drawn so far
+    # (net, pin) -> Terminal: the tracks of one pin are joined inside the primitive, and each
+    # escape of a pin's tracks that has room is a way into it; two pins of one net (a diode's
+    # gate and drain, a source and its bulk) are joined only by the route
+    found = {}
+    # the shortest tracks choose first, each the free column nearest its middle, out of the cell on
+    # its own side where it can and across the cell to the other side where it cannot
+    for pin, box, down, columns in sorted(tracks, key=lambda t: (len(t[3]), t[1].cy, t[1].x0)):
+        net = placed.nets[pin.name]
+        middle = grid.column_of(box.cx)
+        choice = None
+        for way in (down, not down):
+            y0, y1 = (grid.y(below_row), box.cy) if way else (box.cy, grid.y(above_row))
+            free = [c for c in columns
+                    if all(abs(c - t) >= 2 or b1 + 2 * router.M3_HALF < y0 or y1 + 2 * router.M3_HALF < b0
+                           for t, b0, b1 in taken)]
+            if free:
+                choice = (min(free, key=lambda c: (abs(c - middle), c)), way, y0, y1)
+                break
+        if choice is None:
+            if (net, pin.name) in found:
+                continue    # the pin leaves the cell from another of its tracks
+            raise DesignError(f"{placed.name}: no column left for the escape of {pin.name}")
+        column, down, y0, y1 = choice
+        taken.append((column, y0, y1))
+        x, y_track = grid.x(column), box.cy
+        row = below_row if down else above_row
+        y_end = grid.y(row)
+        escape = Box(x - router.M3_HALF, min(y_track, y_end) - router.M3_HALF,
+                     x + router.M3_HALF, max(y_track, y_end) + router.M3_HALF)
+        via = Box(x - router.VIA // 2, y_track - router.VIA // 2, x + router.VIA // 2, y_track + router.VIA // 2)
+        terminal = found.setdefault((net, pin.name), router.Terminal(net, f"{placed.name}.{pin.name}", {}))
+        terminal.stubs[(router.MET3, column, row)] = [("met3", escape), ("via2", via)]
+        terminal.owned.append(("met2", box))
+        terminal.keep += [("met3", escape), ("met2", grid.wire_box(router.MET2, column, row))]
+    return list(found.values())
+
+
+def mim_terminal(grid, placed, pin, net):
+    """A capacitor array's bus or shield, run out further from the array and reached on its own metal there.
+
+    The run-out goes from the pin to EXTENSION_NM past the array's edge; the route lands on it at
+    least LANDING_NM out from the edge, clear of the array's own metal.
+    """
+    edge = placed.cell.bbox.x0
+    ext = placed.box(Box(edge - EXTENSION_NM, pin.box.y0, pin.box.x0, pin.box.y1))
+    layer = router.MET2 if pin.layer == "met2" else router.MET3
+    half = router.M2_HALF if layer == router.MET2 else router.M3_HALF
+    end_half = router.M2_END if layer == router.MET2 else router.M3_HALF
+    landing = placed.box(Box(edge - EXTENSION_NM + half, pin.box.y0, edge - LANDING_NM, pin.box.y1))
+    lo, hi = landing.x0, landing.x1
+    y_bus = ext.cy
+    row = grid.row_of(y_bus + router.PITCH_Y // 2)
+    y_row = grid.y(row)
+    stubs = {}
+    for column in range(grid.column_of(lo), grid.column_of(hi) + 2):
+        x = grid.x(column)
+        if not lo <= x <= hi:
+            continue
+        stubs[(layer, column, row)] = [(pin.layer, Box(x - half, min(y_bus, y_row) - end_half,
+                                                       x + half, max(y_bus, y_row) + end_half))]
+    return router.Terminal(net, f"{placed.name}.{pin.name}", stubs, owned=[(pin.layer, ext)])
+
+
+def port_terminal(grid, net, column, row, side):
+    """A labelled met3 pin on the block's edge, reached at its inner end."""
+    x, y = grid.x(column), grid.y(row)
+    h = router.M3_HALF
+    if side == "left":
+        box = Box(x - PIN_LENGTH_NM, y - h, x + h, y + h)
+    elif side == "right":
+        box = Box(x - h, y - h, x + PIN_LENGTH_NM, y + h)
+    else:
+        box = Box(x - h, y - h, x + h, y + PIN_LENGTH_NM)
+    return router.Terminal(net, f"pin {net}", {(router.MET3, column, row): [("met3", box)]},
+                           owned=[("met3", box)]), box
+
+
+PASSES = 4
+CLOSE_NM = {"met2": sky130.rule("m2.2") // 2, "met3": sky130.rule("m3.2") // 2}
+
+
+def route_all(base, terminals, all_terminals, order, partners, straps):
+    """Route every net in order on a copy of the grid; the router and the failures as (net, message).
+
+    A supply's terminals are each joined to the nearest strap of the supply that a path reaches.
+    """
+    grid = router.Grid(base.x0, base.y0, base.columns, base.rows)
+    grid.owner[:] = base.owner
+    grid.band[:] = base.band
+    grid.nets = list(base.nets)
+    route = router.Router(grid)
+    route.reserve(all_terminals)
+    failures = []
+    for net in order:
+        ts = terminals.get(net, [])
+        try:
+            if net in straps:
+                for terminal in ts:
+                    rows = [n[2] for n in terminal.stubs]
+                    middle = sum(rows) / len(rows)
+                    nearest = sorted(straps[net], key=lambda strap: (abs(strap.row - middle), strap.row))
+                    for strap in nearest[:2]:
+                        try:
+                            route.connect(net, terminal, strap.nodes(grid))
+                            break
+                        except router.RouteError:
+                            if strap is nearest[:2][-1]:
+                                raise
+            elif net in partners and partners[net] in route.routes:
+                route.route_mirrored(net, ts, partners[net], grid.columns - 1)
+            else:
+                route.route(net, ts)
+        except router.RouteError as error:
+            failures.append((net, str(error)))
+    return route, failures
+
+
+# Supplies. Each channel between two tiers holds one met3 strap, VSS and VDD in turn from the
+# bottom, so that every tier has a strap of each supply beside it; the VSS straps meet a met2
+# spine on the block's left side and the VDD straps one on its right side, where the supply pins
+# are. The block draws at most 1.5 mA (the supply_current row); the kit's technology LEF for
+# sky130_fd_sc_hd gives met2 2.8 mA/um, met3 6.8 mA/um and via2 0.48 mA a via, so a spine of
+# 2.7 um of met2 carries 7.5 mA, a strap of 1.66 um of met3 11 mA, and each crossing holds 20
+# via2 or more for 9.6 mA.
+SUPPLIES = ("VSS", "VDD")
+SPINE_COLUMN = 7        # the VSS spine's middle column from the grid's left edge; VDD's mirrors it
+SPINE_HALF = 2          # columns each side of the spine's middle
+STRAP_HALF = 1          # rows each side of a strap's middle
+
+
+@dataclass
+class Strap:
+    net: str
+    row: int
+    c0: int
+    c1: int
+
+    def nodes(self, grid):
+        return [(router.MET3, c, r) for r in range(self.row - STRAP_HALF, self.row + STRAP_HALF + 1)
+                for c in range(self.c0, self.c1 + 1)]
+
+    def box(self, grid):
+        return Box(grid.x(self.c0) - router.M3_HALF, grid.y(self.row - STRAP_HALF) - router.M3_HALF,
+                   grid.x(self.c1) + router.M3_HALF, grid.y(self.row + STRAP_HALF) + router.M3_HALF)
+
+
+def supply_network(grid, tiers, top_row):
+    """The straps, the spines and the via2 at their crossings: ({net: [Strap]}, [(net, layer, Box)])."""
+    bounds = [grid.y0] + [y for tier in tiers for y in tier] + [grid.y(top_row)]
+    straps, shapes = {net: [] for net in SUPPLIES}, []
+    spine_column = {"VSS": SPINE_COLUMN, "VDD": grid.columns - 1 - SPINE_COLUMN}
+    c0, c1 = SPINE_COLUMN - SPINE_HALF, grid.columns - 1 - SPINE_COLUMN + SPINE_HALF
+    for index in range(len(tiers) + 1):
+        lo, hi = bounds[2 * index], bounds[2 * index + 1]
+        net = SUPPLIES[index % 2]
+        strap = Strap(net, grid.row_of((lo + hi) // 2), c0, c1)
+        straps[net].append(strap)
+        box = strap.box(grid)
+        grid.block(router.MET3, Box(grid.x(c0), grid.y(strap.row - STRAP_HALF), grid.x(c1),
+                                    grid.y(strap.row + STRAP_HALF)), net)
+        shapes.append((net, "met3", box))
+    for net in SUPPLIES:
+        middle = spine_column[net]
+        rows = [strap.row for strap in straps[net]]
+        y0 = grid.y(min(rows) - STRAP_HALF) - router.M3_HALF
+        y1 = grid.y(grid.rows - 1)
+        spine = Box(grid.x(middle - SPINE_HALF) - router.M2_HALF, y0, grid.x(middle + SPINE_HALF) + router.M2_HALF, y1)
+        grid.block(router.MET2, Box(grid.x(middle - SPINE_HALF), y0, grid.x(middle + SPINE_HALF), y1), net)
+        shapes.append((net, "met2", spine))
+        via, inset = router.VIA, 100
+        for strap in straps[net]:
+            box = strap.box(grid)
+            x0, x1 = spine.x0 + inset, spine.x1 - inset
+            y0s, y1s = box.y0 + inset, box.y1 - inset
+            x = x0
+            while x + via <= x1:
+                y = y0s
+                while y + via <= y1s:
+                    shapes.append((net, "via2", Box(x, y, x + via, y + via)))
+                    y += 2 * via
+                x += 2 * via
+    return straps, shapes
+
+
+@dataclass
+class BlockLayout:
+    canvas: Canvas
+    placed: dict
+    router: object
+    grid: object
+    pins: dict             # port -> (metal, Box)
+    failures: list         # RouteError messages, one a net
+    terminals: dict = None # net -> [Terminal]
+
+    @property
+    def area_um2(self):
+        b = self.canvas.cell.bbox()
+        return b.width() * b.height() / 1e6
+
+
+def draw(design, text=None):
+    """Draw, place and route the block; a net that cannot be routed is kept in failures by name."""
+    text = text or netlist(design)
+    instances = layout_instances(design, text)
+    canvas = Canvas("integ1")
+    cells = {}
+    for _, prim, _ in instances:
+        if prim.name not in cells:
+            child = canvas.child(prim.name)
+            prim.cell(child)
+            kind = "mim" if isinstance(prim, CapArray) else "mos"
+            cells[prim.name] = Cell(prim.name, child, prim.ports, drawn_pins(child), kind, prim)
+    placed = place(cells, instances)
+
+    # the grid: columns mirror about the axis, the instances and the pins inside it
+    area = None
+    for p in placed.values():
+        area = p.bbox if area is None else area.union(p.bbox)
+    half_columns = (max(-area.x0, area.x1) + MARGIN_NM) // router.PITCH_X + 1
+    rows = (area.height + 2 * MARGIN_NM) // router.PITCH_Y + 1
+    y0 = snap(area.y0 - MARGIN_NM, router.PITCH_Y)
+    grid = router.Grid(-half_columns * router.PITCH_X, y0, 2 * half_columns + 1, rows + 2)
+
+    # obstacles: no route on met2 through a primitive, and none at all through a capacitor array
+    for p in placed.values():
+        grid.block(router.MET2, p.bbox)
+        if p.cell.kind == "mim":
+            grid.block(router.MET3, p.bbox)
+            continue
+        # the bands of tracks below and above the devices
+        tracks = [p.box(pin.box) for pin in p.cell.pins if pin.layer == "met2"]
+        middle = p.bbox.cy
+        for band in ([t for t in tracks if t.cy < middle], [t for t in tracks if t.cy >= middle]):
+            if band:
+                y0, y1 = min(t.y0 for t in band), max(t.y1 for t in band)
+                grid.mark_band(Box(p.bbox.x0, y0 - router.PITCH_Y, p.bbox.x1, y1 + router.PITCH_Y))
+
+    # the supply straps between the tiers and the spines at the sides, each with its pin on top
+    tiers = []
+    for centre, pairs in FLOORPLAN:
+        members = [placed[n] for n in (*centre, *[m for pair in pairs for m in pair]) if n]
+        tiers.append((min(m.bbox.y0 for m in members), max(m.bbox.y1 for m in members)))
+    top_row = grid.rows - 4
+    straps, supply_shapes = supply_network(grid, tiers, top_row)
+    pins = {}
+    for net, layer, box in supply_shapes:
+        if layer == "met2":
+            pins[net] = ("met2", Box(box.x0, box.y1 - PIN_LENGTH_NM, box.x1, box.y1))
+
+    terminals = {}
+    for p in sorted(placed.values(), key=lambda p: p.name):
+        for pin in p.cell.pins:
+            if pin.layer != "met1" and pin.name not in p.nets:
+                raise DesignError(f"{p.name}: pin {pin.name} of {p.cell.name} is not a port")
+        if p.cell.kind == "mos":
+            found = mos_terminals(grid, p)
+        else:
+            found = [mim_terminal(grid, p, pin, p.nets[pin.name]) for pin in p.cell.pins if pin.layer != "met1"]
+        for terminal in found:
+            if terminal.stubs:
+                terminals.setdefault(terminal.net, []).append(terminal)
+
+    # the block's other ports
+    side_rows = grid.rows - 10
+    for index, (left, right) in enumerate(zip(LEFT_PORTS, RIGHT_PORTS)):
+        row = side_rows - 12 * (index + 1)
+        for net, column, side in ((left, 2, "left"), (right, grid.columns - 3, "right")):
+            terminal, box = port_terminal(grid, net, column, row, side)
+            terminals.setdefault(net, []).append(terminal)
+            pins[net] = ("met3", box)
+    middle = grid.columns // 2
+    spread = (grid.columns - 20) // len(TOP_PORTS)
+    for index, net in enumerate(TOP_PORTS):
+        column = middle + spread * (index - len(TOP_PORTS) // 2)
+        terminal, box = port_terminal(grid, net, column, top_row, "top")
+        terminals.setdefault(net, []).append(terminal)
+        pins[net] = ("met3", box)
+    missing = sorted(set(PINS) - set(pins))
+    if missing:
+        raise DesignError(f"no pin drawn for {', '.join(missing)}")
+
+    all_terminals = [t for ts in terminals.values() for t in ts]
+    first, partners = [], {}
+    for p_net, n_net in SYMMETRIC:
+        first += [p_net, n_net]
+        partners[n_net] = p_net
+    signal = sorted(n for n in terminals if n not in first and n not in SUPPLIES)
+    order = first + list(SUPPLIES) + signal
+    # a net that fails is moved to the front, with its partner, and every net is routed again
+    for attempt in range(PASSES):
+        route, failures = route_all(grid, terminals, all_terminals, order, partners, straps)
+        if not failures:
+            break
+        failed = []
+        for net, _ in failures:
+            group = [partners[net], net] if net in partners else [net]
+            group += [n for n, p in partners.items() if p == net]
+            failed += [n for n in group if n not in failed]
+        order = failed + [n for n in order if n not in failed]
+    failures = [message for _, message in failures]
+
+    for p in placed.values():
+        canvas.place(p.cell.canvas, p.x, p.y, mirror=p.mirror)
+    # each net's metal is merged, and gaps narrower than the spacing between two of its own pieces
+    # (two of its wires on neighbouring tracks) are filled
+    drawn = {}
+    for net in route.routes:
+        for layer, box in route.shapes(net):
+            drawn.setdefault((net, layer), []).append(box)
+    for terminal in all_terminals:
+        for layer, box in terminal.owned:
+            drawn.setdefault((terminal.net, layer), []).append(box)
+    for net, layer, box in supply_shapes:
+        drawn.setdefault((net, layer), []).append(box)
+    for (net, layer), boxes in sorted(drawn.items()):
+        region = kdb.Region([kdb.Box(b.x0, b.y0, b.x1, b.y1) for b in boxes])
+        if layer in CLOSE_NM:
+            half = CLOSE_NM[layer]
+            region = region.sized(half).sized(-half)
+        canvas.region(layer, region.merged())
+    for net, (layer, box) in pins.items():
+        canvas.pin(layer, net, box)
+    return BlockLayout(canvas, placed, route, route.grid, pins, failures, terminals)
+
+
+def declarations(block):
+    """The declared parameters of every placed primitive's cell, for the layout check through the hierarchy."""
+    lines = ["# declared parameters of each cell that integ1 places, written by gaintk with the layout"]
+    seen = {}
+    for p in block.placed.values():
+        seen.setdefault(p.cell.name, p.cell.primitive)
+    for name, prim in sorted(seen.items()):
+        declared = {"primitive": prim.primitive, **prim.parameters(), **prim.declaration()}
+        lines += ["", f"[cells.{name}]", to_toml(declared).rstrip()]
+    return "\n".join(lines) + "\n"
+
+
+def write_layout(folder, design_path=DESIGN, source="designs/integ1/design.toml"):
+    """Draw the block into folder/integ1.gds, with its cells' declarations in folder/integ1.toml.
+
+    Both are written whole or not at all; a net that cannot be routed raises RouteError naming it.
+    """
+    design = load(design_path)
+    block = draw(design, netlist(design, source))
+    if block.failures:
+        raise router.RouteError("; ".join(block.failures))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    block.canvas.write(folder / ".integ1.gds")
+    (folder / ".integ1.toml").write_text(declarations(block))
+    (folder / ".integ1.gds").replace(folder / "integ1.gds")
+    (folder / ".integ1.toml").replace(folder / "integ1.toml")
+    return folder / "integ1.gds", block

@@ -70,25 +70,39 @@ class Declaration:
         self.guard = ring_types(self.guard)
 
 
-def read_declaration(gds):
-    """Read the declared ring types and dummies from the parameters written beside the layout."""
-    path = Path(gds).with_suffix(".toml")
+def read_table(path):
     if not path.is_file():
         raise CheckError(f"{path.name}: declared parameters are missing")
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CheckError(f"{path.name}: unreadable ({error})") from None
+
+
+def declaration_from(table, source):
+    """The declared ring types and dummies of one primitive from its parameters."""
     if "guard" in table:
-        guard = ring_types(table["guard"], path.name)
+        guard = ring_types(table["guard"], source)
     elif table.get("dev") in sky130.DEVICES:
         guard = (sky130.DEVICES[table["dev"]].bulk,)
     else:
-        raise CheckError(f"{path.name}: declares neither a guard ring nor a known device")
+        raise CheckError(f"{source}: declares neither a guard ring nor a known device")
     dummies = table.get("dummies", 0)
     if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
-        raise CheckError(f"{path.name}: dummies must be a count, not {dummies!r}")
+        raise CheckError(f"{source}: dummies must be a count, not {dummies!r}")
     return Declaration(guard, dummies)
+
+
+def read_declaration(gds):
+    """Read the declared ring types and dummies from the parameters written beside the layout."""
+    path = Path(gds).with_suffix(".toml")
+    return declaration_from(read_table(path), path.name)
+
+
+def is_block(gds):
+    """Whether the parameters beside a layout declare a block of placed primitives ([cells.NAME] tables)."""
+    path = Path(gds).with_suffix(".toml")
+    return path.is_file() and "cells" in read_table(path)
 
 
 def read_layout(gds):
@@ -386,10 +400,47 @@ def check_layout(gds, declaration=None):
     """Check one primitive's layout, flat or placed as instances, for its guard rings and its dummies."""
     layout, top = read_layout(gds)
     declaration = declaration or read_declaration(gds)
+    return check_cell(layout, top, declaration)
+
+
+def check_block(gds):
+    """Check every primitive placed in a block's top cell against the declaration written for its cell.
+
+    The parameters beside the block hold a [cells.NAME] table for each placed cell. A placed cell
+    with no table, or a table whose cell is not placed, fails the check, as does a top cell that
+    draws devices of its own. One report a cell, in the order of the names.
+    """
+    path = Path(gds).with_suffix(".toml")
+    cells = read_table(path).get("cells")
+    if not isinstance(cells, dict) or not cells:
+        raise CheckError(f"{path.name}: declares no placed cells")
+    layout, top = read_layout(gds)
+    placed = {layout.cell(index).name for index in top.each_child_cell()}
+    unlisted, absent = sorted(placed - set(cells)), sorted(set(cells) - placed)
+    if unlisted:
+        raise CheckError(f"{path.name}: no declaration for the placed cells {', '.join(unlisted)}")
+    if absent:
+        raise CheckError(f"{path.name}: declares cells that {top.name} does not place: {', '.join(absent)}")
+    reports = []
+    for name in sorted(cells):
+        declaration = declaration_from(cells[name], f"{path.name} [cells.{name}]")
+        # each cell from a fresh read, because the extraction flattens the cell that it reads
+        copy, _ = read_layout(gds)
+        reports.append(check_cell(copy, copy.cell(name), declaration))
+    own = Report(top.name)
+    poly = kdb.Region(top.shapes(layout.layer(*sky130.layers()["poly"])))
+    own.add(poly.is_empty(), "the top cell draws no poly of its own" if poly.is_empty()
+            else f"the top cell draws {poly.count()} poly shapes of its own, which no declaration covers")
+    reports.append(own)
+    return reports
+
+
+def check_cell(layout, top, declaration):
+    """Check one cell of a layout, read through its hierarchy, against its declaration."""
     extraction = Extraction(layout, top)
     report = Report(top.name)
     gates = extraction.devices()
-    if mim.holds_mim(layout):
+    if mim.holds_mim(layout, top):
         mim.check_mim(layout, top, declaration, report)
     if declaration.guard == (NO_GUARD,):
         return mim.no_ring(report, gates)

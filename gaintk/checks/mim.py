@@ -30,9 +30,11 @@ class MimUnit:
         return not self.dummy and all(self.names)
 
 
-def holds_mim(layout):
+def holds_mim(layout, top=None):
+    """Whether any cell of the layout, or of top's hierarchy when given, draws capm."""
     index = layout.find_layer(*sky130.layers()["capm"])
-    return index is not None and any(not cell.shapes(index).is_empty() for cell in layout.each_cell())
+    cells = layout.each_cell() if top is None else [top, *(layout.cell(i) for i in top.called_cells())]
+    return index is not None and any(not cell.shapes(index).is_empty() for cell in cells)
 
 
 def connect(layout, top):
