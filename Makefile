@@ -9,7 +9,7 @@ PRIMS = build/prims
 # the commit that the report is built from, marked when the sources hold changes
 COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- gaintk designs signoff Makefile || echo -dirty)
 
-.PHONY: venv prims integ1 check-prims test bench bench-draw bench-sim sim-short signoff caps-report luts clean
+.PHONY: venv prims integ1 integ1-extracted check-prims check-integ1 layout-picture test bench bench-draw bench-sim sim-short signoff caps-report luts clean
 
 venv:
 	python3 -m venv .venv
@@ -25,7 +25,7 @@ prims:
 	$(GAINTK) prim caparray --dev cap_mim_m3_1 --unit-pf 0.5 --groups 1,4 --centroid -o $(PRIMS)
 	$(GAINTK) prim caparray --dev cap_mim_m3_1 --unit-pf 0.5 --groups 1,4,1,4 --centroid --name caparray_diff -o $(PRIMS)
 
-# the integrator's schematic from its committed design point
+# the integrator's schematic and layout from its committed design point
 integ1:
 	$(GAINTK) block integ1 --fs 20e6 -o build/integ1
 
@@ -41,6 +41,20 @@ check-prims:
 	$(GAINTK) check layout --guard none --dummies 1 $(PRIMS)/caparray.gds || failed=1; \
 	$(GAINTK) check layout --guard none --dummies 1 $(PRIMS)/caparray_diff.gds || failed=1; \
 	exit $$failed
+
+# the netlist that signoff's benches run on: Magic's extraction through signoff, with the parallel
+# fingers of each device folded into one instance
+integ1-extracted: integ1
+	signoff extract -D folded= signoff/integ1.toml integ1
+	$(PYTHON) -m gaintk.sim.fold build/extracted/integ1.spice build/integ1/integ1_folded.spice
+
+# the picture of the integrator's layout in doc/, through KLayout's LayoutView
+layout-picture: integ1
+	$(PYTHON) -m gaintk.layout.picture build/integ1/integ1.gds doc/integ1_layout.png 900
+
+# every primitive placed in the integrator, against the declarations written beside its layout
+check-integ1:
+	$(GAINTK) check layout build/integ1/integ1.gds
 
 test:
 	$(PYTHON) -m pytest -q

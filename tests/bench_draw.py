@@ -1,4 +1,4 @@
-# Draw-time benchmark of the example primitives
+# Draw-time benchmark of the example primitives and of the integrator's layout
 
 import contextlib
 import io
@@ -13,6 +13,7 @@ from gaintk.cli import main
 
 ROOT = Path(__file__).resolve().parent.parent
 GOAL_S = 1.0
+BLOCK_GOAL_S = 3.0
 
 
 def example_calls():
@@ -45,6 +46,17 @@ def main_loop():
             elapsed = time.perf_counter() - start
         slow += elapsed >= GOAL_S
         print(f"{name:14s} {elapsed:6.3f} s  (goal under {GOAL_S:g} s)", flush=True)
+
+    # the integrator as make integ1 draws it: its primitives, placement, routing and the GDS
+    from gaintk.blocks import integ1
+    with tempfile.TemporaryDirectory() as folder:
+        start = time.perf_counter()
+        _, block = integ1.write_layout(folder)
+        elapsed = time.perf_counter() - start
+    # over its goal the block's time is a listed miss (miss:integ1_draw_time), which does not fail the bench
+    print(f"{'integ1':14s} {elapsed:6.3f} s  (goal under {BLOCK_GOAL_S:g} s"
+          f"{'' if elapsed < BLOCK_GOAL_S else ', missed: miss:integ1_draw_time'}; {len(block.placed)} instances, "
+          f"{len(block.router.routes)} nets, {block.area_um2:.0f} um2)", flush=True)
     return slow
 
 

@@ -144,3 +144,32 @@ def test_stale_patch_fails(tmp_path):
     (tmp_path / "faults" / "short_cascode_l.patch").write_text(stale)
     with pytest.raises(AssertionError, match="FAILED"):
         planted_copy(tmp_path, "short_cascode_l", faults=tmp_path / "faults")
+
+
+PLACE_BLOCK = """
+from gaintk.blocks import integ1
+canvas, placed = integ1.placement(integ1.load())
+canvas.write("build/integ1_placed/integ1.gds")
+open("build/integ1_placed/integ1.toml", "w").write(integ1.declarations(placed))
+"""
+
+
+@pytest.mark.parametrize("fault", SAYS)
+def test_fault_is_caught_on_the_block(tmp_path, fault):
+    # The block's primitives as placed, before routing: under no_dummies the narrower cells leave
+    # some tracks no column for their escapes, so the router cannot finish the planted copy.
+    copy = planted_copy(tmp_path, fault)
+    (copy / "build" / "integ1_placed").mkdir(parents=True)
+    environment = {**os.environ, "PYTHONPATH": str(copy)}
+    build = subprocess.run([sys.executable, "-c", PLACE_BLOCK], cwd=copy, capture_output=True, text=True,
+                           env=environment)
+    assert build.returncode == 0, build.stderr
+    result = subprocess.run([sys.executable, "-m", "gaintk", "check", "layout", "build/integ1_placed/integ1.gds"],
+                            cwd=copy, capture_output=True, text=True, env=environment)
+    assert result.returncode == 1, result.stdout + result.stderr
+    failed = {line.split(":")[0] for line in result.stdout.splitlines() if f"FAIL {SAYS[fault]}" in line}
+    # every placed cell fails, but for the capacitor arrays under no_guard_ring: they declare no ring
+    cells = {line.split(":")[0] for line in result.stdout.splitlines()} - {"integ1"}
+    arrays = {"integ1_caps", "integ1_cb", "integ1_cc", "integ1_cf", "integ1_cs"}
+    assert arrays < cells and len(cells) > 30
+    assert failed == (cells - arrays if fault == "no_guard_ring" else cells), result.stdout

@@ -369,10 +369,16 @@ def place(cells, instances):
     return placed
 
 
-# Ports by side: the P half's on the left edge, the N half's on the right edge at the same rows,
-# the common ones along the top edge about the axis.
-LEFT_PORTS = ("INP", "BOTP", "TOPP", "SUMP", "OUTP", "GCN1", "GCP1")
-RIGHT_PORTS = ("INN", "BOTN", "TOPN", "SUMN", "OUTN", "GCN2", "GCP2")
+# Ports. The inputs and outputs of the P half sit on the left edge and those of the N half on the
+# right edge at the same rows, each pair at the row nearest its own cells that is clear of the
+# supply straps; the common ones sit along the top edge about the axis. The nodes that are ports
+# only to be probed (the summing nodes, the plates and the cascode gates) carry their label on
+# their own route inside the block, so that no wire runs out to the edge to load them.
+LEFT_PORTS = ("INP", "OUTP")
+RIGHT_PORTS = ("INN", "OUTN")
+PROBE_PORTS = ("SUMP", "SUMN", "TOPP", "TOPN", "BOTP", "BOTN", "GCP1", "GCP2", "GCN1", "GCN2")
+PORT_SPACING = 6         # rows between two side ports
+STRAP_CLEARANCE = 4      # rows between a side port and a strap's middle row
 TOP_PORTS = ("VREFP", "DP", "DPB", "DN", "DNB", "P1D", "P1DB", "P1", "P1B", "P2", "P2B", "VCM", "IBIAS",
              "EN", "ENB", "PRE", "HOLD", "HOLDB", "VREFN")
 # nets in routing order: the summing nodes and the plates first, then the rest of the signal path,
@@ -416,9 +422,12 @@ def mos_terminals(grid, placed):
     found = {}
     # the shortest tracks choose first, each the free column nearest its middle, out of the cell on
     # its own side where it can and across the cell to the other side where it cannot
-    for pin, box, down, columns in sorted(tracks, key=lambda t: (len(t[3]), t[1].cy, t[1].x0)):
+    # a mirrored cell makes its choices as the mirror image of an unmirrored one, so that the
+    # escapes of the two halves of the differential path mirror each other
+    side = -1 if placed.mirror else 1
+    for pin, box, down, columns in sorted(tracks, key=lambda t: (len(t[3]), t[1].cy, side * (t[1].x0 if side > 0 else t[1].x1))):
         net = placed.nets[pin.name]
-        middle = grid.column_of(box.cx)
+        middle = grid.column_of(box.cx + router.PITCH_X // 2)
         choice = None
         for way in (down, not down):
             y0, y1 = (grid.y(below_row), box.cy) if way else (box.cy, grid.y(above_row))
@@ -426,7 +435,7 @@ def mos_terminals(grid, placed):
                     if all(abs(c - t) >= 2 or b1 + 2 * router.M3_HALF < y0 or y1 + 2 * router.M3_HALF < b0
                            for t, b0, b1 in taken)]
             if free:
-                choice = (min(free, key=lambda c: (abs(c - middle), c)), way, y0, y1)
+                choice = (min(free, key=lambda c: (abs(c - middle), side * c)), way, y0, y1)
                 break
         if choice is None:
             if (net, pin.name) in found:
@@ -470,7 +479,10 @@ def mim_terminal(grid, placed, pin, net):
             continue
         stubs[(layer, column, row)] = [(pin.layer, Box(x - half, min(y_bus, y_row) - end_half,
                                                        x + half, max(y_bus, y_row) + end_half))]
-    return router.Terminal(net, f"{placed.name}.{pin.name}", stubs, owned=[(pin.layer, ext)])
+    # no other net's met3 runs over a top plate's run-out, so that no input or reference couples
+    # onto a summing node there; over the array itself no route runs at all
+    keep = [("met3", ext)] if pin.name.startswith("TOP") else []
+    return router.Terminal(net, f"{placed.name}.{pin.name}", stubs, owned=[(pin.layer, ext)], keep=keep)
 
 
 def port_terminal(grid, net, column, row, side):
@@ -518,6 +530,8 @@ def route_all(base, terminals, all_terminals, order, partners, straps):
                         except router.RouteError:
                             if strap is nearest[:2][-1]:
                                 raise
+            elif net == SHIELD:
+                route_shield(route, ts, [n for n in SHIELDED if n in route.routes])
             elif net in partners and partners[net] in route.routes:
                 route.route_mirrored(net, ts, partners[net], grid.columns - 1)
             else:
@@ -525,6 +539,82 @@ def route_all(base, terminals, all_terminals, order, partners, straps):
         except router.RouteError as error:
             failures.append((net, str(error)))
     return route, failures
+
+
+# The summing nodes and the sampling capacitors' top plates run first, on tracks that no other
+# net has taken yet, and VCM follows at once: it takes every free track beside them, met3 two rows from their met3 and met2 one column
+# from their met2 (the nearest that the spacing allows), and joins each such shield to its own
+# route. A shield that VCM cannot reach is given up, and the block's report gives the share of
+# each shielded net's length that has a shield on each side.
+SHIELDED = ("SUMP", "SUMN", "TOPP", "TOPN")
+SHIELD = "VCM"
+SHIELD_RUN = 3           # nodes in the shortest shield worth drawing
+
+
+def shield_runs(grid, routes, shield_id):
+    """Runs of free nodes beside the shielded routes: [[node, ...]], each along one row or column."""
+    beside = set()
+    for r in routes:
+        for path in r.paths:
+            for layer, column, row in path:
+                if layer == router.MET3:
+                    beside |= {(router.MET3, column, row - 2), (router.MET3, column, row + 2)}
+                else:
+                    beside |= {(router.MET2, column - 1, row), (router.MET2, column + 1, row)}
+    free = {n for n in beside if grid.inside(n[1], n[2]) and grid.owner[grid.index(n)] == router.FREE
+            and grid.free_for(shield_id, n)}
+    runs = []
+    for node in sorted(free):
+        layer, column, row = node
+        before = (layer, column - 1, row) if layer == router.MET3 else (layer, column, row - 1)
+        if before in free:
+            continue            # not the first node of its run
+        run = [node]
+        while True:
+            _, c, r = run[-1]
+            after = (layer, c + 1, r) if layer == router.MET3 else (layer, c, r + 1)
+            if after not in free:
+                break
+            run.append(after)
+        if len(run) >= SHIELD_RUN:
+            runs.append(run)
+    return runs
+
+
+def route_shield(route, terminals, shielded):
+    """Route VCM with the shields beside the routed summing nodes; the shields drawn, by net."""
+    grid = route.grid
+    shield_id = grid.net_id(SHIELD)
+    runs = shield_runs(grid, [route.routes[n] for n in shielded], shield_id)
+    for run in runs:
+        for node in run:
+            grid.take(shield_id, node)
+    route.route(SHIELD, terminals)
+    own = route.routes[SHIELD]
+    for index, run in enumerate(runs):
+        tree = sorted({node for path in own.paths for node in path})
+        try:
+            route.connect(SHIELD, router.Terminal(SHIELD, f"shield {index}", {node: [] for node in run}), tree)
+            own.paths.append(run)
+        except router.RouteError:
+            for node in run:
+                grid.owner[grid.index(node)] = router.FREE
+    return own
+
+
+def shield_share(grid, routes, net):
+    """The share of a routed net's nodes that have the shield's own metal on both sides."""
+    own = routes[net]
+    shield_id = grid.nets.index(SHIELD) if SHIELD in grid.nets else None
+    nodes = [node for path in own.paths for node in path]
+    if not nodes or shield_id is None:
+        return 0.0
+    shielded = 0
+    for layer, column, row in nodes:
+        sides = ([(layer, column, row - 2), (layer, column, row + 2)] if layer == router.MET3
+                 else [(layer, column - 1, row), (layer, column + 1, row)])
+        shielded += all(grid.inside(n[1], n[2]) and grid.owner[grid.index(n)] == shield_id for n in sides)
+    return shielded / len(nodes)
 
 
 # Supplies. Each channel between two tiers holds one met3 strap, VSS and VDD in turn from the
@@ -610,8 +700,17 @@ class BlockLayout:
         return b.width() * b.height() / 1e6
 
 
-def draw(design, text=None):
-    """Draw, place and route the block; a net that cannot be routed is kept in failures by name."""
+def check_pins(pins, ports):
+    """Refuse a block whose labelled pins are not exactly the schematic's ports, naming the difference."""
+    missing, extra = sorted(set(ports) - set(pins)), sorted(set(pins) - set(ports))
+    if missing or extra:
+        raise DesignError("the block's pins differ from the schematic's ports: "
+                          + "; ".join(f"{what} {', '.join(names)}" for what, names in
+                                      (("no pin for", missing), ("no port for", extra)) if names))
+
+
+def placement(design, text=None):
+    """The block's primitives drawn and placed as instances of a top cell, not yet routed: (canvas, {name: Placed})."""
     text = text or netlist(design)
     instances = layout_instances(design, text)
     canvas = Canvas("integ1")
@@ -623,6 +722,15 @@ def draw(design, text=None):
             kind = "mim" if isinstance(prim, CapArray) else "mos"
             cells[prim.name] = Cell(prim.name, child, prim.ports, drawn_pins(child), kind, prim)
     placed = place(cells, instances)
+    for p in placed.values():
+        canvas.place(p.cell.canvas, p.x, p.y, mirror=p.mirror)
+    return canvas, placed
+
+
+def draw(design, text=None):
+    """Draw, place and route the block; a net that cannot be routed is kept in failures by name."""
+    text = text or netlist(design)
+    canvas, placed = placement(design, text)
 
     # the grid: columns mirror about the axis, the instances and the pins inside it
     area = None
@@ -673,9 +781,18 @@ def draw(design, text=None):
                 terminals.setdefault(terminal.net, []).append(terminal)
 
     # the block's other ports
-    side_rows = grid.rows - 10
-    for index, (left, right) in enumerate(zip(LEFT_PORTS, RIGHT_PORTS)):
-        row = side_rows - 12 * (index + 1)
+    near_straps = {r for ss in straps.values() for strap in ss
+                   for r in range(strap.row - STRAP_CLEARANCE, strap.row + STRAP_CLEARANCE + 1)}
+    taken_rows = []
+    for left, right in zip(LEFT_PORTS, RIGHT_PORTS):
+        rows = [node[2] for t in terminals.get(left, []) for node in t.stubs]
+        if not rows:
+            raise DesignError(f"port {left} reaches no cell")
+        want = round(sum(rows) / len(rows))
+        row = min((r for r in range(2, top_row - PORT_SPACING)
+                   if r not in near_straps and all(abs(r - t) >= PORT_SPACING for t in taken_rows)),
+                  key=lambda r: (abs(r - want), r))
+        taken_rows.append(row)
         for net, column, side in ((left, 2, "left"), (right, grid.columns - 3, "right")):
             terminal, box = port_terminal(grid, net, column, row, side)
             terminals.setdefault(net, []).append(terminal)
@@ -687,9 +804,7 @@ def draw(design, text=None):
         terminal, box = port_terminal(grid, net, column, top_row, "top")
         terminals.setdefault(net, []).append(terminal)
         pins[net] = ("met3", box)
-    missing = sorted(set(PINS) - set(pins))
-    if missing:
-        raise DesignError(f"no pin drawn for {', '.join(missing)}")
+    check_pins({**pins, **dict.fromkeys(PROBE_PORTS)}, subcircuits(text)["integ1"][0])
 
     all_terminals = [t for ts in terminals.values() for t in ts]
     first, partners = [], {}
@@ -697,7 +812,8 @@ def draw(design, text=None):
         first += [p_net, n_net]
         partners[n_net] = p_net
     signal = sorted(n for n in terminals if n not in first and n not in SUPPLIES)
-    order = first + list(SUPPLIES) + signal
+    signal.remove(SHIELD)
+    order = first[:len(SHIELDED)] + [SHIELD] + first[len(SHIELDED):] + list(SUPPLIES) + signal
     # a net that fails is moved to the front, with its partner, and every net is routed again
     for attempt in range(PASSES):
         route, failures = route_all(grid, terminals, all_terminals, order, partners, straps)
@@ -711,8 +827,13 @@ def draw(design, text=None):
         order = failed + [n for n in order if n not in failed]
     failures = [message for _, message in failures]
 
-    for p in placed.values():
-        canvas.place(p.cell.canvas, p.x, p.y, mirror=p.mirror)
+    # the probed ports: a label on the route's own metal, at its lowest node (met3 before met2)
+    for net in PROBE_PORTS:
+        if net not in route.routes:
+            continue            # kept among the failures
+        nodes = sorted({node for path in route.routes[net].paths for node in path}, key=lambda n: (-n[0], n[2], n[1]))
+        layer, column, row = nodes[0]
+        pins[net] = (router.LAYERS[layer], route.grid.wire_box(layer, column, row))
     # each net's metal is merged, and gaps narrower than the spacing between two of its own pieces
     # (two of its wires on neighbouring tracks) are filled
     drawn = {}
@@ -735,11 +856,11 @@ def draw(design, text=None):
     return BlockLayout(canvas, placed, route, route.grid, pins, failures, terminals)
 
 
-def declarations(block):
+def declarations(placed):
     """The declared parameters of every placed primitive's cell, for the layout check through the hierarchy."""
     lines = ["# declared parameters of each cell that integ1 places, written by gaintk with the layout"]
     seen = {}
-    for p in block.placed.values():
+    for p in placed.values():
         seen.setdefault(p.cell.name, p.cell.primitive)
     for name, prim in sorted(seen.items()):
         declared = {"primitive": prim.primitive, **prim.parameters(), **prim.declaration()}
@@ -759,7 +880,7 @@ def write_layout(folder, design_path=DESIGN, source="designs/integ1/design.toml"
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     block.canvas.write(folder / ".integ1.gds")
-    (folder / ".integ1.toml").write_text(declarations(block))
+    (folder / ".integ1.toml").write_text(declarations(block.placed))
     (folder / ".integ1.gds").replace(folder / "integ1.gds")
     (folder / ".integ1.toml").replace(folder / "integ1.toml")
     return folder / "integ1.gds", block

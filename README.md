@@ -4,10 +4,12 @@ gaintk is the Python package with which modulator teams draw the switched-capaci
 front end of a 2-1-1 cascade on SKY130 1.8 V devices. You describe matched primitives
 (DiffPair, Mirror, CapArray, GuardRing and Switch) with a few parameters, and gaintk
 draws them with klayout.db and writes their netlists. The same package sizes the first
-integrator (integ1) and renders its schematic, and it will draw its layout and model the
-cascade. Today the five primitives are built and signed off with their layout check. The
-integrator's schematic is simulated at every corner, and now also over mismatch samples,
-by `gaintk sim`. Every part still to come is listed in signoff/pending.
+integrator (integ1), renders its schematic and draws its layout whole from the primitives,
+and it will model the cascade. Today the five primitives are built and signed off with
+their layout check, and the integrator's layout is clean in signoff's DRC and LVS; its
+benches run at every corner on the netlist extracted from that layout. The schematic is
+also simulated over mismatch samples by `gaintk sim`. Every part still to come, and every
+row that the extracted block does not meet yet, is listed in signoff/pending.
 
 ## Requirements
 
@@ -29,7 +31,7 @@ sign off the primitives and run the tests, you run:
 
 ```
 make venv
-make prims integ1
+make prims integ1-extracted
 make signoff
 signoff run signoff/integ1.toml
 make test
@@ -37,12 +39,16 @@ make test
 
 `make venv` creates `.venv` with `python3 -m venv .venv` and installs the package with
 `-e '.[test]'`. `make prims` draws the example primitives into build/prims, `make integ1`
-renders the integrator's schematic into build/integ1, and `make signoff` runs
+renders the integrator's schematic and draws its layout into build/integ1, and
+`make integ1-extracted` also extracts the layout with `signoff extract` and folds the
+parallel fingers of each device into one instance (build/integ1/integ1_folded.spice), the
+netlist that signoff's benches of the integrator run on. `make signoff` runs
 `signoff run signoff/prims.toml`. `make test` compares the runner's figures at tt with
 the logs that `signoff run signoff/integ1.toml` leaves in build/signoff/integ1, so that
 sign-off must run first, as it does in CI. `make check-prims` runs the layout check on
-every example primitive, and `make bench` prints the time to draw each one and the
-runner's benchmark.
+every example primitive and `make check-integ1` on every primitive placed in the
+integrator, `make layout-picture` redraws doc/integ1_layout.png, and `make bench` prints
+the time to draw each example primitive and the integrator, and the runner's benchmark.
 
 signoff's LVS refuses a cell that holds no device, so the lone guard ring stays open in
 signoff/pending, and `gaintk check layout` stands in for it.
@@ -83,8 +89,14 @@ gaintk block integ1 --fs 20e6 -o build/integ1
 ```
 
 `gaintk block integ1` renders the integrator's schematic, build/integ1/integ1.spice, from
-the committed design point and the primitives' subcircuits. `make integ1` runs this
-command, and the benches of signoff/integ1.toml read the schematic from there.
+the committed design point and the primitives' subcircuits, and draws its layout,
+build/integ1/integ1.gds, with the declarations of its placed primitives beside it
+(integ1.toml). Every device is drawn by a primitive, placed from a fixed floorplan and
+routed on met2 and met3 by the block's track router; a net that cannot be routed is named
+and no layout is written. `make integ1` runs this command. The user guide page
+[Integrator's layout](doc/guide/block_layout.md) describes the floorplan, the router, the
+supplies and the shields, and [First integrator's layout](doc/integ1_layout.md) gives the
+block's area, its picture and its figures.
 
 ### gaintk sim
 
@@ -107,7 +119,8 @@ gaintk check layout build/prims/pair.gds
 ```
 
 `gaintk check layout` reads a drawn cell and looks for its declared guard rings and
-dummies. `gaintk check voltages` runs the integrator's transient benches with every node
+dummies. Given the integrator's layout, it checks every placed primitive's cell against
+the declaration written beside the block. `gaintk check voltages` runs the integrator's transient benches with every node
 saved and reports the largest voltage across each device. They are described in the user
 guide pages [Layout check](doc/guide/layout_check.md) and
 [First integrator](doc/guide/integrator.md), section Device voltages.
@@ -155,12 +168,14 @@ The user guide has a page for each part of the kit:
 - [Sizing from gm/ID tables](doc/guide/sizing.md) describes how the tables are built and how a device is looked up in them.
 - [First integrator](doc/guide/integrator.md) describes the integrator, its benches, the AC gain bench, the loops' stability and the device voltages.
 - [Simulation runner](doc/guide/runner.md) describes how `gaintk sim` runs the benches over corners and mismatch and writes the datasheet.
+- [Integrator's layout](doc/guide/block_layout.md) describes how the integrator is drawn from the primitives, placed, routed and checked.
 
 The figures of the runs are in these reports:
 
 - [integ1 datasheet](designs/integ1/datasheet.md) gives every row at every corner and over 40 mismatch samples, written by `gaintk sim`.
 - [First integrator on the schematic](doc/integ1_schematic.md) gives the integrator's figures at every corner, in mismatch samples and across its devices.
 - [Corner crossings of the first integrator](doc/integ1_crossings.md) gives every bench's figures at the four crossings.
+- [First integrator's layout](doc/integ1_layout.md) gives the block's picture, area, wiring and the figures of its extracted netlist.
 - [Attempts at dc_gain](doc/attempts/dc_gain.md) gives the plain and the gain-boosted folded cascode that were tried for the gain row.
 - [Capacitance of the differential array](doc/caparray_caps.md) holds the capacitance report of caparray_diff.
 - [Design review findings](doc/design_review.rst) lists each finding on the plan with the fix that the plan carries and the test or run that covers it.

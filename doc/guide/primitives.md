@@ -152,6 +152,31 @@ and 85 C and at 1.71 V and 1.89 V, so that the slow, cold crossing is included. 
 sampling phase of 20 ns, 0.5 pF settles to 0.1 % through 5.8 kohm, and the row gives half
 of that to the transmission gate and half to the top-plate switch in series with it.
 
+## Transistor
+
+A Transistor is one device of `fingers` gates between alternating source and drain
+strips, the outer strips sources, with `dummies` dummy gates at each end tied to the bulk
+and a guard ring of the device's bulk type. It has no command of its own; the integrator
+draws its cascodes, bias branches and the boosters' single devices with it.
+
+```python
+from gaintk.prim import Transistor
+
+Transistor(dev="pfet_01v8", w=5, l=0.5, fingers=6, dummies=1, name="cascode").write("build/prims")
+```
+
+| parameter | values | meaning |
+|---|---|---|
+| dev | a MOS device of the kit | device |
+| w, l | in the device's bins | um per finger |
+| fingers | 1 or more | gates of the device |
+| dummies | 0 or more per row end | dummy gates at each end of the row |
+
+| port | meaning |
+|---|---|
+| D, G, S | drain, gate and source tracks |
+| B | bulk, ring and dummies |
+
 ## CapArray
 
 A capacitor array is a set of capacitors built from equal MIM units
