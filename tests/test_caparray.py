@@ -149,10 +149,12 @@ def test_units_are_instances_of_one_cell(tmp_path):
     assert sum(1 for _ in top.each_inst()) == 28
 
 
-@pytest.mark.parametrize("groups", [(1, 4), (1, 4, 1, 4), (3, 3, 3, 3)], ids=["1,4", "1,4,1,4", "3,3,3,3"])
-def test_top_plates_keep_away_from_other_bottom_plates(tmp_path, groups):
+@pytest.mark.parametrize("groups, right", [((1, 4), ()), ((1, 4, 1, 4), ()), ((3, 3, 3, 3), ()),
+                                           ((1, 4, 1, 4), (2, 3)), ((1, 4, 1, 4), (0, 3))],
+                         ids=["1,4", "1,4,1,4", "3,3,3,3", "1,4,1,4 right 2,3", "1,4,1,4 right 0,3"])
+def test_top_plates_keep_away_from_other_bottom_plates(tmp_path, groups, right):
     # no shape of a top-plate net lies over, under or within 1 um of another group's bottom-plate net
-    CapArray(groups=groups, name="array").write(tmp_path)
+    CapArray(groups=groups, name="array", right=right).write(tmp_path)
     layout, top = read(tmp_path / "array.gds")
     l2n, _, layers = mim.connect(layout, top)
     circuit = l2n.netlist().circuit_by_name("array")
@@ -170,3 +172,41 @@ def test_top_plates_keep_away_from_other_bottom_plates(tmp_path, groups):
         for h in range(len(groups)):
             if h != g:
                 assert (near & shapes(f"BOT{h}")).is_empty(), (g, h)
+
+
+def pin_sides(gds):
+    """Each labelled bus pin and whether it lies left or right of the array's centre."""
+    layout, top = read(gds)
+    middle = top.bbox().center().x
+    sides = {}
+    for metal in ("met2", "met3"):
+        for shape in top.shapes(layout.layer(*sky130.layers()[f"{metal}.label"])).each():
+            name = shape.text.string
+            if name != "SH":
+                sides[name] = "right" if shape.text.trans.disp.x > middle else "left"
+    return sides
+
+
+@pytest.mark.parametrize("right", [(2, 3), (3, 0)])
+def test_groups_run_out_on_their_side(tmp_path, right):
+    CapArray(groups=(1, 4, 1, 4), name="array", right=right).write(tmp_path)
+    expected = {f"{plate}{g}": "right" if g in right else "left" for g in range(4) for plate in ("TOP", "BOT")}
+    assert pin_sides(tmp_path / "array.gds") == expected
+    assert "right = [" in (tmp_path / "array.toml").read_text()
+
+
+def test_run_out_on_the_right_keeps_the_units_in_place(tmp_path):
+    # the same units and plates, only the buses' run-outs differ
+    CapArray(groups=(1, 4, 1, 4), name="left").write(tmp_path)
+    CapArray(groups=(1, 4, 1, 4), name="both", right=(2, 3)).write(tmp_path)
+    left, both = (read(tmp_path / f"{name}.gds") for name in ("left", "both"))
+    assert (region(*left, "capm") ^ region(*both, "capm")).is_empty()
+    assert region(*both, "met3").bbox().right > region(*left, "met3").bbox().right
+
+
+@pytest.mark.parametrize("right", [(4,), (1, 1), (-1,), ("1",), 2])
+def test_bad_run_out_groups_are_refused(right):
+    from gaintk.prim.base import ParameterError
+
+    with pytest.raises(ParameterError, match="right"):
+        CapArray(groups=(1, 4, 1, 4), right=right)

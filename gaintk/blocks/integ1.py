@@ -90,8 +90,9 @@ def primitives(design):
                name="integ1_sw_bst"),
         Switch(kind="pmos", pdev="pfet_01v8", wp=bn["switch_w"], lp=0.15, fingers=bn["switch_fingers"], dummies=1,
                name="integ1_sw_bstp"),
+        # the N half's groups run out on the right, so that the two halves' routes mirror each other
         CapArray(dev="cap_mim_m3_1", unit_pf=d["caps"]["unit_pf"], groups=(1, 4, 1, 4), centroid=True,
-                 name="integ1_caps"),
+                 name="integ1_caps", right=(2, 3)),
     ]
 
 
@@ -462,12 +463,18 @@ def mim_terminal(grid, placed, pin, net):
     The run-out goes from the pin to EXTENSION_NM past the array's edge; the route lands on it at
     least LANDING_NM out from the edge, clear of the array's own metal.
     """
-    edge = placed.cell.bbox.x0
-    ext = placed.box(Box(edge - EXTENSION_NM, pin.box.y0, pin.box.x0, pin.box.y1))
     layer = router.MET2 if pin.layer == "met2" else router.MET3
     half = router.M2_HALF if layer == router.MET2 else router.M3_HALF
     end_half = router.M2_END if layer == router.MET2 else router.M3_HALF
-    landing = placed.box(Box(edge - EXTENSION_NM + half, pin.box.y0, edge - LANDING_NM, pin.box.y1))
+    cell = placed.cell.bbox
+    if pin.box.cx > cell.cx:
+        edge = cell.x1
+        ext = placed.box(Box(pin.box.x1, pin.box.y0, edge + EXTENSION_NM, pin.box.y1))
+        landing = placed.box(Box(edge + LANDING_NM, pin.box.y0, edge + EXTENSION_NM - half, pin.box.y1))
+    else:
+        edge = cell.x0
+        ext = placed.box(Box(edge - EXTENSION_NM, pin.box.y0, pin.box.x0, pin.box.y1))
+        landing = placed.box(Box(edge - EXTENSION_NM + half, pin.box.y0, edge - LANDING_NM, pin.box.y1))
     lo, hi = landing.x0, landing.x1
     y_bus = ext.cy
     row = grid.row_of(y_bus + router.PITCH_Y // 2)

@@ -106,6 +106,7 @@ class CapArray(Primitive):
     groups: tuple = (1, 4)
     centroid: bool = True
     name: str = "caparray"
+    right: tuple = ()       # groups whose buses run out on the right side, the others on the left
 
     primitive = "caparray"
     template = "caparray.spice.j2"
@@ -118,10 +119,17 @@ class CapArray(Primitive):
         self.side_nm = unit_side(self.dev, self.unit_pf)
         if not isinstance(self.centroid, bool):
             raise ParameterError("centroid", f"must be true or false, not {self.centroid!r}")
+        if not isinstance(self.right, (list, tuple)) or not all(
+                is_integer(g) and 0 <= g < len(self.groups) for g in self.right) or len(set(self.right)) != len(self.right):
+            raise ParameterError("right", f"must name groups 0 to {len(self.groups) - 1} once each, not {self.right!r}")
+        self.right = tuple(sorted(self.right))
 
     def parameters(self):
-        return {"dev": self.dev, "unit_pf": self.unit_pf, "groups": list(self.groups),
-                "centroid": self.centroid, "name": self.name}
+        fields = {"dev": self.dev, "unit_pf": self.unit_pf, "groups": list(self.groups),
+                  "centroid": self.centroid, "name": self.name}
+        if self.right:
+            fields["right"] = list(self.right)
+        return fields
 
     def declaration(self):
         return {"guard": "none", "dummies": 1}
@@ -327,21 +335,43 @@ class Drawing:
                 ends[group] = max(ends.get(group, self.left), self.element(channel, index)[1])
         return ends
 
+    def shield_end(self, inset):
+        """Right end of the SH lines between the buses: as far out as the buses where some run out right."""
+        return self.right + PIN_NM if self.array.right else self.right - inset
+
+    def start(self, layer):
+        """Left edge of the first track of each group on one layer."""
+        starts = {}
+        for track_layer, channel, index, group, _ in self.tracks:
+            if track_layer == layer:
+                starts[group] = min(starts.get(group, self.right), self.element(channel, index)[0])
+        return starts
+
+    def run_out(self, group, layer, y0, y1):
+        """A group's bus from its tracks out past the array's side, with the pin at the bus's outer end."""
+        if group in self.array.right:
+            bus = Box(self.start(layer)[group], y0, self.right + PIN_NM, y1)
+            pin = Box(self.right + PIN_NM - 1000, y0, self.right + PIN_NM, y1)
+        else:
+            bus = Box(self.left - PIN_NM, y0, self.reach(layer)[group], y1)
+            pin = Box(self.left - PIN_NM, y0, self.left - PIN_NM + 1000, y1)
+        return bus, pin
+
     def draw_top_buses(self):
         """Top-plate buses on met2 under an SH met3 plane, reached from the met4 tracks by via stacks."""
         plane = kdb.Region(kdb.Box(self.left, self.top - ROW_MESH_NM, self.right, self.top_end))
-        reach = self.reach("met4")
         for index in range(2 * self.groups + 1):
             y0, y1, yc = self.top_line(index)
             if index % 2 == 0:
-                self.canvas.rect("met2", Box(self.left - PIN_NM, y0, self.right - MARGIN_NM, y1))
+                self.canvas.rect("met2", Box(self.left - PIN_NM, y0, self.shield_end(MARGIN_NM), y1))
                 for x in (self.left + MARGIN_NM, self.right - MARGIN_NM - PAD_NM):
                     self.via("via2", x + PAD_NM // 2, yc)
             else:
                 # end each bus at its last track
                 group = index // 2
-                self.canvas.rect("met2", Box(self.left - PIN_NM, y0, reach[group], y1))
-                self.canvas.pin("met2", f"TOP{group}", Box(self.left - PIN_NM, y0, self.left - PIN_NM + 1000, y1))
+                bus, pin = self.run_out(group, "met4", y0, y1)
+                self.canvas.rect("met2", bus)
+                self.canvas.pin("met2", f"TOP{group}", pin)
 
         island_half = ISLAND_NM // 2
         holes = kdb.Region()
@@ -364,15 +394,15 @@ class Drawing:
 
     def draw_bottom_buses(self):
         """Bottom-plate buses on met3 below the array with SH met3 between, reached by met2 tracks."""
-        reach = self.reach("met2")
         for index in range(2 * self.groups):
             y0, y1, _ = self.bottom_line(index)
             if index % 2:
-                self.canvas.rect("met3", Box(self.left - PIN_NM, y0, self.right, y1))
+                self.canvas.rect("met3", Box(self.left - PIN_NM, y0, self.shield_end(0), y1))
             else:
                 group = index // 2
-                self.canvas.rect("met3", Box(self.left - PIN_NM, y0, reach[group], y1))
-                self.canvas.pin("met3", f"BOT{group}", Box(self.left - PIN_NM, y0, self.left - PIN_NM + 1000, y1))
+                bus, pin = self.run_out(group, "met2", y0, y1)
+                self.canvas.rect("met3", bus)
+                self.canvas.pin("met3", f"BOT{group}", pin)
 
         for layer, channel, index, group, stub_y in self.tracks:
             if layer != "met2":
