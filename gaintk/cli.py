@@ -137,7 +137,7 @@ def block():
 
 @block.command("integ1")
 @click.option("--fs", type=float, default=20e6, show_default=True, help="clock frequency, Hz")
-@click.option("--design", default="designs/integ1/design.toml", show_default=True)
+@click.option("--design", help="design point  [default: the committed designs/integ1/design.toml]")
 @click.option("-o", "--output", type=click.Path(file_okay=False), default="build/integ1", show_default=True)
 def block_integ1(fs, design, output):
     """Render the integrator's schematic, integ1.spice, and draw its layout, integ1.gds, from its design point.
@@ -150,10 +150,11 @@ def block_integ1(fs, design, output):
 
     if fs != 20e6:
         raise click.BadParameter("the design point is sized for 20 MHz only", param_hint="--fs")
+    path, source = (design, design) if design else (integ1.DESIGN, "designs/integ1/design.toml")
     try:
-        written = integ1.write_netlist(output, design, design)
+        written = integ1.write_netlist(output, path, source)
         click.echo(f"wrote {written}")
-        gds, block = integ1.write_layout(output, design, design)
+        gds, block = integ1.write_layout(output, path, source)
     except (integ1.DesignError, ParameterError, KitError) as error:
         click.echo(f"block: cannot build integ1: {error}")
         sys.exit(2)

@@ -70,8 +70,9 @@ BOOSTER_CASCODES = ({("integ1_bstp", name) for name in ("XCA", "XCB", "XNA", "XN
 
 
 def render(tree):
-    """The integrator's netlist as gaintk renders it in tree, one string a line."""
-    result = subprocess.run([sys.executable, "-m", "gaintk", "block", "integ1", "-o", "build/integ1"], cwd=tree,
+    """The integrator's netlist as gaintk renders it in tree, one string a line; the layout is not drawn."""
+    script = "from gaintk.blocks import integ1; integ1.write_netlist('build/integ1')"
+    result = subprocess.run([sys.executable, "-c", script], cwd=tree,
                             capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(tree)})
     print(f"rendered integ1 in {tree}: exit {result.returncode}", flush=True)
     assert result.returncode == 0, result.stdout + result.stderr

@@ -39,6 +39,12 @@ run. Figures of the design point of commit 5a39191 are marked as such.
 | GCP1, GCP2 | gates of the PMOS cascodes on OUTP and OUTN, driven by their boosters |
 | GCN1, GCN2 | gates of the NMOS cascodes on OUTP and OUTN, driven by their boosters |
 
+## Layout
+
+The block is drawn whole from its primitives in 150,833 um2 (385.6 um by 391.2 um, commit
+ab8dd8d). Its floorplan, picture, wiring and the rows on its extracted netlist are in
+[First integrator's layout](integ1_layout.md).
+
 ## Design point
 
 | device | type | W x fingers / L (um) | current at tt |

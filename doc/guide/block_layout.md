@@ -22,7 +22,7 @@ Every device of the schematic is drawn by a primitive and placed as an instance.
 | tail, sources, sinks, the boosters' mirrors | Mirror |
 | cascodes, bias branches, enables, the boosters' other devices | Transistor |
 | sampling, reset, CMFB and enable switches | Switch |
-| the 1,4,1,4 array (XCAPS) | CapArray of the schematic |
+| the 1,4,1,4 array (XCAPS) | CapArray of the schematic, the N half's buses run out on the right |
 | CMFB, bottom-plate and booster capacitors | CapArray, one group for each capacitor |
 
 Transistor draws one device of any number of fingers in a row with its dummies and guard
@@ -110,8 +110,10 @@ which is the netlist that the benches of signoff/integ1.toml run on.
 
 ## Limits
 
-- The summing nodes, the plates and the bottom plates reach the 1,4,1,4 array on its left
-  side only, because its buses run out there, so the N half's routes are longer than the
-  P half's and are not mirrored.
+- A net of the N half is drawn as its P net's mirror image only where both halves' cells
+  are mirror images. The centre cells (the input pair, the sinks, the sources and the tail)
+  carry the two halves' tracks at different heights, and the bottom-plate and CMFB sense
+  capacitors of both halves share one array on one side of the axis, so most pairs are
+  routed each on its own.
 - A shield is drawn only where a free track lies beside the shielded net.
 - The router is written in Python and takes about 20 s for the block.

@@ -192,6 +192,7 @@ unit_pf=0.5, groups=(1, 4), centroid=True, name="caparray")`.
 | groups | unit counts of 1 or more, such as 1,4,1,4 | units of each capacitor |
 | centroid | flag | common-centroid placement, or else the groups in order, row by row |
 | name | cell name | name of the cell and its files |
+| right | group numbers, none by default | groups whose buses run out on the right side (script only) |
 
 A unit is a square capm of side s, and the kit's nominal model gives it 2 fF/um2 on
 (s + 0.15 um)^2. The side is the nearest multiple of 10 nm to the one that holds unit_pf,
@@ -202,11 +203,15 @@ column.
 
 | port | net |
 |---|---|
-| TOPn | top plate of group n, on met2 at the left end of its bus above the array |
-| BOTn | bottom plate of group n, on met3 at the left end of its bus below the array |
+| TOPn | top plate of group n, on met2 at the outer end of its bus above the array |
+| BOTn | bottom plate of group n, on met3 at the outer end of its bus below the array |
 | SH | both plates of every dummy unit, the met3 mesh and every shield, on met3 at the left of the mesh |
 
-The ports come in group order (TOP0 BOT0 TOP1 BOT1 ... SH). SH is meant to be tied to VCM.
+A group's buses run from its tracks out past the array's left side, or its right side when
+the group is listed in `right`, and the shields between the buses then run out on both
+sides. The integrator runs the N half's groups out on the right, so that each half of its
+differential path reaches the array on its own side. The ports come in group order (TOP0
+BOT0 TOP1 BOT1 ... SH). SH is meant to be tied to VCM.
 CELL.toml declares `guard = "none"` and `dummies = 1` for the layout check.
 
 ### Placement
