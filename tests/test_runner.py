@@ -276,8 +276,8 @@ def test_a_run_without_its_run_file_cannot_give_a_datasheet(tmp_path):
     (["--mc", "-1"], "--mc"),
     (["--benches", "pd,noise"], "--benches"),
     (["--jobs", "0"], "--jobs"),
-    (["--netlist", "extracted"], "--netlist"),
-], ids=["corner", "mc", "bench", "jobs", "extracted"])
+    (["--netlist", "drawn"], "--netlist"),
+], ids=["corner", "mc", "bench", "jobs", "netlist"])
 def test_a_bad_value_exits_2_and_writes_nothing(tmp_path, arguments, parameter):
     result = gaintk("sim", "integ1", *arguments, "--runs", str(tmp_path / "runs"),
                     "--datasheet", str(tmp_path / "datasheet.md"))
@@ -295,8 +295,20 @@ def test_a_scheduler_that_does_not_answer_exits_2_and_writes_nothing(tmp_path):
 
 
 def test_the_extracted_netlist_waits_for_the_layout(tmp_path):
-    result = gaintk("sim", "integ1", "--netlist", "extracted", "--runs", str(tmp_path))
-    assert result.returncode == 2 and "no layout yet" in result.stderr
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "integ1.toml").write_text('[library]\ncells = ["integ1"]\nlayout = ""\n')
+    with pytest.raises(runner.RunnerError, match="no layout yet"):
+        runner.netlist_path("extracted", tmp_path)
+
+
+def test_the_extracted_netlist_must_be_written(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "integ1.toml").write_text('[library]\nlayout = "build/integ1/integ1.gds"\n')
+    with pytest.raises(runner.RunnerError, match="no build/integ1/integ1_folded.spice; write it with make integ1-extracted"):
+        runner.netlist_path("extracted", tmp_path)
+    (tmp_path / "build" / "integ1").mkdir(parents=True)
+    (tmp_path / "build" / "integ1" / "integ1_folded.spice").write_text("* folded\n")
+    assert runner.netlist_path("extracted", tmp_path) == tmp_path / "build" / "integ1" / "integ1_folded.spice"
 
 
 # samples in ngspice

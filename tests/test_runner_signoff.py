@@ -1,20 +1,16 @@
 # The runner's nominal figures at tt against signoff's
 
-# signoff run already simulates gain, settle, supply and pd at tt, so their figures are read
-# from the logs that it leaves, and .ci/run runs this test after it. wake and weight run only
-# in samples there, and gain_ac and stability gate no row, so signoff sim runs those four.
+# signoff run simulates the extracted block, so signoff sim runs every bench of the schematic at tt
+# here, to be compared with the runner's figures on the same schematic.
 
 import math
-import re
 
 import pytest
 
-from conftest import ROOT, SignoffOutputError, signoff_figures, signoff_sim
+from conftest import SignoffOutputError, signoff_figures, signoff_sim
 from gaintk.sim import datasheet, runner
 
-SPEC = ROOT / "build" / "signoff" / "integ1" / "spec"
-FROM_SIGNOFF_RUN = ("gain", "settle", "supply", "pd")
-FROM_SIGNOFF_SIM = ("wake", "weight", "gain_ac", "stability")
+BENCHES = ("gain", "settle", "supply", "pd", "wake", "weight", "gain_ac", "stability")
 
 # the step that each figure can be read to: the benches' printed digits and their time steps
 RESOLUTION = {
@@ -38,39 +34,6 @@ def resolution(name, value=0.0):
     return RESOLUTION.get(name)
 
 
-def integ1_block(text):
-    """The integrator's subcircuit without comments and blank lines, which signoff's copy drops."""
-    match = re.search(r"^\.subckt integ1 .*?^\.ends integ1\b", text, re.M | re.S)
-    if not match:
-        return None
-    return [line.strip() for line in match[0].splitlines() if line.strip() and not line.lstrip().startswith("*")]
-
-
-def logged_figures(bench):
-    """The figures that signoff run printed for a bench at tt, from its run and post logs."""
-    # a row's at = {temp = 27} names the folder tt_temp_27
-    folders = [folder for folder in (SPEC / bench).glob("tt*") if folder.name == "tt" or folder.name.startswith("tt_temp")]
-    if len(folders) != 1 or not (folders[0] / "run.log").is_file():
-        pytest.fail(f"no single nominal run of {bench} at tt under {SPEC / bench}: run signoff run "
-                    "signoff/integ1.toml before this test, as .ci/run does")
-    folder = folders[0]
-    current = integ1_block((ROOT / runner.SCHEMATIC).read_text())
-    if integ1_block((folder / "cells.spice").read_text()) != current:
-        pytest.fail(f"{folder} holds another schematic than build/integ1/integ1.spice: run signoff again")
-    found = {}
-    for name in ("run.log", "post.log"):
-        path = folder / name
-        if not path.is_file():
-            continue
-        for line in path.read_text(errors="replace").splitlines():
-            match = runner.FIGURE.match(line)
-            if match:
-                value = runner.figure_value(match[2])
-                if value is not None:
-                    found[match[1].lower()] = value
-    return found
-
-
 @pytest.fixture(scope="module")
 def runner_figures(tmp_path_factory, schematic):
     every = runner.benches()
@@ -85,7 +48,7 @@ def runner_figures(tmp_path_factory, schematic):
 
 @pytest.fixture(scope="module")
 def signoff_tt(tmp_path_factory, schematic):
-    result = signoff_sim("signoff/integ1.toml", *FROM_SIGNOFF_SIM, "--corner", "tt", "--samples", "0",
+    result = signoff_sim("signoff/integ1.toml", *BENCHES, "--corner", "tt", "--samples", "0",
                          out=tmp_path_factory.mktemp("signoff"))
     print(result.stdout[-4000:], flush=True)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -125,11 +88,11 @@ def test_resolution_catches_a_difference():
 
 
 @pytest.mark.slow
-@pytest.mark.parametrize("bench", FROM_SIGNOFF_RUN + FROM_SIGNOFF_SIM)
+@pytest.mark.parametrize("bench", BENCHES)
 def test_the_runner_gives_signoffs_figure_at_tt(runner_figures, signoff_tt, bench):
     result = runner_figures[bench]
     assert not result.failure, result.failure
-    theirs = logged_figures(bench) if bench in FROM_SIGNOFF_RUN else signoff_tt.get(bench)
+    theirs = signoff_tt.get(bench)
     assert theirs, f"signoff printed nothing for {bench}"
     found, compared = differences(result.figures, theirs)
     print(f"{bench}: {compared} figures compared", flush=True)

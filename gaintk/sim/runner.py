@@ -29,7 +29,7 @@ CONFIG = "signoff/integ1.toml"
 CROSSINGS = "signoff/integ1_crossings.toml"
 RUNS = Path("build/integ1/sim")
 SCHEMATIC = "build/integ1/integ1.spice"
-EXTRACTED = "build/extracted/integ1.spice"
+EXTRACTED = "build/integ1/integ1_folded.spice"
 CELL = "integ1"
 NOMINAL = "nominal"
 
@@ -174,7 +174,7 @@ def netlist_path(kind, root=ROOT):
                           "so there is no extracted netlist to simulate")
     path = Path(root) / EXTRACTED
     if not path.is_file():
-        raise RunnerError(f"--netlist extracted: no {EXTRACTED}; write it with signoff extract {CONFIG} {CELL}")
+        raise RunnerError(f"--netlist extracted: no {EXTRACTED}; write it with make integ1-extracted")
     return path
 
 

@@ -68,12 +68,12 @@ its own, because the post scripts print as they measure and their output is take
 | `--seed S` | seed from which each sample's seed follows (default 7) |
 | `--benches pd,weight` | benches of signoff/integ1.toml (default: every bench) |
 | `--jobs J` | workers, each with one ngspice thread (default: the cores that the process may use) |
-| `--netlist schematic\|extracted` | the rendered schematic, or the extracted netlist once the layout exists |
+| `--netlist schematic\|extracted` | the rendered schematic, or the folded extraction of the layout (`make integ1-extracted`) |
 | `--dask ADDRESS` | sends the tasks to a dask.distributed scheduler |
 | `--datasheet FILE` | writes the datasheet and its plots there (default: designs/integ1/datasheet.md) |
 | `--runs FOLDER` | folder of the runs (default: build/integ1/sim) |
 
-Until the layout of integ1 is drawn, `--netlist extracted` exits with 2 and says so.
+Without the folded extraction, build/integ1/integ1_folded.spice, `--netlist extracted` exits with 2 and names the make target that writes it.
 
 | exit status | meaning |
 |---|---|
