@@ -59,7 +59,7 @@ def printed_figures(text):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
 
 
-SIM_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
+SIM_LINE = re.compile(r"^(\w+) (\w+)(?: \w+=[\w.+-]+)*: (.*)$")
 SIM_PAIR = re.compile(r"(\w+)=(\S+)")
 
 

@@ -417,14 +417,12 @@ def mos_terminals(grid, placed):
                    if box.x0 + half <= grid.x(c) <= box.x1 - half]
         tracks.append((pin, box, down, columns))
     taken = []              # (column, y0, y1) of the escapes drawn so far
-    # (net, pin) -> Terminal: the tracks of one pin are joined inside the primitive, and each
-    # escape of a pin's tracks that has room is a way into it; two pins of one net (a diode's
-    # gate and drain, a source and its bulk) are joined only by the route
+
+    # One terminal a pin, because a pin's tracks are joined inside the primitive while two pins of
+    # one net (a diode's gate and drain, a source and its bulk) are joined only by the route. The
+    # shortest tracks choose first, each the free column nearest its middle, and a mirrored cell
+    # chooses as the mirror image of an unmirrored one.
     found = {}
-    # the shortest tracks choose first, each the free column nearest its middle, out of the cell on
-    # its own side where it can and across the cell to the other side where it cannot
-    # a mirrored cell makes its choices as the mirror image of an unmirrored one, so that the
-    # escapes of the two halves of the differential path mirror each other
     side = -1 if placed.mirror else 1
     for pin, box, down, columns in sorted(tracks, key=lambda t: (len(t[3]), t[1].cy, side * (t[1].x0 if side > 0 else t[1].x1))):
         net = placed.nets[pin.name]

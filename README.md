@@ -43,9 +43,9 @@ renders the integrator's schematic and draws its layout into build/integ1, and
 `make integ1-extracted` also extracts the layout with `signoff extract` and folds the
 parallel fingers of each device into one instance (build/integ1/integ1_folded.spice), the
 netlist that signoff's benches of the integrator run on. `make signoff` runs
-`signoff run signoff/prims.toml`. `make test` compares the runner's figures at tt with
-the logs that `signoff run signoff/integ1.toml` leaves in build/signoff/integ1, so that
-sign-off must run first, as it does in CI. `make check-prims` runs the layout check on
+`signoff run signoff/prims.toml`. `make test` runs the tests, among them one that
+compares the runner's figures at tt with those of `signoff sim` on the schematic, and it
+needs the builds above. `make check-prims` runs the layout check on
 every example primitive and `make check-integ1` on every primitive placed in the
 integrator, `make layout-picture` redraws doc/integ1_layout.png, and `make bench` prints
 the time to draw each example primitive and the integrator, and the runner's benchmark.
