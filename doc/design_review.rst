@@ -74,8 +74,10 @@ claimed for it until that step exists.
      - SUMP, SUMN and the plates of Cs are pins of integ1. tests/test_decks.py runs the
        deck lint on every bench of the configurations, which refuses a probe into a cell
        and a probed net that is not on the instance line of the bench's cell. step 3: the four
-       other benches (not built yet). step 5: the integrator's layout and
-       ``signoff run --only faults`` on the first layout (not built yet)
+       other benches (not built yet). step 5: the integrator's layout labels SUMP, SUMN,
+       the plates and the cascode gates on their own routes (commit ab8dd8d), and
+       signoff runs both faults of integ1 on it, but they can catch nothing while
+       settling and dc_gain fail on the extracted block without them (signoff/pending)
    * - R4
      - The top-plate switch is lifted above VDD by the bottom-plate step.
      - A 1.6 V bottom-plate step in 0.2 ns lifts the channel of a 10/0.15 nfet_01v8
@@ -122,8 +124,13 @@ claimed for it until that step exists.
        caparray_match measure each top plate's coupling on the extracted array, and the
        row caparray_diff_top_coupling holds the largest coupling to another group's bottom
        plate at 0.25 fF (doc/caparray_caps.md). Magic gives capm itself no capacitance,
-       which stands as miss:caparray_capm_coupling. step 5: the integrator's layout and
-       extraction (not built yet)
+       which stands as miss:caparray_capm_coupling. step 5: the integrator's layout routes
+       the summing nodes and the top plates first with VCM shields beside them and keeps
+       other nets' met3 off the top-plate run-outs; its extraction gives 0.26 fF and
+       0.33 fF between each top plate and its bottom plate and 1.08 fF between each
+       summing node and its output, and g1_error reads 0.045 % at worst in 20 samples at tt
+       (signoff run at commit ab8dd8d, "First integrator's layout"). The shields cover 60
+       to 69 % of those routes (miss:integ1_shield_coverage)
    * - R7
      - The CI budget has nothing left to cut.
      - At least 85 ngspice runs and four extractions, each run loading the kit in

@@ -819,7 +819,9 @@ def draw(design, text=None):
     signal = sorted(n for n in terminals if n not in first and n not in SUPPLIES)
     signal.remove(SHIELD)
     order = first[:len(SHIELDED)] + [SHIELD] + first[len(SHIELDED):] + list(SUPPLIES) + signal
-    # a net that fails is moved to the front, with its partner, and every net is routed again
+    # A net that fails is moved forward with its partner, just behind the shielded nets and their
+    # shield, which keep the first tracks, and every net is routed again.
+    lead = [*SHIELDED, SHIELD]
     for attempt in range(PASSES):
         route, failures = route_all(grid, terminals, all_terminals, order, partners, straps)
         if not failures:
@@ -829,7 +831,8 @@ def draw(design, text=None):
             group = [partners[net], net] if net in partners else [net]
             group += [n for n, p in partners.items() if p == net]
             failed += [n for n in group if n not in failed]
-        order = failed + [n for n in order if n not in failed]
+        first = [n for n in lead if n in failed] or [n for n in order if n in lead]
+        order = first + [n for n in failed if n not in first] + [n for n in order if n not in first and n not in failed]
     failures = [message for _, message in failures]
 
     # the probed ports: a label on the route's own metal, at its lowest node (met3 before met2)

@@ -8,6 +8,9 @@ signoff/integ1.toml` at that commit (6 cores) unless a row names another run.
 
 ![integ1 layout](integ1_layout.png)
 
+The picture is written from build/integ1/integ1.gds through KLayout's LayoutView by
+`make layout-picture` (gaintk.layout.picture).
+
 The picture shows met2 in orange and met3 in teal. The 1,4,1,4 array sits at the bottom,
 its P half's buses running out on its left and its N half's on its right, with the
 bottom-plate and CMFB sense capacitors beside it, the sampling switches above it,

@@ -59,8 +59,10 @@ Nets are routed one after the other, each as a tree grown terminal by terminal w
 The order is fixed: the summing nodes and the top plates first, then VCM, the rest of the
 differential path, the supplies and the other nets in name order. A net of the N half is
 drawn as the mirror image of its P net where every mirrored node is free, and is routed on
-its own where it is not. When a net cannot be routed, it is moved to the front with its
-partner and every net is routed again, four times at most. A net that still fails is
+its own where it is not. When a net cannot be routed, it is moved forward with its
+partner, just behind the summing nodes, the top plates and VCM, which keep the first
+tracks, and every net is routed again, four times at most. The block takes two passes
+today. A net that still fails is
 named, and no layout is written.
 
 ### Shields
