@@ -5,6 +5,7 @@ import shutil
 import klayout.db as kdb
 import pytest
 
+from conftest import gaintk
 from gaintk.blocks import integ1
 from gaintk.checks.layout import CheckError, check_block
 from gaintk.pdk import sky130
@@ -12,9 +13,15 @@ from gaintk.pdk import sky130
 
 @pytest.fixture(scope="module")
 def block(tmp_path_factory):
-    print("drawing integ1", flush=True)
-    gds, drawn = integ1.write_layout(tmp_path_factory.mktemp("integ1"))
-    return gds, drawn
+    """The block as the command line writes it, run from another folder, and its placed instances."""
+    folder = tmp_path_factory.mktemp("integ1")
+    print("drawing integ1 with gaintk block", flush=True)
+    result = gaintk("block", "integ1", "-o", "out", cwd=folder)
+    assert result.returncode == 0, result.stdout + result.stderr
+    out = folder / "out"
+    assert sorted(p.name for p in out.iterdir()) == ["integ1.gds", "integ1.spice", "integ1.toml"]
+    _, placed = integ1.placement(integ1.load())
+    return out / "integ1.gds", placed
 
 
 def copy_of(block, tmp_path):
@@ -36,9 +43,9 @@ def top_labels(gds):
 
 
 def test_block_pins_equal_the_schematic_ports(block):
-    gds, drawn = block
+    gds, _ = block
     ports = integ1.subcircuits(integ1.netlist(integ1.load()))["integ1"][0]
-    assert top_labels(gds) == set(ports) == set(drawn.pins)
+    assert top_labels(gds) == set(ports)
     assert len(ports) == len(integ1.PINS)
 
 
@@ -56,11 +63,11 @@ def test_extra_pin_fails():
 
 
 def test_clean_block_passes_the_layout_check(block):
-    gds, drawn = block
+    gds, placed = block
     reports = check_block(gds)
     assert all(report.ok for report in reports), [f.message for r in reports for f in r.findings if not f.ok]
     # every placed cell once, and the top cell's own shapes
-    assert {r.cell for r in reports} == {p.cell.name for p in drawn.placed.values()} | {"integ1"}
+    assert {r.cell for r in reports} == {p.cell.name for p in placed.values()} | {"integ1"}
 
 
 def drop_first_gate(gds, cell_name):
