@@ -331,7 +331,7 @@ def snap(value, step=5):
 
 
 def gap(cell):
-    """Room beside a cell: a capacitor array's buses run out on one side and leave there."""
+    """Room beside a cell: a capacitor array's buses run out at its sides and leave there."""
     return MIM_GAP_NM if cell.kind == "mim" else GAP_X_NM
 
 
@@ -513,10 +513,7 @@ def route_all(base, terminals, all_terminals, order, partners, straps):
 
     A supply's terminals are each joined to the nearest strap of the supply that a path reaches.
     """
-    grid = router.Grid(base.x0, base.y0, base.columns, base.rows)
-    grid.owner[:] = base.owner
-    grid.band[:] = base.band
-    grid.nets = list(base.nets)
+    grid = base.copy()
     route = router.Router(grid)
     route.reserve(all_terminals)
     failures = []
@@ -532,9 +529,10 @@ def route_all(base, terminals, all_terminals, order, partners, straps):
                         try:
                             route.connect(net, terminal, strap.nodes(grid))
                             break
-                        except router.RouteError:
-                            if strap is nearest[:2][-1]:
-                                raise
+                        except router.RouteError as error:
+                            missed = error
+                    else:
+                        raise missed
             elif net == SHIELD:
                 route_shield(route, ts, [n for n in SHIELDED if n in route.routes])
             elif net in partners and partners[net] in route.routes:

@@ -80,6 +80,14 @@ class Grid:
         self.band = bytearray(self.size)       # met3 nodes over a primitive's tracks
         self.nets = [None]          # net index -> name; index 0 is free
 
+    def copy(self):
+        """A grid with the same obstacles and owners, to route on without changing this one."""
+        other = Grid(self.x0, self.y0, self.columns, self.rows)
+        other.owner[:] = self.owner
+        other.band[:] = self.band
+        other.nets = list(self.nets)
+        return other
+
     def x(self, column):
         return self.x0 + column * PITCH_X
 

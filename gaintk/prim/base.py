@@ -33,6 +33,13 @@ def is_integer(value):
     return isinstance(value, int) and not isinstance(value, bool)
 
 
+def check_count(parameter, value, least):
+    """Refuse a count that is not an integer of at least `least`."""
+    if not is_integer(value) or value < least:
+        bound = "0 or more" if least == 0 else f"at least {least}"
+        raise ParameterError(parameter, f"must be an integer of {bound}, not {value!r}")
+
+
 def check_number(parameter, value):
     if not isinstance(value, (int, float)) or isinstance(value, bool):
         raise ParameterError(parameter, f"must be a number in um, not {value!r}")

@@ -327,33 +327,28 @@ class Drawing:
         y1 = self.bottom - WIDE_SPACE_NM - index * (TRACK_NM + SPACE_NM)
         return y1 - TRACK_NM, y1, y1 - TRACK_NM // 2
 
-    def reach(self, layer):
-        """Right edge of the last track of each group on one layer."""
-        ends = {}
+    def span(self, layer):
+        """Left edge of the first track and right edge of the last track of each group on one layer."""
+        spans = {}
         for track_layer, channel, index, group, _ in self.tracks:
             if track_layer == layer:
-                ends[group] = max(ends.get(group, self.left), self.element(channel, index)[1])
-        return ends
+                x0, x1 = self.element(channel, index)
+                first, last = spans.get(group, (x0, x1))
+                spans[group] = (min(first, x0), max(last, x1))
+        return spans
 
     def shield_end(self, inset):
         """Right end of the SH lines between the buses: as far out as the buses where some run out right."""
         return self.right + PIN_NM if self.array.right else self.right - inset
 
-    def start(self, layer):
-        """Left edge of the first track of each group on one layer."""
-        starts = {}
-        for track_layer, channel, index, group, _ in self.tracks:
-            if track_layer == layer:
-                starts[group] = min(starts.get(group, self.right), self.element(channel, index)[0])
-        return starts
-
     def run_out(self, group, layer, y0, y1):
         """A group's bus from its tracks out past the array's side, with the pin at the bus's outer end."""
+        first, last = self.span(layer)[group]
         if group in self.array.right:
-            bus = Box(self.start(layer)[group], y0, self.right + PIN_NM, y1)
+            bus = Box(first, y0, self.right + PIN_NM, y1)
             pin = Box(self.right + PIN_NM - 1000, y0, self.right + PIN_NM, y1)
         else:
-            bus = Box(self.left - PIN_NM, y0, self.reach(layer)[group], y1)
+            bus = Box(self.left - PIN_NM, y0, last, y1)
             pin = Box(self.left - PIN_NM, y0, self.left - PIN_NM + 1000, y1)
         return bus, pin
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from gaintk.layout import Island
 from gaintk.pdk import sky130
 from gaintk.pdk.sky130 import nm
-from gaintk.prim.base import ParameterError, Primitive, check_device, check_name, is_integer
+from gaintk.prim.base import ParameterError, Primitive, check_count, check_device, check_name
 from gaintk.prim.row import RowSpec, draw_rows
 
 PATTERNS = {
@@ -34,15 +34,13 @@ class DiffPair(Primitive):
     def __post_init__(self):
         check_name(self.name)
         check_device(self.dev, self.w, self.l)
-        if not is_integer(self.fingers) or self.fingers < 1:
-            raise ParameterError("fingers", f"must be an integer of at least 1, not {self.fingers!r}")
+        check_count("fingers", self.fingers, 1)
         if self.pattern not in PATTERNS:
             raise ParameterError("pattern", f"must be one of {', '.join(PATTERNS)}, not {self.pattern!r}")
         period = PATTERNS[self.pattern][1]
         if self.fingers % period:
             raise ParameterError("pattern", f"{self.pattern} needs fingers in multiples of {period}, not {self.fingers}")
-        if not is_integer(self.dummies) or self.dummies < 0:
-            raise ParameterError("dummies", f"must be an integer of 0 or more, not {self.dummies!r}")
+        check_count("dummies", self.dummies, 0)
 
     @property
     def device(self):

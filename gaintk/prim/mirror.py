@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from gaintk.layout import Island
 from gaintk.pdk import sky130
 from gaintk.pdk.sky130 import nm
-from gaintk.prim.base import ParameterError, Primitive, check_device, check_name, is_integer
+from gaintk.prim.base import ParameterError, Primitive, check_count, check_device, check_name
 from gaintk.prim.guardring import check_guard
 from gaintk.prim.row import RowSpec, draw_rows
 
@@ -52,8 +52,7 @@ class Mirror(Primitive):
         check_guard(self.guard)
         if self.guard != bulk:
             raise ParameterError("guard", f"{self.dev} needs a {bulk} ring, not {self.guard}")
-        if not is_integer(self.dummies) or self.dummies < 0:
-            raise ParameterError("dummies", f"must be an integer of 0 or more, not {self.dummies!r}")
+        check_count("dummies", self.dummies, 0)
 
     def netlist(self):
         return self.render(unit_fingers=UNIT_FINGERS, reference=self.reference, output=self.output)

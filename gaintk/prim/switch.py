@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from gaintk.layout import Island
 from gaintk.pdk import sky130
 from gaintk.pdk.sky130 import nm
-from gaintk.prim.base import ParameterError, Primitive, check_device, check_name, is_integer
+from gaintk.prim.base import ParameterError, Primitive, check_count, check_device, check_name
 from gaintk.prim.row import RowSpec, draw_rows
 
 KINDS = ("nmos", "pmos", "tgate")
@@ -48,10 +48,8 @@ class Switch(Primitive):
             check_side("n", self.ndev, self.wn, self.ln)
         if self.kind != "nmos":
             check_side("p", self.pdev, self.wp, self.lp)
-        if not is_integer(self.fingers) or self.fingers < 1:
-            raise ParameterError("fingers", f"must be an integer of at least 1, not {self.fingers!r}")
-        if not is_integer(self.dummies) or self.dummies < 0:
-            raise ParameterError("dummies", f"must be an integer of 0 or more, not {self.dummies!r}")
+        check_count("fingers", self.fingers, 1)
+        check_count("dummies", self.dummies, 0)
 
     @property
     def ports(self):
