@@ -8,6 +8,7 @@ import click
 
 from gaintk.pdk.sky130 import KitError
 from gaintk.prim import CapArray, DiffPair, GuardRing, Mirror, ParameterError, Switch
+from gaintk.sim.couplings import BREAKDOWN
 
 
 def build(primitive, output, **parameters):
@@ -315,6 +316,98 @@ def caps(netlist, declared, groups, unit_pf, document, commit):
         click.echo(f"caps: cannot update: {error}")
         sys.exit(2)
     click.echo(f"wrote {document}")
+
+
+@report.command("couplings")
+@click.argument("netlist")
+@click.option("--nets", default=",".join(BREAKDOWN),
+              show_default=True, help="nets to break down by counterpart, with commas between them")
+@click.option("--largest", type=click.IntRange(min=1), default=6, show_default=True,
+              help="counterparts listed for each net")
+@click.option("--design", help="design point that gives the unit  [default: the committed designs/integ1/design.toml]")
+def report_couplings(netlist, nets, largest, design):
+    """Clock, signal and DP/DN couplings of an extracted integ1, judged against their limits.
+
+    Exits with 1 when a limit fails, and with 2 when the netlist cannot be read, lacks a net
+    that a limit or the breakdown needs, or the design point gives no unit.
+    """
+    from gaintk.blocks import integ1
+    from gaintk.sim import couplings as coupling
+
+    asked = [net.strip().upper() for net in nets.split(",") if net.strip()]
+
+    # read the netlist and the unit
+    try:
+        found = coupling.read_couplings(netlist)
+        missing = coupling.missing_nets(found, coupling.required_nets(asked))
+        if missing:
+            raise coupling.CouplingError(f"{found.source}: no net {', '.join(missing)}")
+        unit_pf = (integ1.load(design) if design else integ1.load())["caps"]["unit_pf"]
+        if isinstance(unit_pf, bool) or not isinstance(unit_pf, (int, float)) or unit_pf <= 0:
+            raise integ1.DesignError(f"[caps] unit_pf = {unit_pf!r} is not a capacitance")
+    except (coupling.CouplingError, integ1.DesignError) as error:
+        click.echo(f"couplings: cannot report: {error}")
+        sys.exit(2)
+    except KeyError:
+        click.echo(f"couplings: cannot report: {design or integ1.DESIGN}: no [caps] unit_pf")
+        sys.exit(2)
+    sampling_ff = coupling.SAMPLING_UNITS * unit_pf * 1e3
+    feedback_ff = coupling.FEEDBACK_UNITS * unit_pf * 1e3
+    click.echo(f"couplings: {found.source}, {len(found.pairs)} net pairs on {len(found.nets)} nets, "
+               f"Cs = {sampling_ff:g} fF, Cf = {feedback_ff:g} fF")
+
+    # break each net down by counterpart
+    click.echo("\nLargest couplings by counterpart, fF")
+    for net in asked:
+        total, parts = coupling.largest(found, net, largest)
+        click.echo(f"{net:<8} total {total:10.4f}")
+        for other, value in parts:
+            click.echo(f"  {other:<14} {value:10.4f}")
+
+    # net each phase against its complement
+    click.echo("\nClock onto the CMFB, fF (net = phase - complement)")
+    click.echo(f"{'pair':<12} {'node':<7} {'phase':>9} {'complement':>11} {'net':>9}")
+    for clock in coupling.clock_couplings(found):
+        click.echo(f"{clock.phase + '/' + clock.complement:<12} {clock.node:<7} {clock.phase_ff:9.4f} "
+                   f"{clock.complement_ff:11.4f} {clock.net_ff:+9.4f}")
+    absent = coupling.missing_nets(found, coupling.HOLDS)
+    if absent:
+        click.echo(f"HOLD/HOLDB has no figure, because {' and '.join(absent)} is not in the netlist")
+    else:
+        click.echo("HOLD/HOLDB, for information only")
+        for clock in coupling.clock_couplings(found, (coupling.HOLDS,)):
+            click.echo(f"{clock.phase + '/' + clock.complement:<12} {clock.node:<7} {clock.phase_ff:9.4f} "
+                       f"{clock.complement_ff:11.4f} {clock.net_ff:+9.4f}")
+
+    # sum the signal couplings of each half, signed as they move g1 = Cs/Cf
+    click.echo("\nError of g1 from the signal couplings, signed (+ raises g1)")
+    click.echo(f"{'half':<5} {'source':<7} {'target':<7} {'fF':>9} {'of, fF':>8} {'%':>8}")
+    for weight in coupling.weight_errors(found, unit_pf):
+        for term in weight.terms:
+            click.echo(f"{weight.half:<5} {term.source:<7} {term.target:<7} {term.coupling_ff:9.4f} "
+                       f"{term.capacitor_ff:8g} {term.percent:+8.4f}")
+        click.echo(f"{weight.half:<5} {'net':<15} {'':>9} {'':>8} {weight.percent:8.4f}")
+        click.echo(f"{weight.half:<5} {'by magnitude':<15} {'':>9} {'':>8} {weight.magnitude:8.4f}")
+
+    # compare DP with DN
+    click.echo("\nDP against DN onto the top plates, fF")
+    click.echo(f"{'top':<6} {'pair':<9} {'first':>9} {'second':>9} {'difference':>11}")
+    for difference in coupling.differences(found):
+        click.echo(f"{difference.top:<6} {difference.first + '/' + difference.second:<9} {difference.first_ff:9.4f} "
+                   f"{difference.second_ff:9.4f} {difference.difference_ff:+11.4f}")
+
+    # judge the limits
+    click.echo("\nLimits")
+    judged = coupling.limits(found, unit_pf)
+    for limit in judged:
+        bound = f"{'<' if limit.strict else '<='} {limit.bound:g} {limit.unit}"
+        click.echo(f"{limit.name:<26} {limit.figure:8.4f} {limit.unit:<2} {bound:<10} "
+                   f"{'PASS' if limit.ok else 'FAIL'}  worst {limit.worst}")
+    failed = [limit for limit in judged if not limit.ok]
+    if failed:
+        click.echo(f"couplings: FAIL {', '.join(limit.name for limit in failed)}")
+        sys.exit(1)
+    click.echo(f"couplings: all {len(judged)} limits hold")
 
 
 @report.command("datasheet")

@@ -100,9 +100,11 @@ def test_never_leaves_the_band(tmp_path):
 
 @pytest.mark.parametrize("factor", [1.01, 0.99], ids=["just_past", "just_inside"])
 def test_band_at_the_end_of_the_window(tmp_path, factor):
-    # the sample before the final one lifted to 1.01 or 0.99 of the band above the final value
+    # the sample before the final one, 0.5 ns ahead of the last full-height sample, lifted to 1.01 or
+    # 0.99 of the band above the final value
     path, time, vod, p2 = settle_case(tmp_path / "settle.txt", lambda x: STEP * math.exp(-x / (5 * NS)))
-    end = max(i for i, t in enumerate(time) if t < 220.05 * NS and p2[i] >= 0.9 * HIGH)
+    last = max(i for i, t in enumerate(time) if t < 220.05 * NS and p2[i] >= 0.9 * HIGH)
+    end = last - round(0.5 * NS / DT)
     vod[end - 1] = vod[end] + factor * BAND
     write(path, {"time": time, "vod": vod, "p2": p2})
     values = run_settle(path)
@@ -112,6 +114,27 @@ def test_band_at_the_end_of_the_window(tmp_path, factor):
         assert values["settle_ns"] == pytest.approx((crossing - 20.05 * NS) / NS, abs=1e-3)
     else:
         assert values["settle_ns"] == pytest.approx(5 * math.log(STEP / BAND), rel=0.01)
+
+
+@pytest.mark.parametrize("kick", [0.5e-3, -0.5e-3], ids=["up", "down"])
+def test_final_value_is_read_before_the_falling_edge(tmp_path, kick):
+    # vod kicked by 0.5 mV while p2 falls, which must not move the final value
+    path, time, vod, p2 = settle_case(tmp_path / "settle.txt", lambda x: STEP * math.exp(-x / (5 * NS)))
+    vod = [v + kick if t > 220.0 * NS else v for t, v in zip(time, vod)]
+    write(path, {"time": time, "vod": vod, "p2": p2})
+    values = run_settle(path)
+    assert values["settle_ns"] == pytest.approx(5 * math.log(STEP / BAND), rel=0.01)
+    assert values["step_v"] == pytest.approx(STEP, abs=1e-6)
+
+
+def test_no_full_height_sample_before_the_guard_fails(tmp_path):
+    # p2 reaches 90 % of its high level only at its last sample before the fall
+    path, time, vod, p2 = settle_case(tmp_path / "settle.txt", lambda x: STEP * math.exp(-x / (5 * NS)))
+    last = max(i for i, t in enumerate(time) if t < 220.05 * NS and p2[i] >= 0.9 * HIGH)
+    p2 = [0.85 * v if i != last else v for i, v in enumerate(p2)]
+    result = cli("settle", write(path, {"time": time, "vod": vod, "p2": p2}))
+    assert result.returncode == 1
+    assert "before the end" in result.stderr
 
 
 def test_ringing_picks_the_last_exit(tmp_path):
