@@ -17,7 +17,7 @@ RESOLUTION = {
     "dc_gain_db": 0.01, "dc_gain_mid_db": 0.01, "gain_low_db": 0.01, "gain_at_vod": 1e-4, "gain_low_at_vod": 1e-4,
     "settle_ns": 0.01, "step_v": 1e-5, "top_peak_v": 1e-5, "switch_peak_v": 1e-5,
     "idd_ma": 1e-5, "ipd_ua": 1e-6,
-    "wake_ns": 0.05, "ocm_settled_v": 1e-5, "scm_settled_v": 1e-5, "idd_settled_ma": 1e-5,
+    "wake_ns": 0.05, "ocm_settled_v": 1e-5, "scm_settled_v": 1e-5, "idd_settled_ma": 1e-5, "ocm_phase_mv": 0.01,
     "cs_cf": 1e-5, "g1_error_pct": 1e-3, "offset_mv": 1e-3, "fit_residual_pct": 1e-3,
     "ac_gain_mid_db": 0.01, "ac_gain_low_db": 0.01, "ac_vod_mid": 1e-5, "ac_vod_low": 1e-5,
 }

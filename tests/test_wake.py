@@ -4,6 +4,8 @@ import math
 
 import pytest
 
+from gaintk.sim import wake
+from gaintk.sim.waves import WaveError, read
 from test_post import cli, figures, write
 
 NS = 1e-9
@@ -287,3 +289,55 @@ def test_entry_is_the_first_phase_end_in_band(tmp_path):
 
 def test_phase_ends_need_the_phases(tmp_path):
     fails(wake_case(tmp_path / "wake.txt"), "no column p1", "--at-phase-ends", code=2)
+
+
+# the common mode's step between the phases
+
+def phase_offset(size):
+    """size in each p1 half period and nothing in each p2 half, so that ocm steps by size between their ends."""
+    return lambda t: size if (t / NS) % 50 < 25 else 0.0
+
+
+@pytest.mark.parametrize("size", [6e-3, -6e-3], ids=["p1_above", "p1_below"])
+def test_phase_step_is_signed(tmp_path, size):
+    values, said = run_wake(phased_case(tmp_path / "wake.txt", ocm=phase_offset(size)), "--at-phase-ends")
+    assert values["ocm_phase_mv"] == pytest.approx(size * 1e3, abs=1e-6)
+    assert values["wake_ns"] == 0
+    assert f"lies {size * 1e3:+.3f} mV from ocm at the ends of p2" in said
+
+
+def test_phase_step_only_with_the_phases(tmp_path):
+    values, _ = run_wake(wake_case(tmp_path / "wake.txt"))
+    assert "ocm_phase_mv" not in values
+
+
+def test_phase_step_is_read_when_the_wake_up_fails(tmp_path):
+    # 30 mV between the phases keeps ocm out of its 10 mV band at every phase end
+    path = phased_case(tmp_path / "wake.txt", ocm=phase_offset(0.03))
+    fails(path, "still outside at the end", "--at-phase-ends")
+    step = wake.phase_step(read(path, ("ocm", "p1", "p2")))
+    print(f"phase step read apart: {step * 1e3:.3f} mV", flush=True)
+    assert step == pytest.approx(0.03, abs=1e-9)
+
+
+def test_too_few_phase_ends_fail(tmp_path):
+    # the clocks stop 150 ns before the end, so neither phase ends in the settled time
+    path = phased_case(tmp_path / "wake.txt", ocm=phase_offset(6e-3))
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        if float(row[0]) > 850 * NS:
+            row[header.index("p1")] = row[header.index("p2")] = f"{0.0: .8e}"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    fails(path, "p1 does not end in the last 100 ns", "--at-phase-ends")
+
+
+@pytest.mark.parametrize("name", ["ocm", "p2"])
+def test_phase_step_needs_its_columns(tmp_path, name):
+    path = phased_case(tmp_path / "wake.txt", ocm=phase_offset(6e-3))
+    header, rest = path.read_text().split("\n", 1)
+    path.write_text(header.replace(f" {name} ", " other ", 1) + "\n" + rest)
+    fails(path, f"no column {name}", "--at-phase-ends", code=2)
+    with pytest.raises(WaveError, match=f"no column {name}"):
+        wake.phase_step(read(path))

@@ -75,6 +75,20 @@ def hold_at_phase_ends(waves):
     return ends
 
 
+def phase_step(waves, settled=SETTLED_S):
+    """Mean ocm at the ends of p1 less its mean at the ends of p2, over the settled time at the end of the file, V."""
+    time, ocm = waves["time"], waves["ocm"]
+    start = time[-1] - settled
+    means = {}
+    for name in ("p1", "p2"):
+        ends = [i for i in phase_ends(waves, name) if time[i] >= start]
+        if not ends:
+            raise PhaseError(f"{waves.path}: {name} does not end in the last {settled * 1e9:g} ns, "
+                             "so ocm cannot be compared between the ends of p1 and p2")
+        means[name] = sum(ocm[i] for i in ends) / len(ends)
+    return means["p1"] - means["p2"]
+
+
 def wake(waves, settled=SETTLED_S, period=PERIOD_S, band=BAND_V, current_band=CURRENT_BAND_PCT,
          at_phase_ends=False):
     """Wake-up time in ns from REQ, and the settled ocm, scm and supply current."""
@@ -163,10 +177,18 @@ def columns(arguments):
 
 
 def figures(waves, arguments):
+    # take the phase step first, so that post.log holds it when the wake-up fails
+    step = None
+    if arguments.at_phase_ends:
+        step = phase_step(waves, arguments.settled)
+        print(f"{NAME}: ocm at the ends of p1 lies {step * 1e3:+.3f} mV from ocm at the ends of p2", flush=True)
     wake_ns, final = wake(waves, arguments.settled, arguments.period, arguments.band, arguments.current_band,
                           arguments.at_phase_ends)
-    return {"wake_ns": f"{wake_ns:.4f}", "ocm_settled_v": f"{final['ocm']:.6f}",
-            "scm_settled_v": f"{final['scm']:.6f}", "idd_settled_ma": f"{final['idd'] * 1e3:.6f}"}
+    found = {"wake_ns": f"{wake_ns:.4f}", "ocm_settled_v": f"{final['ocm']:.6f}",
+             "scm_settled_v": f"{final['scm']:.6f}", "idd_settled_ma": f"{final['idd'] * 1e3:.6f}"}
+    if step is not None:
+        found["ocm_phase_mv"] = f"{step * 1e3:.4f}"
+    return found
 
 
 def main(argv=None):

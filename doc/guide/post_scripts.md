@@ -14,7 +14,7 @@ python3 -m gaintk.sim.gain RUN_FOLDER/gain.txt --swing 1.0
 |---|---|---|
 | gaintk.sim.settle | settle.txt: time, vod, p2 | settle_ns, step_v |
 | gaintk.sim.gain | gain.txt: time, vod, vid, p1 | dc_gain_db, dc_gain_mid_db, gain_at_vod, gain_low_db, gain_low_at_vod |
-| gaintk.sim.wake | wake.txt: time, ocm, scm, idd, req, and p1 and p2 with `--at-phase-ends` | wake_ns, ocm_settled_v, scm_settled_v, idd_settled_ma |
+| gaintk.sim.wake | wake.txt: time, ocm, scm, idd, req, and p1 and p2 with `--at-phase-ends` | wake_ns, ocm_settled_v, scm_settled_v, idd_settled_ma, and ocm_phase_mv with `--at-phase-ends` |
 | gaintk.sim.weight | weight.txt: time, vod, vid, vin, vref, dp, p2 | cs_cf, g1_error_pct, offset_mv, fit_residual_pct |
 
 Each script also gives three functions, through which `gaintk sim` measures the raw file
@@ -49,6 +49,13 @@ between samples, and the script names the signal that entered last. It is 0 when
 waveforms are in band from t_req on. The run fails when the last sample is out of band,
 when the final in-band interval is shorter than the settled time, and when the settled
 current is not positive.
+
+With `--at-phase-ends`, ocm_phase_mv is the mean of ocm at the ends of p1 less its mean at
+the ends of p2, in mV, over the settled time at the end of the file. It shows a common mode
+that moves with the phases, which a layout can cause through unequal coupling onto the
+CMFB's switched capacitors. The run fails when p1 or p2 does not end in that time. The script
+prints the step before it judges the wake-up, so a failed run's post.log still holds it, and
+`gaintk.sim.wake.phase_step(waves)` reads it from any wake.txt.
 
 The weight script measures Cs/Cf from each whole high interval of p2 (above half its high
 level). vod and vid are the differential output and summing node, vin the differential
