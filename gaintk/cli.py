@@ -95,6 +95,8 @@ def switch(output, **parameters):
 @click.option("--unit-pf", "unit_pf", type=float, default=0.5, show_default=True, help="capacitance of one unit, pF")
 @click.option("--groups", default="1,4", show_default=True, help="units of each capacitor, such as 1,4,1,4")
 @click.option("--centroid", is_flag=True, help="common-centroid placement; without it the groups follow each other")
+@click.option("--shields", default="all", show_default=True,
+              help="all, or top to shield the top plates' tracks and buses only")
 @click.option("--name", default="caparray", show_default=True)
 @click.option("-o", "--output", type=click.Path(file_okay=False), default=".", show_default=True)
 def caparray(output, **parameters):

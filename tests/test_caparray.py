@@ -149,12 +149,13 @@ def test_units_are_instances_of_one_cell(tmp_path):
     assert sum(1 for _ in top.each_inst()) == 28
 
 
+@pytest.mark.parametrize("shields", ["all", "top"])
 @pytest.mark.parametrize("groups, right", [((1, 4), ()), ((1, 4, 1, 4), ()), ((3, 3, 3, 3), ()),
                                            ((1, 4, 1, 4), (2, 3)), ((1, 4, 1, 4), (0, 3))],
                          ids=["1,4", "1,4,1,4", "3,3,3,3", "1,4,1,4 right 2,3", "1,4,1,4 right 0,3"])
-def test_top_plates_keep_away_from_other_bottom_plates(tmp_path, groups, right):
+def test_top_plates_keep_away_from_other_bottom_plates(tmp_path, groups, right, shields):
     # no shape of a top-plate net lies over, under or within 1 um of another group's bottom-plate net
-    CapArray(groups=groups, name="array", right=right).write(tmp_path)
+    CapArray(groups=groups, name="array", right=right, shields=shields).write(tmp_path)
     layout, top = read(tmp_path / "array.gds")
     l2n, _, layers = mim.connect(layout, top)
     circuit = l2n.netlist().circuit_by_name("array")
@@ -210,3 +211,24 @@ def test_bad_run_out_groups_are_refused(right):
 
     with pytest.raises(ParameterError, match="right"):
         CapArray(groups=(1, 4, 1, 4), right=right)
+
+
+def test_top_shields_leave_the_bottom_side_bare(tmp_path):
+    # the same units and top side; the bottom plates' tracks and buses lose their SH lines
+    CapArray(groups=(1, 4, 1, 4), name="all", right=(2, 3)).write(tmp_path)
+    CapArray(groups=(1, 4, 1, 4), name="top", right=(2, 3), shields="top").write(tmp_path)
+    full, bare = (read(tmp_path / f"{name}.gds") for name in ("all", "top"))
+    assert (region(*full, "capm") ^ region(*bare, "capm")).is_empty()
+    assert (region(*full, "met4") ^ region(*bare, "met4")).is_empty()
+    assert region(*bare, "met2").area() < region(*full, "met2").area()
+    assert region(*bare, "met3").area() < region(*full, "met3").area()
+    assert 'shields = "top"' in (tmp_path / "top.toml").read_text()
+    assert "shields" not in (tmp_path / "all.toml").read_text()
+
+
+@pytest.mark.parametrize("shields", ["bottom", "", None, "TOP"])
+def test_bad_shields_are_refused(shields):
+    from gaintk.prim.base import ParameterError
+
+    with pytest.raises(ParameterError, match="shields"):
+        CapArray(groups=(1, 4), shields=shields)

@@ -59,6 +59,7 @@ BAD = [
     (["caparray", "--unit-pf", "0"], "--unit-pf"),
     (["caparray", "--dev", "nokit"], "--dev"),
     (["caparray", "--dev", "cap_mim_m3_2"], "--dev"),
+    (["caparray", "--shields", "bottom"], "--shields"),
     (["caparray", "--name", "9cap"], "--name"),
 ]
 

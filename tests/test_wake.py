@@ -280,10 +280,11 @@ def test_edge_spikes_fail_continuously_and_pass_at_phase_ends(tmp_path):
 
 
 def test_entry_is_the_first_phase_end_in_band(tmp_path):
-    # ocm is 20 mV out until 180 ns; the first phase end after that is p2's at 49 ns into the period (199 ns)
+    # ocm is 20 mV out until 180 ns; the first phase end after that is p2's at 49 ns into the period
+    # (199 ns), read 0.5 ns before its edge
     ocm = pwl([(0, 0.02), (180, 0.02), (180.1, 0)])
     values, said = run_wake(phased_case(tmp_path / "wake.txt", ocm=ocm), "--at-phase-ends")
-    assert 199 - 100 - 0.2 <= values["wake_ns"] <= 199 - 100 + 0.2
+    assert 198.5 - 100 - 0.2 <= values["wake_ns"] <= 198.5 - 100 + 0.2
     assert "ocm enters the band last" in said
 
 
@@ -304,6 +305,20 @@ def test_phase_step_is_signed(tmp_path, size):
     assert values["ocm_phase_mv"] == pytest.approx(size * 1e3, abs=1e-6)
     assert values["wake_ns"] == 0
     assert f"lies {size * 1e3:+.3f} mV from ocm at the ends of p2" in said
+
+
+def edge_kick(size):
+    """size over the last 0.3 ns of each phase, while it would already be falling."""
+    return lambda t: size if 23.75 <= (t / NS) % 25 <= 24.05 else 0.0
+
+
+@pytest.mark.parametrize("kick", [5e-3, -5e-3], ids=["up", "down"])
+def test_phase_step_is_read_before_the_falling_edge(tmp_path, kick):
+    def ocm(t):
+        return phase_offset(2e-3)(t) + edge_kick(kick)(t)
+
+    values, _ = run_wake(phased_case(tmp_path / "wake.txt", ocm=ocm), "--at-phase-ends")
+    assert values["ocm_phase_mv"] == pytest.approx(2.0, abs=1e-6)
 
 
 def test_phase_step_only_with_the_phases(tmp_path):

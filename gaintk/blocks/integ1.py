@@ -92,7 +92,7 @@ def primitives(design):
                name="integ1_sw_bstp"),
         # the N half's groups run out on the right, so that the two halves' routes mirror each other
         CapArray(dev="cap_mim_m3_1", unit_pf=d["caps"]["unit_pf"], groups=(1, 4, 1, 4), centroid=True,
-                 name="integ1_caps", right=(2, 3)),
+                 name="integ1_caps", right=(2, 3), shields="top"),
     ]
 
 
@@ -123,11 +123,17 @@ def netlist(design, source="designs/integ1/design.toml"):
 # Layout: the schematic's instances, each drawn by a primitive, placed, routed and pinned
 
 MIM_ARRAYS = (
-    # (cell, schematic instances in group order, unit from the design, shield net)
-    ("integ1_cc", ("XCC1", "XCC2"), ("cmfb", "cc_pf"), "VSS"),
-    ("integ1_cs", ("XCSAP", "XCSAN", "XCSBP", "XCSBN"), ("cmfb", "cs_pf"), "VSS"),
-    ("integ1_cf", ("XCFAP", "XCFAN", "XCFBP", "XCFBN"), ("cmfb", "fast_pf"), "VSS"),
-    ("integ1_cb", ("XCBP", "XCBN"), ("caps", "bottom_pf"), "VSS"),
+    # (instance, cell, schematic instances in group order, unit from the design, shield net, buses
+    # run out towards the axis); each half has its own array, and the N half's is placed as the
+    # mirror image of the P half's
+    ("XCAP_CP", "integ1_cc", ("XCC1",), ("cmfb", "cc_pf"), "VSS", True),
+    ("XCAP_CN", "integ1_cc", ("XCC2",), ("cmfb", "cc_pf"), "VSS", True),
+    ("XCAP_SP", "integ1_cs", ("XCSAP", "XCSBP"), ("cmfb", "cs_pf"), "VSS", False),
+    ("XCAP_SN", "integ1_cs", ("XCSAN", "XCSBN"), ("cmfb", "cs_pf"), "VSS", False),
+    ("XCAP_FP", "integ1_cf", ("XCFAP", "XCFBP"), ("cmfb", "fast_pf"), "VSS", False),
+    ("XCAP_FN", "integ1_cf", ("XCFAN", "XCFBN"), ("cmfb", "fast_pf"), "VSS", False),
+    ("XCAP_BP", "integ1_cb", ("XCBP",), ("caps", "bottom_pf"), "VSS", True),
+    ("XCAP_BN", "integ1_cb", ("XCBN",), ("caps", "bottom_pf"), "VSS", True),
 )
 
 
@@ -251,16 +257,17 @@ def layout_instances(design, text=None):
             placed.append((name, prim, dict(zip(prim.ports, nets))))
         elif cell != "sky130_fd_pr__cap_mim_m3_1":
             raise DesignError(f"{name}: no primitive draws {cell}")
-    for array, members, (section, key), shield in MIM_ARRAYS:
+    for instance, array, members, (section, key), shield, inward in MIM_ARRAYS:
         missing = [m for m in members if m not in mims]
         if missing:
-            raise DesignError(f"{array}: the schematic holds no {', '.join(missing)}")
+            raise DesignError(f"{instance}: the schematic holds no {', '.join(missing)}")
         prim = CapArray(dev="cap_mim_m3_1", unit_pf=design[section][key], groups=(1,) * len(members),
-                        centroid=True, name=array)
+                        centroid=True, name=array, shields="top",
+                        right=tuple(range(len(members))) if inward else ())
         nets = {"SH": shield}
         for index, member in enumerate(members):
             nets[f"TOP{index}"], nets[f"BOT{index}"] = mims.pop(member)
-        placed.append((array.upper().replace("INTEG1_", "X"), prim, nets))
+        placed.append((instance, prim, nets))
     if mims:
         raise DesignError(f"no array draws {', '.join(sorted(mims))}")
     return placed
@@ -272,7 +279,7 @@ def layout_instances(design, text=None):
 # are mirror images. The summing nodes' switches sit over the capacitor array and under the
 # input pair; the common-mode feedback and its capacitors sit on top.
 FLOORPLAN = (
-    (("XCAPS",), (("XCB", "XCC"),)),
+    (("XCAPS",), (("XCAP_BP", "XCAP_BN"),)),
     ((), (("XTSP", "XTSN"), ("XDTP", "XDTN"), ("XHP", "XHN"), ("XTVP", "XTVN"), ("XBIP", "XBIN"),
           ("XBRPP", "XBRNN"), ("XBRNP", "XBRPN"), ("XPRP", "XPRN"))),
     (("XPAIR",), (("XCN1", "XCN2"), ("XCP1", "XCP2"), ("XBP1B.XPAIR", "XBP2B.XPAIR"),
@@ -286,14 +293,14 @@ FLOORPLAN = (
                  ("XBP1B.XMEN", "XBP2B.XMEN"), ("XBP1B.XOFF", "XBP2B.XOFF"), ("XBN1B.XTEN", "XBN2B.XTEN"),
                  ("XBN1B.XMEN", "XBN2B.XMEN"), ("XBN1B.XOFF", "XBN2B.XOFF"))),
     (("XTAIL",), (("XBN1", "XBN2"), ("XBP1", "XBP3"), ("XBP1C", "XBP2"), ("XBN3", "XR4C"), ("XBP4", "XR4"),
-                  ("XENP4", "XENP3"), ("XENN1", "XENN2"), ("XPRC", None))),
+                  ("XENP4", "XENP3"), ("XENN1", "XENN2"), ("XPRC", None), ("XCAP_CP", "XCAP_CN"))),
     ((), (("XSAP1", "XSAN1"), ("XSAP2", "XSAN2"), ("XSAP3", "XSAN3"), ("XSAP4", "XSAN4"),
           ("XSBP1", "XSBN1"), ("XSBP2", "XSBN2"), ("XSBP3", "XSBN3"), ("XSBP4", "XSBN4"),
           ("XFAP5", "XFAN5"), ("XFAP6", "XFAN6"), ("XFAP7", "XFAN7"), ("XFAP8", "XFAN8"),
           ("XFBP5", "XFBN5"), ("XFBP6", "XFBN6"), ("XFBP7", "XFBN7"), ("XFBP8", "XFBN8"))),
-    (("XCF",), (("XFAP1", "XFAN1"), ("XFAP2", "XFAN2"), ("XFAP3", "XFAN3"), ("XFAP4", "XFAN4"),
+    ((), (("XCAP_FP", "XCAP_FN"), ("XFAP1", "XFAN1"), ("XFAP2", "XFAN2"), ("XFAP3", "XFAN3"), ("XFAP4", "XFAN4"),
                 ("XFBP1", "XFBN1"), ("XFBP2", "XFBN2"), ("XFBP3", "XFBN3"), ("XFBP4", "XFBN4"))),
-    (("XCS",), (("XDPR", "XDR4"),)),
+    ((), (("XCAP_SP", "XCAP_SN"), ("XDPR", "XDR4"))),
 )
 
 BULK_PINS = ("B", "BN", "BP")
@@ -382,10 +389,20 @@ PORT_SPACING = 6         # rows between two side ports
 STRAP_CLEARANCE = 4      # rows between a side port and a strap's middle row
 TOP_PORTS = ("VREFP", "DP", "DPB", "DN", "DNB", "P1D", "P1DB", "P1", "P1B", "P2", "P2B", "VCM", "IBIAS",
              "EN", "ENB", "PRE", "HOLD", "HOLDB", "VREFN")
-# nets in routing order: the summing nodes and the plates first, then the rest of the signal path,
-# the bias and the clocks, and the supplies last; each P net is routed and its N net mirrored
-SYMMETRIC = (("SUMP", "SUMN"), ("TOPP", "TOPN"), ("BOTP", "BOTN"), ("INP", "INN"), ("OUTP", "OUTN"),
-             ("FOLDP", "FOLDN"), ("SINKP", "SINKN"), ("GCP1", "GCP2"), ("GCN1", "GCN2"))
+# Nets in routing order: the summing nodes, the top plates and the CMFB's plates on CMC's side
+# first, then the rest of the signal path, the supplies, the clocks each with its complement, and
+# the other nets. Each P net is routed and its N net mirrored.
+SYMMETRIC = (("SUMP", "SUMN"), ("TOPP", "TOPN"),
+             ("CTAP", "CTAN"), ("CTBP", "CTBN"), ("FTAP", "FTAN"), ("FTBP", "FTBN"), ("FTRAP", "FTRAN"),
+             ("FTRBP", "FTRBN"),
+             ("BOTP", "BOTN"), ("INP", "INN"), ("OUTP", "OUTN"),
+             ("FOLDP", "FOLDN"), ("SINKP", "SINKN"), ("GCP1", "GCP2"), ("GCN1", "GCN2"),
+             ("CBAP", "CBAN"), ("CBBP", "CBBN"), ("FBAP", "FBAN"), ("FBBP", "FBBN"), ("FBRAP", "FBRAN"),
+             ("FBRBP", "FBRBN"))
+# Each complement is routed right after its phase, along it wherever the grid leaves room, so that
+# the two couple onto a neighbour alike and their swings cancel there.
+CLOCKS = (("P1", "P1B"), ("P1D", "P1DB"), ("P2", "P2B"), ("DP", "DPB"), ("DN", "DNB"), ("HOLD", "HOLDB"),
+          ("EN", "ENB"))
 
 
 def mos_terminals(grid, placed):
@@ -537,6 +554,8 @@ def route_all(base, terminals, all_terminals, order, partners, straps):
                 route_shield(route, ts, [n for n in SHIELDED if n in route.routes])
             elif net in partners and partners[net] in route.routes:
                 route.route_mirrored(net, ts, partners[net], grid.columns - 1)
+            elif net in COMPLEMENTS and COMPLEMENTS[net] in route.routes:
+                route.route(net, ts, prefer=route.beside(COMPLEMENTS[net]))
             else:
                 route.route(net, ts)
         except router.RouteError as error:
@@ -549,22 +568,17 @@ def route_all(base, terminals, all_terminals, order, partners, straps):
 # from their met2 (the nearest that the spacing allows), and joins each such shield to its own
 # route. A shield that VCM cannot reach is given up, and the block's report gives the share of
 # each shielded net's length that has a shield on each side.
-SHIELDED = ("SUMP", "SUMN", "TOPP", "TOPN")
+SHIELDED = ("SUMP", "SUMN", "TOPP", "TOPN", "CTAP", "CTAN", "CTBP", "CTBN", "FTAP", "FTAN", "FTBP", "FTBN",
+            "FTRAP", "FTRAN", "FTRBP", "FTRBN", "CMC", "IBIAS", "VBP1", "VBP2", "VBN2", "PR", "R4", "VCMR")
 SHIELD = "VCM"
+COMPLEMENTS = {complement: phase for phase, complement in CLOCKS}
 SHIELD_RUN = 3           # nodes in the shortest shield worth drawing
 
 
 def shield_runs(grid, routes, shield_id):
     """Runs of free nodes beside the shielded routes: [[node, ...]], each along one row or column."""
-    beside = set()
-    for r in routes:
-        for path in r.paths:
-            for layer, column, row in path:
-                if layer == router.MET3:
-                    beside |= {(router.MET3, column, row - 2), (router.MET3, column, row + 2)}
-                else:
-                    beside |= {(router.MET2, column - 1, row), (router.MET2, column + 1, row)}
-    free = {n for n in beside if grid.inside(n[1], n[2]) and grid.owner[grid.index(n)] == router.FREE
+    nodes = router.beside([path for r in routes for path in r.paths])
+    free = {n for n in nodes if grid.inside(n[1], n[2]) and grid.owner[grid.index(n)] == router.FREE
             and grid.free_for(shield_id, n)}
     runs = []
     for node in sorted(free):
@@ -814,9 +828,10 @@ def draw(design, text=None):
     for p_net, n_net in SYMMETRIC:
         first += [p_net, n_net]
         partners[n_net] = p_net
-    signal = sorted(n for n in terminals if n not in first and n not in SUPPLIES)
-    signal.remove(SHIELD)
-    order = first[:len(SHIELDED)] + [SHIELD] + first[len(SHIELDED):] + list(SUPPLIES) + signal
+    clocks = [net for pair in CLOCKS for net in pair]
+    signal = sorted(n for n in terminals if n not in first + clocks + list(SUPPLIES) + list(SHIELDED) + [SHIELD])
+    rest = [n for n in first if n not in SHIELDED]
+    order = list(SHIELDED) + [SHIELD] + rest + list(SUPPLIES) + clocks + signal
     # A net that fails is moved forward with its partner, just behind the shielded nets and their
     # shield, which keep the first tracks, and every net is routed again.
     lead = [*SHIELDED, SHIELD]

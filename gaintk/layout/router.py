@@ -227,8 +227,17 @@ def neighbours(grid, node):
     yield (1 - layer, column, row), VIA_COST
 
 
-def search(grid, net_id, sources, targets, limit):
-    """A* from any source node to any target node over nodes free for the net; the path or None."""
+# a step onto a preferred node costs this share of a plain step, so that a net hugs the route
+# it is asked to follow wherever the grid leaves room
+PREFERRED_COST = 0.25
+
+
+def search(grid, net_id, sources, targets, limit, prefer=None):
+    """A* from any source node to any target node over nodes free for the net; the path or None.
+
+    Steps onto nodes in prefer cost PREFERRED_COST of their length. The estimate is not scaled
+    with them, so a preferred route is found quickly but is not always the cheapest one.
+    """
     target_set = set(targets)
     c0 = min(t[1] for t in targets)
     c1 = max(t[1] for t in targets)
@@ -262,6 +271,8 @@ def search(grid, net_id, sources, targets, limit):
         if expanded > limit:
             return None
         for nxt, step in neighbours(grid, node):
+            if prefer and nxt in prefer:
+                step *= PREFERRED_COST
             new = cost + step
             if new < best.get(nxt, new + 1) and grid.free_for(net_id, nxt):
                 best[nxt] = new
@@ -282,6 +293,18 @@ def span_distance(a, b):
     return dc * PITCH_X + dr * PITCH_Y
 
 
+def beside(paths):
+    """Nodes where a wire of another net runs next to the paths: met3 two rows off, met2 a column off."""
+    nodes = set()
+    for path in paths:
+        for layer, column, row in path:
+            if layer == MET3:
+                nodes |= {(MET3, column, row - 2), (MET3, column, row + 2)}
+            else:
+                nodes |= {(MET2, column - 1, row), (MET2, column + 1, row)}
+    return nodes
+
+
 class Router:
     """Routes nets over a grid, in the order given, and draws what it routed."""
 
@@ -297,8 +320,8 @@ class Router:
                 if layer_name in LAYERS:
                     self.grid.block(LAYERS.index(layer_name), box, terminal.net)
 
-    def route(self, net, terminals):
-        """Join the terminals of one net; raise RouteError naming the net when it cannot be done."""
+    def route(self, net, terminals, prefer=None):
+        """Join the terminals of one net, preferring the nodes in prefer; RouteError names the net."""
         grid = self.grid
         net_id = grid.net_id(net)
         if len(terminals) < 2:
@@ -313,7 +336,7 @@ class Router:
             # the nearest terminal to what is joined already, the first in the list on a tie
             nearest = min(remaining, key=lambda k: (min(span_distance(spans[k], spans[j]) for j in connected), k))
             target = terminals[nearest]
-            path = search(grid, net_id, tree_sources | tree, list(target.stubs), self.limit)
+            path = search(grid, net_id, tree_sources | tree, list(target.stubs), self.limit, prefer)
             if path is None:
                 raise RouteError(f"net {net}: no route to {target.name} from "
                                  f"{', '.join(terminals[j].name for j in connected)}")
@@ -376,6 +399,10 @@ class Router:
             self.routes[net] = route
             return route
         return self.route(net, terminals)
+
+    def beside(self, net):
+        """Nodes where a wire of another net runs next to net's own."""
+        return beside(self.routes[net].paths)
 
     def shapes(self, net):
         """The metal and vias of one routed net, as (layer name, Box)."""

@@ -20,6 +20,9 @@ ISLAND_NM = 500         # met3 under a via3 on a via2, large enough for m3.6
 BUS_SPACE_NM = 500      # between the top-plate buses, so that plane holes at neighbouring buses stay apart
 PIN_NM = 2000           # bus run-out beyond the array, where the pins sit
 END_NM = 1000           # SH plane and shields beyond the last bus
+# "all" shields every track and bus; "top" shields the top plates' tracks and buses only, for a
+# block whose bottom plates are all driven nodes, where shields would only load them
+SHIELDS = ("all", "top")
 
 
 def parse_groups(groups):
@@ -107,6 +110,7 @@ class CapArray(Primitive):
     centroid: bool = True
     name: str = "caparray"
     right: tuple = ()       # groups whose buses run out on the right side, the others on the left
+    shields: str = "all"    # "top" keeps SH beside the top plates only
 
     primitive = "caparray"
     template = "caparray.spice.j2"
@@ -123,12 +127,16 @@ class CapArray(Primitive):
                 is_integer(g) and 0 <= g < len(self.groups) for g in self.right) or len(set(self.right)) != len(self.right):
             raise ParameterError("right", f"must name groups 0 to {len(self.groups) - 1} once each, not {self.right!r}")
         self.right = tuple(sorted(self.right))
+        if self.shields not in SHIELDS:
+            raise ParameterError("shields", f"must be one of {', '.join(SHIELDS)}, not {self.shields!r}")
 
     def parameters(self):
         fields = {"dev": self.dev, "unit_pf": self.unit_pf, "groups": list(self.groups),
                   "centroid": self.centroid, "name": self.name}
         if self.right:
             fields["right"] = list(self.right)
+        if self.shields != "all":
+            fields["shields"] = self.shields
         return fields
 
     def declaration(self):
@@ -285,7 +293,11 @@ class Drawing:
             layer, via = ("met4", "via3") if top_plates else ("met2", "via2")
             y0 = self.bottom + 100 if top_plates else self.bottom_end
             y1 = self.top_end if top_plates else self.top - 100
-            for index in range(0, self.elements, 2):
+            indices = range(0, self.elements, 2)
+            if not top_plates and self.array.shields == "top":
+                # keep the outer lines alone, which tie the dummy units' bottom plates
+                y0, indices = self.bottom + 100, (0, self.elements - 1)
+            for index in indices:
                 x0, x1 = self.element(channel, index)
                 for a, b in self.segments(y0, y1, self.breaks.get((layer, channel, index), [])):
                     self.canvas.rect(layer, Box(x0, a, x1, b))
@@ -296,6 +308,8 @@ class Drawing:
                             self.via(via, (x0 + x1) // 2, end + PAD_NM // 2)
 
         # tie the bottom-plate shields also to the SH lines between the bottom buses
+        if self.array.shields == "top":
+            return
         for channel in range(0, self.columns + 3, 2):
             for index in range(0, self.elements, 2):
                 x0, x1 = self.element(channel, index)
@@ -392,7 +406,8 @@ class Drawing:
         for index in range(2 * self.groups):
             y0, y1, _ = self.bottom_line(index)
             if index % 2:
-                self.canvas.rect("met3", Box(self.left - PIN_NM, y0, self.shield_end(0), y1))
+                if self.array.shields == "all":
+                    self.canvas.rect("met3", Box(self.left - PIN_NM, y0, self.shield_end(0), y1))
             else:
                 group = index // 2
                 bus, pin = self.run_out(group, "met2", y0, y1)

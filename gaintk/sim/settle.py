@@ -1,19 +1,14 @@
 # Settling of the integration phase
 
 import argparse
-import bisect
 import sys
 
-from gaintk.sim.waves import PhaseError, crossing, high_intervals, last_high_sample, level, report, value_at
+from gaintk.sim.waves import (PhaseError, crossing, guarded, high_intervals, last_high_sample, level, report,
+                              value_at)
 
 NAME = "settle"
 SHORTEST_PHASE_NS = 150.0
 BAND_V = 0.8e-3
-
-# The final value is read this long before the last sample of phase 2 at 90 % of its high
-# level, because that sample already lies on the falling edge, whose kick moves vod by a
-# fraction of a mV (0.48 mV at ss on the first layout's extraction).
-EDGE_GUARD_S = 0.5e-9
 
 
 def window(waves):
@@ -40,10 +35,7 @@ def window(waves):
     if last is None:
         raise PhaseError(f"{waves.path}: p2 never reaches 90 % of its high level between "
                          f"{span.rise * 1e9:.3f} ns and {span.fall * 1e9:.3f} ns")
-    end = bisect.bisect_right(time, time[last] - EDGE_GUARD_S) - 1
-    if end < span.first or p2[end] < 0.9 * high:
-        raise PhaseError(f"{waves.path}: no sample of p2 at its high level {EDGE_GUARD_S * 1e9:g} ns before "
-                         f"the end at {time[last] * 1e9:.3f} ns")
+    end = guarded(waves, "p2", last)
     return span, end, vod[end]
 
 

@@ -4,7 +4,8 @@ import argparse
 import bisect
 import sys
 
-from gaintk.sim.waves import PhaseError, crossing, high_intervals, level, phase_ends, report, value_at
+from gaintk.sim.waves import (EDGE_GUARD_S, PhaseError, crossing, high_intervals, level, phase_ends, report,
+                              value_at)
 
 NAME = "wake"
 SETTLED_S = 100e-9
@@ -63,7 +64,7 @@ def hold_at_phase_ends(waves):
 
     The common modes carry clock-edge transients of tens of mV that last a few ns, while the
     next stage samples the outputs only at the ends of the phases."""
-    ends = sorted(phase_ends(waves, "p1") + phase_ends(waves, "p2"))
+    ends = sorted(phase_ends(waves, "p1", EDGE_GUARD_S) + phase_ends(waves, "p2", EDGE_GUARD_S))
     if len(ends) < 2:
         raise PhaseError(f"{waves.path}: p1 and p2 end {len(ends)} times, too few to hold ocm and scm")
     for name in ("ocm", "scm"):
@@ -81,7 +82,7 @@ def phase_step(waves, settled=SETTLED_S):
     start = time[-1] - settled
     means = {}
     for name in ("p1", "p2"):
-        ends = [i for i in phase_ends(waves, name) if time[i] >= start]
+        ends = [i for i in phase_ends(waves, name, EDGE_GUARD_S) if time[i] >= start]
         if not ends:
             raise PhaseError(f"{waves.path}: {name} does not end in the last {settled * 1e9:g} ns, "
                              "so ocm cannot be compared between the ends of p1 and p2")

@@ -1,5 +1,6 @@
 # Vectors written by wrdata
 
+import bisect
 import math
 import os
 import sys
@@ -264,8 +265,24 @@ def last_high_sample(values, span, high):
     return None
 
 
-def phase_ends(waves, name):
-    """Indices of the samples that end each whole high interval of a phase."""
+# A phase's end is read this long before its last sample at 90 % of its high level, because that
+# sample already lies on the falling edge, whose kick moves the integrator's nodes by a fraction of
+# a mV differentially and by a few mV in common mode.
+EDGE_GUARD_S = 0.5e-9
+
+
+def guarded(waves, name, index, guard=EDGE_GUARD_S):
+    """The sample guard before index, which must still find the phase at 90 % of its high level."""
+    time, values = waves["time"], waves[name]
+    found = bisect.bisect_right(time, time[index] - guard) - 1
+    if found < 0 or values[found] < 0.9 * level(waves, name):
+        raise PhaseError(f"{waves.path}: no sample of {name} at its high level {guard * 1e9:g} ns before "
+                         f"the end at {time[index] * 1e9:.3f} ns")
+    return found
+
+
+def phase_ends(waves, name, guard=0.0):
+    """Indices of the samples that end each whole high interval of a phase, guard before its edge."""
     time, values = waves["time"], waves[name]
     high = level(waves, name)
     found = []
@@ -274,7 +291,7 @@ def phase_ends(waves, name):
             continue
         end = last_high_sample(values, span, high)
         if end is not None:
-            found.append(end)
+            found.append(guarded(waves, name, end, guard) if guard else end)
     return found
 
 
