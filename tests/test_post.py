@@ -1,5 +1,7 @@
 # Post scripts of the integrator's benches
 
+import contextlib
+import io
 import math
 import os
 import re
@@ -10,6 +12,7 @@ import sys
 import pytest
 
 from conftest import ROOT
+from gaintk.sim import gain
 from gaintk.sim.waves import WaveError, read
 
 NS = 1e-9
@@ -187,6 +190,7 @@ def test_settle_without_signoff_dir_fails(tmp_path):
 # incremental gain waveforms
 
 PERIOD_NS = 50
+STEP_INPUT = 0.4
 
 
 def staircase(levels, gains, default=2000.0):
@@ -197,18 +201,42 @@ def staircase(levels, gains, default=2000.0):
     return vid
 
 
-def gain_case(path, levels, vid):
-    """One p1 per level, 1 ns steps: p1 high from 1 to 25 ns of each period, the level held from 30 ns on."""
-    time, vod, vid_wave, p1 = [], [], [], []
-    for k in range(len(levels) + 1):
+def layout(levels, vid, drift=None, dwell=1, settling=0.0, omit=()):
+    """The bench's readings at the p1 ends and the input of each period between them.
+
+    A dwell of quiet periods at the first level comes first, then each step followed by a quiet
+    period. vid moves by settling in every period of the dwell but its last, and by drift[q] across
+    quiet period q, where q = 0 is the dwell's last and q = k + 1 follows step k. The quiet periods
+    in omit are left out."""
+    drift = drift or {}
+    readings, inputs = [(levels[0], vid[0])], []
+    for period in range(dwell):
+        change = drift.get(0, 0.0) if period == dwell - 1 else settling
+        readings.append((levels[0], readings[-1][1] + change))
+        inputs.append(0.0)
+    for k in range(len(levels) - 1):
+        readings.append((levels[k + 1], readings[-1][1] + vid[k + 1] - vid[k]))
+        inputs.append(STEP_INPUT)
+        if k + 1 not in omit:
+            readings.append((levels[k + 1], readings[-1][1] + drift.get(k + 1, 0.0)))
+            inputs.append(0.0)
+    return readings, inputs
+
+
+def gain_case(path, levels, vid, **options):
+    """layout's readings, one p1 a period at 1 ns steps: p1 high from 1 to 25 ns of each period,
+    the next reading held from 30 ns on, and the input held over the period."""
+    readings, inputs = layout(levels, vid, **options)
+    time, vod, vid_wave, vin, p1 = [], [], [], [], []
+    for k in range(len(readings) + 1):
         for step in range(PERIOD_NS):
             time.append((k * PERIOD_NS + step) * NS)
-            p1.append(HIGH if 1 <= step <= 25 and k < len(levels) else 0.0)
-            level = k if step < 30 else k + 1
-            level = min(level, len(levels) - 1)
-            vod.append(levels[level])
-            vid_wave.append(vid[level])
-    return write(path, {"time": time, "vod": vod, "vid": vid_wave, "p1": p1})
+            p1.append(HIGH if 1 <= step <= 25 and k < len(readings) else 0.0)
+            reading = readings[min(k if step < 30 else k + 1, len(readings) - 1)]
+            vod.append(reading[0])
+            vid_wave.append(reading[1])
+            vin.append(inputs[k] if k < len(inputs) else 0.0)
+    return write(path, {"time": time, "vod": vod, "vid": vid_wave, "vin": vin, "p1": p1})
 
 
 LEVELS = [round(-1.25 + 0.1 * k, 10) for k in range(26)]
@@ -317,10 +345,95 @@ def test_unchanged_vod_fails(tmp_path):
 
 
 def test_gain_needs_two_samples(tmp_path):
-    result = cli("gain", gain_case(tmp_path / "gain.txt", [-1.2], [0.0006]))
+    result = cli("gain", gain_case(tmp_path / "gain.txt", [-1.2], [0.0006], dwell=0))
     assert result.returncode == 1
     assert "a gain needs two samples" in result.stderr
 
+
+# drift across the quiet periods
+
+@pytest.mark.parametrize("drift_uv, code", [(1.01, 1), (0.99, 0), (-1.01, 1), (-0.99, 0)],
+                         ids=["over_rising", "under_rising", "over_falling", "under_falling"])
+def test_drift_at_its_limit(tmp_path, drift_uv, code):
+    # quiet period 5 lies between pair 4 and pair 5
+    vid = staircase(LEVELS, {})
+    result = cli("gain", gain_case(tmp_path / "gain.txt", LEVELS, vid, drift={5: drift_uv * 1e-6}))
+    assert result.returncode == code, result.stderr
+    if code:
+        assert f"vid drifts by {abs(drift_uv):.3f} uV, more than 1 uV" in result.stderr
+        assert "from 524.000 ns to 574.000 ns beside pair 4 (" in result.stderr
+    else:
+        values = figures(result.stdout)
+        assert values["drift_uv"] == pytest.approx(abs(drift_uv), abs=1e-4)
+        assert values["dc_gain_db"] == pytest.approx(20 * math.log10(2000), abs=1e-4)
+
+
+@pytest.mark.parametrize("before, after", [(0.3, 0.8), (0.8, 0.3)], ids=["larger_after", "larger_before"])
+def test_a_pair_takes_the_larger_drift_beside_it(tmp_path, before, after):
+    path = gain_case(tmp_path / "gain.txt", LEVELS, staircase(LEVELS, {}), drift={7: before * 1e-6, 8: -after * 1e-6})
+    with contextlib.redirect_stdout(io.StringIO()):
+        found = gain.gain(read(path, gain.columns(None)))
+    [pair] = [pair for pair in found.judged if pair.index == 7]
+    assert pair.drift == pytest.approx(max(before, after) * 1e-6, abs=1e-11)
+    assert found.drift == pytest.approx(max(before, after) * 1e-6, abs=1e-11)
+    assert run_gain(path)["drift_uv"] == pytest.approx(max(before, after), abs=1e-4)
+
+
+@pytest.mark.parametrize("before, after", [(0.4, 1.2), (1.2, 0.4)], ids=["larger_after", "larger_before"])
+def test_a_pair_is_refused_on_the_larger_drift_beside_it(tmp_path, before, after):
+    path = gain_case(tmp_path / "gain.txt", LEVELS, staircase(LEVELS, {}), drift={7: before * 1e-6, 8: after * 1e-6})
+    waves = read(path, gain.columns(None))
+    pairs = gain.pairs_of(waves, gain.samples(waves), gain.RESOLUTION_V)
+    assert pairs[7].drift == pytest.approx(1.2e-6, abs=1e-11)
+    result = cli("gain", path)
+    assert result.returncode == 1
+    assert "vid drifts by 1.200 uV, more than 1 uV" in result.stderr
+
+
+def test_drift_outside_the_swing_is_not_judged(tmp_path):
+    # pairs 0 and 1 span -1.25 V to -1.05 V, and the quiet period between them drifts by 5 uV
+    vid = staircase(LEVELS, {})
+    values = run_gain(gain_case(tmp_path / "gain.txt", LEVELS, vid, drift={1: 5e-6, 2: 0.2e-6}))
+    assert values["drift_uv"] == pytest.approx(0.2, abs=1e-4)
+    assert values["dc_gain_db"] == pytest.approx(20 * math.log10(2000), abs=1e-4)
+
+
+def test_a_pair_beyond_the_swing_may_invert(tmp_path):
+    # pair 0, from -1.25 V to -1.15 V, steps vid the wrong way, as the OTA may past the swing's edge
+    vid = staircase(LEVELS, {0: -2000.0})
+    values = run_gain(gain_case(tmp_path / "gain.txt", LEVELS, vid))
+    assert values["dc_gain_db"] == pytest.approx(20 * math.log10(2000), abs=1e-4)
+
+
+def test_drift_within_the_dwell_is_not_judged(tmp_path):
+    # 30 uV a period in the dwell until its last period, which drifts by 0.5 uV before the pair from -1.05 V
+    levels = LEVELS[2:]
+    vid = staircase(levels, {})
+    values = run_gain(gain_case(tmp_path / "gain.txt", levels, vid, dwell=4, settling=30e-6, drift={0: 0.5e-6}))
+    assert values["drift_uv"] == pytest.approx(0.5, abs=1e-4)
+    assert values["dc_gain_db"] == pytest.approx(20 * math.log10(2000), abs=1e-4)
+
+
+def test_steps_before_the_dwell_are_not_pairs(tmp_path):
+    # a step of gain 100 takes vod from 0 to -1.25 V, and the quiet period after it starts the dwell
+    levels = [0.0] + LEVELS
+    vid = staircase(levels, {0: 100.0})
+    values = run_gain(gain_case(tmp_path / "gain.txt", levels, vid, dwell=0))
+    assert values["dc_gain_db"] == pytest.approx(20 * math.log10(2000), abs=1e-4)
+
+
+def test_a_step_without_a_quiet_period_beside_it_fails(tmp_path):
+    vid = staircase(LEVELS, {})
+    result = cli("gain", gain_case(tmp_path / "gain.txt", LEVELS, vid, omit=(6, 7)))
+    assert result.returncode == 1
+    assert "no quiet period beside pair 6 " in result.stderr
+
+
+def test_no_dwell_fails(tmp_path):
+    vid = staircase(LEVELS, {})
+    result = cli("gain", gain_case(tmp_path / "gain.txt", LEVELS, vid, dwell=0, omit=range(len(LEVELS))))
+    assert result.returncode == 1
+    assert "there is no dwell" in result.stderr
 
 
 def kicked_case(path, levels, vid, window_ns, kick=2e-3):
@@ -329,18 +442,20 @@ def kicked_case(path, levels, vid, window_ns, kick=2e-3):
     For the last window_ns before each fall vid carries an extra kick times vod, as the edge of p1 does
     in the bench. The fine samples sit 0.05 ns off the tenths, so that none lies on the edge of a
     window or of the guard."""
+    readings, inputs = layout(levels, vid)
     steps = [float(step) for step in range(25)] + [24.05 + 0.1 * j for j in range(10)] + [25.0, 25.1]
     steps += [float(step) for step in range(26, PERIOD_NS)]
-    time, vod, vid_wave, p1 = [], [], [], []
-    for k in range(len(levels) + 1):
+    time, vod, vid_wave, vin, p1 = [], [], [], [], []
+    for k in range(len(readings) + 1):
         for step in steps:
             time.append((k * PERIOD_NS + step) * NS)
-            p1.append(HIGH if 1 <= step <= 25 and k < len(levels) else 0.0)
-            level = min(k if step < 30 else k + 1, len(levels) - 1)
-            vod.append(levels[level])
+            p1.append(HIGH if 1 <= step <= 25 and k < len(readings) else 0.0)
+            reading = readings[min(k if step < 30 else k + 1, len(readings) - 1)]
+            vod.append(reading[0])
             kicked = 25 - window_ns < step < 30
-            vid_wave.append(vid[level] + (kick * levels[level] if kicked else 0.0))
-    return write(path, {"time": time, "vod": vod, "vid": vid_wave, "p1": p1})
+            vid_wave.append(reading[1] + (kick * reading[0] if kicked else 0.0))
+            vin.append(inputs[k] if k < len(inputs) else 0.0)
+    return write(path, {"time": time, "vod": vod, "vid": vid_wave, "vin": vin, "p1": p1})
 
 
 @pytest.mark.parametrize("window_ns, guarded", [(0.3, True), (0.5, True), (0.6, False), (0.7, False)],
@@ -359,7 +474,7 @@ def test_gain_is_read_before_the_edge_of_p1(tmp_path, window_ns, guarded):
         assert values["dc_gain_mid_db"] == pytest.approx(20 * math.log10(2500), abs=1e-4)
     else:
         assert result.returncode == 1, result.stdout
-        assert "dvod/dvid is not negative in pair 0 (samples at 24.450 ns and 74.450 ns" in result.stderr
+        assert "dvod/dvid is not negative in pair 2 (samples at 274.450 ns and 324.450 ns" in result.stderr
 
 
 # missing and garbled input
@@ -380,7 +495,8 @@ def test_missing_file_fails(tmp_path, module):
     assert "no such file" in result.stderr and "elsewhere" in result.stderr
 
 
-@pytest.mark.parametrize("module, good, column", [("settle", good_settle, "p2"), ("gain", good_gain, "vid")])
+@pytest.mark.parametrize("module, good, column", [("settle", good_settle, "p2"), ("gain", good_gain, "vid"),
+                                                   ("gain", good_gain, "vin")])
 def test_missing_column_fails(tmp_path, module, good, column):
     path = good(tmp_path)
     text = path.read_text().replace(f" {column} ", " other ", 1)
@@ -399,6 +515,18 @@ def test_garbled_line_fails(tmp_path, module, good):
     result = cli(module, path)
     assert result.returncode == 2
     assert f"{path}:41:" in result.stderr and "is not a number" in result.stderr
+
+
+def test_garbled_input_level_fails(tmp_path):
+    path = good_gain(tmp_path)
+    lines = path.read_text().splitlines()
+    fields = lines[60].split()
+    fields[3] = "0.4O"
+    lines[60] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    result = cli("gain", path)
+    assert result.returncode == 2
+    assert f"{path}:61: '0.4O' is not a number" in result.stderr
 
 
 # the reader
@@ -463,13 +591,16 @@ def test_settle_on_an_ngspice_file(tmp_path):
 
 
 def test_gain_on_an_ngspice_file(tmp_path):
-    # vid walks down in steps of 50 uV each period, and vod = -2000 vid walks from -1.25 V to 1.25 V
-    steps = [f"{(k * PERIOD_NS + 30) * NS:.4e} {6.25e-4 - 5e-5 * k:.6e} "
-             f"{(k * PERIOD_NS + 30.1) * NS:.4e} {6.25e-4 - 5e-5 * (k + 1):.6e}" for k in range(25)]
+    # After a quiet period, vid walks down by 50 uV in every other period, and vod = -2000 vid walks from
+    # -1.25 V to 1.25 V. The input is 0.4 V in the periods that step and zero in the quiet ones.
+    steps = [f"{((2 * k + 1) * PERIOD_NS + 30) * NS:.4e} {6.25e-4 - 5e-5 * k:.6e} "
+             f"{((2 * k + 1) * PERIOD_NS + 30.1) * NS:.4e} {6.25e-4 - 5e-5 * (k + 1):.6e}" for k in range(25)]
     ngspice(tmp_path, "* gain of an ideal amplifier\n"
             f"VID vid 0 pwl(0 6.25e-4 {' '.join(steps)})\nEOUT vod 0 vid 0 -2000\n"
+            f"VIN vin 0 pulse(0 {STEP_INPUT} 49.9n 0.1n 0.1n 49.8n {2 * PERIOD_NS}n)\n"
             f"VP1 p1n 0 pulse(0 1.8 1n 0.1n 0.1n 24n {PERIOD_NS}n)\n"
-            ".control\nset num_threads=1\ntran 0.1n 1300n\nlet p1 = v(p1n)\n"
-            "set wr_vecnames\nset wr_singlescale\nwrdata gain.txt vod vid p1\n.endc\n.end\n")
+            ".control\nset num_threads=1\ntran 0.1n 2580n\nlet p1 = v(p1n)\n"
+            "set wr_vecnames\nset wr_singlescale\nwrdata gain.txt vod vid vin p1\n.endc\n.end\n")
     values = run_gain(tmp_path)
     assert values["dc_gain_db"] == pytest.approx(20 * math.log10(2000), abs=1e-3)
+    assert values["drift_uv"] == pytest.approx(0.0, abs=1e-3)

@@ -412,21 +412,26 @@ def staircase(levels, period, edge=1e-9):
 
 
 def synthetic_run(folder):
-    """Nominal raw files of the gain and settle benches at tt, as the runner leaves them."""
+    """Nominal raw files of the gain and settle benches at tt, as the runner leaves them.
+
+    Each level of the staircase is held for two periods, the first of which steps the input and the
+    second leaves it at zero, as in the gain bench after its dwell."""
     levels = [-1.05 + 0.1 * k for k in range(22)]
     deck = f"""* synthetic gain and settle waves
-VOD OD 0 PWL({staircase(levels, 50e-9)})
+VOD OD 0 PWL({staircase([level for level in levels for _ in range(2)], 50e-9)})
+VIN IN 0 PULSE(0 0.4 49.9n 0.1n 0.1n 49.8n 100n)
 VP1 P1 0 PULSE(0 1.8 1n 0.1n 0.1n 24.8n 50n)
 VP2 P2 0 PWL(0 0 100n 0 100.1n 1.8 320n 1.8 320.1n 0)
 BSET ST 0 V = time < 100.05n ? 0 : 0.8 * (1 - exp(-(time - 100.05n) / 2n))
 BDD DD 0 V = 1
 RDD DD 0 1k
 .control
-tran 0.1n 1100n
+tran 0.1n 2190n
 let vod = v(od)
 let vid = -v(od) / 1e4
+let vin = v(in)
 let p1 = v(p1)
-write gain_nominal.raw vod vid p1
+write gain_nominal.raw vod vid vin p1
 let vod = v(st)
 let p2 = v(p2)
 let idd = -i(bdd)

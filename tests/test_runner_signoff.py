@@ -15,6 +15,7 @@ BENCHES = ("gain", "settle", "supply", "pd", "wake", "weight", "gain_ac", "stabi
 # the step that each figure can be read to: the benches' printed digits and their time steps
 RESOLUTION = {
     "dc_gain_db": 0.01, "dc_gain_mid_db": 0.01, "gain_low_db": 0.01, "gain_at_vod": 1e-4, "gain_low_at_vod": 1e-4,
+    "drift_uv": 0.01,
     "settle_ns": 0.01, "step_v": 1e-5, "top_peak_v": 1e-5, "switch_peak_v": 1e-5,
     "idd_ma": 1e-5, "ipd_ua": 1e-6,
     "wake_ns": 0.05, "ocm_settled_v": 1e-5, "scm_settled_v": 1e-5, "idd_settled_ma": 1e-5,

@@ -116,7 +116,7 @@ def plot_gain(folder, corners, path, limit):
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=90)
     for corner in corners:
-        found = nominal_waves(folder, corner, "gain", "gain", ("vod", "vid", "p1"))
+        found = nominal_waves(folder, corner, "gain", "gain", gain.columns(None))
         with contextlib.redirect_stdout(io.StringIO()):
             measured = gain.gain(found)
         pairs = sorted(measured.inside, key=lambda pair: pair.middle)

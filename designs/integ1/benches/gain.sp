@@ -12,10 +12,18 @@ IBIAS VDD IBIAS 10u
 VREFP VREFP 0 {vcm}
 VREFN VREFN 0 {vcm}
 
-* a -1 V differential period and two at -1.6 V take the output to -1.05 V, and 21 periods
-* at +0.4 V walk it back up to +1.05 V in 0.1 V steps, two of which centre on -1 V and +1 V
-VINP INP 0 PWL(0 {vcm-0.5} 49.9n {vcm-0.5} 50n {vcm-0.8} 149.9n {vcm-0.8} 150n {vcm+0.2})
-VINN INN 0 PWL(0 {vcm+0.5} 49.9n {vcm+0.5} 50n {vcm+0.8} 149.9n {vcm+0.8} 150n {vcm-0.2})
+* A -1 V differential period and two at -1.6 V take the output to -1.05 V, and the input then
+* rests at zero for the dwell. 22 periods at +0.4 V, each followed by a quiet period at zero,
+* walk the output up to +1.15 V in 0.1 V steps, two of which centre on -1 V and +1 V.
+* The dwell lets the summing nodes settle from the large steps, in 10 periods at ss in every sample
+* tried. The step above +1.05 V keeps the staircase past +1 V where a sample's offset, integrated in
+* every period, walks the output down by up to 1.4 mV a period.
+.param dwell=500n
+.csparam stop={dwell+2380n}
+VSTAIR STAIR 0 PULSE(0 0.4 {dwell+149.9n} 0.1n 0.1n 49.8n 100n)
+VDESCENT VDIFF STAIR PWL(0 -1 49.9n -1 50n -1.6 149.9n -1.6 150n 0)
+EINP INP VCM VDIFF 0 0.5
+EINN INN VCM VDIFF 0 -0.5
 
 * enabled, released from precharge and hold at 10 ns
 VEN EN 0 {vdd}
@@ -36,17 +44,19 @@ CLN OUTN 0 1p
 XDUT VDD 0 IBIAS VCM VREFP VREFN INP INN OUTP OUTN SUMP SUMN TOPP TOPN BOTP BOTN EN ENB PRE HOLD HOLDB
 + P1 P1B P1D P1DB P2 P2B DP DPB DN DNB GCP1 GCP2 GCN1 GCN2 integ1
 
-* The summing nodes move by tens of uV a step, so the solution must be tighter than by default.
+* The summing nodes move by a few uV a step and must drift by less than 1 uV a period, so the
+* solution must be tighter than by default.
 .options reltol=3e-4 vntol=1e-7
 .control
-tran 1n 1230n
+tran 1n $&stop
 
 * write output, OTA input and phase for the post script
 let vod = v(outp) - v(outn)
 let vid = v(sump) - v(sumn)
+let vin = v(inp) - v(inn)
 let p1 = v(p1)
 set wr_singlescale
 set wr_vecnames
-wrdata gain.txt vod vid p1
+wrdata gain.txt vod vid vin p1
 .endc
 .end

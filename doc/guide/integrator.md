@@ -31,7 +31,7 @@ stimuli.
 
 | bench | figure | what it does |
 |---|---|---|
-| gain | gain.dc_gain_db | walks the output from -1.05 V to +1.05 V in 0.1 V steps; gaintk.sim.gain takes the least gain over +/-1 V |
+| gain | gain.dc_gain_db | takes the output to -1.05 V, rests for ten periods, then walks it up in 0.1 V steps with a quiet period after each; gaintk.sim.gain takes the least gain over +/-1 V |
 | settle | settle.settle_ns | makes the 0.8 V step in a 225 ns integration phase; gaintk.sim.settle times it, and the deck prints the peak top-plate voltage and the largest voltage across a switch |
 | supply | supply.idd_ma | averages the current from VDD, which also feeds IBIAS, over 8 periods once released, with the bit toggling |
 | pd | pd.ipd_ua | averages the same current with no request, the clocks stopped low and the inputs at VCM |
@@ -95,6 +95,40 @@ The figures at every corner, the predictions beside them and the runs that made 
 in the report First integrator on the schematic, the attempts at the gain row in Attempts
 at dc_gain, and the crossings in Corner crossings of the first integrator, all under doc/.
 
+## Gain bench
+
+The gain bench reads the OTA's incremental gain in the running integrator, with the CMFB
+working and the clocks running. An 80 dB gain moves the summing nodes by a few uV for a
+0.1 V step of the output, so the bench is built to keep their own settling out of each
+step. After the release at 10 ns one period at -1 V and two at -1.6 V take vod to -1.05 V,
+and the input then rests at zero for the dwell of ten periods (500 ns). Then 22 periods at
++0.4 V, each with a quiet period at zero input after it, walk vod up to +1.15 V in 0.1 V
+steps. Two of the steps centre on -1 V and +1 V. The step past +1.05 V keeps the staircase
+above +1 V in a sample whose offset, integrated in every period, walks vod down by up to
+about 1.4 mV a period at ss.
+
+gaintk.sim.gain pairs the readings at the ends of phase 1 before and after each step, and
+takes the change of vid across the quiet period beside the step as its drift. A pair within
+the swing whose drift exceeds 1 uV fails the run with a message that names the pair and the
+drift, so no figure is given. A step of vid under 5 uV reads as the bench's floor of 86.0 dB
+at a 0.1 V step. Each reading is taken half a nanosecond before the last sample of phase 1
+at 90 % of its high level, clear of the falling edge's kick. The post script's rules are
+given in the user guide page Post scripts.
+
+The dwell was chosen at ss, the slowest corner. On the schematic the summing nodes recover
+from the last large step within one period, after which vid drifts by less than 0.1 uV a
+period. Some mismatch samples recover more slowly (samples 5, 10 and 21 of seed 7), and the
+drift in the tenth period of the dwell is 0.6 uV at most, against 1.0 uV in the eighth. Of
+samples 1 to 21 at ss, 15 give a figure. Five are refused at the swing's edges, where vid
+keeps settling by 1.0 to 3.1 uV in the period after a step, and one falls short of +1 V.
+
+The staircase needs the transient's largest step of 1 ns. At 2 ns the readings of vid on the
+schematic move by up to 3.4 uV and the drift limit fails, while 0.5 ns moves them by 0.1 uV
+at most. A reltol of 1e-3 in place of 3e-4 saves only about 3 % of the run, so the deck keeps
+the tighter value. A run of the 2.88 us transient at ss on one thread takes 58 s to 65 s on
+the schematic and 63 s to 68 s on the folded extraction, about twice as long as the 1.23 us
+staircase without the dwell and the quiet periods (26 s to 33 s on either).
+
 ## Gain by an AC bench
 
 The gain bench reads the incremental gain from a staircase in the running integrator.
@@ -147,19 +181,18 @@ to within 1 dB at vod = 0 and at vod = -1 V. It is marked slow and takes about a
 
 | corner | gain bench, vod = 0 | AC bench, vod = 0 | gain bench, pair nearest -1 V | AC bench, vod = -1 V |
 |---|---|---|---|---|
-| ss | 86.02 dB | 104.83 dB | 80.45 dB at -1.000 V | 82.25 dB |
+| ss | 86.02 dB | 104.83 dB | 86.02 dB at -1.000 V | 82.25 dB |
 
-The gain bench's figures come from `signoff run signoff/integ1.toml` and the AC bench's from
-`signoff sim signoff/integ1.toml gain_ac --schematic`, both at commit 16c9616. The two methods do not agree within 1 dB at either reading. At vod = 0 the gain
-bench reads 86.0 dB, its floor: a step of vid under 5 uV counts with the gain that one such
-step would give, and the summing nodes keep about +/-10 uV of residue at the end of phase 1,
-so the bench cannot resolve the boosted OTA's 105 dB. At vod = -1 V its least pair takes a
-step of vid of about 9.5 uV, so a shift of 1 uV moves its figure by about 1 dB (81.37 dB on
-the design point of commit 5a39191, with the AC bench at 82.27 dB). The test expects this
-failure of its last assertion as miss:integ1_gain_two_methods in signoff/pending, and any
-other failure, such as a missing figure, fails it outright. The gain bench samples each phase 1 half a
-nanosecond before the last sample at 90 % of its high level, clear of the falling edge's
-kick.
+The gain bench's figures come from `signoff sim signoff/integ1.toml gain --schematic --corner ss`
+and the AC bench's from `signoff sim signoff/integ1.toml gain_ac --schematic --corner ss`, both on
+the design point of commit 3e56087. The two methods do not agree within 1 dB at either reading,
+and the gain bench reads its floor at both. At vod = 0 the boosted OTA moves vid by about 0.62 uV
+a step, which is 104 dB. At vod = -1 V the pair's step of vid is 4.55 uV once the dwell has let the
+summing nodes settle, which would read 86.8 dB without the floor, against 82.2 dB from the AC
+bench. The output common mode there lies 1 mV under VCM, so the difference does not come from
+the common mode. The test expects this failure of its last assertion as
+miss:integ1_gain_two_methods in signoff/pending, and any other failure, such as a missing figure,
+fails it outright.
 
 ## Stability of the loops
 

@@ -13,7 +13,7 @@ python3 -m gaintk.sim.gain RUN_FOLDER/gain.txt --swing 1.0
 | script | file and columns | figures |
 |---|---|---|
 | gaintk.sim.settle | settle.txt: time, vod, p2 | settle_ns, step_v |
-| gaintk.sim.gain | gain.txt: time, vod, vid, p1 | dc_gain_db, dc_gain_mid_db, gain_at_vod, gain_low_db, gain_low_at_vod |
+| gaintk.sim.gain | gain.txt: time, vod, vid, vin, p1 | dc_gain_db, dc_gain_mid_db, gain_at_vod, gain_low_db, gain_low_at_vod, drift_uv |
 | gaintk.sim.wake | wake.txt: time, ocm, scm, idd, req, and p1 and p2 with `--at-phase-ends` | wake_ns, ocm_settled_v, scm_settled_v, idd_settled_ma |
 | gaintk.sim.weight | weight.txt: time, vod, vid, vin, vref, dp, p2 | cs_cf, g1_error_pct, offset_mv, fit_residual_pct |
 
@@ -28,13 +28,25 @@ at which p2 is still at 90 % of its high level. settle_ns runs from t0 to the la
 of the band around the final value (0.8 mV each way, `--band` in volts), and it is 0 when vod
 stays inside the band. step_v is the final value less vod at t0.
 
-The gain script samples vod and vid at the last sample of each p1 high interval at 90 % of
-its high level, and takes -dvod/dvid of each pair of consecutive samples. dvod/dvid must be
-negative in every pair. The pairs that overlap -1 V to +1 V (`--swing`) count, and the
-samples must reach both ends. dc_gain_db is the least of them in dB, dc_gain_mid_db is the
-pair nearest vod = 0, and gain_at_vod is the middle vod of the least pair. gain_low_db is
-the pair whose middle lies nearest vod = -1 V (minus `--swing`), and gain_low_at_vod that
-middle.
+The gain script samples vod, vid and vin 0.5 ns before the last sample of each p1 high
+interval at 90 % of its high level, clear of the kick of the falling edge. The input sampled
+in one p1 is integrated before the next, so the period that starts at a sample is quiet when
+vin lies under 1 mV there and steps vod otherwise. The first quiet period starts the dwell,
+and the steps before it only take vod to the start of the staircase. Each later step gives a
+pair, the samples before and after its period.
+
+The drift of a pair is the change of vid across the quiet period beside it, or the larger of
+the two where there is one on each side. A pair with no quiet period beside it fails the run.
+A pair that counts fails it when its drift exceeds 1 uV (`--drift` in volts), because its
+step of vid would then carry the summing nodes' own settling, and when -dvod/dvid is not
+positive. A step of vid under 5 uV (`--resolution` in volts) counts with the gain that one
+such step would give, whatever its sign, which is the bench's floor.
+
+The pairs that overlap -1 V to +1 V (`--swing`) count, and their samples must reach both
+ends. dc_gain_db is the least of them in dB, dc_gain_mid_db is the pair nearest vod = 0, and
+gain_at_vod is the middle vod of the least pair. gain_low_db is the pair whose middle lies
+nearest vod = -1 V (minus `--swing`), which also counts, and gain_low_at_vod that middle.
+drift_uv is the largest drift of the pairs that count, in uV.
 
 The wake script times the wake-up from t_req, the 50 % rising point of REQ, which must rise
 exactly once and stay high to the end of the file. ocm and scm are the common modes of the
