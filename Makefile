@@ -9,7 +9,7 @@ PRIMS = build/prims
 # the commit that the report is built from, marked when the sources hold changes
 COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- gaintk designs signoff Makefile || echo -dirty)
 
-.PHONY: venv prims integ1 integ1-extracted check-prims check-integ1 layout-picture test bench bench-draw bench-sim sim-short signoff caps-report luts clean
+.PHONY: venv prims integ1 integ1-extracted check-prims check-integ1 check-couplings layout-picture test bench bench-draw bench-sim sim-short signoff caps-report luts clean
 
 venv:
 	python3 -m venv .venv
@@ -47,6 +47,10 @@ check-prims:
 integ1-extracted: integ1
 	signoff extract -D folded= signoff/integ1.toml integ1
 	$(PYTHON) -m gaintk.sim.fold build/extracted/integ1.spice build/integ1/integ1_folded.spice
+
+# the extracted integrator's couplings that carry a clock or the signal, against their limits
+check-couplings:
+	$(GAINTK) report couplings build/integ1/integ1_folded.spice
 
 # the picture of the integrator's layout in doc/, through KLayout's LayoutView
 layout-picture: integ1

@@ -333,3 +333,62 @@ built, and each finding below names the run or the test that covers it.
        PMOS-side and the NMOS-side booster) and the loop break's loop gain at 1 kHz at ss
        and vod = 0 (47.3 dB and 44.1 dB). The boosters' gain at the edge is not simulated
        on its own. The gain bench holds dc_gain_68 at every corner.
+
+Fourth review: the floorplan after extraction
+---------------------------------------------
+
+The first layout met supply, power-down and weight error on its extraction, but settling
+missed its row at ss, wake-up gave no figure and the gain bench read unsettled summing
+nodes. A reading of the plan's new floorplan section found four serious faults (U1 to U4 of
+"Design review of the first plan", fourth review). The relayout is built, and each finding
+below names the run or the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 7 30 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - coverage
+   * - U1
+     - The common-mode swing has another cause.
+     - The plates' imbalance explains about 1 mV of the 56 mV between the phases, while
+       clock lines couple unequally onto CMC and the CMC-side plates.
+     - serious
+     - The cause is shown on the extraction first. The net coupling from each phase onto
+       CMC and each CMC-side plate stays under 0.25 fF, each phase runs beside its
+       complement, and CMC and the plates are shielded.
+     - Copies of the first layout's extraction with the couplings removed and, apart, the
+       plates equalised, run through the wake bench (First integrator's layout, Wake-up).
+       ``gaintk report couplings`` with tests/test_couplings.py, and the wake bench's
+       ocm_phase_mv (tests/test_wake.py) in the sign-off run named in the report.
+   * - U2
+     - The output limits are not where the load is.
+     - Each output's 263 to 279 fF lay mostly in the array's planes and the devices' straps.
+     - serious
+     - Each output's and summing node's load is broken down by counterpart net and by
+       where it lies, and the loads follow from a budget of 18.6 ns at ss.
+     - ``python -m gaintk.sim.breakdown`` with tests/test_breakdown.py (a lone plate
+       against Magic's rules by hand), the breakdowns and the settle figures at the five
+       corners in the integrator's layout report.
+   * - U3
+     - The gain bench's dwell breaks the budget, and a held point breaks the row.
+     - A dwell before every pair adds microseconds, and a held DC point has no clocks.
+     - serious
+     - The bench dwells once after the release and pairs readings of the same phase in
+       consecutive periods, each beside a quiet period whose drift must stay under 1 uV.
+     - tests/test_post.py (a pair just past 1 uV of drift is refused, and unequal drifts in
+       both orders); the bench's run times and figures in the integrator's layout report.
+   * - U4
+     - The weight-error rule limits the wrong couplings.
+     - A 17 um run of BOTP beside TOPP would pass, and DP and DN reach a top plate at
+       different edges.
+     - serious
+     - Couplings that carry the signal take at most 0.1 % of g1 together, and DP and DN
+       onto each top plate differ by less than 0.25 fF.
+     - ``gaintk report couplings`` with tests/test_couplings.py (a hand calculation, a case
+       0.01 fF past each limit, unequal couplings in both orders), run on the built layout
+       by ``make check-couplings`` in CI.

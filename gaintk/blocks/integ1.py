@@ -389,19 +389,20 @@ PORT_SPACING = 6         # rows between two side ports
 STRAP_CLEARANCE = 4      # rows between a side port and a strap's middle row
 TOP_PORTS = ("VREFP", "DP", "DPB", "DN", "DNB", "P1D", "P1DB", "P1", "P1B", "P2", "P2B", "VCM", "IBIAS",
              "EN", "ENB", "PRE", "HOLD", "HOLDB", "VREFN")
-# Nets in routing order: the summing nodes, the top plates and the CMFB's plates on CMC's side
-# first, then the rest of the signal path, the supplies, the clocks each with its complement, and
-# the other nets. Each P net is routed and its N net mirrored.
+# Nets in routing order: the shielded nets first, then the rest of the signal path and the
+# CMFB's other plates, the supplies, the other nets and the clocks last, each with its
+# complement. Each P net is routed and its N net mirrored. FBBP leads the CMFB's other plates and
+# HOLD the clocks, because either routed later found no way through and cost a second pass.
 SYMMETRIC = (("SUMP", "SUMN"), ("TOPP", "TOPN"),
              ("CTAP", "CTAN"), ("CTBP", "CTBN"), ("FTAP", "FTAN"), ("FTBP", "FTBN"), ("FTRAP", "FTRAN"),
              ("FTRBP", "FTRBN"),
              ("BOTP", "BOTN"), ("INP", "INN"), ("OUTP", "OUTN"),
              ("FOLDP", "FOLDN"), ("SINKP", "SINKN"), ("GCP1", "GCP2"), ("GCN1", "GCN2"),
-             ("CBAP", "CBAN"), ("CBBP", "CBBN"), ("FBAP", "FBAN"), ("FBBP", "FBBN"), ("FBRAP", "FBRAN"),
+             ("FBBP", "FBBN"), ("CBAP", "CBAN"), ("CBBP", "CBBN"), ("FBAP", "FBAN"), ("FBRAP", "FBRAN"),
              ("FBRBP", "FBRBN"))
 # Each complement is routed right after its phase, along it wherever the grid leaves room, so that
 # the two couple onto a neighbour alike and their swings cancel there.
-CLOCKS = (("P1", "P1B"), ("P1D", "P1DB"), ("P2", "P2B"), ("DP", "DPB"), ("DN", "DNB"), ("HOLD", "HOLDB"),
+CLOCKS = (("HOLD", "HOLDB"), ("P1", "P1B"), ("P1D", "P1DB"), ("P2", "P2B"), ("DP", "DPB"), ("DN", "DNB"),
           ("EN", "ENB"))
 
 
@@ -554,8 +555,11 @@ def route_all(base, terminals, all_terminals, order, partners, straps):
                 route_shield(route, ts, [n for n in SHIELDED if n in route.routes])
             elif net in partners and partners[net] in route.routes:
                 route.route_mirrored(net, ts, partners[net], grid.columns - 1)
-            elif net in COMPLEMENTS and COMPLEMENTS[net] in route.routes:
-                route.route(net, ts, prefer=route.beside(COMPLEMENTS[net]))
+            elif net in CLOCK_NETS:
+                # keep the clocks off the tracks beside the unshielded nodes of the signal path
+                avoid = router.beside([path for n in CLEAR if n in route.routes for path in route.routes[n].paths])
+                prefer = route.beside(COMPLEMENTS[net]) if COMPLEMENTS.get(net) in route.routes else None
+                route.route(net, ts, prefer=prefer, avoid=avoid)
             else:
                 route.route(net, ts)
         except router.RouteError as error:
@@ -572,6 +576,10 @@ SHIELDED = ("SUMP", "SUMN", "TOPP", "TOPN", "CTAP", "CTAN", "CTBP", "CTBN", "FTA
             "FTRAP", "FTRAN", "FTRBP", "FTRBN", "CMC", "IBIAS", "VBP1", "VBP2", "VBN2", "PR", "R4", "VCMR")
 SHIELD = "VCM"
 COMPLEMENTS = {complement: phase for phase, complement in CLOCKS}
+CLOCK_NETS = {net for pair in CLOCKS for net in pair}
+# unshielded nodes of the signal path, whose load a shield would raise; a clock beside one of
+# them kicks the two halves apart
+CLEAR = ("OUTP", "OUTN", "FOLDP", "FOLDN", "SINKP", "SINKN", "GCP1", "GCP2", "GCN1", "GCN2", "BOTP", "BOTN")
 SHIELD_RUN = 3           # nodes in the shortest shield worth drawing
 
 
@@ -831,7 +839,7 @@ def draw(design, text=None):
     clocks = [net for pair in CLOCKS for net in pair]
     signal = sorted(n for n in terminals if n not in first + clocks + list(SUPPLIES) + list(SHIELDED) + [SHIELD])
     rest = [n for n in first if n not in SHIELDED]
-    order = list(SHIELDED) + [SHIELD] + rest + list(SUPPLIES) + clocks + signal
+    order = list(SHIELDED) + [SHIELD] + rest + list(SUPPLIES) + signal + clocks
     # A net that fails is moved forward with its partner, just behind the shielded nets and their
     # shield, which keep the first tracks, and every net is routed again.
     lead = [*SHIELDED, SHIELD]

@@ -228,15 +228,18 @@ def neighbours(grid, node):
 
 
 # a step onto a preferred node costs this share of a plain step, so that a net hugs the route
-# it is asked to follow wherever the grid leaves room
+# it is asked to follow wherever the grid leaves room; one onto an avoided node costs this many
+# plain steps, so that a net passes beside another only where no other way is left
 PREFERRED_COST = 0.25
+AVOIDED_COST = 5
 
 
-def search(grid, net_id, sources, targets, limit, prefer=None):
+def search(grid, net_id, sources, targets, limit, prefer=None, avoid=None):
     """A* from any source node to any target node over nodes free for the net; the path or None.
 
-    Steps onto nodes in prefer cost PREFERRED_COST of their length. The estimate is not scaled
-    with them, so a preferred route is found quickly but is not always the cheapest one.
+    Steps onto nodes in prefer cost PREFERRED_COST of their length, and onto nodes in avoid
+    AVOIDED_COST times it. The estimate is not scaled with them, so such a route is found
+    quickly but is not always the cheapest one.
     """
     target_set = set(targets)
     c0 = min(t[1] for t in targets)
@@ -273,6 +276,8 @@ def search(grid, net_id, sources, targets, limit, prefer=None):
         for nxt, step in neighbours(grid, node):
             if prefer and nxt in prefer:
                 step *= PREFERRED_COST
+            elif avoid and nxt in avoid:
+                step *= AVOIDED_COST
             new = cost + step
             if new < best.get(nxt, new + 1) and grid.free_for(net_id, nxt):
                 best[nxt] = new
@@ -320,8 +325,11 @@ class Router:
                 if layer_name in LAYERS:
                     self.grid.block(LAYERS.index(layer_name), box, terminal.net)
 
-    def route(self, net, terminals, prefer=None):
-        """Join the terminals of one net, preferring the nodes in prefer; RouteError names the net."""
+    def route(self, net, terminals, prefer=None, avoid=None):
+        """Join the terminals of one net, preferring the nodes in prefer and avoiding those in avoid.
+
+        RouteError names the net when it cannot be done.
+        """
         grid = self.grid
         net_id = grid.net_id(net)
         if len(terminals) < 2:
@@ -336,7 +344,7 @@ class Router:
             # the nearest terminal to what is joined already, the first in the list on a tie
             nearest = min(remaining, key=lambda k: (min(span_distance(spans[k], spans[j]) for j in connected), k))
             target = terminals[nearest]
-            path = search(grid, net_id, tree_sources | tree, list(target.stubs), self.limit, prefer)
+            path = search(grid, net_id, tree_sources | tree, list(target.stubs), self.limit, prefer, avoid)
             if path is None:
                 raise RouteError(f"net {net}: no route to {target.name} from "
                                  f"{', '.join(terminals[j].name for j in connected)}")

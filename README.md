@@ -46,8 +46,8 @@ netlist that signoff's benches of the integrator run on. `make signoff` runs
 `signoff run signoff/prims.toml`. `make test` runs the tests, among them one that
 compares the runner's figures at tt with those of `signoff sim` on the schematic, and it
 needs the builds above. `make check-prims` runs the layout check on
-every example primitive and `make check-integ1` on every primitive placed in the
-integrator, `make layout-picture` redraws doc/integ1_layout.png, and `make bench` prints
+every example primitive, `make check-integ1` on every primitive placed in the
+integrator and `make check-couplings` the couplings of its extraction, `make layout-picture` redraws doc/integ1_layout.png, and `make bench` prints
 the time to draw each example primitive and the integrator, and the runner's benchmark.
 
 signoff's LVS refuses a cell that holds no device, so the lone guard ring stays open in
@@ -132,8 +132,15 @@ gaintk report caps build/extracted/caparray_diff.spice --declared build/prims/ca
 ```
 
 `gaintk report caps` prints each group's capacitance, ratio error and top-plate coupling
-from the extracted netlist of a capacitor array. `gaintk report datasheet RESULTS.csv`
-rewrites designs/integ1/datasheet.md from the results file of a `gaintk sim` run.
+from the extracted netlist of a capacitor array. `gaintk report couplings
+build/integ1/integ1_folded.spice` prints the extracted integrator's largest couplings by
+counterpart net and judges the couplings that carry a clock onto the CMFB or the signal
+onto a summing node, and `make check-couplings` runs it on the built block in CI.
+`python -m gaintk.sim.breakdown build/integ1/integ1.gds build/integ1/integ1_folded.spice
+OUTP` splits a net's wiring capacitance into the part inside the capacitor arrays, the part
+inside the transistor primitives and the rest, in the routes. `gaintk report datasheet
+RESULTS.csv` rewrites designs/integ1/datasheet.md from the results file of a `gaintk sim`
+run.
 
 ### gaintk signoff
 

@@ -23,18 +23,32 @@ Every device of the schematic is drawn by a primitive and placed as an instance.
 | cascodes, bias branches, enables, the boosters' other devices | Transistor |
 | sampling, reset, CMFB and enable switches | Switch |
 | the 1,4,1,4 array (XCAPS) | CapArray of the schematic, the N half's buses run out on the right |
-| CMFB, bottom-plate and booster capacitors | CapArray, one group for each capacitor |
+| CMFB, sense and bottom-plate capacitors | CapArray, one group for each capacitor, one array for each half |
 
 Transistor draws one device of any number of fingers in a row with its dummies and guard
 ring, from the same row kernel as the other primitives. Its ports are D, G, S and B. The
-boosters are opened, so that each of their devices is placed as its own instance, and the
-MIM capacitors of the CMFB and the booster loops are gathered into four arrays
-(integ1_cc, integ1_cs, integ1_cf and integ1_cb) with a ring of dummy units around them.
+boosters are opened, so that each of their devices is placed as its own instance. The MIM
+capacitors of the CMFB and the bottom plates are gathered into four cells, each with a ring
+of dummy units, and each half of the block places its own instance of each cell, the N
+half's as the mirror image of the P half's.
+
+| Cell | Instances | Capacitors |
+|---|---|---|
+| integ1_cb | XCAP_BP, XCAP_BN | the bottom-plate capacitor of each half (XCBP, XCBN) |
+| integ1_cc | XCAP_CP, XCAP_CN | the CMFB's sense capacitor of each output (XCC1, XCC2) |
+| integ1_cs | XCAP_SP, XCAP_SN | the small bank's two switched capacitors of each half |
+| integ1_cf | XCAP_FP, XCAP_FN | the larger bank's two switched capacitors of each half |
+
+Every array of the block is drawn with `shields = "top"`: its top plates (the summing
+nodes, the sampling capacitors' top plates, CMC and the CMFB's plates on CMC's side) keep
+their SH shields, and its bottom plates, which are all driven nodes, carry none.
 
 ## Floorplan
 
-The instances sit in nine tiers, from the capacitor array at the bottom to the CMFB
-capacitors at the top. A tier holds the instances that sit on the block's axis and then
+The instances sit in nine tiers, from the capacitor array with the two bottom-plate
+capacitors beside it at the bottom, through the sampling switches, the OTA and its bias
+(with the two sense capacitors at the outer ends of the bias tier, below the CMFB's switches
+that reach the outputs) to the CMFB's switches and its capacitors at the top. A tier holds the instances that sit on the block's axis and then
 pairs placed outward from them: the first of a pair left of the axis as drawn, the second
 mirrored to the right. The two halves of the differential path are therefore mirror
 images. Tiers are 12 um apart, for the met3 tracks between them, and neighbours in a tier
@@ -56,21 +70,39 @@ the routes land. No route runs through a primitive on met2, and none runs over a
 capacitor array at all.
 
 Nets are routed one after the other, each as a tree grown terminal by terminal with A*.
-The order is fixed: the summing nodes and the top plates first, then VCM, the rest of the
-differential path, the supplies and the other nets in name order. A net of the N half is
+The order is fixed: the shielded nets first (the summing nodes, the top plates, the CMFB's
+plates on CMC's side, CMC and the bias lines), then VCM, the rest of the differential path
+and the CMFB's other plates, the supplies, the other nets in name order, and the clocks last,
+each followed by its complement. A net of the N half is
 drawn as the mirror image of its P net where every mirrored node is free, and is routed on
 its own where it is not. When a net cannot be routed, it is moved forward with its
-partner, just behind the summing nodes, the top plates and VCM, which keep the first
-tracks, and every net is routed again, four times at most. The block takes two passes
-today. A net that still fails is
-named, and no layout is written.
+partner, just behind the shielded nets and VCM, which keep the first tracks, and every net
+is routed again, four times at most. The block routes in one pass today. A net that still
+fails is named, and no layout is written.
 
 ### Shields
 
-VCM follows the summing nodes and the top plates at once. It takes every free track
-beside them (met3 two rows from their met3, met2 one column from their met2) and joins
-each such shield to its own route. No other net's met3 runs over a top plate's bus
-run-out.
+VCM follows the shielded nets at once. It takes every free track beside them (met3 two rows
+from their met3, met2 one column from their met2) and joins each such shield to its own
+route. No other net's met3 runs over a top plate's bus run-out. The shielded nets are those
+that a clock must not reach:
+
+| Nets | Why |
+|---|---|
+| SUMP, SUMN, TOPP, TOPN | the charge that sets g1 |
+| CTAP to CTBN, FTAP to FTBN, FTRAP to FTRBN, CMC | a clock's charge on them moves the output common mode, about 7 mV a fF |
+| IBIAS, VBP1, VBP2, VBN2, PR, R4, VCMR | a clock's charge on them moves every branch current for a few ns |
+
+### Clocks
+
+Each phase is routed with its complement right after it (HOLD and HOLDB, P1 and P1B, P1D
+and P1DB, P2 and P2B, DP and DPB, DN and DNB, EN and ENB). A step of the complement onto a
+track beside the phase's own route costs a quarter of a plain step, so that the complement
+follows the phase wherever the grid leaves room, and a net that both pass couples to the
+two of them alike, so that their opposite swings cancel there. A step of any clock onto a
+track beside an output, a folding node, a sink, a cascode gate or a bottom plate costs five
+plain steps, because those nodes carry no shield (it would only load them) and a clock beside
+one of them kicks the two halves apart.
 
 ### Supplies
 
@@ -114,8 +146,9 @@ which is the netlist that the benches of signoff/integ1.toml run on.
 
 - A net of the N half is drawn as its P net's mirror image only where both halves' cells
   are mirror images. The centre cells (the input pair, the sinks, the sources and the tail)
-  carry the two halves' tracks at different heights, and the bottom-plate and CMFB sense
-  capacitors of both halves share one array on one side of the axis, so most pairs are
-  routed each on its own.
-- A shield is drawn only where a free track lies beside the shielded net.
-- The router is written in Python and takes about 20 s for the block.
+  carry the two halves' tracks at different heights, and the 1,4,1,4 array runs the two
+  halves' tracks in different channels, so the summing nodes, the top plates, the outputs
+  and the folding nodes are routed each on its own.
+- A shield is drawn only where a free track lies beside the shielded net, and a complement
+  runs beside its phase only where such a track is free.
+- The router is written in Python and takes about 25 s for the block in one pass.

@@ -54,7 +54,9 @@ exactly once and stay high to the end of the file. ocm and scm are the common mo
 outputs and of the summing nodes, and idd is the supply current (VDD plus IBIAS) in A. The
 settled values are the means of ocm, scm and idd over the last 100 ns of the file
 (`--settled` in seconds). The current is judged by its mean over the clock period before
-each time (`--period`, 50 ns), so it is not judged in the first period of the file. With `--at-phase-ends`, which the wake bench uses, ocm and scm are judged at the end of each phase of p1 and p2 and held in between, because the clock edges kick them by tens of mV for a few ns. A time
+each time (`--period`, 50 ns), so it is not judged in the first period of the file. With `--at-phase-ends`, which the wake bench uses, ocm and scm are judged at the end of each
+phase of p1 and p2, 0.5 ns before the last sample at 90 % of its high level, and held in
+between, because the clock edges kick them by tens of mV for a few ns. A time
 is in band when ocm and scm lie within 10 mV of their settled values (`--band` in volts) and
 the mean current within 5 % of its settled value (`--current-band` in %). wake_ns runs from
 t_req to the point at which the waveforms enter the band for the last time, interpolated

@@ -193,6 +193,7 @@ unit_pf=0.5, groups=(1, 4), centroid=True, name="caparray")`.
 | centroid | flag | common-centroid placement, or else the groups in order, row by row |
 | name | cell name | name of the cell and its files |
 | right | group numbers, none by default | groups whose buses run out on the right side (script only) |
+| shields | all (default) or top | SH beside every track and bus, or beside the top plates' only |
 
 A unit is a square capm of side s, and the kit's nominal model gives it 2 fF/um2 on
 (s + 0.15 um)^2. The side is the nearest multiple of 10 nm to the one that holds unit_pf,
@@ -252,6 +253,16 @@ between them, and a via stack through a hole in the plane lands each track on it
 bus. Below the array the bottom-plate buses run on met3 with SH met3 between them. The
 only crossings are those of a top-plate track over the other top-plate buses, with the SH
 plane between them, and those of a bottom-plate track under the other bottom-plate buses.
+
+With `shields = "top"` the bottom-plate side is left bare: the bottom-plate channels keep
+only their two outer SH lines, which tie the dummy units' bottom plates, and no SH met3 runs
+between the bottom-plate buses. The top-plate side is drawn as above. Use it where every
+bottom plate is a driven node, as in a switched-capacitor integrator, whose outputs and
+sampled inputs only gain load from a shield. In the integrator's 1,4,1,4 array, extracted
+on its own, this takes each output's capacitance from 105.3 fF to 80.4 fF and each sampling
+capacitor's bottom plate from 42.2 fF to 34.4 fF, and leaves the top plates as they were.
+The bottom plates then couple to each other (8.3 fF between the two outputs, 7.5 fF between
+a bottom plate and its own output), which moves no charge onto a summing node.
 
 ## GuardRing
 
