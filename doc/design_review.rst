@@ -39,7 +39,10 @@ claimed for it until that step exists.
      - The pair is nfet_01v8_lvt at gm/ID = 12 at ss. ``gaintk size integ1`` printed
        12.05 ns at W/2 against 10.88 ns at W at ss, so it predicted no catch. On the
        schematic the halve_input_pair_w fault of signoff/integ1.toml is caught at ss
-       (23.7 ns against 15.3 ns), in ``signoff run signoff/integ1.toml`` at 5af6cf2.
+       (23.7 ns against 15.3 ns), in ``signoff run signoff/integ1.toml`` at 5af6cf2. The
+       boosted schematic does not catch it (17.5 ns at ss), but the extraction of the
+       relayout does (21.64 ns against 18.44 ns at ss, ``signoff run signoff/integ1.toml
+       --only faults`` on the layout of commit 5f16b54).
    * - R2
      - Wake-up cannot fit in 300 ns from the planned power-down state.
      - With IBIAS off, 10 uA needs 520 ns to slew 5.6 pF of PMOS gate by 0.93 V, and a

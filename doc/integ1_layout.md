@@ -1,99 +1,219 @@
 # First integrator's layout
 
 The first integrator is drawn whole from the project's primitives by `gaintk block
-integ1`: 138 instances of 40 cells, placed in nine tiers and routed on met2 and met3. The
-user guide page [Integrator's layout](guide/block_layout.md) describes how. Every figure
-below comes from the layout of commit ab8dd8d, and from `signoff run
-signoff/integ1.toml` at that commit (6 cores) unless a row names another run.
+integ1`: 142 instances of 40 cells, placed in nine tiers and routed on met2 and met3. The
+user guide page [Integrator's layout](guide/block_layout.md) describes how. Each half of the
+block has its own bottom-plate capacitor, its own CMFB sense capacitor and its own CMFB
+capacitors, placed as the mirror image of the other half's. The arrays shield only their
+top plates, and VCM shields the summing nodes, the top plates, the CMFB's plates on CMC's
+side, CMC and the bias lines, while every clock runs beside its complement and off the
+tracks beside the unshielded nodes of the signal path.
+
+Every figure below comes from the layout of commit 5f16b54 (the layout that CI draws from
+this commit is the same) and from `signoff run build/study/integ1_study.toml --only spec`
+on its folded extraction, a copy of signoff/integ1.toml that names the netlists by
+variable, on 6 cores (build/study/v7). The figures of the first layout come from `signoff
+run signoff/integ1.toml` at commit 3e56087 on a fresh build. A row that names another run
+says so.
 
 ![integ1 layout](integ1_layout.png)
 
 The picture is written from build/integ1/integ1.gds through KLayout's LayoutView by
 `make layout-picture` (gaintk.layout.picture).
 
-The picture shows met2 in orange and met3 in teal. The 1,4,1,4 array sits at the bottom,
-its P half's buses running out on its left and its N half's on its right, with the
-bottom-plate and CMFB sense capacitors beside it, the sampling switches above it,
-then the input pair with the cascodes and the boosters' pairs, the sinks, the sources, the
-tail with the bias branches, the CMFB switches, and the CMFB capacitors at the top. The
-VSS spine runs up the left side and the VDD spine up the right side, with a strap of each
-supply in turn between the tiers.
+The picture shows met2 in orange and met3 in teal. The 1,4,1,4 array sits at the bottom
+with a bottom-plate capacitor on each side, the sampling switches above it, then the input
+pair with the cascodes and the boosters' pairs, the sinks, the sources, and the tail with
+the bias branches and a CMFB sense capacitor at each end. The CMFB's switches, its larger
+bank's capacitors and its small bank's capacitors follow at the top, one array of each for
+each half. The VSS spine runs up the left side and the VDD spine up the right side, with a
+strap of each supply in turn between the tiers.
 
 ## Size and wiring
 
-| Figure | Value |
-|---|---|
-| area | 150,833 um2 (385.6 um by 391.2 um) |
-| routed nets | 107 |
-| routed wire | 30.3 mm |
-| wiring capacitance, extracted | 6,876 fF |
-| devices in the extracted netlist | 1,366 fingers, folded into 213 instances |
+| Figure | First layout | This layout |
+|---|---|---|
+| area | 150,833 um2 (385.6 um by 391.2 um) | 159,013 um2 (421.6 um by 377.2 um) |
+| routed nets | 107 | 107 |
+| routed wire | 30.4 mm | 37.7 mm |
+| wiring capacitance, extracted | 6,876 fF | 7,343 fF |
+| draw, route and write | 20.6 s, two routing passes | about 26 s, one routing pass |
 
-The routes of the differential path and their extracted load are given below.
+| Net | Route, um, first layout | Route, um | Load, fF, first layout | Load, fF |
+|---|---|---|---|---|
+| SUMP, SUMN | 149.2, 145.2 | 149.2, 145.2 | 150.3, 159.6 | 150.3, 159.6 |
+| TOPP, TOPN | 106.4, 102.9 | 106.4, 102.9 | 91.5, 102.7 | 91.6, 102.7 |
+| BOTP, BOTN | 222.6, 460.9 | 143.3, 146.3 | 106.1, 130.6 | 90.6, 80.6 |
+| INP, INN | 98.8, 98.8 | 116.8, 116.8 | 21.8, 22.0 | 26.2, 25.8 |
+| OUTP, OUTN | 811.6, 629.1 | 636.7, 648.7 | 278.5, 263.4 | 237.7, 232.9 |
+| FOLDP, FOLDN | 158.2, 155.8 | 155.8, 155.8 | 150.3, 150.0 | 149.7, 150.1 |
+| CMC | 613.4 | 461.2 | 194.7 | 199.5 |
+| IBIAS | 622.0 | 615.2 | 176.4 | 213.2 |
 
-| Net | Route, um | Load, fF | VCM shield on both sides |
+## Where the load lies
+
+`python -m gaintk.sim.breakdown` extracts every placed cell on its own with Magic's
+settings of the block's extraction and gives its capacitances the nets of the instance.
+What the capacitor arrays hold, what the transistor primitives hold and the rest, which
+lies in the routes, the straps and between them and the cells, are given in fF.
+
+| Net | Counterpart | First layout: arrays, primitives, routes | This layout: arrays, primitives, routes |
 |---|---|---|---|
-| SUMP, SUMN | 149.2, 145.2 | 150, 160 | 67 %, 69 % |
-| TOPP, TOPN | 106.4, 102.9 | 92, 103 | 62 %, 60 % |
-| BOTP, BOTN | 222.6, 460.9 | 106, 131 | |
-| INP, INN | 98.8, 98.8 | 22, 22 | |
-| OUTP, OUTN | 811.6, 629.1 | 279, 263 | |
+| OUTP | all | 118.7, 55.3, 104.4 | 89.4, 55.3, 92.9 |
+| OUTP | VCM | 85.0, 1.2, 17.7 | 36.1, 1.2, 13.1 |
+| OUTP | VSS | 32.3, 3.8, 45.3 | 33.6, 3.8, 34.0 |
+| OUTP | FOLDP | 0, 25.4, 3.0 | 0, 25.4, 4.2 |
+| OUTN | all | 117.7, 55.3, 90.4 | 86.9, 55.3, 90.6 |
+| OUTN | VCM | 82.8, 1.2, 11.6 | 35.7, 1.2, 8.9 |
+| SUMP | all | 80.4, 37.5, 32.4 | 80.4, 37.5, 32.3 |
+| SUMP | VCM | 76.8, 0.4, 20.6 | 76.8, 0.4, 20.6 |
+| SUMP | TOPP | 0, 16.2, 2.9 | 0, 16.2, 2.9 |
+| SUMN | all | 89.7, 37.5, 32.3 | 89.7, 37.5, 32.3 |
+| TOPP, TOPN | all | 27.3 and 39.0, 42.9, 21.3 and 20.8 | 27.3 and 39.0, 42.9, 21.3 and 20.8 |
 
-INP and INN, GCP1 and GCP2, and GCN1 and GCN2 are drawn as mirror images. The bottom-plate
-capacitors of both halves share one array left of the axis, so BOTN runs further than
-BOTP, and the CMFB sense capacitors share one right of it.
+The outputs' load sat in the 1,4,1,4 array's SH shields between the bottom-plate tracks
+and buses (85 fF to VCM) and in the long route to the sense capacitors, which shared one
+array on the right. The array now shields only its top plates (CapArray's `shields =
+"top"`), which takes each output from 105.3 fF to 80.4 fF in the array alone, and each
+output has its own sense capacitor near the CMFB's switches. The summing nodes' load lies
+in the top-plate shields of the array (77 fF to VCM), which keep every signal coupling off
+them, and it is unchanged. The cascode's straps give each output 25.4 fF to its folding
+node.
 
-The coupling that sets the weight error stays small: 0.26 fF between TOPP and BOTP and
-0.33 fF between TOPN and BOTN, against Cs = 0.5 pF, and 1.08 fF between each summing
-node and its output, against Cf = 2 pF. The couplings of SUMP to TOPP and of SUMN to TOPN
-(19.1 fF each) lie mostly in the array, whose top-plate buses run side by side, and they
-carry no charge, because the two nodes are joined in phase 2 and both sit at VCM in
-phase 1. Before the top plates were shielded and the probed nodes labelled on their own
-routes, 22 fF between TOPP and BOTP gave a weight error of 6.06 % (signoff run of the
-layout of commit 0fc1427).
+## Couplings
+
+`gaintk report couplings` judges three limits on the extraction (`make check-couplings`
+in CI).
+
+| Limit | First layout | This layout |
+|---|---|---|
+| net coupling of each phase onto CMC and each CMC-side plate, < 0.25 fF | 5.43 fF (DN onto FTBP), and 4.07 fF (P1B onto CTBN) | 0.105 fF (P2 onto CTAP) |
+| signal couplings onto each half's top plate and summing node, <= 0.1 % of g1 | 0.027 % (0.141 % by magnitude) | 0.009 % (0.100 % by magnitude) |
+| DP against DN onto each top plate, < 0.25 fF | 0 fF | 0.190 fF (TOPN) |
+
+The signal couplings are summed as they move g1 = Cs/Cf: a coupling in parallel with Cs
+raises g1 by 0.2 % a fF, one in parallel with Cf lowers it by 0.05 % a fF, and one from the
+other half counts against its own. Magic counts met4 over met3 inside each unit's capm
+(0.23 fF a unit), which lies alike in Cs and Cf and cancels in the ratio, and which makes up
+0.09 % of the sum by magnitude.
+
+## Rows on the extracted netlist
+
+| Row | Limit | Corner | First layout | This layout | Schematic |
+|---|---|---|---|---|---|
+| settling | <= 20 ns | tt | 17.90 (17.15) | 16.09 | 12.54 |
+| | | ss | 20.88 (19.60) | 18.44 | 14.87 |
+| | | ff | 16.78 (13.89) | 12.75 | 10.73 |
+| | | sf | 17.87 (17.32) | 16.10 | 12.37 |
+| | | fs | 17.86 (16.98) | 16.09 | 12.68 |
+| supply_current | <= 1.5 mA | tt, ss, ff, sf, fs | 1.278, 1.269, 1.276, 1.277, 1.275 | 1.278, 1.269, 1.276, 1.277, 1.275 | 1.276 at tt |
+| pd_current | <= 5 uA at 27 C | worst, ff | 0.0064 | 0.0064 | 0.0065 |
+| wake | <= 300 ns, 20 samples at tt | worst | no figure in any sample | 225.2 (sample 6), 150.2 at best | 136.7, read at the edge |
+| g1_error | <= 0.2 %, 20 samples at tt | worst | 0.045 | 0.063 (sample 12) | 0.061 (First integrator on the schematic) |
+| dc_gain | >= 60 dB | every corner | no figure | 86.03 at fs, no figure at the others | 86.02, the floor |
+
+The figures of the first layout in brackets are its settle waveforms read again by today's
+post script, which takes the final value 0.5 ns before phase 2 falls. The schematic's
+settling comes from `signoff sim signoff/integ1.toml settle --schematic` at commit 5f16b54,
+its wake from the 20 samples at tt of `signoff sim signoff/integ1.toml wake --schematic` at
+commit d18f7c4, and its dc_gain from the gain bench's run named below.
+
+### Settling
+
+The settle post script took its final value at the last sample at which phase 2 was at
+90 % of its high level, which already lies on the falling edge. On the first layout's
+extraction at ss vod stays at 800.205 mV from 420 ns to 450.80 ns, and the sample at
+450.809 ns (p2 at 91 % and falling) reads 800.682 mV, so the band was centred 0.48 mV off
+the settled value. Read 0.5 ns before that sample, the same waveform settles in 19.60 ns
+instead of 20.88 ns.
+
+The settle bench at ss was then run on copies of the first layout's extraction with
+capacitances scaled, and read the same way.
+
+| Copy of the first layout's extraction | settle_ns at ss |
+|---|---|
+| unchanged | 19.60 |
+| the outputs' wiring at 55 % | 19.09 |
+| and the summing nodes' and top plates' at 70 % | 18.89 |
+| the outputs' at 45 % and the summing nodes' and top plates' at 50 % | 18.65 |
+| the CMFB's wiring removed | 18.85 |
+| the sense capacitors at 50 fF (schematic alike) | 19.36 |
+| the small bank's capacitors at 25 fF (schematic alike) | 18.89 |
+
+A relayout of this kind alone would leave little room at ss, and one run showed why: with
+the arrays reworked and the clocks routed along their complements (an intermediate layout
+that was not committed, with no bias line shielded), settling rose to 21.71 ns at ss, because P1 and P2 then
+coupled 9.4 fF and 4.8 fF net onto IBIAS, whose kick changes every branch current during
+the step. In a copy of that extraction with the clocks' couplings onto IBIAS removed
+(17.8 fF) the bench reads 18.49 ns, and with those onto every bias line removed 18.47 ns,
+while removing them from the outputs, the folding nodes, the sinks and the cascode gates
+leaves 21.72 ns. IBIAS and the other bias lines are therefore shielded, and the net
+coupling of each phase onto them is now 0.11 fF at most on IBIAS and 0.45 fF at most on
+the others. The CMFB's capacitors keep their values.
+
+### Wake-up
+
+On the first layout's extraction the output common mode stood 45 to 55 mV higher at the
+ends of phase 1 than at the ends of phase 2 in the 20 samples at tt, read 0.5 ns before
+each edge (wake bench, `signoff run` at 3e56087). Copies of that extraction were run
+through the wake bench at tt (`signoff sim signoff/integ1.toml wake --corner tt`, 20
+samples each, read at the edge as the post script then did).
+
+| Copy of the first layout's extraction | Step between the phase ends, nominal | 20 samples |
+|---|---|---|
+| unchanged | +47.8 mV, no figure | +43.0 to +53.0 mV, no figure in any |
+| the phases' couplings onto CMC and its side of the switched capacitors removed | +31.1 mV, no figure | +26.5 to +36.4 mV, no figure in any |
+| the plates' capacitance to ground equalised | +48.2 mV, no figure | +43.5 to +53.2 mV, no figure in any |
+| the phases' couplings onto CMC's side and onto the bias lines removed | -2.4 mV, 225.9 ns | -3.2 to -1.7 mV, 225.9 to 325.9 ns |
+
+Equal plates change nothing. The couplings onto CMC's side (P1B onto CTBN 4.16 fF and P2
+onto CTBP 2.06 fF above all) take about 17 mV, and those onto IBIAS (P2B 9.04 fF against
+1.87 fF from P2) and the other bias lines take the rest. The schematic shows -3.7 mV read
+at the edge and -0.3 mV read 0.5 ns before it, because the falling edge of phase 2 kicks
+the outputs' common mode by about 3.5 mV, so the phase ends are now read 0.5 ns before the
+edge.
+
+On this layout the step is -0.38 to +0.45 mV in the 20 samples at tt, within 2 mV, and
+every sample wakes within its row. An intermediate layout with IBIAS shielded but not the
+other bias lines (not committed) gave 5.5 mV at tt, and 0.8 mV in a copy of its extraction
+with the clocks' couplings onto the other bias lines removed, which is why they are
+shielded.
+
+### Gain
+
+The gain bench dwells 500 ns at -1.05 V after the descent, then walks the staircase with a
+quiet period after every step, and refuses a pair whose quiet neighbour drifts by more than
+1 uV (user guide page [Post scripts](guide/post_scripts.md)). On the schematic at ss it
+reads 86.02 dB, its floor, at every corner, and its run takes 58 to 65 s at ss on one
+thread (25 to 33 s before), and 63 to 68 s on the first layout's extraction (26 to 33 s
+before).
+
+On this layout's extraction it gives 86.03 dB at fs and no figure at the other corners.
+At tt pair 0 (vod -1.048 V to -0.948 V) reads vid rising by 5.0 uV, and at ss, ff and sf
+the quiet period beside pair 20, 0 and 0 drifts by 1.35, 1.82 and 1.22 uV. The summing
+nodes ring at about 200 MHz after the first kick of each phase and decay by about 0.3 a
+period at ss, so a reading at the end of phase 1 still carries several uV of ring.
+
+| Gain bench at ss, each copy of the extraction of commit 21c5214 | first kick | largest vid 8 to 12 ns into phase 1 | 18 to 22 ns in |
+|---|---|---|---|
+| unchanged | -7.6 mV | 365 uV | 34 uV |
+| the folding nodes' wiring removed | -7.6 mV | 61 uV | 1.9 uV |
+| the cascode gates' wiring removed | -8.9 mV | 1054 uV | 278 uV |
+| the outputs' wiring removed | -4.4 mV | 233 uV | 24 uV |
+| this layout, unchanged | +3.2 mV | 286 uV | 26 uV |
+| schematic (commit c0ee243) | -0.7 mV | 9 uV | 0.4 uV |
+
+The folding nodes' 150 fF (123 fF of it inside the primitives' straps) set the main loop's
+damping, as they did on the first layout. dc_gain stays open in signoff/pending with this
+cause, and the stability rows, which the extraction issue turns into rows of the block, are
+where it is judged next.
 
 ## Sign-off
 
 | Check | Result | Time |
 |---|---|---|
-| DRC, the kit's KLayout deck and Magic's full rules | no violation | 18.3 s |
-| LVS | 351 devices and 35 ports match | 10.7 s |
-| extraction (parasitics "c") | 6,876 fF of wiring | 9.9 s |
-| layout check of every placed primitive (`make check-integ1`) | 40 cells pass | 2.4 s |
-| draw, route and write (`make bench-draw`) | | 20.6 s on an idle core (commit 14fa0a1) |
-
-## Rows on the extracted netlist
-
-The benches run on the folded extraction (build/integ1/integ1_folded.spice) at the five
-corners.
-
-| Row | Limit | Extracted | Schematic |
-|---|---|---|---|
-| dc_gain | >= 60 dB | no figure at any corner | 80.4 dB at ss |
-| settling | <= 20 ns | 20.88 ns at ss, 16.8 ns at best | 15.0 ns at ss |
-| supply_current | <= 1.5 mA | 1.278 mA at tt | 1.276 mA |
-| wake | <= 300 ns | no figure in the 20 samples at tt | 150.9 ns |
-| pd_current | <= 5 uA | 0.0064 uA at ff | 0.0065 uA |
-| g1_error | <= 0.2 % | 0.045 % at tt, 20 samples | 0.061 % |
-
-The gain bench reads the first step of its staircase while the summing nodes are still
-settling from the release, so its first pair has the wrong sign at every corner. The
-settling row misses by 0.88 ns because of the load of the long output routes and of the
-summing nodes. The settle bench, run by hand at ss on the extraction of commit 14fa0a1
-with parts of the wiring capacitance left out, shows where the time goes.
-
-| Wiring left out | settle_ns at ss |
-|---|---|
-| none | 20.71 |
-| the outputs' | 18.78 |
-| the summing nodes' and top plates' | 19.85 |
-| the boosters' and cascode gates' | 20.78 |
-| the folding nodes', sinks' and tail's | 20.63 |
-| all | 15.65 |
-
-In the wake bench the output common mode alternates by 56 mV between the two phases, so
-it never stays within its 10 mV band. The CMFB's 50 fF switched capacitors carry 46 to
-66 fF of wiring on each plate, unequal between the groups switched in the two phases, and
-its sense node 195 fF against its two 0.1 pF sense capacitors, because the CMFB's switches
-and capacitors sit in the top tiers and the sense capacitors beside the array at the
-bottom. These rows stay in signoff/pending with their causes.
+| DRC, the kit's KLayout deck and Magic's full rules | no violation | see the CI run |
+| LVS | every device and port matches | see the CI run |
+| extraction (parasitics "c") | 7,343 fF of wiring | see the CI run |
+| layout check of every placed primitive (`make check-integ1`) | 40 cells pass | |
+| couplings (`make check-couplings`) | the three limits hold | |
