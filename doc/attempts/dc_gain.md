@@ -96,3 +96,26 @@ the edge gain needs. The loop break reads the boosters' loop gains and crossings
 | predicted at W/2 | 8.93 | 9.79 | 7.90 | 8.91 | 8.94 |
 
 The runs and their reading are in the integrator's report (Faults).
+
+## Attempt 3: the boosted OTA on the relayout's extraction
+
+The relayout of the integrator (First integrator's layout) shields the summing nodes, the
+CMFB's plates and the bias lines and keeps the clocks off the signal path, and the gain
+bench now dwells after the descent and reads each step beside a quiet period. On the folded
+extraction of the layout of commit 5f16b54 the bench gives a figure at fs only.
+
+| corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| dc_gain (dB) or the reason for no figure | pair 0 has the wrong sign | drift 1.35 uV beside pair 20 | drift 1.82 uV beside pair 0 | drift 1.22 uV beside pair 0 | 86.03, the floor |
+
+Run: `signoff run build/study/integ1_study.toml --only spec` on that extraction (named in
+the layout report). The schematic reads 86.02 dB, the floor, at every corner with the same
+bench.
+
+The summing nodes ring at about 200 MHz after each phase's first kick and decay by about
+0.3 a period at ss, so a reading at the end of phase 1 still carries several uV of ring,
+against 0.4 uV on the schematic. In a copy of the extraction with the folding nodes' wiring
+removed the ring falls from 34 uV to 1.9 uV 18 to 22 ns into phase 1. The folding nodes'
+150 fF, 123 fF of it inside the primitives' straps, is therefore the next cause to work on,
+through the main loop's phase margin on the extraction, which the stability rows will
+judge. The row stays open in signoff/pending.
