@@ -567,16 +567,17 @@ def route_all(base, terminals, all_terminals, order, partners, straps):
     return route, failures
 
 
-# The summing nodes and the sampling capacitors' top plates run first, on tracks that no other
-# net has taken yet, and VCM follows at once: it takes every free track beside them, met3 two rows from their met3 and met2 one column
-# from their met2 (the nearest that the spacing allows), and joins each such shield to its own
-# route. A shield that VCM cannot reach is given up, and the block's report gives the share of
-# each shielded net's length that has a shield on each side.
+# The shielded nets run first, on tracks that no other net has taken yet: the summing nodes and
+# the sampling capacitors' top plates, the CMFB's plates on CMC's side and CMC, and the bias lines.
+# VCM follows at once: it takes every free track beside them, met3 two rows from their met3 and
+# met2 one column from their met2 (the nearest that the spacing allows), and joins each such
+# shield to its own route. A shield that VCM cannot reach is given up, and the block's report
+# gives the share of each shielded net's length that has a shield on each side.
 SHIELDED = ("SUMP", "SUMN", "TOPP", "TOPN", "CTAP", "CTAN", "CTBP", "CTBN", "FTAP", "FTAN", "FTBP", "FTBN",
             "FTRAP", "FTRAN", "FTRBP", "FTRBN", "CMC", "IBIAS", "VBP1", "VBP2", "VBN2", "PR", "R4", "VCMR")
 SHIELD = "VCM"
 COMPLEMENTS = {complement: phase for phase, complement in CLOCKS}
-CLOCK_NETS = {net for pair in CLOCKS for net in pair}
+CLOCK_NETS = tuple(net for pair in CLOCKS for net in pair)
 # unshielded nodes of the signal path, whose load a shield would raise; a clock beside one of
 # them kicks the two halves apart
 CLEAR = ("OUTP", "OUTN", "FOLDP", "FOLDN", "SINKP", "SINKN", "GCP1", "GCP2", "GCN1", "GCN2", "BOTP", "BOTN")
@@ -836,10 +837,9 @@ def draw(design, text=None):
     for p_net, n_net in SYMMETRIC:
         first += [p_net, n_net]
         partners[n_net] = p_net
-    clocks = [net for pair in CLOCKS for net in pair]
-    signal = sorted(n for n in terminals if n not in first + clocks + list(SUPPLIES) + list(SHIELDED) + [SHIELD])
+    signal = sorted(n for n in terminals if n not in (*first, *CLOCK_NETS, *SUPPLIES, *SHIELDED, SHIELD))
     rest = [n for n in first if n not in SHIELDED]
-    order = list(SHIELDED) + [SHIELD] + rest + list(SUPPLIES) + signal + clocks
+    order = [*SHIELDED, SHIELD, *rest, *SUPPLIES, *signal, *CLOCK_NETS]
     # A net that fails is moved forward with its partner, just behind the shielded nets and their
     # shield, which keep the first tracks, and every net is routed again.
     lead = [*SHIELDED, SHIELD]

@@ -1,12 +1,11 @@
 # Incremental gain of the OTA over the output swing
 
 import argparse
-import bisect
 import math
 import sys
 from dataclasses import dataclass
 
-from gaintk.sim.waves import PhaseError, phase_ends, report
+from gaintk.sim.waves import EDGE_GUARD_S, PhaseError, phase_ends, report
 
 NAME = "gain"
 SWING_V = 1.0
@@ -22,10 +21,6 @@ DRIFT_V = 1e-6
 # A period whose input lies under this is quiet. A 1 mV input moves vod by a quarter of that,
 # which at 80 dB moves vid by 25 nV, far under the drift limit.
 QUIET_V = 1e-3
-
-# Samples are taken this long before the last sample of each p1 at 90 % of its high level,
-# because the falling edge itself kicks vid by an amount that grows with vod.
-EDGE_GUARD_S = 0.5e-9
 
 
 @dataclass
@@ -97,16 +92,9 @@ class Gains:
 
 
 def samples(waves):
-    """Indices of the samples taken just before each end of p1."""
-    time = waves["time"]
-    ends = []
-    high = max(waves["p1"])
-    for end in phase_ends(waves, "p1"):
-        guarded = bisect.bisect_right(time, time[end] - EDGE_GUARD_S) - 1
-        if guarded < 0 or waves["p1"][guarded] < 0.9 * high:
-            raise PhaseError(f"{waves.path}: no sample of p1 at its high level {EDGE_GUARD_S * 1e9:g} ns before "
-                             f"the end at {time[end] * 1e9:.3f} ns")
-        ends.append(guarded)
+    """Indices of the samples taken just before each end of p1, clear of the kick of its falling edge,
+    which grows with vod."""
+    ends = phase_ends(waves, "p1", EDGE_GUARD_S)
     if len(ends) < 2:
         raise PhaseError(f"{waves.path}: p1 ends {len(ends)} times, and a gain needs two samples")
     return ends
