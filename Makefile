@@ -9,7 +9,7 @@ PRIMS = build/prims
 # the commit that the report is built from, marked when the sources hold changes
 COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- gaintk designs signoff Makefile || echo -dirty)
 
-.PHONY: venv prims integ1 integ1-extracted check-prims check-integ1 check-couplings layout-picture test bench bench-draw bench-sim sim-short signoff caps-report luts clean
+.PHONY: venv prims integ1 integ1-extracted check-prims check-integ1 check-couplings wake-release layout-picture test bench bench-draw bench-sim sim-short signoff caps-report luts clean
 
 venv:
 	python3 -m venv .venv
@@ -51,6 +51,11 @@ integ1-extracted: integ1
 # the extracted integrator's couplings that carry a clock or the signal, against their limits
 check-couplings:
 	$(GAINTK) report couplings build/integ1/integ1_folded.spice
+
+# the extracted integrator's wake-up with PRE released earliest, latest and at the wake bench's
+# place, at ss and at ff with 1.89 V and 85 C (signoff/integ1_wake.toml)
+wake-release:
+	signoff sim signoff/integ1_wake.toml wake --corner ss,ff_hot --samples 0 --out build/signoff/integ1_wake
 
 # the picture of the integrator's layout in doc/, through KLayout's LayoutView
 layout-picture: integ1

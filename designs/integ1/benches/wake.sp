@@ -14,8 +14,10 @@ VREFN VREFN 0 {vcm-0.5}
 VINP INP 0 {vcm}
 VINN INN 0 {vcm}
 
-* the request at 25 ns; IBIAS stays off until then
-VREQ REQ 0 PWL(0 0 25n 0 25.1n {vdd})
+* the request at t_req, 25 ns unless a run places it elsewhere against phase 1, which rises at 6.1 ns
+* once the clock runs, then at 51.6 ns and every 50 ns after; IBIAS stays off until the request
+.param t_req=25n
+VREQ REQ 0 PWL(0 0 {t_req} 0 {t_req+0.1n} {vdd})
 BIBIAS VDD IBIAS I = 10u * v(IBON) / {vdd}
 XSEQ REQ P1 IBON EN ENB PRE HOLD HOLDB sequencer t_bias=90n t_release=40n
 
