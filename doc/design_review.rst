@@ -56,11 +56,12 @@ claimed for it until that step exists.
        the wake budget, and the wake bench starts from the pd bench's operating point.
      - The bias branches are cut at their drains in power-down, the CMFB is precharged
        (PRE) from a replica of one sink, and a larger CMFB pair joins the loop while HOLD
-       is high. The gate lines are not isolated and no keep-alive replica is drawn: with
-       a 1 um tail and a 20 uA branch on each PMOS line, the lines recover from the rails
-       in about 100 ns. The sequencer releases PRE 90 ns after the request, once the
-       boosters have settled, and half-size dummies cancel the top-plate switches' charge
-       on the summing nodes. The CMFB reference's replica runs at twice a branch's current
+       is high. The gate lines are not isolated and no keep-alive replica is drawn. The
+       sources' gate line has an 80 uA branch and the cascodes' line a 20 uA branch, and
+       the sequencer releases PRE 120 ns or more after the request, once the bias lines
+       and the boosters have left their power-down levels (W1). Half-size dummies cancel
+       the top-plate switches' charge on the summing nodes. The CMFB reference's replica
+       runs at twice a branch's current
        so that the precharge holds the outputs, and the larger pair's switches to CMC are
        0.42 um wide. At commit 16c9616 the wake bench met the row at every corner (150.9 ns
        at most), at the four crossings and in 20 samples at tt, ss, ff and ff_hot_low
@@ -395,3 +396,9 @@ below names the run or the test that covers it.
      - ``gaintk report couplings`` with tests/test_couplings.py (a hand calculation, a case
        0.01 fF past each limit, unequal couplings in both orders), run on the built layout
        by ``make check-couplings`` in CI.
+   * - W1
+     - The boosters start after PRE's release.
+     - At ss on the extraction they left their power-down levels 137 ns after the request.
+     - serious
+     - VBP1's branch carries 80 uA, and t_bias is 120 ns.
+     - Row wake_release and the locked wake_corners.

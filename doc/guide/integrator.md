@@ -35,16 +35,19 @@ stimuli.
 | settle | settle.settle_ns | makes the 0.8 V step in a 225 ns integration phase; gaintk.sim.settle times it, and the deck prints the peak top-plate voltage and the largest voltage across a switch |
 | supply | supply.idd_ma | averages the current from VDD, which also feeds IBIAS, over 8 periods once released, with the bit toggling |
 | pd | pd.ipd_ua | averages the same current with no request, the clocks stopped low and the inputs at VCM |
-| wake | wake.wake_ns | starts from the power-down state with SUMP and SUMN displaced by 0.5 V, raises REQ at 25 ns, and gaintk.sim.wake times the wake-up at the ends of the phases |
+| wake | wake.wake_ns | starts from the power-down state with SUMP and SUMN displaced by 0.5 V, raises REQ at t_req (25 ns unless a row places it), and gaintk.sim.wake times the wake-up at the ends of the phases |
 | weight | weight.g1_error_pct | transfers inputs at VCM +/- 0.1 V against toggling references; gaintk.sim.weight fits Cs/Cf over four transfers, apart from the switches' fixed charge |
 | gain_ac | none | holds phase 1, forces vod with bench-only servos and reads the open-loop AC gain at vod = 0 and -1 V; a command bench, gaintk.sim.gain_ac |
 | stability | stability.pm_main_deg, stability.pm_booster_deg | holds phase 2 and breaks the main loop and each booster loop in turn, and reads the boosters' closed-loop peaking; a command bench, gaintk.sim.stability_bench |
 
 In power-down PRE ties the outputs to VCM and the CMFB node to its reference, HOLD ties
 the summing nodes to VCM, and EN cuts every bias branch at its drain. On a request the
-sequencer turns on IBIAS and EN, releases PRE on the first phase 1 that comes 90 ns later,
-when the bias lines and the boosters have settled, and releases HOLD one period after
-that. While HOLD is high a second, larger pair of CMFB capacitors joins the loop, so that
+sequencer turns on IBIAS and EN, releases PRE on the first phase 1 that comes 120 ns later,
+when the bias lines and the boosters have left their power-down levels, and releases HOLD
+one period after that. The branch that pulls the PMOS sources' gate line VBP1 down from VDD
+carries 80 uA, four times a bias branch, with its diode and replica cascode scaled alike,
+because that line holds about 170 fingers of the sources and every line and booster below
+it waits for it. While HOLD is high a second, larger pair of CMFB capacitors joins the loop, so that
 the common mode settles within a few periods. Once the integrator runs, only the small pair
 (0.05 pF) loads the outputs. These delays are written in the design point's [sequencer]
 table, and a test holds the benches to them. The CMFB reference VCMR comes from a replica
@@ -70,6 +73,15 @@ voltages and the gain bench against the AC bench. tests/test_own_rows.py and
 tests/test_gain_compare.py hold the margins and the gain on the schematic, and
 tests/test_voltages.py the device voltages (the user guide page First integrator, section
 Device voltages).
+
+The row wake_release of signoff/integ1_wake.toml judges the wake-up on the extraction with
+the request placed so that PRE is released earliest and latest, t_bias and t_bias plus one
+period after it, at ss, at ff and with ff devices at 1.89 V and 85 C, where the locked row
+wake_corners is judged as well. CI runs it after the sign-off, and a missed row fails:
+
+```
+make wake-release
+```
 
 The rows in samples are [[spec]] rows of signoff/integ1_samples.toml, which is run outside
 CI, because they take about 200 runs:
