@@ -53,9 +53,9 @@ check-couplings:
 	$(GAINTK) report couplings build/integ1/integ1_folded.spice
 
 # the extracted integrator's wake-up with PRE released earliest, latest and at the wake bench's
-# place, at ss, ff and ff with 1.89 V and 85 C (signoff/integ1_wake.toml); a missed row fails
+# place, at ss and at two crossings (signoff/integ1_wake.toml); a missed row fails
 wake-release:
-	signoff sim signoff/integ1_wake.toml wake --corner ss,ff,ff_hot --samples 0 --out build/signoff/integ1_wake
+	signoff sim signoff/integ1_wake.toml wake --corner ss,ss_cold,ff_hot --samples 0 --out build/signoff/integ1_wake
 
 # the picture of the integrator's layout in doc/, through KLayout's LayoutView
 layout-picture: integ1

@@ -56,10 +56,10 @@ claimed for it until that step exists.
        the wake budget, and the wake bench starts from the pd bench's operating point.
      - The bias branches are cut at their drains in power-down, the CMFB is precharged
        (PRE) from a replica of one sink, and a larger CMFB pair joins the loop while HOLD
-       is high. The gate lines are not isolated and no keep-alive replica is drawn. The
-       sources' gate line has an 80 uA branch and the cascodes' line a 20 uA branch, and
-       the sequencer releases PRE 120 ns or more after the request, once the bias lines
-       and the boosters have left their power-down levels (W1). Half-size dummies cancel
+       is high. The gate lines are not isolated and no keep-alive replica is drawn. Each
+       PMOS line has a 20 uA branch, and the sequencer releases PRE 160 ns or more after
+       the request, once the bias lines and the boosters have left their power-down
+       levels (W1). Half-size dummies cancel
        the top-plate switches' charge on the summing nodes. The CMFB reference's replica
        runs at twice a branch's current
        so that the precharge holds the outputs, and the larger pair's switches to CMC are
@@ -400,5 +400,5 @@ below names the run or the test that covers it.
      - The boosters start after PRE's release.
      - At ss on the extraction they left their power-down levels 137 ns after the request.
      - serious
-     - VBP1's branch carries 80 uA, and t_bias is 120 ns.
+     - t_bias is 160 ns.
      - Row wake_release and the locked wake_corners.

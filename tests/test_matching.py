@@ -62,12 +62,11 @@ def test_integ1_chain_at_equal_gm_id(design, constants):
     devices = integ1_devices(design)
     terms = {t.name: t for t in integ1_terms(devices, equal_points(devices), constants)}
 
-    # 80 uA into the 12 fingers of XBP1 sets 58 + 58 + 4 x 10 + 3 fingers and the replica's 6 fingers
-    # of 20/3 uA
-    chain = 1 + (58 + 58 + 40 + 3 + 6) / 12
+    # 20 uA into XBP1 sets 58 + 58 + 4 x 10 + 3 fingers and the replica's 6 fingers of 20/3 uA
+    chain = 1 + (58 + 58 + 40 + 3 + 6) / 3
     outputs = 12.0 * (20e-6 + 4 * 40e-6)
-    assert terms["XTAIL.XR"].sensitivity == pytest.approx(12.0 * 80e-6 * chain + outputs)
-    assert terms["XBN1"].sensitivity == pytest.approx(-12.0 * 80e-6 * chain)
+    assert terms["XTAIL.XR"].sensitivity == pytest.approx(12.0 * 20e-6 * chain + outputs)
+    assert terms["XBN1"].sensitivity == pytest.approx(-12.0 * 20e-6 * chain)
     assert terms["XBP1"].sensitivity == pytest.approx(12.0 * 20e-6 / 3 * 165)
     assert terms["XSRC.XR"].sensitivity == pytest.approx(-12.0 * 20e-6 / 3 * 58)
 

@@ -29,9 +29,9 @@ CLOCK_DELAY_NS = 0.45
 CLOCK_OVERHEAD_NS = 0.6
 
 # the sequencer's delays and the clock: PRE falls on the first phase 1 that comes T_BIAS_NS or
-# more after the request, 30 ns past the time at which the bias lines and the boosters have left
-# their power-down levels on the extraction at ss (about 90 ns)
-T_BIAS_NS = 120.0
+# more after the request, and on the extraction at ss the sources' gate line, the lines below it
+# and the boosters need about 145 ns to leave their power-down levels
+T_BIAS_NS = 160.0
 T_RELEASE_NS = 40.0
 PERIOD_NS = 50.0
 
@@ -39,11 +39,6 @@ PERIOD_NS = 50.0
 IBIAS_A = 10e-6
 BRANCH_A = 20e-6
 BRANCHES = 4
-
-# The branch that pulls the PMOS sources' gate line VBP1 down from VDD at wake-up carries this many
-# times a branch's current, its diode and its replica cascode scaled with it: the line holds about
-# 170 fingers of 5 um, and the lines and the boosters below it start only once it is down.
-SOURCE_SCALE = 4
 
 # The common-mode reference's replica carries twice a bias branch's current, its devices scaled
 # with it. Its line VCMR precharges the sinks' gates (about 1 pF), and with one branch's current
@@ -138,8 +133,7 @@ def wake_ns(ibias_line_pf, ibias_v, vbp1_line_pf, vbp1_swing_v):
 
     IBIAS charges its gate line, then the PMOS branch pulls the sources' gate line down from VDD.
     Each release waits for the next phase 1, and the common mode takes one more period."""
-    lines_ns = (ibias_line_pf * 1e-12 * ibias_v / IBIAS_A
-                + vbp1_line_pf * 1e-12 * vbp1_swing_v / (SOURCE_SCALE * BRANCH_A)) * 1e9
+    lines_ns = (ibias_line_pf * 1e-12 * ibias_v / IBIAS_A + vbp1_line_pf * 1e-12 * vbp1_swing_v / BRANCH_A) * 1e9
     precharge = math.ceil(max(T_BIAS_NS, lines_ns) / PERIOD_NS) * PERIOD_NS
     release = precharge + math.ceil(T_RELEASE_NS / PERIOD_NS) * PERIOD_NS
     return release + PERIOD_NS, lines_ns
@@ -235,9 +229,7 @@ def size(luts):
         "ncas": sized["ncas"],
         "sink": {"dev": choice["dev"], "w": choice["w"], "l": choice["l"], "units": sink_units},
         "bias": {"ibias_ua": round(IBIAS_A * 1e6), "branch_fingers": round(2 * BRANCH_A / IBIAS_A),
-                 "source_branch_fingers": round(2 * SOURCE_SCALE * BRANCH_A / IBIAS_A),
-                 "source_diode_fingers": SOURCE_SCALE * bias_src, "src_fingers": bias_src, "pcas_w": 1.0,
-                 "pcas_fingers": 1, "pcas_replica_fingers": SOURCE_SCALE,
+                 "src_fingers": bias_src, "pcas_w": 1.0, "pcas_fingers": 1, "pcas_replica_fingers": 1,
                  "ncas_w": 1.0, "ncas_fingers": 1, "replica_src_fingers": REPLICA_SCALE * bias_src,
                  "ncas_replica_fingers": REPLICA_SCALE, "sink_replica_fingers": REPLICA_SCALE * sink_replica,
                  "decap_w": 5.0, "decap_l": 5.0, "decap_fingers": 4},
@@ -328,14 +320,13 @@ def size(luts):
         settle, beta, load, tau = settling_ns(pair.gm, min(PAIR_A, cascode_a), pair.cgg * 1e12, PAIR_A)
 
         # the tail and the two bias branches hang on the IBIAS line, the sources and their bias on VBP1
-        tail_w = MIRROR["w"] * (2 * design["tail"]["units"] + 2 + design["bias"]["branch_fingers"]
-                                + design["bias"]["source_branch_fingers"])
+        tail_w = MIRROR["w"] * (2 * design["tail"]["units"] + 2 + 2 * design["bias"]["branch_fingers"])
         tail = operating_point(nfet, MIRROR["l"], tail_w, 2 * PAIR_A, 0.2, 0.0)
-        src_line_w = design["src"]["w"] * (2 * src_fingers + (SOURCE_SCALE + 1 + REPLICA_SCALE) * bias_src)
+        src_line_w = design["src"]["w"] * (2 * src_fingers + 3 * bias_src)
         source = operating_point(pfet, design["src"]["l"], src_line_w, 2 * src_a, 0.3, 0.0)
         wake, lines = wake_ns(tail.cgg * 1e12, tail.vgs, source.cgg * 1e12, source.vgs)
         settle_half = settling_ns(half.gm, min(PAIR_A, cascode_a), half.cgg * 1e12, PAIR_A)[0]
-        idd = 2 * src_a + IBIAS_A + (BRANCHES - 2 + SOURCE_SCALE + REPLICA_SCALE) * BRANCH_A + 2 * booster_current("boost_p") + 2 * booster_current("boost_n")
+        idd = 2 * src_a + IBIAS_A + (BRANCHES - 1 + REPLICA_SCALE) * BRANCH_A + 2 * booster_current("boost_p") + 2 * booster_current("boost_n")
         (bp_mid, bn_mid, pcas_cgg, ncas_cgg), (bp_edge, bn_edge, _, _) = boost["mid"], boost["edge"]
         load_p = pcas_cgg * (1 + BOOSTER_OUTPUT_LOAD)
         load_n = ncas_cgg * (1 + BOOSTER_OUTPUT_LOAD)

@@ -128,11 +128,11 @@ def integ1_devices(design):
         p = dict(dev=src["dev"], w=float(src["w"]), l=float(src["l"]), line="VBP1")
         devices = [
             Device("XTAIL.XR", fingers=UNIT_FINGERS, role="reference", **n),
-            Device("XBN1", fingers=int(bias["source_branch_fingers"]), role="feeds VBP1", **n),
+            Device("XBN1", fingers=int(bias["branch_fingers"]), role="feeds VBP1", **n),
             Device("XBN2", fingers=int(bias["branch_fingers"]), role="output", **n),
             *(Device(f"{booster}.XSINK.{side}", fingers=2 * int(boost_n["sink_units"]), role="output", **n)
               for booster in ("XBN1B", "XBN2B") for side in ("XR", "XO")),
-            Device("XBP1", fingers=int(bias["source_diode_fingers"]), role="reference", **p),
+            Device("XBP1", fingers=int(bias["src_fingers"]), role="reference", **p),
             *(Device(f"XSRC.{side}", fingers=2 * int(src["units"]), role="output", **p) for side in ("XR", "XO")),
             *(Device(f"{booster}.XSRC.{side}", fingers=2 * int(boost_p["src_units"]), role="output", **p)
               for booster in ("XBP1B", "XBP2B") for side in ("XR", "XO")),

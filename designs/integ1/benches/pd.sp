@@ -17,7 +17,7 @@ VINN INN 0 {vcm}
 * no request: the sequencer keeps IBIAS off and the block in power-down
 VREQ REQ 0 0
 BIBIAS VDD IBIAS I = 10u * v(IBON) / {vdd}
-XSEQ REQ P1 IBON EN ENB PRE HOLD HOLDB sequencer t_bias=120n t_release=40n
+XSEQ REQ P1 IBON EN ENB PRE HOLD HOLDB sequencer t_bias=160n t_release=40n
 
 * clocks stopped low
 VCK CK 0 PULSE(0 {vdd} 0 0.1n 0.1n 24.9n 50n)

@@ -17,7 +17,7 @@ VINN INN 0 {vcm}
 * requested at 10 ns; IBIAS follows the sequencer
 VREQ REQ 0 PWL(0 0 10n 0 10.1n {vdd})
 BIBIAS VDD IBIAS I = 10u * v(IBON) / {vdd}
-XSEQ REQ P1 IBON EN ENB PRE HOLD HOLDB sequencer t_bias=120n t_release=40n
+XSEQ REQ P1 IBON EN ENB PRE HOLD HOLDB sequencer t_bias=160n t_release=40n
 
 * 20 MHz clock; the bit toggles every period, so that the DAC switches and the output stays near zero
 VCK CK 0 PULSE(0 {vdd} 0 0.1n 0.1n 24.9n 50n)

@@ -19,7 +19,7 @@ VINN INN 0 {vcm}
 .param t_req=25n
 VREQ REQ 0 PWL(0 0 {t_req} 0 {t_req+0.1n} {vdd})
 BIBIAS VDD IBIAS I = 10u * v(IBON) / {vdd}
-XSEQ REQ P1 IBON EN ENB PRE HOLD HOLDB sequencer t_bias=120n t_release=40n
+XSEQ REQ P1 IBON EN ENB PRE HOLD HOLDB sequencer t_bias=160n t_release=40n
 
 * clocks stopped low in the operating point and running from 5 ns; the bit toggles every period
 VCK CK 0 PULSE(0 {vdd} 0 0.1n 0.1n 24.9n 50n)

@@ -57,12 +57,9 @@ XBN1B GCN1 SINKP R4 VDD VSS IBIAS VBP1 VBP2 VBN2 ENB integ1_bstn
 XBN2B GCN2 SINKN R4 VDD VSS IBIAS VBP1 VBP2 VBN2 ENB integ1_bstn
 
 * bias from IBIAS; the PMOS sources' reference sits under a replica of their cascode
-* The sources' branch carries several branches' current, so that at wake-up it pulls the sources'
-* gate line down from VDD, and the lines and the boosters that wait for it start, well before the
-* sequencer can release PRE.
-XBN1 BN1 IBIAS VSS VSS sky130_fd_pr__{{ d.tail.dev }} w={{ d.tail.w }} l={{ d.tail.l }} m={{ d.bias.source_branch_fingers }} mult={{ d.bias.source_branch_fingers }}
+XBN1 BN1 IBIAS VSS VSS sky130_fd_pr__{{ d.tail.dev }} w={{ d.tail.w }} l={{ d.tail.l }} m={{ d.bias.branch_fingers }} mult={{ d.bias.branch_fingers }}
 XBN2 BN2 IBIAS VSS VSS sky130_fd_pr__{{ d.tail.dev }} w={{ d.tail.w }} l={{ d.tail.l }} m={{ d.bias.branch_fingers }} mult={{ d.bias.branch_fingers }}
-XBP1 PR VBP1 VDD VDD sky130_fd_pr__{{ d.src.dev }} w={{ d.src.w }} l={{ d.src.l }} m={{ d.bias.source_diode_fingers }} mult={{ d.bias.source_diode_fingers }}
+XBP1 PR VBP1 VDD VDD sky130_fd_pr__{{ d.src.dev }} w={{ d.src.w }} l={{ d.src.l }} m={{ d.bias.src_fingers }} mult={{ d.bias.src_fingers }}
 XBP1C VBP1 VBP2 PR VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.pcas.w }} l={{ d.pcas.l }} m={{ d.bias.pcas_replica_fingers }} mult={{ d.bias.pcas_replica_fingers }}
 XBP2 VBP2 VBP2 VDD VDD sky130_fd_pr__{{ d.pcas.dev }} w={{ d.bias.pcas_w }} l={{ d.pcas.l }} m={{ d.bias.pcas_fingers }} mult={{ d.bias.pcas_fingers }}
 XBP3 BP3 VBP1 VDD VDD sky130_fd_pr__{{ d.src.dev }} w={{ d.src.w }} l={{ d.src.l }} m={{ d.bias.src_fingers }} mult={{ d.bias.src_fingers }}

@@ -47,8 +47,11 @@ netlist that signoff's benches of the integrator run on. `make signoff` runs
 compares the runner's figures at tt with those of `signoff sim` on the schematic, and it
 needs the builds above. `make check-prims` runs the layout check on
 every example primitive, `make check-integ1` on every primitive placed in the
-integrator and `make check-couplings` the couplings of its extraction, `make layout-picture` redraws doc/integ1_layout.png, and `make bench` prints
-the time to draw each example primitive and the integrator, and the runner's benchmark.
+integrator and `make check-couplings` the couplings of its extraction. `make wake-release`
+runs the wake bench on the extraction with PRE released earliest and latest after the
+request (signoff/integ1_wake.toml) and fails on a missed row. `make layout-picture` redraws
+doc/integ1_layout.png, and `make bench` prints the time to draw each example primitive and
+the integrator, and the runner's benchmark.
 
 signoff's LVS refuses a cell that holds no device, so the lone guard ring stays open in
 signoff/pending, and `gaintk check layout` stands in for it.

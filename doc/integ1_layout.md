@@ -183,28 +183,28 @@ shielded.
 
 The sequencer releases PRE on the first phase 1 that comes t_bias or more after the request,
 so between t_bias and t_bias plus one period after it. The sources' gate line VBP1 carries
-about 170 fingers of 5 um, and VBN2, R4, VCMR and the boosters start only once it is down.
-Its branch carries 80 uA, four times a bias branch, and t_bias is 120 ns. On the extraction
-of the layout drawn from that design point, the boosters' outputs leave their power-down
-rails by 0.3 V 73 to 81 ns after the request and every bias line is within 50 mV of its
-settled level 72 to 97 ns after it, at tt, ss and ff, each at 1.71 V and 1.89 V and at
--40 C and 85 C, and at ss and ff with the other res and cap. That is 23 ns or more before
-the earliest release (tt devices at 1.71 V and 85 C, VCMR last). These figures come from
-a copy of the wake bench that writes the inner nets, run through `signoff sim` with REQ at
-31.4 ns, 31.7 ns and 25 ns.
+about 170 fingers of 5 um and is pulled down from VDD by one 20 uA branch, and VBN2, R4,
+VCMR and the boosters start only once it is down. On this layout's extraction the boosters'
+outputs leave their power-down rails by 0.3 V 93.8 to 136.4 ns after the request, and every
+bias line is within 50 mV of its settled level 101.4 to 143.2 ns after it, at tt, ss and ff,
+each at 1.71 V and 1.89 V and at -40 C and 85 C, and at ss and ff with the other res and
+cap. The slowest is ss at 1.71 V and 85 C (VBN2 last), so t_bias is 160 ns, which leaves
+17 ns before the earliest release. These figures come from a copy of the wake bench that
+writes the inner nets, run through `signoff sim` with REQ at 41.4 ns, 41.7 ns and 25 ns. The
+design point's prediction bias_lines_ns reads 100.1 ns at ss.
 
-| Where PRE is released (REQ) | ss | ff | ff, 1.89 V, 85 C |
+| Where PRE is released (REQ) | ss | ss, 1.71 V, -40 C | ff, 1.89 V, 85 C |
 |---|---|---|---|
-| earliest, 120.4 ns after it (31.4 ns) | 168.9 ns | 218.8 ns | 118.9 ns |
-| latest, 170.1 ns after it (31.7 ns) | 168.5 ns | 268.5 ns | 118.6 ns |
-| the bench's own place, 126.8 ns after it (25 ns) | 175.3 ns | 225.2 ns | 125.3 ns |
+| earliest, 160.4 ns after it (41.4 ns) | 208.9 ns | 258.8 ns | 153.3 ns |
+| latest, 210.1 ns after it (41.7 ns) | 208.5 ns | 258.5 ns | 153.2 ns |
+| the bench's own place, 176.8 ns after it (25 ns) | 225.2 ns | 175.3 ns | 153.9 ns |
 
-The wake-up at ff has the least margin. There the output common mode settles 12 mV below
-VCM, and HOLD's release moves it by about -13 mV, so it re-enters the band about 50 ns after
-HOLD falls. In the 42 runs of the copy (tt, ss and ff at each end of the supply and
-temperature ranges, and ss and ff with the other res and cap, each at the three places) the
-wake-up takes 114.2 to 268.5 ns. `make wake-release` judges the three columns of the table,
-and `signoff run` the bench's own place at every corner (116.6 to 225.2 ns).
+The wake-up at ss with 1.71 V and -40 C has the least margin. There a release moves the
+output common mode by more than 10 mV, and it re-enters the band about 50 ns later. In the
+42 runs of the copy (tt, ss and ff at each end of the supply and temperature ranges, and ss
+and ff with the other res and cap, each at the three places) the wake-up takes 144.0 to
+258.8 ns. `make wake-release` judges the three columns of the table, and `signoff run` the
+bench's own place at every corner.
 
 ### Gain
 

@@ -64,12 +64,11 @@ ab8dd8d). Its floorplan, picture, wiring and the rows on its extracted netlist a
 | CMFB capacitors | cap_mim_m3_1 | 0.1 pF, 0.05 pF, and 0.2 pF while HOLD is high | |
 | fast bank's switches to CMC | nfet_01v8_lvt | 0.42 x 1 / 0.15 | |
 | CMFB reference replica | pfet_01v8 source 5 x 6 / 0.5, nfet_01v8 cascode 5 x 2 / 0.5 and sink 2 x 10 / 0.5 | | about 40 uA, twice a bias branch |
-| sources' bias branch | nfet_01v8 1 x 16 / 0.5 into pfet_01v8 5 x 12 / 0.5 under a cascode 5 x 4 / 0.5 | | 80 uA, four times a bias branch |
 
-The sequencer releases PRE on the first phase 1 that comes 120 ns after the request, when
+The sequencer releases PRE on the first phase 1 that comes 160 ns after the request, when
 the bias lines and the boosters have left their power-down levels, and HOLD one period
-later. The figures below were taken with 90 ns and with the sources' bias branch at 20 uA,
-which released PRE at the same edge in the wake bench.
+later. The figures below were taken with 90 ns, with which the wake bench released PRE
+126.8 ns after the request, where it now does so 176.8 ns after it.
 
 ## Figures at every corner
 

@@ -42,12 +42,11 @@ stimuli.
 
 In power-down PRE ties the outputs to VCM and the CMFB node to its reference, HOLD ties
 the summing nodes to VCM, and EN cuts every bias branch at its drain. On a request the
-sequencer turns on IBIAS and EN, releases PRE on the first phase 1 that comes 120 ns later,
+sequencer turns on IBIAS and EN, releases PRE on the first phase 1 that comes 160 ns later,
 when the bias lines and the boosters have left their power-down levels, and releases HOLD
-one period after that. The branch that pulls the PMOS sources' gate line VBP1 down from VDD
-carries 80 uA, four times a bias branch, with its diode and replica cascode scaled alike,
-because that line holds about 170 fingers of the sources and every line and booster below
-it waits for it. While HOLD is high a second, larger pair of CMFB capacitors joins the loop, so that
+one period after that. The bias time is set by the PMOS sources' gate line VBP1, which
+holds about 170 fingers of 5 um and is pulled down from VDD by one 20 uA branch, while
+VBN2, R4, VCMR and the boosters start only once it is down. While HOLD is high a second, larger pair of CMFB capacitors joins the loop, so that
 the common mode settles within a few periods. Once the integrator runs, only the small pair
 (0.05 pF) loads the outputs. These delays are written in the design point's [sequencer]
 table, and a test holds the benches to them. The CMFB reference VCMR comes from a replica
@@ -76,8 +75,8 @@ Device voltages).
 
 The row wake_release of signoff/integ1_wake.toml judges the wake-up on the extraction with
 the request placed so that PRE is released earliest and latest, t_bias and t_bias plus one
-period after it, at ss, at ff and with ff devices at 1.89 V and 85 C, where the locked row
-wake_corners is judged as well. CI runs it after the sign-off, and a missed row fails:
+period after it, at ss, with ss devices at 1.71 V and -40 C and with ff devices at 1.89 V
+and 85 C, where the locked row wake_corners is judged as well. CI runs it after the sign-off, and a missed row fails:
 
 ```
 make wake-release

@@ -6,19 +6,19 @@ digital gates, flip-flops and bridges only, and the including deck must define
 `.param vdd`. It times its releases from the clock generator's phase 1:
 
 ```
-XSEQ REQ P1 IBON EN ENB PRE HOLD HOLDB sequencer t_bias=120n t_release=40n
+XSEQ REQ P1 IBON EN ENB PRE HOLD HOLDB sequencer t_bias=160n t_release=40n
 ```
 
 REQ is the enable request and P1 the clock generator's phase 1, both read at vdd/2. IBON
 switches the bench's IBIAS source on, PRE precharges the CMFB while it is high, HOLD
 holds SUMP and SUMN at VCM while it is high, and HOLDB is its complement. The bias time
 `t_bias` and the release time `t_release` are the design point's (its [sequencer] table),
-120 ns and 40 ns, in every bench of the integrator; the subcircuit's own defaults, used by
-the sequencer timing bench below, are 60 ns and 40 ns. PRE is therefore released between
-t_bias and t_bias plus one clock period after the request, according to where the request
-falls against phase 1. With 120 ns, the bias lines and the boosters of the extracted block
-have left their power-down levels about 30 ns before the earliest release at ss (First
-integrator's layout, Wake-up). The order of the outputs and their
+160 ns and 40 ns, in every bench of the integrator. The subcircuit's own defaults, used by
+the sequencer timing bench below, are 60 ns and 40 ns. PRE is released between t_bias and
+t_bias plus one clock period after the request, according to where the request falls
+against phase 1. With 160 ns, the bias lines and the boosters of the extracted block have
+left their power-down levels 17 ns or more before the earliest release at every corner and
+crossing (First integrator's layout, Wake-up wherever the request falls). The order of the outputs and their
 delays in gate delays g (`gate_delay`, 0.2 ns) are part of the block's interface:
 
 | output | power-down level | on wake-up | on power-down |
