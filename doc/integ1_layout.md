@@ -99,21 +99,27 @@ other half counts against its own. Magic counts met4 over met3 inside each unit'
 
 ## Rows on the extracted netlist
 
-| Row | Limit | Corner | First layout | This layout | Schematic |
-|---|---|---|---|---|---|
-| settling | <= 20 ns | tt | 17.90 (17.15) | 16.09 | 12.54 |
-| | | ss | 20.88 (19.60) | 18.44 | 14.87 |
-| | | ff | 16.78 (13.89) | 12.75 | 10.73 |
-| | | sf | 17.87 (17.32) | 16.10 | 12.37 |
-| | | fs | 17.86 (16.98) | 16.09 | 12.68 |
-| supply_current | <= 1.5 mA | tt, ss, ff, sf, fs | 1.278, 1.269, 1.276, 1.277, 1.275 | 1.278, 1.269, 1.276, 1.277, 1.275 | 1.276 at tt |
-| pd_current | <= 5 uA at 27 C | worst, ff | 0.0064 | 0.0064 | 0.0065 |
-| wake | <= 300 ns, 20 samples at tt | worst | no figure in any sample | 225.2 (sample 6), 150.2 at best | 136.7, read at the edge |
-| g1_error | <= 0.2 %, 20 samples at tt | worst | 0.045 | 0.063 (sample 12) | 0.061 (First integrator on the schematic) |
-| dc_gain | >= 60 dB | every corner | no figure | 86.03 at fs, no figure at the others | 86.02, the floor |
+| Row | Limit | Corner | First layout | This layout, t_bias 90 ns | This layout, t_bias 160 ns | Schematic |
+|---|---|---|---|---|---|---|
+| settling | <= 20 ns | tt | 17.90 (17.15) | 16.09 | 16.09 | 12.54 |
+| | | ss | 20.88 (19.60) | 18.44 | 18.44 | 14.87 |
+| | | ff | 16.78 (13.89) | 12.75 | 12.75 | 10.73 |
+| | | sf | 17.87 (17.32) | 16.10 | 16.10 | 12.37 |
+| | | fs | 17.86 (16.98) | 16.09 | 16.09 | 12.68 |
+| supply_current | <= 1.5 mA | tt, ss, ff, sf, fs | 1.278, 1.269, 1.276, 1.277, 1.275 | 1.278, 1.269, 1.276, 1.277, 1.275 | 1.275, 1.269, 1.276, 1.274, 1.274 | 1.276 at tt |
+| pd_current | <= 5 uA at 27 C | worst, ff | 0.0064 | 0.0064 | 0.0064 | 0.0065 |
+| wake | <= 300 ns, 20 samples at tt | worst | no figure in any sample | 225.2 (sample 6), 150.2 at best | 169.3 (sample 6), 150.2 at best | 136.7, read at the edge |
+| wake_corners | <= 300 ns at every corner | tt, ss, ff, sf, fs | | 155.8, 600.2, 144.0, 175.2, 152.4 | 155.8, 225.2, 144.0, 158.8, 152.5 | |
+| g1_error | <= 0.2 %, 20 samples at tt | worst | 0.045 | 0.063 (sample 12) | 0.063 (sample 12) | 0.061 (First integrator on the schematic) |
+| g1_error_corners | <= 0.2 % at every corner | worst | | 0.0234 (fs) | 0.0234 (fs) | |
+| dc_gain | >= 60 dB | every corner | no figure | 86.03 at fs, no figure at the others | 86.03 at fs, no figure at the others | 86.02, the floor |
 
-The figures of the first layout in brackets are its settle waveforms read again by today's
-post script, which takes the final value 0.5 ns before phase 2 falls. The schematic's
+The column t_bias 160 ns comes from `signoff run signoff/integ1.toml` on the design point of commit b3995d2,
+whose extraction is byte for byte that of commit 5f16b54. The wake_corners and
+g1_error_corners of the column t_bias 90 ns come from `signoff sim signoff/integ1.toml wake
+weight --samples 0` at commit 5bf34dc. The figures of the first layout in brackets are its
+settle waveforms read again by today's post script, which takes the final value 0.5 ns
+before phase 2 falls. The schematic's
 settling comes from `signoff sim signoff/integ1.toml settle --schematic` at commit 5f16b54,
 its wake from the 20 samples at tt of `signoff sim signoff/integ1.toml wake --schematic` at
 commit d18f7c4, and its dc_gain from the gain bench's run named below.
