@@ -257,6 +257,18 @@ def test_the_datasheet_shows_a_sample_past_its_limit_as_outside():
     assert "verdict" not in text.lower() and "PASS" not in text
 
 
+def test_the_gain_tables_carry_the_floor_note():
+    # 0.1 V over 5 uV is 20000, 86.02 dB; the note stands below each table of the gain figure only
+    found = [Result("tt", NOMINAL, "", "gain", {"dc_gain_db": 86.02}),
+             Result("tt", NOMINAL, "", "settle", {"settle_ns": 12.6})]
+    text, _, _ = datasheet.render(found, run_file(benches=["gain", "settle"]))
+    sections = {part.split("\n", 1)[0]: part for part in text.split("### ")[1:]}
+    for row in ("dc_gain", "dc_gain_68"):
+        assert "about 86.02 dB is the gain bench's floor" in sections[row], row
+        assert sections[row].index("| tt |") < sections[row].index("floor")
+    assert "floor" not in sections["settling"]
+
+
 def test_the_datasheet_names_every_pin_of_the_block():
     from gaintk.blocks import integ1
     assert list(datasheet.PIN_USES) == list(integ1.PINS)

@@ -2,6 +2,7 @@
 
 import contextlib
 import io
+import math
 import os
 import re
 import tempfile
@@ -25,7 +26,7 @@ PIN_USES = {
     "TOPP": "top plate of Cs", "TOPN": "top plate of Cs", "BOTP": "bottom plate of Cs", "BOTN": "bottom plate of Cs",
     "EN": "bias enable", "ENB": "complement of EN",
     "PRE": "precharge of the CMFB node and the outputs",
-    "HOLD": "holds the summing nodes at VCM until the integrator is released",
+    "HOLD": "ties the summing nodes towards VCM until the integrator is released",
     "HOLDB": "complement of HOLD",
     "P1": "phase 1", "P1B": "complement of P1", "P1D": "delayed phase 1", "P1DB": "complement of P1D",
     "P2": "phase 2", "P2B": "complement of P2",
@@ -224,6 +225,19 @@ def design_table(design):
     return lines
 
 
+GAIN_FIGURE = "gain.dc_gain_db"
+GAIN_STEP_V = 0.1
+
+
+def floor_note():
+    """What a gain figure at the gain bench's floor says, beside each table of that figure."""
+    floor_db = 20 * math.log10(GAIN_STEP_V / gain.RESOLUTION_V)
+    return (f"A figure of about {floor_db:.2f} dB is the gain bench's floor: the {GAIN_STEP_V:g} V step of vod moved vid "
+            f"by less than the bench's resolution of {gain.RESOLUTION_V * 1e6:g} uV, so the gain is at least that "
+            "and the bench gives no more. It is not the OTA's gain, and must not be taken as the gain A_v of eq. (5) "
+            "of High-order cascade multibit sigma-delta modulators for xDSL applications, section 3.")
+
+
 def row_table(row, found, predictions):
     lines = ["| corner | typ | min | max | samples | mean | sigma | worst sample | outside the limit | failed | "
              "prediction |", "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -305,6 +319,8 @@ def render(found_results, run, root=runner.ROOT, drawn=None, skipped=None, resul
         kind = "stretch row" if row.stretch else "row"
         lines += [f"### {row.name}", "", f"{row.figure}, {kind} limit {row.limit()}, from run {run['name']}", ""]
         lines += row_table(row, found[row.name], predictions) + [""]
+        if row.figure == GAIN_FIGURE:
+            lines += [floor_note(), ""]
 
     failures = sorted((result for result in found_results if result.failure),
                       key=lambda r: (r.corner, r.bench, results.sample_key(r.sample)))

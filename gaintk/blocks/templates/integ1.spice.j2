@@ -148,7 +148,7 @@ XBRNP VREFN BOTP DN DNB VSS VDD integ1_sw_bot
 XBRNN VREFN BOTN DP DPB VSS VDD integ1_sw_bot
 XBRPN VREFP BOTN DN DNB VSS VDD integ1_sw_bot
 
-* summing nodes held at VCM until the integrator is released
+* summing nodes tied towards VCM until the integrator is released
 XHP SUMP VCM HOLD VSS integ1_sw_hold
 XHN SUMN VCM HOLD VSS integ1_sw_hold
 .ends integ1

@@ -32,7 +32,7 @@ run. Figures of the design point of commit 5a39191 are marked as such.
 | TOPP, TOPN, BOTP, BOTN | top and bottom plates of Cs, for the voltage scan |
 | EN, ENB | bias enable and its complement, which cut every bias branch at its drain and each booster's tail and mirror |
 | PRE | precharge: the CMFB node to its reference and the outputs to VCM |
-| HOLD | holds SUMP and SUMN at VCM until the integrator is released, and joins the larger CMFB pair to the loop |
+| HOLD | ties SUMP and SUMN towards VCM until the integrator is released, and joins the larger CMFB pair to the loop |
 | HOLDB | complement of HOLD, which ties the larger CMFB pair's refresh nodes to their charge levels once HOLD has fallen |
 | P1, P1B, P1D, P1DB, P2, P2B | phases and complements from the clock generator |
 | DP, DPB, DN, DNB | the delayed phase 2 gated by the quantizer bit, and complements |
@@ -90,9 +90,11 @@ at dc_gain). The stretch row dc_gain_68 (at least 68 dB) is met as well.
 The wake figure is the start of the final interval in which both common modes and the
 supply current stay in their bands. The sequencer releases the summing nodes 176.8 ns
 after the request in the wake bench, and the common modes now stay in band through that
-release, so the figure can lie before it (118.3 to 150.9 ns at the corners). Until the
-release the integrator integrates nothing, so a user of the block waits for the release as
-well, whose delays are given in the user guide page Integrator's sequencer.
+release, so the figure can lie before it (118.3 to 150.9 ns at the corners). The hold
+switches are weaker than the loop through Cf, so the integrator already integrates in the
+phase 2 that runs after PRE's release while HOLD is still high, and its state at the
+release is not zero. A user of the block therefore waits for the release as well, whose
+delays are given in the user guide page Integrator's sequencer.
 
 ### Predictions
 
@@ -138,7 +140,10 @@ come from commit 16c9616.
 | fs | 81.6 deg at 150.8 MHz | 54.0 deg at 232.9 MHz | 53.5 deg at 191.0 MHz | 49.7 deg |
 
 The own rows (main loop at least 60 degrees, each booster loop at least 45 degrees) hold at
-every corner by the loop break, with 17.1 degrees and 5.8 degrees to spare. At ss the
+every corner by the loop break, with 17.1 degrees and 5.8 degrees to spare. On the
+extracted block stability_boosters fails: there the PMOS-side booster loops keep less than
+45 degrees at tt, ff and sf, while the main loop keeps more than its 60 degrees
+(miss:integ1_booster_margin_extracted in signoff/pending). At ss the
 peaking reads the least booster 4.6 degrees lower than the loop break (49.3 against
 53.9 degrees), because a booster's closed loop is not exactly second order. The boosters'
 crossings, 165 to 271 MHz, lie inside the window between the main loop's closed-loop

@@ -27,7 +27,7 @@ The first integrator of the 2-1-1 cascade was simulated at 5 corners with 10 mis
 | EN | bias enable |
 | ENB | complement of EN |
 | PRE | precharge of the CMFB node and the outputs |
-| HOLD | holds the summing nodes at VCM until the integrator is released |
+| HOLD | ties the summing nodes towards VCM until the integrator is released |
 | HOLDB | complement of HOLD |
 | P1 | phase 1 |
 | P1B | complement of P1 |
@@ -89,6 +89,8 @@ gain.dc_gain_db, row limit >= 60 dB, from run b3995d2_seed7_mc10_tt-ss-ff-sf-fs
 | ff | 86.02 | 85.87 | 86.13 | 9 | 86 | 0.0779 | 85.87 (sample 10) | 0 | 1 | 108.7 |
 | sf | 86.02 | 85.76 | 86.12 | 10 | 85.97 | 0.099 | 85.76 (sample 1) | 0 | 0 | 96.85 |
 | fs | 86.02 | 85.89 | 86.12 | 10 | 86 | 0.0681 | 85.89 (sample 10) | 0 | 0 | 97.59 |
+
+A figure of about 86.02 dB is the gain bench's floor: the 0.1 V step of vod moved vid by less than the bench's resolution of 5 uV, so the gain is at least that and the bench gives no more. It is not the OTA's gain, and must not be taken as the gain A_v of eq. (5) of High-order cascade multibit sigma-delta modulators for xDSL applications, section 3.
 
 ### settling
 
@@ -185,6 +187,8 @@ gain.dc_gain_db, stretch row limit >= 68 dB, from run b3995d2_seed7_mc10_tt-ss-f
 | ff | 86.02 | 85.87 | 86.13 | 9 | 86 | 0.0779 | 85.87 (sample 10) | 0 | 1 | 108.7 |
 | sf | 86.02 | 85.76 | 86.12 | 10 | 85.97 | 0.099 | 85.76 (sample 1) | 0 | 0 | 96.85 |
 | fs | 86.02 | 85.89 | 86.12 | 10 | 86 | 0.0681 | 85.89 (sample 10) | 0 | 0 | 97.59 |
+
+A figure of about 86.02 dB is the gain bench's floor: the 0.1 V step of vod moved vid by less than the bench's resolution of 5 uV, so the gain is at least that and the bench gives no more. It is not the OTA's gain, and must not be taken as the gain A_v of eq. (5) of High-order cascade multibit sigma-delta modulators for xDSL applications, section 3.
 
 ### stability_main
 

@@ -35,7 +35,7 @@ stimuli.
 | settle | settle.settle_ns | makes the 0.8 V step in a 225 ns integration phase; gaintk.sim.settle times it, and the deck prints the peak top-plate voltage and the largest voltage across a switch |
 | supply | supply.idd_ma | averages the current from VDD, which also feeds IBIAS, over 8 periods once released, with the bit toggling |
 | pd | pd.ipd_ua | averages the same current with no request, the clocks stopped low and the inputs at VCM |
-| wake | wake.wake_ns | starts from the power-down state with SUMP and SUMN displaced by 0.5 V, raises REQ at t_req (25 ns unless a row places it), and gaintk.sim.wake times the wake-up at the ends of the phases |
+| wake | wake.wake_ns | starts from the power-down state with SUMP and SUMN displaced by 0.5 V and raises REQ at t_req (25 ns unless a row places it); the wake-up lasts until the output common mode, read at the ends of the phases by gaintk.sim.wake, stays within 10 mV of its settled value, which need not be VCM |
 | weight | weight.g1_error_pct | transfers inputs at VCM +/- 0.1 V against toggling references; gaintk.sim.weight fits Cs/Cf over four transfers, apart from the switches' fixed charge |
 | gain_ac | none | holds phase 1, forces vod with bench-only servos and reads the open-loop AC gain at vod = 0 and -1 V; a command bench, gaintk.sim.gain_ac |
 | stability | stability.pm_main_deg, stability.pm_booster_deg | holds phase 2 and breaks the main loop and each booster loop in turn, and reads the boosters' closed-loop peaking; a command bench, gaintk.sim.stability_bench |
@@ -269,7 +269,9 @@ gain_ac: the held phases, the servos, the runs of ngspice and the reading of the
 | 2 | the bench cannot run: a file or variable is missing, the netlist lacks integ1, a pin, an instance or a terminal that the bench breaks, ngspice fails, complains or runs at another temperature, or a run wrote no column or other frequencies |
 
 The loops' margins are rows of the project's own (the main loop at least 60 degrees, each
-booster loop at least 45 degrees), held by tests/test_own_rows.py at every corner. On the
+booster loop at least 45 degrees), held by tests/test_own_rows.py at every corner of the
+schematic. On the extracted block stability_boosters fails, because the PMOS-side booster
+loops keep less than 45 degrees at tt, ff and sf. On the
 committed schematic the loop break gives these margins at the first crossing of |T| = 1.
 
 | corner | main | bpp and bpn | bnp and bnn | least booster by peaking |

@@ -11,7 +11,7 @@ XSEQ REQ P1 IBON EN ENB PRE HOLD HOLDB sequencer t_bias=160n t_release=40n
 
 REQ is the enable request and P1 the clock generator's phase 1, both read at vdd/2. IBON
 switches the bench's IBIAS source on, PRE precharges the CMFB while it is high, HOLD
-holds SUMP and SUMN at VCM while it is high, and HOLDB is its complement. The bias time
+ties SUMP and SUMN towards VCM while it is high, and HOLDB is its complement. The bias time
 `t_bias` and the release time `t_release` are the design point's (its [sequencer] table),
 160 ns and 40 ns, in every bench of the integrator. The subcircuit's own defaults, used by
 the sequencer timing bench below, are 60 ns and 40 ns. PRE is released between t_bias and
