@@ -9,7 +9,7 @@ PRIMS = build/prims
 # the commit that the report is built from, marked when the sources hold changes
 COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- gaintk designs signoff Makefile || echo -dirty)
 
-.PHONY: venv prims integ1 integ1-extracted check-prims check-integ1 check-couplings wake-release layout-picture test bench bench-draw bench-sim sim-short signoff caps-report luts clean
+.PHONY: venv prims integ1 integ1-extracted check-prims check-integ1 check-couplings wake-release wake-restart layout-picture test bench bench-draw bench-sim sim-short signoff caps-report luts clean
 
 venv:
 	python3 -m venv .venv
@@ -56,6 +56,12 @@ check-couplings:
 # place, at ss and at two crossings (signoff/integ1_wake.toml); a missed row fails
 wake-release:
 	signoff sim signoff/integ1_wake.toml wake --corner ss,ss_cold,ff_hot --samples 0 --out build/signoff/integ1_wake
+
+# the extracted integrator's wake-up after a short power-down of the running block, with a 0.4 V
+# differential input and PRE released 196.0 and 209.7 ns after the second request, at ss devices
+# with 1.71 V and -40 C (signoff/integ1_wake.toml); a missed row fails
+wake-restart:
+	signoff sim signoff/integ1_wake.toml wake_restart --samples 0 --out build/signoff/integ1_wake_restart
 
 # the picture of the integrator's layout in doc/, through KLayout's LayoutView
 layout-picture: integ1

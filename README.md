@@ -49,7 +49,9 @@ needs the builds above. `make check-prims` runs the layout check on
 every example primitive, `make check-integ1` on every primitive placed in the
 integrator and `make check-couplings` the couplings of its extraction. `make wake-release`
 runs the wake bench on the extraction with PRE released earliest and latest after the
-request (signoff/integ1_wake.toml) and fails on a missed row. `make layout-picture` redraws
+request (signoff/integ1_wake.toml) and fails on a missed row, and `make wake-restart` the
+bench wake_restart, which wakes the running block again after a short power-down with an
+input, in the same way. `make layout-picture` redraws
 doc/integ1_layout.png, and `make bench` prints the time to draw each example primitive and
 the integrator, and the runner's benchmark.
 
