@@ -4,6 +4,7 @@ import pytest
 
 from gaintk.layout import Box, router
 from gaintk.layout.router import MET2, MET3, Grid, Router, RouteError, Terminal
+from gaintk.pdk.sky130 import rule
 
 
 def pad(net, name, column, row):
@@ -128,3 +129,19 @@ def test_route_is_the_same_on_every_run():
         return [r.paths for r in routes.routes.values()]
 
     assert run() == run()
+
+
+@pytest.mark.parametrize("gap, wide_free, narrow_free", [(565, True, True), (560, False, True), (465, False, True),
+                                                         (460, False, False)])
+def test_wide_metal_keeps_the_wide_spacing(gap, wide_free, narrow_free):
+    # A met3 wire on row 10 is 330 nm wide, so with a plate's top edge gap nm below the row's
+    # centre the two lie gap - 165 nm apart: 400 nm from metal wider than 3 um (m3.3cd), 300 nm
+    # otherwise (m3.2).
+    free = {}
+    for name, space in (("wide", rule("m3.3cd")), ("narrow", None)):
+        grid = Grid(0, 0, 30, 21)
+        top = grid.y(10) - gap
+        grid.block(MET3, Box(grid.x(5), top - 6500, grid.x(20), top), space=space)
+        free[name] = grid.owner[grid.index((MET3, 12, 10))] == router.FREE
+        assert grid.owner[grid.index((MET3, 12, 12))] == router.FREE      # a row further up stays free
+    assert free == {"wide": wide_free, "narrow": narrow_free}
