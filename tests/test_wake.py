@@ -219,6 +219,16 @@ def test_two_requests_fail(tmp_path):
     fails(wake_case(tmp_path / "wake.txt", req=req), "REQ rises 2 times (at 100.000 ns, 200.000 ns)")
 
 
+def test_request_high_from_the_start_is_timed_from_its_second_rise(tmp_path):
+    # the running block's request falls at 40 ns and rises again at 100 ns; ocm lies 0.3 V off
+    # until then and falls back with 20 ns, so it enters the band 20 ln(30) ns after the second rise
+    req = lambda t: HIGH - ramp(t, 40 * NS) + ramp(t, T_REQ)
+    ocm = after_request(lambda x: 0.3 * math.exp(-x / (20 * NS)))
+    values, said = run_wake(wake_case(tmp_path / "wake.txt", ocm=ocm, req=req))
+    assert values["wake_ns"] == pytest.approx(20 * math.log(30), rel=1e-4)
+    assert "REQ rises at 100.000 ns" in said
+
+
 def test_request_that_falls_again_fails(tmp_path):
     req = lambda t: ramp(t, T_REQ) - ramp(t, 900 * NS)
     fails(wake_case(tmp_path / "wake.txt", req=req), "REQ falls again at 900.000 ns")
