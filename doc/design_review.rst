@@ -402,9 +402,3 @@ below names the run or the test that covers it.
      - serious
      - t_bias is 160 ns.
      - Row wake_release and the locked wake_corners.
-   * - W2
-     - A short power-down with an input leaves the outputs' common mode high at HOLD's release.
-     - The larger CMFB bank's NMOS switches passed high outputs only in part at ss, 1.71 V, -40 C.
-     - minor
-     - Transmission gates to the outputs.
-     - Row wake_restart.

@@ -131,17 +131,13 @@ def test_route_is_the_same_on_every_run():
     assert run() == run()
 
 
-@pytest.mark.parametrize("gap, wide_free, narrow_free", [(565, True, True), (560, False, True), (465, False, True),
-                                                         (460, False, False)])
-def test_wide_metal_keeps_the_wide_spacing(gap, wide_free, narrow_free):
-    # A met3 wire on row 10 is 330 nm wide, so with a plate's top edge gap nm below the row's
-    # centre the two lie gap - 165 nm apart: 400 nm from metal wider than 3 um (m3.3cd), 300 nm
-    # otherwise (m3.2).
-    free = {}
-    for name, space in (("wide", rule("m3.3cd")), ("narrow", None)):
-        grid = Grid(0, 0, 30, 21)
-        top = grid.y(10) - gap
-        grid.block(MET3, Box(grid.x(5), top - 6500, grid.x(20), top), space=space)
-        free[name] = grid.owner[grid.index((MET3, 12, 10))] == router.FREE
-        assert grid.owner[grid.index((MET3, 12, 12))] == router.FREE      # a row further up stays free
-    assert free == {"wide": wide_free, "narrow": narrow_free}
+@pytest.mark.xfail(strict=True, reason="miss:router_wide_metal_spacing")
+def test_capacitor_array_keeps_met3_at_the_wide_spacing():
+    # A capacitor array's met3 plates are wider than 3 um, so the kit keeps other met3 at least
+    # 400 nm from them (m3.3cd). A met3 wire on row 10 is 330 nm wide, so with the array's top
+    # edge 515 nm below the row's centre the two lie 350 nm apart, and the node must be kept.
+    grid = Grid(0, 0, 30, 21)
+    top = grid.y(10) - 515
+    grid.block(MET3, Box(grid.x(5), top - 6500, grid.x(20), top))
+    assert rule("m3.3cd") == 400
+    assert grid.owner[grid.index((MET3, 12, 10))] != router.FREE

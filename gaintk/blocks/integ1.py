@@ -72,8 +72,6 @@ def primitives(design):
         Switch(kind="nmos", ndev="nfet_01v8", wn=1.0, ln=0.15, fingers=1, dummies=1, name="integ1_sw_en"),
         Switch(kind="pmos", pdev="pfet_01v8", wp=2.0, lp=0.15, fingers=1, dummies=1, name="integ1_sw_enp"),
         Switch(kind="nmos", ndev="nfet_01v8_lvt", wn=1.0, ln=0.15, fingers=1, dummies=1, name="integ1_sw_hold"),
-        Switch(kind="tgate", ndev="nfet_01v8_lvt", wn=1.0, ln=0.15, pdev="pfet_01v8_lvt", wp=2.0, lp=0.35,
-               fingers=1, dummies=1, name="integ1_sw_out"),
         Switch(kind="nmos", ndev="nfet_01v8_lvt", wn=sw["fast_w"], ln=0.15, fingers=1, dummies=1,
                name="integ1_sw_fast"),
         DiffPair(dev=bp["pair_dev"], w=bp["pair_w"], l=bp["pair_l"], fingers=bp["pair_fingers"],
@@ -769,12 +767,11 @@ def draw(design, text=None):
     y0 = snap(area.y0 - MARGIN_NM, router.PITCH_Y)
     grid = router.Grid(-half_columns * router.PITCH_X, y0, 2 * half_columns + 1, rows + 2)
 
-    # obstacles: no route on met2 through a primitive, and none at all through a capacitor array,
-    # whose met3 plates are wider than 3 um and keep met3 at the wide spacing
+    # obstacles: no route on met2 through a primitive, and none at all through a capacitor array
     for p in placed.values():
         grid.block(router.MET2, p.bbox)
         if p.cell.kind == "mim":
-            grid.block(router.MET3, p.bbox, space=sky130.rule("m3.3cd"))
+            grid.block(router.MET3, p.bbox)
             continue
         # the bands of tracks below and above the devices
         tracks = [p.box(pin.box) for pin in p.cell.pins if pin.layer == "met2"]

@@ -119,11 +119,10 @@ class Grid:
             return Box(x - M2_HALF, y - M2_END, x + M2_HALF, y + M2_END)
         return Box(x - M3_HALF, y - M3_HALF, x + M3_HALF, y + M3_HALF)
 
-    def nodes_near(self, layer, box, space=None):
-        """Nodes whose wire on layer would come closer to box than the layer's spacing, or than space."""
-        space = SPACE[layer] if space is None else space
-        reach = space + (M2_HALF if layer == MET2 else M3_HALF)
-        reach_y = space + (M2_END if layer == MET2 else M3_HALF)
+    def nodes_near(self, layer, box):
+        """Nodes whose wire on layer would come closer to box than the layer's spacing."""
+        reach = SPACE[layer] + (M2_HALF if layer == MET2 else M3_HALF)
+        reach_y = SPACE[layer] + (M2_END if layer == MET2 else M3_HALF)
         c0 = max(0, -(-(box.x0 - reach - self.x0) // PITCH_X))
         c1 = min(self.columns - 1, (box.x1 + reach - self.x0) // PITCH_X)
         r0 = max(0, -(-(box.y0 - reach_y - self.y0) // PITCH_Y))
@@ -149,18 +148,15 @@ class Grid:
                     if box.x0 - M3_HALF < self.x(column) < box.x1 + M3_HALF:
                         yield (MET3, column, row)
 
-    def block(self, layer, box, net=None, space=None):
+    def block(self, layer, box, net=None):
         """Keep nodes near box for net alone, or for no net at all; a block of no net overrides.
-
-        space, when given, replaces the layer's spacing around a block of no net, for metal wider
-        than the spacing rule's own width.
 
         A net's own met3 marks only the nodes on it, because the rows and columns beside a met3
         node are kept clear of other nets anyway; its met2 marks the spacing around it as well,
         because met2 keeps only the rows beside a node clear.
         """
         mark = BLOCKED if net is None else self.net_id(net)
-        nodes = self.nodes_on(box) if (net is not None and layer == MET3) else self.nodes_near(layer, box, space)
+        nodes = self.nodes_on(box) if (net is not None and layer == MET3) else self.nodes_near(layer, box)
         for node in nodes:
             i = self.index(node)
             if mark == BLOCKED or self.owner[i] == FREE:

@@ -4,7 +4,7 @@ The specification's corners pair the slow process with a hot, low supply and the
 process with a cold, high one. The crossings below pair them the other way, and every
 bench of integ1 was run once at each on the schematic, outside CI. They are the corners
 ss_cold, ff_hot_low, ss_low_rc and ff_high_rc of signoff/integ1_crossings.toml, and
-every figure below comes from one run on the design point of commit ee91f47:
+every figure below comes from one run on the design point of commit 16c9616:
 
 ```
 signoff sim signoff/integ1_crossings.toml gain settle supply pd wake weight stability \
@@ -20,20 +20,19 @@ signoff sim signoff/integ1_crossings.toml gain settle supply pd wake weight stab
 
 | row (limit) | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|
-| dc_gain (at least 60 dB) | 86.02 | 86.02 | 86.02 | 86.02 |
-| settling (at most 20 ns) | 13.79 | 12.15 | 13.05 | 12.14 |
-| supply_current (at most 1.5 mA) | 1.226 | 1.285 | 1.269 | 1.276 |
-| wake (at most 300 ns) | 150.2 | 120.8 | 150.2 | 118.5 |
-| pd_current (at most 5 uA, at 27 C) | 0.00061 | 0.0043 | 0.00061 | 0.0065 |
-| g1_error (at most 0.2 %) | 0.0010 | 0.0047 | 0.0029 | 0.0076 |
+| dc_gain (at least 60 dB) | 86.02 | 84.71 | 81.72 | 86.02 |
+| settling (at most 20 ns) | 13.89 | 12.19 | 13.13 | 12.18 |
+| supply_current (at most 1.5 mA) | 1.226 | 1.286 | 1.270 | 1.276 |
+| wake (at most 300 ns) | 150.9 | 120.8 | 150.9 | 118.5 |
+| pd_current (at most 5 uA, at 27 C) | 0.00060 | 0.0043 | 0.00060 | 0.0065 |
+| g1_error (at most 0.2 %) | 0.0010 | 0.0047 | 0.0029 | 0.0013 |
 | main loop's margin (at least 60 deg) | 83.8 | 80.1 | 83.2 | 78.5 |
 | least booster loop's margin (at least 45 deg) | 51.6 | 55.4 | 53.8 | 51.2 |
-| largest voltage across a device (at most 1.95 V), five benches | 1.78 | 1.80 | 1.81 | 1.91 |
+| largest voltage across a device (at most 1.95 V) | 1.78 | 1.80 | 1.89 | 1.91 |
 
-Every row holds at every crossing. The gain bench reads 86.02 dB, its floor, at every
-crossing, so the OTA's own gain there is not read by it. The pd row is defined at 27 C, so
-each crossing was run at 27 C with its process. The wake row is the locked wake_corners,
-read with t_bias = 160 ns, PRE released 176.8 ns after the request.
+Every row holds at every crossing. The gain bench reads 86.0 dB at its floor, and the
+least gain, 81.7 dB at ss_low_rc, is at vod = -1 V, where the output stacks have the least
+headroom. The pd row is defined at 27 C, so each crossing was run at 27 C with its process.
 
 ## Wake-up in samples at ff_hot_low
 
@@ -52,23 +51,13 @@ wake_in_samples in signoff/integ1_samples.toml.
 
 ## Device voltages
 
-`gaintk check voltages --corner ss_cold,ff_hot_low,ss_low_rc,ff_high_rc` runs the settle,
-supply, pd, wake and weight benches at every crossing with each device's terminals saved;
-it cannot scan the gain bench, whose transient's stop time is an expression
-(miss:voltages_gain_bench in signoff/pending). The table above gives the largest voltage of
-each crossing over the five benches. At ff_high_rc it is 1.91 V, in the supply
+`gaintk check voltages` runs the gain, settle, supply, pd, wake and weight benches at
+every crossing with each device's terminals saved. The table above gives the largest
+voltage of each crossing over the six benches. At ff_high_rc it is 1.91 V, in the supply
 bench, where the drain of an NMOS-side booster's PMOS cascode goes about 25 mV below VSS
 for a moment as the bias starts, with its n-well at 1.89 V. On the design point of commit
-5a39191 the settle bench took the top plate of Cs to 2.22 V at ss_cold. Figures for each
-bench on an earlier design point are in the report First integrator on the schematic,
-section Voltages across the devices.
+5a39191 the settle bench took the top plate of Cs to 2.22 V at ss_cold. The figures for
+each bench are in the report First integrator on the schematic, section Voltages across
+the devices.
 
-The bench wake_restart, scanned the same way on the schematic at tt, ss, ff, ss_cold and
-ff_hot of signoff/integ1_wake.toml (`gaintk check voltages
-designs/integ1/benches/wake_restart.sp --config signoff/integ1_wake.toml`), reaches 1.923 V
-at ff_hot (ff devices, 1.89 V, 85 C), across drain and body of an NMOS-side booster's input
-device just after the second request; 1.7359 to 1.9197 V at the other four.
-
-These runs are on the schematic. On the extracted netlist the crossings are still to be run
-for every bench but the wake-up (unmet:integ1_corner_crossings in signoff/pending); the
-wake-up there is in the report First integrator's layout.
+The extracted netlist does not exist yet, and these runs do not stand for it.

@@ -1,7 +1,7 @@
 # First integrator's layout
 
 The first integrator is drawn whole from the project's primitives by `gaintk block
-integ1`: 142 instances of 41 cells, placed in nine tiers and routed on met2 and met3. The
+integ1`: 142 instances of 40 cells, placed in nine tiers and routed on met2 and met3. The
 user guide page [Integrator's layout](guide/block_layout.md) describes how. Each half of the
 block has its own bottom-plate capacitor, its own CMFB sense capacitor and its own CMFB
 capacitors, placed as the mirror image of the other half's. The arrays shield only their
@@ -9,11 +9,12 @@ top plates, and VCM shields the summing nodes, the top plates, the CMFB's plates
 side, CMC and the bias lines, while every clock runs beside its complement and off the
 tracks beside the unshielded nodes of the signal path.
 
-Every figure of "this layout" below comes from the layout of commit ee91f47 (the layout
-that CI draws from this commit is the same) and from `signoff run signoff/integ1.toml` on
-its folded extraction, on 8 cores. The figures of the first layout come from `signoff run
-signoff/integ1.toml` at commit 3e56087 on a fresh build. A row or a section that names
-another run says so.
+Every figure below comes from the layout of commit 5f16b54 (the layout that CI draws from
+this commit is the same) and from `signoff run build/study/integ1_study.toml --only spec`
+on its folded extraction, a copy of signoff/integ1.toml that names the netlists by
+variable, on 6 cores (build/study/v7). The figures of the first layout come from `signoff
+run signoff/integ1.toml` at commit 3e56087 on a fresh build. A row that names another run
+says so.
 
 ![integ1 layout](integ1_layout.png)
 
@@ -32,25 +33,22 @@ strap of each supply in turn between the tiers.
 
 | Figure | First layout | This layout |
 |---|---|---|
-| area | 150,833 um2 (385.6 um by 391.2 um) | 159,645 um2 (421.6 um by 378.7 um) |
+| area | 150,833 um2 (385.6 um by 391.2 um) | 159,013 um2 (421.6 um by 377.2 um) |
 | routed nets | 107 | 107 |
-| routed wire | 30.4 mm | 37.6 mm |
-| wiring capacitance, extracted | 6,876 fF | 7,392 fF |
-| draw, route and write | 20.6 s, two routing passes | about 26 s at commit 5f16b54, one routing pass |
+| routed wire | 30.4 mm | 37.7 mm |
+| wiring capacitance, extracted | 6,876 fF | 7,343 fF |
+| draw, route and write | 20.6 s, two routing passes | about 26 s, one routing pass |
 
 | Net | Route, um, first layout | Route, um | Load, fF, first layout | Load, fF |
 |---|---|---|---|---|
-| SUMP, SUMN | 149.2, 145.2 | 149.2, 145.2 | 150.3, 159.6 | 150.5, 159.8 |
-| TOPP, TOPN | 106.4, 102.9 | 106.4, 102.9 | 91.5, 102.7 | 91.6, 102.5 |
-| BOTP, BOTN | 222.6, 460.9 | 143.3, 146.3 | 106.1, 130.6 | 90.9, 81.2 |
-| INP, INN | 98.8, 98.8 | 116.8, 116.8 | 21.8, 22.0 | 26.1, 26.1 |
-| OUTP, OUTN | 811.6, 629.1 | 642.3, 659.1 | 278.5, 263.4 | 242.3, 238.1 |
-| FOLDP, FOLDN | 158.2, 155.8 | 155.8, 155.8 | 150.3, 150.0 | 150.9, 151.1 |
-| CMC | 613.4 | 472.0 | 194.7 | 200.3 |
-| IBIAS | 622.0 | 616.7 | 176.4 | 213.4 |
-
-The routes' lengths are read from the router's own paths, vias not counted, and the loads
-are the sums of the folded extraction's capacitances on each net.
+| SUMP, SUMN | 149.2, 145.2 | 149.2, 145.2 | 150.3, 159.6 | 150.3, 159.6 |
+| TOPP, TOPN | 106.4, 102.9 | 106.4, 102.9 | 91.5, 102.7 | 91.6, 102.7 |
+| BOTP, BOTN | 222.6, 460.9 | 143.3, 146.3 | 106.1, 130.6 | 90.6, 80.6 |
+| INP, INN | 98.8, 98.8 | 116.8, 116.8 | 21.8, 22.0 | 26.2, 25.8 |
+| OUTP, OUTN | 811.6, 629.1 | 636.7, 648.7 | 278.5, 263.4 | 237.7, 232.9 |
+| FOLDP, FOLDN | 158.2, 155.8 | 155.8, 155.8 | 150.3, 150.0 | 149.7, 150.1 |
+| CMC | 613.4 | 461.2 | 194.7 | 199.5 |
+| IBIAS | 622.0 | 615.2 | 176.4 | 213.2 |
 
 ## Where the load lies
 
@@ -61,17 +59,17 @@ lies in the routes, the straps and between them and the cells, are given in fF.
 
 | Net | Counterpart | First layout: arrays, primitives, routes | This layout: arrays, primitives, routes |
 |---|---|---|---|
-| OUTP | all | 118.7, 55.3, 104.4 | 89.4, 58.9, 94.0 |
-| OUTP | VCM | 85.0, 1.2, 17.7 | 36.1, 1.2, 12.8 |
-| OUTP | VSS | 32.3, 3.8, 45.3 | 33.6, 4.2, 37.0 |
+| OUTP | all | 118.7, 55.3, 104.4 | 89.4, 55.3, 92.9 |
+| OUTP | VCM | 85.0, 1.2, 17.7 | 36.1, 1.2, 13.1 |
+| OUTP | VSS | 32.3, 3.8, 45.3 | 33.6, 3.8, 34.0 |
 | OUTP | FOLDP | 0, 25.4, 3.0 | 0, 25.4, 4.2 |
-| OUTN | all | 117.7, 55.3, 90.4 | 86.9, 58.9, 92.2 |
-| OUTN | VCM | 82.8, 1.2, 11.6 | 35.7, 1.2, 11.1 |
-| SUMP | all | 80.4, 37.5, 32.4 | 80.4, 37.5, 32.6 |
+| OUTN | all | 117.7, 55.3, 90.4 | 86.9, 55.3, 90.6 |
+| OUTN | VCM | 82.8, 1.2, 11.6 | 35.7, 1.2, 8.9 |
+| SUMP | all | 80.4, 37.5, 32.4 | 80.4, 37.5, 32.3 |
 | SUMP | VCM | 76.8, 0.4, 20.6 | 76.8, 0.4, 20.6 |
 | SUMP | TOPP | 0, 16.2, 2.9 | 0, 16.2, 2.9 |
-| SUMN | all | 89.7, 37.5, 32.3 | 89.7, 37.5, 32.6 |
-| TOPP, TOPN | all | 27.3 and 39.0, 42.9, 21.3 and 20.8 | 27.3 and 39.0, 42.9, 21.4 and 20.6 |
+| SUMN | all | 89.7, 37.5, 32.3 | 89.7, 37.5, 32.3 |
+| TOPP, TOPN | all | 27.3 and 39.0, 42.9, 21.3 and 20.8 | 27.3 and 39.0, 42.9, 21.3 and 20.8 |
 
 The outputs' load sat in the 1,4,1,4 array's SH shields between the bottom-plate tracks
 and buses (85 fF to VCM) and in the long route to the sense capacitors, which shared one
@@ -80,7 +78,7 @@ array on the right. The array now shields only its top plates (CapArray's `shiel
 output has its own sense capacitor near the CMFB's switches. The summing nodes' load lies
 in the top-plate shields of the array (77 fF to VCM), which keep every signal coupling off
 them, and it is unchanged. The cascode's straps give each output 25.4 fF to its folding
-node, and the transmission gates that join the larger CMFB bank to each output 3.6 fF.
+node.
 
 ## Couplings
 
@@ -89,9 +87,9 @@ in CI).
 
 | Limit | First layout | This layout |
 |---|---|---|
-| net coupling of each phase onto CMC and each CMC-side plate, < 0.25 fF | 5.43 fF (DN onto FTBP), and 4.07 fF (P1B onto CTBN) | 0.082 fF (P2 onto CTBP) |
-| signal couplings onto each half's top plate and summing node, <= 0.1 % of g1 | 0.027 % (0.141 % by magnitude) | 0.0086 % (0.0997 % by magnitude) |
-| DP against DN onto each top plate, < 0.25 fF | 0 fF | 0.155 fF (DPB against DNB onto TOPP) |
+| net coupling of each phase onto CMC and each CMC-side plate, < 0.25 fF | 5.43 fF (DN onto FTBP), and 4.07 fF (P1B onto CTBN) | 0.105 fF (P2 onto CTAP) |
+| signal couplings onto each half's top plate and summing node, <= 0.1 % of g1 | 0.027 % (0.141 % by magnitude) | 0.009 % (0.100 % by magnitude) |
+| DP against DN onto each top plate, < 0.25 fF | 0 fF | 0.190 fF (TOPN) |
 
 The signal couplings are summed as they move g1 = Cs/Cf: a coupling in parallel with Cs
 raises g1 by 0.2 % a fF, one in parallel with Cf lowers it by 0.05 % a fF, and one from the
@@ -101,31 +99,30 @@ other half counts against its own. Magic counts met4 over met3 inside each unit'
 
 ## Rows on the extracted netlist
 
-| Row | Limit | Corner | First layout | This layout | Schematic |
-|---|---|---|---|---|---|
-| settling | <= 20 ns | tt | 17.90 (17.15) | 16.12 | 12.54 |
-| | | ss | 20.88 (19.60) | 18.53 | 14.87 |
-| | | ff | 16.78 (13.89) | 12.85 | 10.73 |
-| | | sf | 17.87 (17.32) | 16.12 | 12.37 |
-| | | fs | 17.86 (16.98) | 16.14 | 12.68 |
-| supply_current | <= 1.5 mA | tt, ss, ff, sf, fs | 1.278, 1.269, 1.276, 1.277, 1.275 | 1.275, 1.269, 1.276, 1.274, 1.274 | 1.276 at tt |
-| pd_current | <= 5 uA at 27 C | worst, ff | 0.0064 | 0.0064 | 0.0065 |
-| wake | <= 300 ns, 20 samples at tt | worst | no figure in any sample | 167.3 (sample 8), 150.2 at best | 136.7, read at the edge |
-| wake_corners | <= 300 ns at every corner | tt, ss, ff, sf, fs | | 155.9, 225.2, 144.2, 158.9, 152.6 | |
-| wake_release | <= 300 ns, PRE released earliest and latest | ss, ss at 1.71 V and -40 C, ff at 1.89 V and 85 C | | 208.9, 233.5, 158.8 | |
-| wake_restart | <= 300 ns after a short power-down, with an input | ss at 1.71 V and -40 C | | 144.7, 233.4 | |
-| g1_error | <= 0.2 %, 20 samples at tt | worst | 0.045 | 0.086 (sample 17) | 0.061 (First integrator on the schematic) |
-| g1_error_corners | <= 0.2 % at every corner | worst | | 0.0612 (ff) | |
-| dc_gain | >= 60 dB | every corner | no figure | 86.01 at fs, no figure at the others | 86.02, the floor |
+| Row | Limit | Corner | First layout | This layout, t_bias 90 ns | This layout, t_bias 160 ns | Schematic |
+|---|---|---|---|---|---|---|
+| settling | <= 20 ns | tt | 17.90 (17.15) | 16.09 | 16.09 | 12.54 |
+| | | ss | 20.88 (19.60) | 18.44 | 18.44 | 14.87 |
+| | | ff | 16.78 (13.89) | 12.75 | 12.75 | 10.73 |
+| | | sf | 17.87 (17.32) | 16.10 | 16.10 | 12.37 |
+| | | fs | 17.86 (16.98) | 16.09 | 16.09 | 12.68 |
+| supply_current | <= 1.5 mA | tt, ss, ff, sf, fs | 1.278, 1.269, 1.276, 1.277, 1.275 | 1.278, 1.269, 1.276, 1.277, 1.275 | 1.275, 1.269, 1.276, 1.274, 1.274 | 1.276 at tt |
+| pd_current | <= 5 uA at 27 C | worst, ff | 0.0064 | 0.0064 | 0.0064 | 0.0065 |
+| wake | <= 300 ns, 20 samples at tt | worst | no figure in any sample | 225.2 (sample 6), 150.2 at best | 169.3 (sample 6), 150.2 at best | 136.7, read at the edge |
+| wake_corners | <= 300 ns at every corner | tt, ss, ff, sf, fs | | 155.8, 600.2, 144.0, 175.2, 152.4 | 155.8, 225.2, 144.0, 158.8, 152.5 | |
+| g1_error | <= 0.2 %, 20 samples at tt | worst | 0.045 | 0.063 (sample 12) | 0.063 (sample 12) | 0.061 (First integrator on the schematic) |
+| g1_error_corners | <= 0.2 % at every corner | worst | | 0.0234 (fs) | 0.0234 (fs) | |
+| dc_gain | >= 60 dB | every corner | no figure | 86.03 at fs, no figure at the others | 86.03 at fs, no figure at the others | 86.02, the floor |
 
-The rows wake_release and wake_restart are the project's own, in signoff/integ1_wake.toml
-(`make wake-release` and `make wake-restart`); their figures here come from the study run
-described under Wake-up after a short power-down, which ran their decks at their places and
-corners. The figures of the first layout in brackets are its settle waveforms read again by
-today's post script, which takes the final value 0.5 ns before phase 2 falls. The
-schematic's settling comes from `signoff sim signoff/integ1.toml settle --schematic` at
-commit 5f16b54, its wake from the 20 samples at tt of `signoff sim signoff/integ1.toml wake
---schematic` at commit d18f7c4, and its dc_gain from the gain bench's run named below.
+The column t_bias 160 ns comes from `signoff run signoff/integ1.toml` on the design point of commit b3995d2,
+whose extraction is byte for byte that of commit 5f16b54. The wake_corners and
+g1_error_corners of the column t_bias 90 ns come from `signoff sim signoff/integ1.toml wake
+weight --samples 0` at commit 5bf34dc. The figures of the first layout in brackets are its
+settle waveforms read again by today's post script, which takes the final value 0.5 ns
+before phase 2 falls. The schematic's
+settling comes from `signoff sim signoff/integ1.toml settle --schematic` at commit 5f16b54,
+its wake from the 20 samples at tt of `signoff sim signoff/integ1.toml wake --schematic` at
+commit d18f7c4, and its dc_gain from the gain bench's run named below.
 
 ### Settling
 
@@ -182,7 +179,7 @@ at the edge and -0.3 mV read 0.5 ns before it, because the falling edge of phase
 the outputs' common mode by about 3.5 mV, so the phase ends are now read 0.5 ns before the
 edge.
 
-On this layout the step is -0.94 to +0.04 mV in the 20 samples at tt, within 2 mV, and
+On this layout the step is -0.38 to +0.45 mV in the 20 samples at tt, within 2 mV, and
 every sample wakes within its row. An intermediate layout with IBIAS shielded but not the
 other bias lines (not committed) gave 5.5 mV at tt, and 0.8 mV in a copy of its extraction
 with the clocks' couplings onto the other bias lines removed, which is why they are
@@ -193,8 +190,7 @@ shielded.
 The sequencer releases PRE on the first phase 1 that comes t_bias or more after the request,
 so between t_bias and t_bias plus one period after it. The sources' gate line VBP1 carries
 about 170 fingers of 5 um and is pulled down from VDD by one 20 uA branch, and VBN2, R4,
-VCMR and the boosters start only once it is down. On the extraction of commit 5f16b54, whose
-bias chain and its routes this layout keeps, the boosters'
+VCMR and the boosters start only once it is down. On this layout's extraction the boosters'
 outputs leave their power-down rails by 0.3 V 93.8 to 136.4 ns after the request, and every
 bias line is within 50 mV of its settled level 101.4 to 143.2 ns after it, at tt, ss and ff,
 each at 1.71 V and 1.89 V and at -40 C and 85 C, and at ss and ff with the other res and
@@ -205,44 +201,16 @@ design point's prediction bias_lines_ns reads 100.1 ns at ss.
 
 | Where PRE is released (REQ) | ss | ss, 1.71 V, -40 C | ff, 1.89 V, 85 C |
 |---|---|---|---|
-| earliest, 160.4 ns after it (41.4 ns) | 208.9 ns | 183.8 ns | 158.8 ns |
-| latest, 210.1 ns after it (41.7 ns) | 208.5 ns | 233.5 ns | 158.5 ns |
+| earliest, 160.4 ns after it (41.4 ns) | 208.9 ns | 258.8 ns | 153.3 ns |
+| latest, 210.1 ns after it (41.7 ns) | 208.5 ns | 258.5 ns | 153.2 ns |
 | the bench's own place, 176.8 ns after it (25 ns) | 225.2 ns | 175.3 ns | 153.9 ns |
 
-The wake-up at ss with 1.71 V and -40 C has the least margin. `make wake-release` judges
-the three columns of the table, and `signoff run` the bench's own place at every corner.
-The table comes from the study run described in the next section, which ran the wake bench
-at 17 conditions and the three places (51 runs): 144.2 to 233.5 ns.
-
-### Wake-up after a short power-down
-
-A modulator that runs in bursts enables the block again after a short power-down, with an
-input. The bench wake_restart starts the block biased (PRE released at the first phase 1
-and HOLD at the second) with a 0.4 V differential input and the bits of a first-order loop
-on it, lets REQ fall 5 ns into the fourth period and rise again at t_req, and reads the
-wake-up from that second request as the wake bench does. In a short power-down the bias
-lines fall only part of the way, and the integrator already steps while PRE and HOLD are
-high, with the outputs swinging by a few hundred mV. While HOLD is high the larger CMFB
-bank is in the loop, and its refresh nodes meet the outputs through transmission gates, so
-that it senses the outputs' common mode at any swing (an NMOS switch alone passes a high
-output only in part at ss, 1.71 V and -40 C, and the bank then sets the common mode about
-20 mV high when HOLD falls).
-
-The study run is `signoff sim` on a copy of signoff/integ1_wake.toml (build/study/study.toml,
-not committed) with 17 conditions: tt, ss and ff at 1.71 V and 1.89 V and at -40 C and 85 C,
-ss at 1.71 V and 85 C with low res and cap, ff at 1.89 V and -40 C with high res and cap,
-and tt, sf and fs at 1.8 V and 27 C.
-
-| Bench, place of the second request | Runs | Wake-up | Worst |
-|---|---|---|---|
-| wake_restart, PRE released 196.0 ns after it (t_req 305.6 ns, power-down 150.6 ns) | 17 | 80.7 to 144.7 ns | ss, 1.71 V, -40 C |
-| wake_restart, 209.7 ns after it, the latest (341.9 ns, 186.9 ns) | 17 | 80.8 to 233.4 ns | ss, 1.71 V, -40 C |
-| wake_restart, 160.4 ns after it, the earliest (341.2 ns, 186.2 ns) | 17 | 80.8 to 109.1 ns | ss, 1.71 V, -40 C and 85 C |
-| wake_restart, 196.6 ns after it, after 300 ns of power-down (455 ns) | 17 | 82.9 to 145.3 ns | ss, 1.71 V, -40 C |
-| the same with the input's sign and the bits reversed, at 305.6 and 341.9 ns | 34 | 80.8 to 233.4 ns | ss, 1.71 V, -40 C |
-
-`make wake-restart` judges the first two places at ss with 1.71 V and -40 C (row
-wake_restart, at most 300 ns).
+The wake-up at ss with 1.71 V and -40 C has the least margin. There a release moves the
+output common mode by more than 10 mV, and it re-enters the band about 50 ns later. In the
+42 runs of the copy (tt, ss and ff at each end of the supply and temperature ranges, and ss
+and ff with the other res and cap, each at the three places) the wake-up takes 144.0 to
+258.8 ns. `make wake-release` judges the three columns of the table, and `signoff run` the
+bench's own place at every corner.
 
 ### Gain
 
@@ -253,9 +221,9 @@ reads 86.02 dB, its floor, at every corner, and its run takes 58 to 65 s at ss o
 thread (25 to 33 s before), and 63 to 68 s on the first layout's extraction (26 to 33 s
 before).
 
-On this layout's extraction it gives 86.01 dB at fs and no figure at the other corners.
-At tt and ss pair 0 (vod -1.05 V to -0.95 V) reads vid rising, by 6.3 uV and 11.3 uV, and
-at ff and sf the quiet period beside pair 0 and 2 drifts by 1.43 and 2.71 uV. The summing
+On this layout's extraction it gives 86.03 dB at fs and no figure at the other corners.
+At tt pair 0 (vod -1.048 V to -0.948 V) reads vid rising by 5.0 uV, and at ss, ff and sf
+the quiet period beside pair 20, 0 and 0 drifts by 1.35, 1.82 and 1.22 uV. The summing
 nodes ring at about 200 MHz after the first kick of each phase and decay by about 0.3 a
 period at ss, so a reading at the end of phase 1 still carries several uV of ring.
 
@@ -265,7 +233,7 @@ period at ss, so a reading at the end of phase 1 still carries several uV of rin
 | the folding nodes' wiring removed | -7.6 mV | 61 uV | 1.9 uV |
 | the cascode gates' wiring removed | -8.9 mV | 1054 uV | 278 uV |
 | the outputs' wiring removed | -4.4 mV | 233 uV | 24 uV |
-| the layout of commit 5f16b54, unchanged | +3.2 mV | 286 uV | 26 uV |
+| this layout, unchanged | +3.2 mV | 286 uV | 26 uV |
 | schematic (commit c0ee243) | -0.7 mV | 9 uV | 0.4 uV |
 
 The folding nodes' 150 fF (123 fF of it inside the primitives' straps) set the main loop's
@@ -279,6 +247,6 @@ where it is judged next.
 |---|---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation | see the CI run |
 | LVS | every device and port matches | see the CI run |
-| extraction (parasitics "c") | 7,392 fF of wiring | see the CI run |
-| layout check of every placed primitive (`make check-integ1`) | 41 cells pass | |
+| extraction (parasitics "c") | 7,343 fF of wiring | see the CI run |
+| layout check of every placed primitive (`make check-integ1`) | 40 cells pass | |
 | couplings (`make check-couplings`) | the three limits hold | |

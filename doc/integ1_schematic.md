@@ -9,7 +9,7 @@ PR, the drain of a replica of the sources under a replica of their cascode, and 
 drains at R4, the drain of a replica of the sink under its cascode. PR and R4 are bypassed
 by MOS capacitors. A switched-capacitor CMFB, refreshed in both phases, drives the sinks
 from the reference VCMR, and a larger pair of CMFB capacitors joins the loop only while
-HOLD is high, through transmission gates on the outputs' side. The bottom-plate switches are transmission gates, and each bottom plate
+HOLD is high. The bottom-plate switches are transmission gates, and each bottom plate
 carries a 0.15 pF capacitor to VSS. The top-plate switches are transmission gates as well,
 with half-size dummies on the summing nodes driven by the complementary phases. The 1,4,1,4
 capacitor array gives Cs = 0.5 pF and Cf = 2 pF on each side.
@@ -41,8 +41,8 @@ run. Figures of the design point of commit 5a39191 are marked as such.
 
 ## Layout
 
-The block is drawn whole from its primitives in 159,645 um2 (421.6 um by 378.7 um, commit
-ee91f47). Its floorplan, picture, wiring and the rows on its extracted netlist are in
+The block is drawn whole from its primitives in 150,833 um2 (385.6 um by 391.2 um, commit
+ab8dd8d). Its floorplan, picture, wiring and the rows on its extracted netlist are in
 [First integrator's layout](integ1_layout.md).
 
 ## Design point
@@ -63,7 +63,6 @@ ee91f47). Its floorplan, picture, wiring and the rows on its extracted netlist a
 | bottom-plate capacitors | cap_mim_m3_1 | 0.15 pF from each bottom plate to VSS | |
 | CMFB capacitors | cap_mim_m3_1 | 0.1 pF, 0.05 pF, and 0.2 pF while HOLD is high | |
 | fast bank's switches to CMC | nfet_01v8_lvt | 0.42 x 1 / 0.15 | |
-| fast bank's switches to the outputs | nfet_01v8_lvt and pfet_01v8_lvt | 1 x 1 / 0.15 and 2 x 1 / 0.35 | |
 | CMFB reference replica | pfet_01v8 source 5 x 6 / 0.5, nfet_01v8 cascode 5 x 2 / 0.5 and sink 2 x 10 / 0.5 | | about 40 uA, twice a bias branch |
 
 The sequencer releases PRE on the first phase 1 that comes 160 ns after the request, when
@@ -257,10 +256,9 @@ The mend is in the circuit:
   fingers, a cascode of 2 and a sink of 10), so that VCMR follows VBP1 and the precharge
   holds the outputs. This adds 20 uA to the supply current.
 - The fast bank's four switches to CMC are 0.42 um wide, which about halves the kick at
-  the release. Its switches to the outputs keep NMOS halves of 1 um: they hold the bank's
-  refresh nodes at the outputs' level when the refresh switches open (2.05 V at fs in the
-  supply bench with 0.42 um), and the charge that they leave on the outputs moves no stored
-  level.
+  the release. Its switches to the outputs stay at 1 um: they hold the bank's refresh nodes at
+  the outputs' level when the refresh switches open (2.05 V at fs in the supply bench with
+  0.42 um), and the charge that they leave on the outputs moves no stored level.
 
 On that one sample, the replica alone brought the wake-up from 500.9 ns to 225.9 ns, the
 narrower switches alone to 475.9 ns, and both to 175.9 ns. These four figures come from

@@ -67,8 +67,7 @@ Each met2 track of a primitive leaves its cell through an escape: a via2 on the 
 met3 straight out of the cell to the first free row. The escapes are kept for their nets
 before any net is routed. A capacitor array's buses are run out 3 um past its edge, where
 the routes land. No route runs through a primitive on met2, and none runs over a
-capacitor array at all; met3 keeps 0.4 um from an array's edge, the kit's spacing beside
-met3 wider than 3 um (m3.3cd), since the arrays' plates are that wide.
+capacitor array at all.
 
 Nets are routed one after the other, each as a tree grown terminal by terminal with A*.
 The order is fixed: the shielded nets first (the summing nodes, the top plates, the CMFB's
