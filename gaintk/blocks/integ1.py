@@ -72,6 +72,8 @@ def primitives(design):
         Switch(kind="nmos", ndev="nfet_01v8", wn=1.0, ln=0.15, fingers=1, dummies=1, name="integ1_sw_en"),
         Switch(kind="pmos", pdev="pfet_01v8", wp=2.0, lp=0.15, fingers=1, dummies=1, name="integ1_sw_enp"),
         Switch(kind="nmos", ndev="nfet_01v8_lvt", wn=1.0, ln=0.15, fingers=1, dummies=1, name="integ1_sw_hold"),
+        Switch(kind="nmos", ndev="nfet_01v8_lvt", wn=1.0, ln=0.15, fingers=4, dummies=1, name="integ1_sw_out"),
+        Switch(kind="nmos", ndev="nfet_01v8_lvt", wn=1.0, ln=0.15, fingers=8, dummies=1, name="integ1_sw_sum"),
         Switch(kind="nmos", ndev="nfet_01v8_lvt", wn=sw["fast_w"], ln=0.15, fingers=1, dummies=1,
                name="integ1_sw_fast"),
         DiffPair(dev=bp["pair_dev"], w=bp["pair_w"], l=bp["pair_l"], fingers=bp["pair_fingers"],

@@ -93,9 +93,13 @@ XS{{ bank }}{{ side }}4 OUT{{ side }} CB{{ bank }}{{ side }} {{ refresh }} {{ re
 * and leaves the outputs unloaded once the integrator runs
 * Its switches to CMC are of the least width, because the channel charge that they leave on CMC
 * when HOLD falls moves the output common mode, and only the small bank then brings it back
-* (about 15 mV with 1 um switches). Those to the outputs stay at 1 um, because they also hold
-* the refresh nodes at the outputs' level when the refresh switches open (2.05 V at fs with
-* the least width), and the charge that they leave on the outputs moves no stored level.
+* (about 15 mV with 1 um switches). Those to the outputs are 4 um wide, because the integrator
+* already steps while HOLD is high, and at ss, 1.71 V and -40 C an output above the common mode
+* leaves a 1 um NMOS switch little overdrive, so that the bank senses too low a common mode and
+* leaves the outputs' common mode high when HOLD falls. They are no narrower than 1 um, because
+* they also hold the refresh nodes at the outputs' level when the refresh switches open (2.05 V
+* at fs with the least width), and the charge that they leave on the outputs moves no stored
+* level.
 * Once HOLD has fallen, HOLDB ties the refresh nodes to the levels that the bank is charged
 * to, because the bank is still clocked, and a floating refresh node and plate fell to
 * -0.15 V at sf when the refresh switches opened.
@@ -107,7 +111,7 @@ XF{{ bank }}{{ side }}2 VCM FB{{ bank }}{{ side }} {{ charge }} {{ charge }}B VS
 XF{{ bank }}{{ side }}3 FTR{{ bank }}{{ side }} FT{{ bank }}{{ side }} {{ refresh }} {{ refresh }}B VSS VDD integ1_sw_cm
 XF{{ bank }}{{ side }}4 FBR{{ bank }}{{ side }} FB{{ bank }}{{ side }} {{ refresh }} {{ refresh }}B VSS VDD integ1_sw_cm
 XF{{ bank }}{{ side }}5 CMC FTR{{ bank }}{{ side }} HOLD VSS integ1_sw_fast
-XF{{ bank }}{{ side }}6 OUT{{ side }} FBR{{ bank }}{{ side }} HOLD VSS integ1_sw_hold
+XF{{ bank }}{{ side }}6 OUT{{ side }} FBR{{ bank }}{{ side }} HOLD VSS integ1_sw_out
 XF{{ bank }}{{ side }}7 VCMR FTR{{ bank }}{{ side }} HOLDB VSS integ1_sw_hold
 XF{{ bank }}{{ side }}8 VCM FBR{{ bank }}{{ side }} HOLDB VSS integ1_sw_hold
 {% endfor %}
@@ -148,7 +152,9 @@ XBRNP VREFN BOTP DN DNB VSS VDD integ1_sw_bot
 XBRNN VREFN BOTN DP DPB VSS VDD integ1_sw_bot
 XBRPN VREFP BOTN DN DNB VSS VDD integ1_sw_bot
 
-* summing nodes tied towards VCM until the integrator is released
-XHP SUMP VCM HOLD VSS integ1_sw_hold
-XHN SUMN VCM HOLD VSS integ1_sw_hold
+* summing nodes tied towards VCM until the integrator is released; 8 um wide, so that the
+* charge of the input and reference steps taken while HOLD is high mostly flows to VCM and the
+* outputs step less before the integrator runs
+XHP SUMP VCM HOLD VSS integ1_sw_sum
+XHN SUMN VCM HOLD VSS integ1_sw_sum
 .ends integ1
