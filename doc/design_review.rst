@@ -402,3 +402,9 @@ below names the run or the test that covers it.
      - serious
      - t_bias is 160 ns.
      - Row wake_release and the locked wake_corners.
+   * - W2
+     - A short power-down with an input leaves the output common mode high.
+     - 1 um NMOS switches pass high outputs to the larger CMFB bank in part.
+     - minor
+     - 4 um output switches, 8 um HOLD switches; transmission gates failed.
+     - Row wake_restart.

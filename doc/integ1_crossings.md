@@ -4,7 +4,9 @@ The specification's corners pair the slow process with a hot, low supply and the
 process with a cold, high one. The crossings below pair them the other way, and every
 bench of integ1 was run once at each on the schematic, outside CI. They are the corners
 ss_cold, ff_hot_low, ss_low_rc and ff_high_rc of signoff/integ1_crossings.toml, and
-every figure below comes from one run on the design point of commit 16c9616:
+every figure of the rows below comes from one run on the design point of commit 4ca39ba,
+on 8 cores, but for the largest voltage, which comes from the design point of commit
+16c9616:
 
 ```
 signoff sim signoff/integ1_crossings.toml gain settle supply pd wake weight stability \
@@ -20,19 +22,19 @@ signoff sim signoff/integ1_crossings.toml gain settle supply pd wake weight stab
 
 | row (limit) | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|
-| dc_gain (at least 60 dB) | 86.02 | 84.71 | 81.72 | 86.02 |
-| settling (at most 20 ns) | 13.89 | 12.19 | 13.13 | 12.18 |
-| supply_current (at most 1.5 mA) | 1.226 | 1.286 | 1.270 | 1.276 |
-| wake (at most 300 ns) | 150.9 | 120.8 | 150.9 | 118.5 |
+| dc_gain (at least 60 dB) | 86.02 | 86.02 | 86.02 | 86.02 |
+| settling (at most 20 ns) | 13.80 | 12.17 | 13.07 | 12.16 |
+| supply_current (at most 1.5 mA) | 1.226 | 1.285 | 1.269 | 1.276 |
+| wake (at most 300 ns) | 150.2 | 120.1 | 132.0 | 117.7 |
 | pd_current (at most 5 uA, at 27 C) | 0.00060 | 0.0043 | 0.00060 | 0.0065 |
-| g1_error (at most 0.2 %) | 0.0010 | 0.0047 | 0.0029 | 0.0013 |
+| g1_error (at most 0.2 %) | 0.0012 | 0.0048 | 0.0029 | 0.0054 |
 | main loop's margin (at least 60 deg) | 83.8 | 80.1 | 83.2 | 78.5 |
 | least booster loop's margin (at least 45 deg) | 51.6 | 55.4 | 53.8 | 51.2 |
-| largest voltage across a device (at most 1.95 V) | 1.78 | 1.80 | 1.89 | 1.91 |
+| largest voltage across a device (at most 1.95 V), commit 16c9616 | 1.78 | 1.80 | 1.89 | 1.91 |
 
-Every row holds at every crossing. The gain bench reads 86.0 dB at its floor, and the
-least gain, 81.7 dB at ss_low_rc, is at vod = -1 V, where the output stacks have the least
-headroom. The pd row is defined at 27 C, so each crossing was run at 27 C with its process.
+Every row holds at every crossing. The gain bench reads 86.02 dB, its floor, at each; on
+the design point of commit 16c9616 it read 84.71 dB at ff_hot_low and 81.72 dB at ss_low_rc,
+at vod = -1 V, where the output stacks have the least headroom. The pd row is defined at 27 C, so each crossing was run at 27 C with its process.
 
 ## Wake-up in samples at ff_hot_low
 

@@ -1,7 +1,7 @@
 # First integrator's layout
 
 The first integrator is drawn whole from the project's primitives by `gaintk block
-integ1`: 142 instances of 40 cells, placed in nine tiers and routed on met2 and met3. The
+integ1`: 142 instances of 42 cells, placed in nine tiers and routed on met2 and met3. The
 user guide page [Integrator's layout](guide/block_layout.md) describes how. Each half of the
 block has its own bottom-plate capacitor, its own CMFB sense capacitor and its own CMFB
 capacitors, placed as the mirror image of the other half's. The arrays shield only their
@@ -9,12 +9,11 @@ top plates, and VCM shields the summing nodes, the top plates, the CMFB's plates
 side, CMC and the bias lines, while every clock runs beside its complement and off the
 tracks beside the unshielded nodes of the signal path.
 
-Every figure below comes from the layout of commit 5f16b54 (the layout that CI draws from
-this commit is the same) and from `signoff run build/study/integ1_study.toml --only spec`
-on its folded extraction, a copy of signoff/integ1.toml that names the netlists by
-variable, on 6 cores (build/study/v7). The figures of the first layout come from `signoff
-run signoff/integ1.toml` at commit 3e56087 on a fresh build. A row that names another run
-says so.
+Every figure of "this layout" below comes from the layout of commit 4ca39ba (the layout
+that CI draws from this commit is the same) and from `signoff run signoff/integ1.toml` on
+its folded extraction, on 8 cores. The figures of the first layout come from `signoff run
+signoff/integ1.toml` at commit 3e56087 on a fresh build. A row or a section that names
+another run says so.
 
 ![integ1 layout](integ1_layout.png)
 
@@ -35,20 +34,20 @@ strap of each supply in turn between the tiers.
 |---|---|---|
 | area | 150,833 um2 (385.6 um by 391.2 um) | 159,013 um2 (421.6 um by 377.2 um) |
 | routed nets | 107 | 107 |
-| routed wire | 30.4 mm | 37.7 mm |
-| wiring capacitance, extracted | 6,876 fF | 7,343 fF |
-| draw, route and write | 20.6 s, two routing passes | about 26 s, one routing pass |
+| routed wire | 30.4 mm | 37.6 mm |
+| wiring capacitance, extracted | 6,876 fF | 7,358 fF |
+| draw, route and write | 20.6 s, two routing passes | about 26 s at commit 5f16b54, one routing pass |
 
 | Net | Route, um, first layout | Route, um | Load, fF, first layout | Load, fF |
 |---|---|---|---|---|
-| SUMP, SUMN | 149.2, 145.2 | 149.2, 145.2 | 150.3, 159.6 | 150.3, 159.6 |
-| TOPP, TOPN | 106.4, 102.9 | 106.4, 102.9 | 91.5, 102.7 | 91.6, 102.7 |
-| BOTP, BOTN | 222.6, 460.9 | 143.3, 146.3 | 106.1, 130.6 | 90.6, 80.6 |
-| INP, INN | 98.8, 98.8 | 116.8, 116.8 | 21.8, 22.0 | 26.2, 25.8 |
-| OUTP, OUTN | 811.6, 629.1 | 636.7, 648.7 | 278.5, 263.4 | 237.7, 232.9 |
-| FOLDP, FOLDN | 158.2, 155.8 | 155.8, 155.8 | 150.3, 150.0 | 149.7, 150.1 |
-| CMC | 613.4 | 461.2 | 194.7 | 199.5 |
-| IBIAS | 622.0 | 615.2 | 176.4 | 213.2 |
+| SUMP, SUMN | 149.2, 145.2 | 149.2, 145.2 | 150.3, 159.6 | 153.7, 162.4 |
+| TOPP, TOPN | 106.4, 102.9 | 106.4, 102.9 | 91.5, 102.7 | 91.7, 102.5 |
+| BOTP, BOTN | 222.6, 460.9 | 143.3, 146.3 | 106.1, 130.6 | 90.5, 81.1 |
+| INP, INN | 98.8, 98.8 | 113.8, 113.8 | 21.8, 22.0 | 25.8, 25.7 |
+| OUTP, OUTN | 811.6, 629.1 | 653.5, 651.1 | 278.5, 263.4 | 241.7, 235.9 |
+| FOLDP, FOLDN | 158.2, 155.8 | 155.8, 153.3 | 150.3, 150.0 | 149.1, 149.4 |
+| CMC | 613.4 | 463.6 | 194.7 | 199.7 |
+| IBIAS | 622.0 | 615.2 | 176.4 | 212.9 |
 
 ## Where the load lies
 
@@ -59,17 +58,17 @@ lies in the routes, the straps and between them and the cells, are given in fF.
 
 | Net | Counterpart | First layout: arrays, primitives, routes | This layout: arrays, primitives, routes |
 |---|---|---|---|
-| OUTP | all | 118.7, 55.3, 104.4 | 89.4, 55.3, 92.9 |
-| OUTP | VCM | 85.0, 1.2, 17.7 | 36.1, 1.2, 13.1 |
-| OUTP | VSS | 32.3, 3.8, 45.3 | 33.6, 3.8, 34.0 |
-| OUTP | FOLDP | 0, 25.4, 3.0 | 0, 25.4, 4.2 |
-| OUTN | all | 117.7, 55.3, 90.4 | 86.9, 55.3, 90.6 |
-| OUTN | VCM | 82.8, 1.2, 11.6 | 35.7, 1.2, 8.9 |
-| SUMP | all | 80.4, 37.5, 32.4 | 80.4, 37.5, 32.3 |
-| SUMP | VCM | 76.8, 0.4, 20.6 | 76.8, 0.4, 20.6 |
-| SUMP | TOPP | 0, 16.2, 2.9 | 0, 16.2, 2.9 |
-| SUMN | all | 89.7, 37.5, 32.3 | 89.7, 37.5, 32.3 |
-| TOPP, TOPN | all | 27.3 and 39.0, 42.9, 21.3 and 20.8 | 27.3 and 39.0, 42.9, 21.3 and 20.8 |
+| OUTP | all | 118.7, 55.3, 104.4 | 89.4, 57.9, 94.3 |
+| OUTP | VCM | 85.0, 1.2, 17.7 | 36.1, 1.2, 14.3 |
+| OUTP | VSS | 32.3, 3.8, 45.3 | 33.6, 4.5, 33.9 |
+| OUTP | FOLDP | 0, 25.4, 3.0 | 0, 25.4, 4.3 |
+| OUTN | all | 117.7, 55.3, 90.4 | 86.9, 57.9, 91.0 |
+| OUTN | VCM | 82.8, 1.2, 11.6 | 35.7, 1.2, 9.0 |
+| SUMP | all | 80.4, 37.5, 32.4 | 80.4, 40.3, 33.0 |
+| SUMP | VCM | 76.8, 0.4, 20.6 | 76.8, 2.5, 20.9 |
+| SUMP | TOPP | 0, 16.2, 2.9 | 0, 16.2, 2.8 |
+| SUMN | all | 89.7, 37.5, 32.3 | 89.7, 40.3, 32.4 |
+| TOPP, TOPN | all | 27.3 and 39.0, 42.9, 21.3 and 20.8 | 27.3 and 39.0, 42.9, 21.4 and 20.7 |
 
 The outputs' load sat in the 1,4,1,4 array's SH shields between the bottom-plate tracks
 and buses (85 fF to VCM) and in the long route to the sense capacitors, which shared one
@@ -77,7 +76,7 @@ array on the right. The array now shields only its top plates (CapArray's `shiel
 "top"`), which takes each output from 105.3 fF to 80.4 fF in the array alone, and each
 output has its own sense capacitor near the CMFB's switches. The summing nodes' load lies
 in the top-plate shields of the array (77 fF to VCM), which keep every signal coupling off
-them, and it is unchanged. The cascode's straps give each output 25.4 fF to its folding
+them; the 8 um HOLD switches add 2.8 fF to each in the primitives. The cascode's straps give each output 25.4 fF to its folding
 node.
 
 ## Couplings
@@ -88,8 +87,8 @@ in CI).
 | Limit | First layout | This layout |
 |---|---|---|
 | net coupling of each phase onto CMC and each CMC-side plate, < 0.25 fF | 5.43 fF (DN onto FTBP), and 4.07 fF (P1B onto CTBN) | 0.105 fF (P2 onto CTAP) |
-| signal couplings onto each half's top plate and summing node, <= 0.1 % of g1 | 0.027 % (0.141 % by magnitude) | 0.009 % (0.100 % by magnitude) |
-| DP against DN onto each top plate, < 0.25 fF | 0 fF | 0.190 fF (TOPN) |
+| signal couplings onto each half's top plate and summing node, <= 0.1 % of g1 | 0.027 % (0.141 % by magnitude) | 0.0037 % (0.0947 % by magnitude) |
+| DP against DN onto each top plate, < 0.25 fF | 0 fF | 0.040 fF (DPB against DNB onto TOPN) |
 
 The signal couplings are summed as they move g1 = Cs/Cf: a coupling in parallel with Cs
 raises g1 by 0.2 % a fF, one in parallel with Cf lowers it by 0.05 % a fF, and one from the
@@ -99,30 +98,37 @@ other half counts against its own. Magic counts met4 over met3 inside each unit'
 
 ## Rows on the extracted netlist
 
-| Row | Limit | Corner | First layout | This layout, t_bias 90 ns | This layout, t_bias 160 ns | Schematic |
-|---|---|---|---|---|---|---|
-| settling | <= 20 ns | tt | 17.90 (17.15) | 16.09 | 16.09 | 12.54 |
-| | | ss | 20.88 (19.60) | 18.44 | 18.44 | 14.87 |
-| | | ff | 16.78 (13.89) | 12.75 | 12.75 | 10.73 |
-| | | sf | 17.87 (17.32) | 16.10 | 16.10 | 12.37 |
-| | | fs | 17.86 (16.98) | 16.09 | 16.09 | 12.68 |
-| supply_current | <= 1.5 mA | tt, ss, ff, sf, fs | 1.278, 1.269, 1.276, 1.277, 1.275 | 1.278, 1.269, 1.276, 1.277, 1.275 | 1.275, 1.269, 1.276, 1.274, 1.274 | 1.276 at tt |
-| pd_current | <= 5 uA at 27 C | worst, ff | 0.0064 | 0.0064 | 0.0064 | 0.0065 |
-| wake | <= 300 ns, 20 samples at tt | worst | no figure in any sample | 225.2 (sample 6), 150.2 at best | 169.3 (sample 6), 150.2 at best | 136.7, read at the edge |
-| wake_corners | <= 300 ns at every corner | tt, ss, ff, sf, fs | | 155.8, 600.2, 144.0, 175.2, 152.4 | 155.8, 225.2, 144.0, 158.8, 152.5 | |
-| g1_error | <= 0.2 %, 20 samples at tt | worst | 0.045 | 0.063 (sample 12) | 0.063 (sample 12) | 0.061 (First integrator on the schematic) |
-| g1_error_corners | <= 0.2 % at every corner | worst | | 0.0234 (fs) | 0.0234 (fs) | |
-| dc_gain | >= 60 dB | every corner | no figure | 86.03 at fs, no figure at the others | 86.03 at fs, no figure at the others | 86.02, the floor |
+| Row | Limit | Corner | First layout | This layout | Schematic |
+|---|---|---|---|---|---|
+| settling | <= 20 ns | tt | 17.90 (17.15) | 16.11 | 12.57 |
+| | | ss | 20.88 (19.60) | 18.49 | 14.89 |
+| | | ff | 16.78 (13.89) | 12.81 | 10.74 |
+| | | sf | 17.87 (17.32) | 16.11 | 12.40 |
+| | | fs | 17.86 (16.98) | 16.14 | 12.70 |
+| supply_current | <= 1.5 mA | tt, ss, ff, sf, fs | 1.278, 1.269, 1.276, 1.277, 1.275 | 1.275, 1.268, 1.275, 1.274, 1.274 | 1.275 at tt |
+| pd_current | <= 5 uA at 27 C | worst, ff | 0.0064 | 0.0064 | 0.0065 |
+| wake | <= 300 ns, 20 samples at tt | worst | no figure in any sample | 166.9 (sample 19), 140.1 at best | 225.2 (sample 5 of 10) |
+| wake_corners | <= 300 ns at every corner | tt, ss, ff, sf, fs | | 152.7, 225.2, 143.8, 155.9, 150.2 | 124.4, 150.2, 117.7, 127.7, 120.9 |
+| wake_release | <= 300 ns, PRE released earliest and latest | ss, ss 1.71 V -40 C, ff 1.89 V 85 C | | 233.9 (ss, earliest) | |
+| wake_restart | <= 300 ns after a short power-down | ss 1.71 V -40 C | | 119.65, 108.37 | |
+| g1_error | <= 0.2 %, 20 samples at tt | worst | 0.045 | 0.166 (sample 16) | 0.059 (sample 9 of 10) |
+| g1_error_corners | <= 0.2 % at every corner | worst | | 0.160 (ff) | 0.0049 (ff) |
+| dc_gain | >= 60 dB | every corner | no figure | 86.05 at fs, no figure at the others | 86.02, the floor |
 
-The column t_bias 160 ns comes from `signoff run signoff/integ1.toml` on the design point of commit b3995d2,
-whose extraction is byte for byte that of commit 5f16b54. The wake_corners and
-g1_error_corners of the column t_bias 90 ns come from `signoff sim signoff/integ1.toml wake
-weight --samples 0` at commit 5bf34dc. The figures of the first layout in brackets are its
-settle waveforms read again by today's post script, which takes the final value 0.5 ns
-before phase 2 falls. The schematic's
-settling comes from `signoff sim signoff/integ1.toml settle --schematic` at commit 5f16b54,
-its wake from the 20 samples at tt of `signoff sim signoff/integ1.toml wake --schematic` at
-commit d18f7c4, and its dc_gain from the gain bench's run named below.
+The schematic's column comes from the nominal runs and the 10 samples at each corner of
+`gaintk sim integ1 --corners tt,ss,ff,sf,fs --mc 10 --seed 7` at commit 4ca39ba, which
+writes the datasheet. The figures of the first layout in brackets are its settle
+waveforms read again by today's post script, which takes the final value 0.5 ns before
+phase 2 falls. The rows wake_release and wake_restart are judged by `make wake-release`
+and `make wake-restart`.
+
+g1_error has less room than on the layout of commit 5f16b54, where it read 0.063 % at worst
+in the 20 samples and 0.0234 % at fs: cs_cf at tt is 0.25032 against 0.24994. The new
+devices do not cause it. Copies of this extraction with the summing nodes' HOLD switches
+back at 1 um, or with the larger bank's switches to the outputs back at 1 um, read cs_cf
+0.25032 at tt both, and g1_error 0.1283 and 0.1281 % against 0.1281 %, so it comes with the
+re-routing around the wider cells, although the couplings that `gaintk report couplings`
+sums moved g1 by less (0.0037 % net).
 
 ### Settling
 
@@ -179,8 +185,8 @@ at the edge and -0.3 mV read 0.5 ns before it, because the falling edge of phase
 the outputs' common mode by about 3.5 mV, so the phase ends are now read 0.5 ns before the
 edge.
 
-On this layout the step is -0.38 to +0.45 mV in the 20 samples at tt, within 2 mV, and
-every sample wakes within its row. An intermediate layout with IBIAS shielded but not the
+On this layout the step is -1.41 to -0.15 mV in the nominal run and the 20 samples at tt,
+within 2 mV, and every sample wakes within its row. An intermediate layout with IBIAS shielded but not the
 other bias lines (not committed) gave 5.5 mV at tt, and 0.8 mV in a copy of its extraction
 with the clocks' couplings onto the other bias lines removed, which is why they are
 shielded.
@@ -190,8 +196,8 @@ shielded.
 The sequencer releases PRE on the first phase 1 that comes t_bias or more after the request,
 so between t_bias and t_bias plus one period after it. The sources' gate line VBP1 carries
 about 170 fingers of 5 um and is pulled down from VDD by one 20 uA branch, and VBN2, R4,
-VCMR and the boosters start only once it is down. On this layout's extraction the boosters'
-outputs leave their power-down rails by 0.3 V 93.8 to 136.4 ns after the request, and every
+VCMR and the boosters start only once it is down. On the extraction of commit 5f16b54 the
+boosters' outputs leave their power-down rails by 0.3 V 93.8 to 136.4 ns after the request, and every
 bias line is within 50 mV of its settled level 101.4 to 143.2 ns after it, at tt, ss and ff,
 each at 1.71 V and 1.89 V and at -40 C and 85 C, and at ss and ff with the other res and
 cap. The slowest is ss at 1.71 V and 85 C (VBN2 last), so t_bias is 160 ns, which leaves
@@ -201,16 +207,42 @@ design point's prediction bias_lines_ns reads 100.1 ns at ss.
 
 | Where PRE is released (REQ) | ss | ss, 1.71 V, -40 C | ff, 1.89 V, 85 C |
 |---|---|---|---|
-| earliest, 160.4 ns after it (41.4 ns) | 208.9 ns | 258.8 ns | 153.3 ns |
-| latest, 210.1 ns after it (41.7 ns) | 208.5 ns | 258.5 ns | 153.2 ns |
-| the bench's own place, 176.8 ns after it (25 ns) | 225.2 ns | 175.3 ns | 153.9 ns |
+| earliest, 160.4 ns after it (41.4 ns) | 233.9 ns | 158.9 ns | 151.5 ns |
+| latest, 210.1 ns after it (41.7 ns) | 208.6 ns | 158.6 ns | 151.5 ns |
+| the bench's own place, 176.8 ns after it (25 ns) | 225.2 ns | 175.2 ns | 151.5 ns |
 
-The wake-up at ss with 1.71 V and -40 C has the least margin. There a release moves the
-output common mode by more than 10 mV, and it re-enters the band about 50 ns later. In the
-42 runs of the copy (tt, ss and ff at each end of the supply and temperature ranges, and ss
-and ff with the other res and cap, each at the three places) the wake-up takes 144.0 to
-258.8 ns. `make wake-release` judges the three columns of the table, and `signoff run` the
-bench's own place at every corner.
+These figures come from `make wake-release` at commit 4ca39ba, which judges the three
+columns of the table, while `signoff run` judges the bench's own place at every corner. The
+wake-up at ss with PRE released earliest has the least margin. In a study of the wake bench
+on this extraction at 17 conditions (tt, ss and ff at 1.71 V and 1.89 V and at -40 C and
+85 C, ss at 1.71 V and 85 C with low res and cap, ff at 1.89 V and -40 C with high res and
+cap, and tt, sf and fs at 1.8 V and 27 C), with the request at 41.4 ns, 41.7 ns and 25 ns,
+the wake-up takes 143.8 to 233.9 ns (34 runs at the two places and 19 at the bench's own
+place, which adds the corners ss and ff; `signoff sim` on a copy of signoff/integ1_wake.toml
+with those corners, kept under build/ and not committed).
+
+### Wake-up after a short power-down
+
+The bench wake_restart starts the block biased with a 0.4 V differential input and a
+first-order loop's bits, lets REQ fall 5 ns into the fourth period and rise again at
+t_req, and times the wake-up from that second request. The row wake_restart judges it at
+ss devices with 1.71 V and -40 C with the request at 305.6 ns and 341.9 ns: 119.65 ns and
+108.37 ns (`make wake-restart` at commit 4ca39ba).
+
+Until HOLD falls, the integrator already steps while the larger CMFB bank is in the loop.
+That bank reaches each output through an NMOS switch gated by HOLD, and at this corner an
+output above the common mode left a 1 um switch little overdrive, so the bank sensed too
+low a common mode and left the outputs' common mode 10 to 22 mV high when HOLD fell; the
+layout of commit 74cb694 woke in 319.64 ns and 308.31 ns. Those switches are now 4 um wide
+and the summing nodes' HOLD switches 8 um, so that the steps' charge mostly flows to VCM.
+The attempts that led there are in Attempts at wake_restart.
+
+| Study on this extraction, 17 conditions as above | runs | wake-up |
+|---|---|---|
+| request at 291.7, 305.6 and 341.9 ns (PRE 209.9, 196.0 and 209.7 ns after it) and at 455.6 ns (a power-down of 300 ns) | 68 | 79.8 to 133.5 ns |
+| the same at 291.7 and 305.6 ns with the input's sign and the bits reversed | 34 | 79.7 to 133.5 ns |
+
+The slowest is ss at 1.71 V and -40 C each time.
 
 ### Gain
 
@@ -221,9 +253,11 @@ reads 86.02 dB, its floor, at every corner, and its run takes 58 to 65 s at ss o
 thread (25 to 33 s before), and 63 to 68 s on the first layout's extraction (26 to 33 s
 before).
 
-On this layout's extraction it gives 86.03 dB at fs and no figure at the other corners.
-At tt pair 0 (vod -1.048 V to -0.948 V) reads vid rising by 5.0 uV, and at ss, ff and sf
-the quiet period beside pair 20, 0 and 0 drifts by 1.35, 1.82 and 1.22 uV. The summing
+On this layout's extraction it gives 86.05 dB at fs and no figure at the other corners.
+At tt pair 20 (vod 0.970 V to 1.070 V) is refused because vid rises with vod, by 5.6 uV,
+and at ss, ff and sf the quiet period beside pair 20, 5 and 1 drifts by 1.95, 1.53 and
+1.51 uV. On the layout of commit 5f16b54 the same bench read 86.03 dB at fs, vid rising by
+5.0 uV at tt pair 0, and drifts of 1.35, 1.82 and 1.22 uV. The summing
 nodes ring at about 200 MHz after the first kick of each phase and decay by about 0.3 a
 period at ss, so a reading at the end of phase 1 still carries several uV of ring.
 
@@ -233,7 +267,7 @@ period at ss, so a reading at the end of phase 1 still carries several uV of rin
 | the folding nodes' wiring removed | -7.6 mV | 61 uV | 1.9 uV |
 | the cascode gates' wiring removed | -8.9 mV | 1054 uV | 278 uV |
 | the outputs' wiring removed | -4.4 mV | 233 uV | 24 uV |
-| this layout, unchanged | +3.2 mV | 286 uV | 26 uV |
+| the layout of commit 5f16b54, unchanged | +3.2 mV | 286 uV | 26 uV |
 | schematic (commit c0ee243) | -0.7 mV | 9 uV | 0.4 uV |
 
 The folding nodes' 150 fF (123 fF of it inside the primitives' straps) set the main loop's
@@ -247,6 +281,6 @@ where it is judged next.
 |---|---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation | see the CI run |
 | LVS | every device and port matches | see the CI run |
-| extraction (parasitics "c") | 7,343 fF of wiring | see the CI run |
-| layout check of every placed primitive (`make check-integ1`) | 40 cells pass | |
+| extraction (parasitics "c") | 7,358 fF of wiring | see the CI run |
+| layout check of every placed primitive (`make check-integ1`) | 42 cells pass | |
 | couplings (`make check-couplings`) | the three limits hold | |

@@ -63,6 +63,8 @@ ab8dd8d). Its floorplan, picture, wiring and the rows on its extracted netlist a
 | bottom-plate capacitors | cap_mim_m3_1 | 0.15 pF from each bottom plate to VSS | |
 | CMFB capacitors | cap_mim_m3_1 | 0.1 pF, 0.05 pF, and 0.2 pF while HOLD is high | |
 | fast bank's switches to CMC | nfet_01v8_lvt | 0.42 x 1 / 0.15 | |
+| fast bank's switches to the outputs | nfet_01v8_lvt | 1 x 4 / 0.15 | |
+| summing nodes' HOLD switches | nfet_01v8_lvt | 1 x 8 / 0.15 | |
 | CMFB reference replica | pfet_01v8 source 5 x 6 / 0.5, nfet_01v8 cascode 5 x 2 / 0.5 and sink 2 x 10 / 0.5 | | about 40 uA, twice a bias branch |
 
 The sequencer releases PRE on the first phase 1 that comes 160 ns after the request, when
@@ -256,9 +258,11 @@ The mend is in the circuit:
   fingers, a cascode of 2 and a sink of 10), so that VCMR follows VBP1 and the precharge
   holds the outputs. This adds 20 uA to the supply current.
 - The fast bank's four switches to CMC are 0.42 um wide, which about halves the kick at
-  the release. Its switches to the outputs stay at 1 um: they hold the bank's refresh nodes at
-  the outputs' level when the refresh switches open (2.05 V at fs in the supply bench with
-  0.42 um), and the charge that they leave on the outputs moves no stored level.
+  the release. Its switches to the outputs were kept at 1 um then: they hold the bank's
+  refresh nodes at the outputs' level when the refresh switches open (2.05 V at fs in the
+  supply bench with 0.42 um), and the charge that they leave on the outputs moves no stored
+  level. They are 4 um wide since the wake-up after a short power-down (First integrator's
+  layout, Wake-up after a short power-down).
 
 On that one sample, the replica alone brought the wake-up from 500.9 ns to 225.9 ns, the
 narrower switches alone to 475.9 ns, and both to 175.9 ns. These four figures come from

@@ -76,3 +76,10 @@ devices with 1.71 V and -40 C, 99.66 to 119.60 ns at ss and 90.74 to 95.79 ns at
 with 1.89 V and 85 C, with the request at nine places, after power-downs of up to 500 ns,
 and the cold wake-up's worst, 258.79 ns at ss, stayed where it was. The block is drawn so;
 the figures of its own extraction are in First integrator's layout.
+
+On the listed misses of the AC benches: `gaintk sim integ1 --corners tt,ss,ff,sf,fs --mc 40
+--seed 7 --benches gain_ac` at commit 4ca39ba gives no figure in 36 of its 205 runs (ff 22,
+ss 6, fs 3, sf 3, tt 2, none of them nominal), against 42 at commit 74cb694. The stability
+bench, in the datasheet's run at commit 4ca39ba, finds no operating point in samples 3 and
+10 at fs, and does in copies of their decks with the output switches at 1 um; that is
+miss:stability_operating_point.

@@ -36,6 +36,7 @@ stimuli.
 | supply | supply.idd_ma | averages the current from VDD, which also feeds IBIAS, over 8 periods once released, with the bit toggling |
 | pd | pd.ipd_ua | averages the same current with no request, the clocks stopped low and the inputs at VCM |
 | wake | wake.wake_ns | starts from the power-down state with SUMP and SUMN displaced by 0.5 V and raises REQ at t_req (25 ns unless a row places it); the wake-up lasts until the output common mode, read at the ends of the phases by gaintk.sim.wake, stays within 10 mV of its settled value, which need not be VCM |
+| wake_restart | wake_restart.wake_ns | starts the block biased with a 0.4 V differential input and a first-order loop's bits, lets REQ fall 5 ns into the fourth period and rise again at t_req (305.6 ns unless a row places it), and reads the wake-up from that second request as the wake bench does |
 | weight | weight.g1_error_pct | transfers inputs at VCM +/- 0.1 V against toggling references; gaintk.sim.weight fits Cs/Cf over four transfers, apart from the switches' fixed charge |
 | gain_ac | none | holds phase 1, forces vod with bench-only servos and reads the open-loop AC gain at vod = 0 and -1 V; a command bench, gaintk.sim.gain_ac |
 | stability | stability.pm_main_deg, stability.pm_booster_deg | holds phase 2 and breaks the main loop and each booster loop in turn, and reads the boosters' closed-loop peaking; a command bench, gaintk.sim.stability_bench |
@@ -46,8 +47,12 @@ sequencer turns on IBIAS and EN, releases PRE on the first phase 1 that comes 16
 when the bias lines and the boosters have left their power-down levels, and releases HOLD
 one period after that. The bias time is set by the PMOS sources' gate line VBP1, which
 holds about 170 fingers of 5 um and is pulled down from VDD by one 20 uA branch, while
-VBN2, R4, VCMR and the boosters start only once it is down. While HOLD is high a second, larger pair of CMFB capacitors joins the loop, so that
-the common mode settles within a few periods. Once the integrator runs, only the small pair
+VBN2, R4, VCMR and the boosters start only once it is down. While HOLD is high a second,
+larger pair of CMFB capacitors joins the loop, so that the common mode settles within a few
+periods. The integrator already steps while HOLD is high, so the larger pair reaches the
+outputs through 4 um switches, which pass an output above the common mode at ss, 1.71 V and
+-40 C, and the summing nodes' HOLD switches are 8 um wide, so that the steps' charge mostly
+flows to VCM and the outputs step less. Once the integrator runs, only the small pair
 (0.05 pF) loads the outputs. These delays are written in the design point's [sequencer]
 table, and a test holds the benches to them. The CMFB reference VCMR comes from a replica
 of one sink under its cascode, which runs at twice a bias branch's current so that it
@@ -76,10 +81,14 @@ Device voltages).
 The row wake_release of signoff/integ1_wake.toml judges the wake-up on the extraction with
 the request placed so that PRE is released earliest and latest, t_bias and t_bias plus one
 period after it, at ss, with ss devices at 1.71 V and -40 C and with ff devices at 1.89 V
-and 85 C, where the locked row wake_corners is judged as well. CI runs it after the sign-off, and a missed row fails:
+and 85 C, where the locked row wake_corners is judged as well. Its row wake_restart judges
+the bench wake_restart at ss devices with 1.71 V and -40 C, with PRE released 196.0 ns and
+209.7 ns (the latest) after the second request. CI runs both after the sign-off, and a
+missed row fails:
 
 ```
 make wake-release
+make wake-restart
 ```
 
 The rows in samples are [[spec]] rows of signoff/integ1_samples.toml, which is run outside
