@@ -131,13 +131,13 @@ def test_route_is_the_same_on_every_run():
     assert run() == run()
 
 
-@pytest.mark.xfail(strict=True, reason="miss:router_wide_metal_spacing")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="miss:router_wide_metal_spacing")
 def test_capacitor_array_keeps_met3_at_the_wide_spacing():
     # A capacitor array's met3 plates are wider than 3 um, so the kit keeps other met3 at least
-    # 400 nm from them (m3.3cd). A met3 wire on row 10 is 330 nm wide, so with the array's top
-    # edge 515 nm below the row's centre the two lie 350 nm apart, and the node must be kept.
+    # m3.3cd (0.4 um) from them, not m3.2 (0.3 um). A met3 wire on row 10 is 330 nm wide; with
+    # the array's top edge placed so that the wire's edge lies halfway between the two
+    # spacings from it, the node must be kept.
     grid = Grid(0, 0, 30, 21)
-    top = grid.y(10) - 515
+    top = grid.y(10) - 165 - (rule("m3.2") + rule("m3.3cd")) // 2
     grid.block(MET3, Box(grid.x(5), top - 6500, grid.x(20), top))
-    assert rule("m3.3cd") == 400
     assert grid.owner[grid.index((MET3, 12, 10))] != router.FREE
